@@ -1,4 +1,4 @@
-spindle-tx driver: near-end swing, tap de-emphasis and output return loss
+spindle-tx driver: near-end swing, tap de-emphasis, output return loss and off-side currents
 
 .param ui=250p
 .param start=1n
@@ -6,6 +6,24 @@ spindle-tx driver: near-end swing, tap de-emphasis and output return loss
 .param vlow={vdd-0.85}
 * 40 ps from 20 to 80 %, as a 0 to 100 % ramp
 .param ramp={40p/0.6}
+
+* off-side gate levels
+* A static mux4 holds its high output within a microvolt of vdd, and its swing may fall to 0.75 V at any
+* corner. The gates therefore sit at vdd and 0.75 V below it, the worst pairing, because a higher high
+* level starves the on device of drain voltage and raises the off current.
+.param mux_high={vdd}
+.param mux_swing=0.75
+.csparam mux_high={mux_high}
+.csparam mux_low={mux_high-mux_swing}
+.csparam supply={vdd}
+
+* nominal tails at full codes
+.param main_nominal=12m
+.param post_nominal=6.2m
+.param pre_nominal=3m
+.csparam main_nominal={main_nominal}
+.csparam post_nominal={post_nominal}
+.csparam pre_nominal={pre_nominal}
 
 Vsupply vdd 0 {vdd}
 
@@ -48,13 +66,30 @@ Rload2 padp2 padn2 100
 
 * return loss at full codes, no termination
 * The test source is a differential current, so the measured impedance is the driver's own.
+* Inputs, codes and supply come through sources of their own for the off-side runs below, and the inputs
+* hold the data sources' values at time zero.
+Vmain3_p main3_p 0 {vlow}
+Vmain3_n main3_n 0 {vhigh}
+Vpre3_p pre3_p 0 {vlow}
+Vpre3_n pre3_n 0 {vhigh}
+Vpost3_p post3_p 0 {vlow}
+Vpost3_n post3_n 0 {vhigh}
+Vpre_code3 pre_code3 0 {vdd}
+Vpost_code3 post_code3 0 {vdd}
+Vsupply3 vdd vdd3 0
 Iref3 vdd iref_source3 100u
 Riref3 iref_source3 iref3 50
 Xbias3 iref3 vdd vdd vdd vdd ibias3 vdd 0 bias
-Xdriver3 main_p main_n pre_p pre_n post_p post_n vdd vdd vdd vdd vdd vdd vdd vdd vdd ibias3 padp3 padn3 vdd 0 driver
+Xdriver3 main3_p main3_n pre3_p pre3_n post3_p post3_n pre_code3 pre_code3 pre_code3 pre_code3
++ post_code3 post_code3 post_code3 post_code3 post_code3 ibias3 padp3 padn3 vdd3 0 driver
 Xesd_p3 padp3 vdd 0 pad_esd
 Xesd_n3 padn3 vdd 0 pad_esd
 Itest padn3 padp3 dc 0 ac 1
+
+* off-side fixture, left open and idle until the operating points after the AC run
+Rterm3 padp3 padn3 1e12
+Idraw_p padp3 0 dc 0
+Idraw_n padn3 0 dc 0
 
 .control
 set num_threads=1
@@ -98,6 +133,92 @@ let rl_db = vecmin(loss)
 print rl_db
 let cpad = 2*imag(1/zdiff[length(zdiff)-1])/(2*pi*frequency[length(frequency)-1])*1e15
 echo pad node capacitance at 2 GHz, fF: $&cpad
+
+* off-side currents at full codes
+* All three pairs are steered to padn, as for an isolated bit (about three times the off current of a long
+* run), so only the off devices draw current from padp. Grounding one off gate removes that pair's off
+* current, which we solve from the shift of both pads and their response to 100 uA drawn from each. Each
+* tap's tail is the drop in supply current with its code off, while its nominal tail is drawn from padn so
+* that the pads hold still.
+* The pads move by a fraction of a microvolt at -40 C, so the operating points get a tight tolerance.
+option reltol=1e-6
+alter rterm3 = 100
+alter vmain3_p = mux_high
+alter vmain3_n = mux_low
+alter vpost3_p = mux_low
+alter vpost3_n = mux_high
+alter vpre3_p = mux_low
+alter vpre3_n = mux_high
+op
+set steered = $curplot
+
+* pad response
+alter idraw_p dc = 100u
+op
+set drawn_p = $curplot
+alter idraw_p dc = 0
+alter idraw_n dc = 100u
+op
+set drawn_n = $curplot
+alter idraw_n dc = 0
+
+* one off gate grounded at a time
+alter vmain3_n = 0
+op
+set main_clean = $curplot
+alter vmain3_n = mux_low
+alter vpost3_p = 0
+op
+set post_clean = $curplot
+alter vpost3_p = mux_low
+alter vpre3_p = 0
+op
+set pre_clean = $curplot
+alter vpre3_p = mux_low
+
+* tap tails
+alter vpost_code3 = 0
+alter idraw_n dc = post_nominal
+op
+set post_idle = $curplot
+alter vpost_code3 = supply
+alter idraw_n dc = pre_nominal
+alter vpre_code3 = 0
+op
+set pre_idle = $curplot
+
+let z_pp = ({$steered}.v(padp3) - {$drawn_p}.v(padp3))/100u
+let z_np = ({$steered}.v(padn3) - {$drawn_p}.v(padn3))/100u
+let z_pn = ({$steered}.v(padp3) - {$drawn_n}.v(padp3))/100u
+let z_nn = ({$steered}.v(padn3) - {$drawn_n}.v(padn3))/100u
+let z_det = z_pp*z_nn - z_pn*z_np
+let main_off = (z_nn*({$main_clean}.v(padp3) - {$steered}.v(padp3)) - z_pn*({$main_clean}.v(padn3) - {$steered}.v(padn3)))/z_det
+let post_off = (z_nn*({$post_clean}.v(padp3) - {$steered}.v(padp3)) - z_pn*({$post_clean}.v(padn3) - {$steered}.v(padn3)))/z_det
+let pre_off = (z_nn*({$pre_clean}.v(padp3) - {$steered}.v(padp3)) - z_pn*({$pre_clean}.v(padn3) - {$steered}.v(padn3)))/z_det
+let post_tail = {$steered}.i(vsupply3) - {$post_idle}.i(vsupply3) + post_nominal
+let pre_tail = {$steered}.i(vsupply3) - {$pre_idle}.i(vsupply3) + pre_nominal
+let main_tail = {$steered}.i(vsupply3) - post_tail - pre_tail
+let main_ma = 1e3*main_tail
+let post_ma = 1e3*post_tail
+let pre_ma = 1e3*pre_tail
+echo tails at full codes in mA (main, post, pre): $&main_ma $&post_ma $&pre_ma
+
+* A missing tail leaves nothing to divide by, so the run is voided with an error line.
+if main_tail < 0.1*main_nominal | post_tail < 0.1*post_nominal | pre_tail < 0.1*pre_nominal
+  echo error: a pair of the driver carries almost no tail current, so its off-side current is void
+else
+  let off_main_pct = 100*main_off/main_tail
+  let off_post_pct = 100*post_off/post_tail
+  let off_pre_pct = 100*pre_off/pre_tail
+  let off_worst_pct = off_main_pct
+  if off_post_pct > off_worst_pct
+    let off_worst_pct = off_post_pct
+  end
+  if off_pre_pct > off_worst_pct
+    let off_worst_pct = off_pre_pct
+  end
+  print off_main_pct off_post_pct off_pre_pct off_worst_pct
+end
 .endc
 
 .end

@@ -372,3 +372,104 @@ def window_margins(t_data_edges, t_open, t_close):
     before = opens[usable] - data[last_before[usable]]
     after = data[first_after[usable]] - closes[usable]
     return float(before.min()), float(after.min())
+
+
+# clock path: W2-W1 and branch edge offsets
+
+def _grid_crossing(times, directions, centre, ui):
+    inside = np.flatnonzero(np.abs(times - centre) < ui / 2)
+    if inside.size != 1:
+        found = "no crossing" if inside.size == 0 else f"{inside.size} crossings"
+        raise ValueError(f"{found} within half a UI of the grid point at {centre:.4e} s")
+    return times[inside[0]], directions[inside[0]]
+
+
+def alternating_skew(t, vdiff, t_grid, ui, parts):
+    """W2-W1 and the edge offset of each branch from runs of alternating bits.
+
+    Grid point k lies at t_grid + k * ui and opens branch k mod 4 (B0 at k = 0). Each part is
+    (first, count): that many consecutive grid points, every one of which must carry exactly
+    one zero crossing within half a UI. Bit widths are taken between neighbouring crossings of
+    a part. W2-W1 is the mean width of the B1 and B3 bits less that of the B0 and B2 bits, worked
+    out for each part and averaged over the parts, so 1010 and 0101 parts cancel any rise/fall
+    asymmetry. offsets maps (branch, "rise" or "fall") to the mean crossing time less its grid
+    point, with the mean of the eight removed; all eight must be seen.
+    """
+    t, vdiff = _waveform(t, vdiff, "vdiff")
+    t_grid = _scalar("t_grid", t_grid)
+    ui = _scalar("ui", ui, positive=True)
+    try:
+        parts = [(int(first), int(count)) for first, count in parts]
+    except (TypeError, ValueError):
+        raise ValueError("parts must be (first, count) pairs of grid indices") from None
+    if not parts:
+        raise ValueError("parts is empty")
+
+    rises = crossings(t, vdiff, 0.0, rising=True)
+    falls = crossings(t, vdiff, 0.0, rising=False)
+    times = np.concatenate((rises, falls))
+    rising = np.concatenate((np.ones(rises.size, bool), np.zeros(falls.size, bool)))
+    seen = {}
+    part_skews = []
+    for first, count in parts:
+        if count < 5:
+            raise ValueError(f"a part needs at least five grid points to hold a bit of each branch, got {count}")
+        edges = []
+        for k in range(first, first + count):
+            centre = t_grid + k * ui
+            if centre - ui / 2 < t[0] or centre + ui / 2 > t[-1]:
+                raise ValueError(f"grid point {k} at {centre:.4e} s lies outside the waveform")
+            time, up = _grid_crossing(times, rising, centre, ui)
+            edges.append((k, time, up))
+        for (k, _, up), (_, _, up_next) in zip(edges, edges[1:]):
+            if up == up_next:
+                raise ValueError(f"grid points {k} and {k + 1} cross in the same direction: the bits do not alternate")
+        for k, time, up in edges:
+            seen.setdefault((k % 4, "rise" if up else "fall"), []).append(time - (t_grid + k * ui))
+        widths = {branch: [] for branch in range(4)}
+        for (k, time, _), (_, time_next, _) in zip(edges, edges[1:]):
+            widths[k % 4].append(time_next - time)
+        w1 = (np.mean(widths[0]) + np.mean(widths[2])) / 2
+        w2 = (np.mean(widths[1]) + np.mean(widths[3])) / 2
+        part_skews.append(w2 - w1)
+
+    missing = [f"B{branch} {way}" for branch in range(4) for way in ("rise", "fall") if (branch, way) not in seen]
+    if missing:
+        raise ValueError("no crossing seen for " + ", ".join(missing) + ": the parts need both 1010 and 0101")
+    offsets = {key: float(np.mean(values)) for key, values in seen.items()}
+    centre = np.mean(list(offsets.values()))
+    offsets = {key: value - centre for key, value in sorted(offsets.items())}
+    return {"w2_w1": float(np.mean(part_skews)), "offsets": offsets, "parts": [float(value) for value in part_skews]}
+
+
+def mid_level(t, vdiff, t_grid, ui, periods):
+    """Slow baseline of an alternating pattern, to subtract before alternating_skew.
+
+    Period m spans grid points 4m to 4m + 3, from half a UI before the first. Its level is the
+    midpoint of the highest and lowest value in it, which follows a slowly drifting offset
+    (a channel still settling from a static start) but not the bit widths. The levels are
+    interpolated between period centres and held flat beyond the first and last.
+    """
+    t, vdiff = _waveform(t, vdiff, "vdiff")
+    t_grid = _scalar("t_grid", t_grid)
+    ui = _scalar("ui", ui, positive=True)
+    try:
+        periods = sorted(int(period) for period in periods)
+    except (TypeError, ValueError):
+        raise ValueError("periods must be whole numbers") from None
+    if not periods:
+        raise ValueError("periods is empty")
+
+    centres, levels = [], []
+    for period in periods:
+        start = t_grid + (4 * period - 0.5) * ui
+        stop = start + 4 * ui
+        if start < t[0] or stop > t[-1]:
+            raise ValueError(f"period {period} ({start:.4e} s to {stop:.4e} s) lies outside the waveform")
+        inside = (t >= start) & (t <= stop)
+        high, low = vdiff[inside].max(), vdiff[inside].min()
+        if high <= 0 or low >= 0:
+            raise ValueError(f"period {period} does not swing through zero ({low:.4g} to {high:.4g})")
+        centres.append((start + stop) / 2)
+        levels.append((high + low) / 2)
+    return np.interp(t, centres, levels)

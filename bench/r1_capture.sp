@@ -7,19 +7,28 @@ vss vss 0 0
 * clock sources, 50 ohm and 50 ps 20-80 % edges
 .param ramp = 83.3p
 vckld ckld_src 0 pulse(0 {vdd} '4n - ramp/2' {ramp} {ramp} '2n - ramp' 4n)
+vck0 ck0_src 0 pulse(0 {vdd} '1n - ramp/2' {ramp} {ramp} '500p - ramp' 1n)
+vck90 ck90_src 0 pulse(0 {vdd} '0.25n - ramp/2' {ramp} {ramp} '500p - ramp' 1n)
 vck180 ck180_src 0 pulse(0 {vdd} '0.5n - ramp/2' {ramp} {ramp} '500p - ramp' 1n)
 vck270 ck270_src 0 pulse(0 {vdd} '0.75n - ramp/2' {ramp} {ramp} '500p - ramp' 1n)
 rckld ckld_src ckld_in 50
+rck0 ck0_src ck0_in 50
+rck90 ck90_src ck90_in 50
 rck180 ck180_src ck180_in 50
 rck270 ck270_src ck270_in 50
 
-* quarter-rate phases through the lane's clock buffer at mid code
-xck180 ck180_in ck180 vdd vss vss vss vss vss vdd vss clkbuf
-xck270 ck270_in ck270 vdd vss vss vss vss vss vdd vss clkbuf
+* quarter-rate phases through the lane's clock level at mid code
+xclk ck0_in ck90_in ck180_in ck270_in vdd vss vss vss vss vss vdd vss vss vss vss vss
++ ckm0 ckm90 ckm180 ckm270 ck0 ck90 ck180 ck270 vdd vss clkquad
 
-* three mux4 and the retimer on each phase
-cck180 ck180 0 60f
-cck270 ck270 0 60f
+* three mux4 on the mux side, the retimer on the CMOS side
+cm0 ckm0 0 16f
+cm90 ckm90 0 16f
+cm180 ckm180 0 16f
+cm270 ckm270 0 16f
+cck0 ck0 0 36f
+cck90 ck90 0 25f
+cck180 ck180 0 45f
 
 * inverter pair in place of the logic's clock tree on CKLD
 .subckt clock_pair in out vdd vss

@@ -9,7 +9,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* clock sources, 50 ohm and 50 ps 20-80 % edges, through the lane's clock buffer at mid code
+* clock sources, 50 ohm and 50 ps 20-80 % edges, through the lane's clock level at mid code
 .param ramp = 83.3p
 .param high = '500p - ramp'
 vck0 ck0_src 0 pulse(0 {vdd} '1n - ramp/2' {ramp} {ramp} {high} 1n)
@@ -20,16 +20,16 @@ rck0 ck0_src ck0_in 50
 rck90 ck90_src ck90_in 50
 rck180 ck180_src ck180_in 50
 rck270 ck270_src ck270_in 50
-xck0 ck0_in ck0 vdd vss vss vss vss vss vdd vss clkbuf
-xck90 ck90_in ck90 vdd vss vss vss vss vss vdd vss clkbuf
-xck180 ck180_in ck180 vdd vss vss vss vss vss vdd vss clkbuf
-xck270 ck270_in ck270 vdd vss vss vss vss vss vdd vss clkbuf
+xclk ck0_in ck90_in ck180_in ck270_in vdd vss vss vss vss vss vdd vss vss vss vss vss
++ ckm0 ckm90 ckm180 ckm270 ck0 ck90 ck180 ck270 vdd vss clkquad
 
-* three mux4 and div2 on each phase
-cck0 ck0 0 40f
-cck90 ck90 0 40f
-cck180 ck180 0 40f
-cck270 ck270 0 40f
+* three mux4 on the mux side, div2 on CK180 and CK270
+cm0 ckm0 0 16f
+cm90 ckm90 0 16f
+cm180 ckm180 0 16f
+cm270 ckm270 0 16f
+cck180 ck180 0 5f
+cck270 ck270 0 30f
 
 * lanes: bytes 5A E1 3C 0F F0 96 69 C3 1E A5, low nibble first
 vlane0 lane0 0 pwl(0 0 '2n+hi-30p' 0 '2n+hi+30p' {vdd} '4n+hi-30p' {vdd}
@@ -100,7 +100,7 @@ set num_threads=1
 tran 2p 25n
 let half = vecmax(v(vdd)) / 2
 
-* clock insertion through clkbuf
+* clock insertion through the clock level
 let ck0_edge = -1
 meas tran ck0_edge when v(ck0)=$&half rise=10
 let insertion = ck0_edge - 10n

@@ -8,9 +8,13 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * quarter-rate phases and load clock, each through 50 ohm
+v0 src0 0 pulse(0 {vdd} {1n - tedge/2} {tedge} {tedge} {0.5n - tedge} 1n)
+v90 src90 0 pulse(0 {vdd} {0.25n - tedge/2} {tedge} {tedge} {0.5n - tedge} 1n)
 v180 src180 0 pulse(0 {vdd} {0.5n - tedge/2} {tedge} {tedge} {0.5n - tedge} 1n)
 v270 src270 0 pulse(0 {vdd} {0.75n - tedge/2} {tedge} {tedge} {0.5n - tedge} 1n)
 vld srcld 0 pulse(0 {vdd} {4n + ckld_skew_ps*1p - tedge/2} {tedge} {tedge} {2n - tedge} 4n)
+r0 src0 in0 50
+r90 src90 in90 50
 r180 src180 in180 50
 r270 src270 in270 50
 rld srcld ckld 50
@@ -19,14 +23,19 @@ rld srcld ckld 50
 vrun srcrun 0 pwl(0 0 {trun + ckld_skew_ps*1p} 0 {trun + ckld_skew_ps*1p + 100p} {vdd})
 rrun srcrun run 50
 
-* clock buffers at mid code
-xbuf180 in180 ck180 vdd vss vss vss vss vss vdd vss clkbuf
-xbuf270 in270 ck270 vdd vss vss vss vss vss vdd vss clkbuf
+* the lane's clock level at mid code
+xclk in0 in90 in180 in270 vdd vss vss vss vss vss vdd vss vss vss vss vss
++ ckm0 ckm90 ckm180 ckm270 ck0 ck90 ck180 ck270 vdd vss clkquad
 xdiv ck180 ck270 ckld run ck500 ck500b s250 vdd vss div2
 
-* rest of the lane on each clock
+* rest of the lane: three mux4 on the mux side, the retimer on the CMOS side
+cm0 ckm0 vss 16f
+cm90 ckm90 vss 16f
+cm180 ckm180 vss 16f
+cm270 ckm270 vss 16f
+cl0 ck0 vss 36f
+cl90 ck90 vss 25f
 cl180 ck180 vss 45f
-cl270 ck270 vss 45f
 cl500 ck500 vss 80f
 cl500b ck500b vss 30f
 cl250 s250 vss 40f

@@ -1,4 +1,4 @@
-* CK90 trim range and step of clkbuf
+* CK90 trim range and step of clkquad at the multiplexer side
 
 .param tedge = 83.3p
 .param code = 32
@@ -9,17 +9,21 @@
 .param bit4 = {floor(code/16) - 2*floor(code/32)}
 .param bit5 = {floor(code/32) - 2*floor(code/64)}
 
-* supply
+* supplies
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* CK0 and CK90 through 50 ohm
-v0 src0 0 pulse(0 {vdd} {1n - tedge/2} {tedge} {tedge} {0.5n - tedge} 1n)
-v90 src90 0 pulse(0 {vdd} {1.25n - tedge/2} {tedge} {tedge} {0.5n - tedge} 1n)
+* quarter-rate phases through 50 ohm, started inside the B3 window
+v0 src0 0 pulse(0 {vdd} {0.25n - tedge/2} {tedge} {tedge} {0.5n - tedge} 1n)
+v90 src90 0 pulse(0 {vdd} {0.5n - tedge/2} {tedge} {tedge} {0.5n - tedge} 1n)
+v180 src180 0 pulse({vdd} 0 {0.25n - tedge/2} {tedge} {tedge} {0.5n - tedge} 1n)
+v270 src270 0 pulse({vdd} 0 {0.5n - tedge/2} {tedge} {tedge} {0.5n - tedge} 1n)
 r0 src0 in0 50
 r90 src90 in90 50
+r180 src180 in180 50
+r270 src270 in270 50
 
-* trim code from the logic
+* trim code from the logic, the same on trim90 and trim270
 vt5 trim5 0 {vdd*bit5}
 vt4 trim4 0 {vdd*bit4}
 vt3 trim3 0 {vdd*bit3}
@@ -27,18 +31,29 @@ vt2 trim2 0 {vdd*bit2}
 vt1 trim1 0 {vdd*bit1}
 vt0 trim0 0 {vdd*bit0}
 
-* CK0 stays at mid code as in the lane, CK90 takes the code
-xck0 in0 ck0 vdd vss vss vss vss vss vdd vss clkbuf
-xck90 in90 ck90 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss clkbuf
+xquad in0 in90 in180 in270 trim5 trim4 trim3 trim2 trim1 trim0 trim5 trim4 trim3 trim2 trim1 trim0
++ ckm0 ckm90 ckm180 ckm270 ck0i ck90i ck180i ck270i vdd vss clkquad
 
-* mux4 clock buffers, retimer and wire
-cl0 ck0 vss 60f
-cl90 ck90 vss 60f
+* Clock inputs of the three multiplexers. Each phase feeds three 3/1.5 um inverters, which we
+* replace by 16 fF at a quarter of the simulation time. Against three mux4 it moves the mux-side
+* edges by 1.2 ps at most and the CK90 shift by 0.1 ps at tt, ss and ff.
+cm0 ckm0 vss 16f
+cm90 ckm90 vss 16f
+cm180 ckm180 vss 16f
+cm270 ckm270 vss 16f
+
+* CMOS side: retimer and div2, fitted to their delay in the lane
+cl0 ck0i vss 36f
+cl90 ck90i vss 25f
+cl180 ck180i vss 50f
+cl270 ck270i vss 30f
 
 .control
 set num_threads=1
 setplot new
 set keep = $curplot
+let codes = vector(64)
+setscale codes
 let delay = vector(64)
 let failed = 0
 let code = 0
@@ -46,7 +61,8 @@ let code = 0
 while code < 64
   alterparam code = $&code
   reset
-  tran 1p 3.5n
+  * a 4 ps step limit moves every code's delay by under 0.03 ps against 1 ps, in a third of the time
+  tran 1p 2.4n 0 4p
   set sim = $curplot
 
   * every value starts invalid, so a failed measurement cannot pass
@@ -55,12 +71,12 @@ while code < 64
   let rise90 = -1
   let fall0 = -1
   let fall90 = -1
-  meas tran half avg v(vdd) from=0 to=0.5n
+  meas tran half avg v(vdd) from=0 to=0.2n
   let half = half/2
-  meas tran rise0 when v(ck0)=$&half rise=2
-  meas tran rise90 when v(ck90)=$&half rise=2
-  meas tran fall0 when v(ck0)=$&half fall=2
-  meas tran fall90 when v(ck90)=$&half fall=2
+  meas tran rise0 when v(ckm0)=$&half rise=2
+  meas tran rise90 when v(ckm90)=$&half rise=2
+  meas tran fall0 when v(ckm0)=$&half fall=2
+  meas tran fall90 when v(ckm90)=$&half fall=2
 
   setplot $keep
   let half = -1
@@ -97,6 +113,8 @@ if minimum(step) > 0
 end
 
 if failed = 0
+  * the skew bench reads the shape of the trim from this file (code, shift in ps)
+  wrdata trim_delay.txt delay
   echo "early_ps = $&early_ps"
   echo "late_ps = $&late_ps"
   echo "max_step_ps = $&max_step_ps"

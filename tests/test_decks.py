@@ -93,6 +93,7 @@ def at_points(bench):
 # trim
 
 TRIM_FIGURES = ("early_ps", "late_ps", "max_step_ps", "monotonic")
+TRIM_CELLS = ["clkquad", "clkbuf"]
 
 
 def clkbuf_delay_ps(code, jump_code, jump):
@@ -101,7 +102,7 @@ def clkbuf_delay_ps(code, jump_code, jump):
 
 @pytest.mark.parametrize("jump_code, jump", [(45, -20), (20, 20)], ids=["drop_at_45", "rise_at_20"])
 def test_trim_range_step_and_monotonicity(tmp_path, jump_code, jump):
-    run = simulate(tmp_path, "trim", ["clkbuf"], [f".param clkbuf_jump_code={jump_code} clkbuf_jump={jump}p"])
+    run = simulate(tmp_path, "trim", TRIM_CELLS, [f".param clkbuf_jump_code={jump_code} clkbuf_jump={jump}p"])
     early, late, max_step, monotonic = run.figures(*TRIM_FIGURES)
 
     delay = np.array([clkbuf_delay_ps(code, jump_code, jump) for code in range(64)])
@@ -111,11 +112,26 @@ def test_trim_range_step_and_monotonicity(tmp_path, jump_code, jump):
     assert max_step == pytest.approx(np.abs(step).max(), abs=0.5)
     assert monotonic == (1 if step.min() > 0 else 0)
 
+    # CK0 sits at code 32, so each code's shift is its delay less that of code 32
+    written = np.loadtxt(tmp_path / "trim_delay.txt")
+    assert written.shape == (64, 2)
+    assert np.array_equal(written[:, 0], np.arange(64))
+    assert written[:, 1] == pytest.approx(delay - delay[32], abs=0.5)
+
+
+def test_trim_on_the_ck0_buffer_turns_both_ranges_negative(tmp_path):
+    cells = ["clkquad_trim_on_ck0", "clkbuf"]
+    early, late, _, monotonic = simulate(tmp_path, "trim", cells).figures(*TRIM_FIGURES)
+    assert early == pytest.approx(-3 * 32, abs=1)
+    assert late == pytest.approx(-3 * 31, abs=1)
+    assert monotonic == 0
+
 
 def test_trim_code_without_edges_voids_the_run(tmp_path):
-    run = simulate(tmp_path, "trim", ["clkbuf"], [".param clkbuf_dead_code=50"])
+    run = simulate(tmp_path, "trim", TRIM_CELLS, [".param clkbuf_dead_code=50"])
     assert run.voided(*TRIM_FIGURES)
     assert not any(name in run.values for name in TRIM_FIGURES)
+    assert not (tmp_path / "trim_delay.txt").exists()
 
 
 # r4
@@ -128,7 +144,7 @@ def test_r4_lags_at_every_point(tmp_path, point):
     point = {"ckld_skew_ps": 0, **point}
     temp = point.pop("temp", 25)
     params = [f".param {name}={value}" for name, value in point.items()]
-    run = simulate(tmp_path, "r4", ["clkbuf", "div2"], params, temp=temp)
+    run = simulate(tmp_path, "r4", ["clkquad", "clkbuf", "div2"], params, temp=temp)
     ck500, s250 = run.figures(*R4_FIGURES)
     assert ck500 == pytest.approx(0.30, abs=0.005)
     assert s250 == pytest.approx(0.45, abs=0.005)
@@ -136,21 +152,21 @@ def test_r4_lags_at_every_point(tmp_path, point):
 
 def test_r4_early_edge_wraps_to_a_late_lag(tmp_path):
     params = [".param ckld_skew_ps=0", ".param div2_ck500_lag=-0.05n div2_s250_lag=0.2n"]
-    ck500, s250 = simulate(tmp_path, "r4", ["clkbuf", "div2"], params).figures(*R4_FIGURES)
+    ck500, s250 = simulate(tmp_path, "r4", ["clkquad", "clkbuf", "div2"], params).figures(*R4_FIGURES)
     assert ck500 == pytest.approx(1.95, abs=0.005)
     assert s250 == pytest.approx(0.20, abs=0.005)
 
 
 @pytest.mark.parametrize("div2", ["div2_stuck_s250", "div2_free_running"])
 def test_r4_missing_or_early_edge_voids_the_run(tmp_path, div2):
-    run = simulate(tmp_path, "r4", ["clkbuf", div2], [".param ckld_skew_ps=0"])
+    run = simulate(tmp_path, "r4", ["clkquad", "clkbuf", div2], [".param ckld_skew_ps=0"])
     assert run.voided(*R4_FIGURES)
     assert not any(name in run.values for name in R4_FIGURES)
 
 
 # r1
 
-R1_CELLS = ["outreg", "clkbuf", "div2", "ser16to8", "ser8to4", "clock_pair"]
+R1_CELLS = ["outreg", "clkquad", "clkbuf", "div2", "ser16to8", "ser8to4", "clock_pair"]
 
 # The deck's own CKLD inverter pair is replaced too, as it is made of kit transistors.
 R1_DROP = r"^\.subckt clock_pair\b.*?^\.ends[ \t]*$"
@@ -207,7 +223,7 @@ R2_ERRORS = ("main_errors", "pre3_errors", "pre_errors", "post_errors")
 
 
 def r2_run(folder, retimer, params=()):
-    return simulate(folder, "r2", ["retimer_parts", "clkbuf", retimer], params)
+    return simulate(folder, "r2", ["retimer_parts", "clkquad", "clkbuf", retimer], params)
 
 
 def test_r2_planned_lanes_pass_with_consistent_timing(tmp_path):
@@ -253,6 +269,7 @@ def test_r2_missing_clock_voids_the_run(tmp_path):
 
 DRIVER_CELLS = ["driver", "bias", "pad_esd"]
 DRIVER_FIGURES = ("swing_vppd", "post_max_db", "post_zero_db", "pre_max_db", "pre_zero_db", "rl_db")
+DRIVER_OFF_FIGURES = ("off_main_pct", "off_post_pct", "off_pre_pct", "off_worst_pct")
 
 
 def return_loss_db(load, esd_res, esd_cap):
@@ -292,7 +309,36 @@ def test_driver_return_loss_worst_at_low_frequency(tmp_path):
     assert run.figures("rl_db") == [pytest.approx(loss.min(), abs=0.02)]
 
 
+def off_side_pct(full):
+    """Share of a stand-in pair's tail left on the off side with its gates 0.75 V apart."""
+    return 100 * max(0.0, 1 - 0.75 / full) / 2
+
+
+@pytest.mark.parametrize("fulls", [(0.7, 0.7, 0.7), (0.8, 0.78, 0.9), (0.9, 0.8, 0.78), (0.78, 0.9, 0.8)],
+                         ids=["clean", "pre_worst", "main_worst", "post_worst"])
+def test_driver_off_side_currents(tmp_path, fulls):
+    pairs = ("main", "post", "pre")
+    params = [".param " + " ".join(f"driver_{pair}_full={full}" for pair, full in zip(pairs, fulls))]
+    run = simulate(tmp_path, "driver", DRIVER_CELLS, params)
+    main, post, pre, worst = run.figures(*DRIVER_OFF_FIGURES)
+
+    expected = [off_side_pct(full) for full in fulls]
+    assert [main, post, pre] == pytest.approx(expected, abs=1e-3)
+    assert worst == pytest.approx(max(expected), abs=1e-3)
+
+    # 20 mA main, post code 31 x 0.2 mA, pre code 15 x 0.25 mA
+    tails = re.search(rf"\(main, post, pre\): ({NUMBER}) ({NUMBER}) ({NUMBER})", run.output)
+    assert [float(tail) for tail in tails.groups()] == pytest.approx([20, 6.2, 3.75], rel=1e-4)
+
+
+def test_driver_without_post_current_voids_the_off_side_figures(tmp_path):
+    run = simulate(tmp_path, "driver", DRIVER_CELLS, [".param driver_post_unit=0"])
+    assert run.voided(*DRIVER_OFF_FIGURES)
+    assert not any(name in run.values for name in DRIVER_OFF_FIGURES)
+    assert any("almost no tail current" in problem for problem in run.problems)
+
+
 def test_driver_without_main_current_voids_the_run(tmp_path):
     run = simulate(tmp_path, "driver", DRIVER_CELLS, [".param driver_main=0"])
     assert run.voided(*DRIVER_FIGURES)
-    assert not any(name in run.values for name in DRIVER_FIGURES[:5])
+    assert not any(name in run.values for name in DRIVER_FIGURES[:5] + DRIVER_OFF_FIGURES)

@@ -413,3 +413,122 @@ MALFORMED = {
 def test_malformed_input_raises(call):
     with pytest.raises(ValueError):
         call()
+
+
+# clock path: W2-W1 and branch edge offsets
+
+SWITCH_PERIODS = 3
+
+
+def alternating_pad(offsets, periods=SWITCH_PERIODS, start=2 * NS):
+    """1010 for some periods, then 0101, with each edge moved by offsets[(branch, direction)]."""
+    bits = [1, 0, 1, 0] * periods + [0, 1, 0, 1] * periods
+    moved = [offsets[(k % 4, "rise" if bits[k] else "fall")] if k and bits[k] != bits[k - 1] else 0.0
+             for k in range(len(bits))]
+    times, values = nrz(bits, start, offsets=moved)
+    grid = np.arange(times[0], times[-1], 0.25 * PS)
+    return grid, np.interp(grid, times, values), start
+
+
+# first grid point of the 1010 part is the B0 edge after bit 0; the 0101 part starts at its B1 edge
+ALTERNATING_PARTS = [(4, 4 * SWITCH_PERIODS - 4), (4 * SWITCH_PERIODS + 1, 4 * SWITCH_PERIODS - 2)]
+
+PLANTED = {(0, "rise"): 3.0, (0, "fall"): -1.0, (1, "rise"): 2.0, (1, "fall"): -4.0,
+           (2, "rise"): 0.5, (2, "fall"): 5.0, (3, "rise"): -2.0, (3, "fall"): 1.5}
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["w2_wider", "w1_wider"])
+def test_alternating_skew_with_planted_offsets(sign):
+    planted = {key: sign * value * PS for key, value in PLANTED.items()}
+    t, v, start = alternating_pad(planted)
+    result = measure.alternating_skew(t, v, start, UI, ALTERNATING_PARTS)
+
+    o = planted
+    skew_1010 = (o[0, "rise"] + o[2, "rise"]) - (o[1, "fall"] + o[3, "fall"])
+    skew_0101 = (o[0, "fall"] + o[2, "fall"]) - (o[1, "rise"] + o[3, "rise"])
+    assert sign * result["w2_w1"] > 0
+    assert result["parts"] == pytest.approx([skew_1010, skew_0101], abs=0.02 * PS)
+    assert result["w2_w1"] == pytest.approx((skew_1010 + skew_0101) / 2, abs=0.02 * PS)
+
+    centre = np.mean(list(planted.values()))
+    assert set(result["offsets"]) == set(planted)
+    for key, value in planted.items():
+        assert result["offsets"][key] == pytest.approx(value - centre, abs=0.02 * PS), key
+
+
+def test_alternating_skew_cancels_rise_fall_asymmetry():
+    late_rise = {(branch, way): (4.0 * PS if way == "rise" else 0.0) for branch in range(4) for way in ("rise", "fall")}
+    t, v, start = alternating_pad(late_rise)
+    result = measure.alternating_skew(t, v, start, UI, ALTERNATING_PARTS)
+    assert result["parts"] == pytest.approx([8 * PS, -8 * PS], abs=0.02 * PS)
+    assert result["w2_w1"] == pytest.approx(0, abs=0.02 * PS)
+    assert result["offsets"][0, "rise"] - result["offsets"][0, "fall"] == pytest.approx(4 * PS, abs=0.02 * PS)
+
+
+def test_alternating_skew_refuses_missing_and_garbled_input():
+    zero = {(branch, way): 0.0 for branch in range(4) for way in ("rise", "fall")}
+    t, v, start = alternating_pad(zero)
+
+    # the grid point where 1010 turns into 0101 has no crossing
+    with pytest.raises(ValueError, match="no crossing"):
+        measure.alternating_skew(t, v, start, UI, [(4, 4 * SWITCH_PERIODS + 2)])
+    with pytest.raises(ValueError, match="both 1010 and 0101"):
+        measure.alternating_skew(t, v, start, UI, ALTERNATING_PARTS[:1])
+    with pytest.raises(ValueError, match="outside the waveform"):
+        measure.alternating_skew(t, v, t[-1], UI, ALTERNATING_PARTS)
+    with pytest.raises(ValueError, match="pairs"):
+        measure.alternating_skew(t, v, start, UI, [4, 8])
+    with pytest.raises(ValueError, match="five grid points"):
+        measure.alternating_skew(t, v, start, UI, [(4, 3), ALTERNATING_PARTS[1]])
+
+    # a glitch puts two more crossings next to one grid point
+    glitch = v.copy()
+    near = np.abs(t - (start + 6.3 * UI)) < 5 * PS
+    glitch[near] = -glitch[near]
+    with pytest.raises(ValueError, match="3 crossings"):
+        measure.alternating_skew(t, glitch, start, UI, ALTERNATING_PARTS)
+
+    # a stuck level leaves a grid point without its edge
+    stuck = np.where(t > start + 9.5 * UI, np.minimum(v, -0.1), v)
+    with pytest.raises(ValueError, match="no crossing|same direction"):
+        measure.alternating_skew(t, stuck, start, UI, ALTERNATING_PARTS)
+
+    nan = v.copy()
+    nan[10] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.alternating_skew(t, nan, start, UI, ALTERNATING_PARTS)
+
+
+def test_mid_level_removes_a_slow_offset_but_keeps_the_widths():
+    planted = {key: value * PS for key, value in PLANTED.items()}
+    t, v, start = alternating_pad(planted)
+    drift = 0.06 * np.exp(-(t - t[0]) / (3 * NS))
+    o = planted
+    expected = ((o[0, "rise"] + o[2, "rise"]) - (o[1, "fall"] + o[3, "fall"])
+                + (o[0, "fall"] + o[2, "fall"]) - (o[1, "rise"] + o[3, "rise"])) / 2
+
+    drifting = measure.alternating_skew(t, v + drift, start, UI, ALTERNATING_PARTS)
+    assert abs(drifting["w2_w1"] - expected) > 1 * PS
+
+    level = measure.mid_level(t, v + drift, start, UI, [1, 2, 4, 5])
+    span = (t > start + 4 * UI) & (t < start + 20 * UI)
+    assert level[span] == pytest.approx(drift[span], abs=0.005)
+    result = measure.alternating_skew(t, v + drift - level, start, UI, ALTERNATING_PARTS)
+    assert result["w2_w1"] == pytest.approx(expected, abs=0.15 * PS)
+    for key, value in planted.items():
+        assert result["offsets"][key] == pytest.approx(value - np.mean(list(planted.values())), abs=0.3 * PS), key
+
+
+def test_mid_level_refuses_missing_and_garbled_input():
+    zero = {(branch, way): 0.0 for branch in range(4) for way in ("rise", "fall")}
+    t, v, start = alternating_pad(zero)
+    with pytest.raises(ValueError, match="outside the waveform"):
+        measure.mid_level(t, v, start, UI, [1, 40])
+    with pytest.raises(ValueError, match="empty"):
+        measure.mid_level(t, v, start, UI, [])
+    with pytest.raises(ValueError, match="whole numbers"):
+        measure.mid_level(t, v, start, UI, ["one"])
+    with pytest.raises(ValueError, match="does not swing"):
+        measure.mid_level(t, v + 0.5, start, UI, [1, 2])
+    with pytest.raises(ValueError, match="NaN"):
+        measure.mid_level(t, np.where(t > start + 5 * UI, np.nan, v), start, UI, [1])

@@ -5,19 +5,22 @@ template="name=x1"
 }
 T {@symname} -45 -6 0 0 0.3 0.3 {}
 T {@name} 135 -42 0 0 0.2 0.2 {}
-P 4 5 130 -30 -130 -30 -130 30 130 30 130 -30 {}
+P 4 5 130 -30 -130 -30 -130 50 130 50 130 -30 {}
 B 5 -152.5 -22.5 -147.5 -17.5 {name=in dir=in}
 L 4 -150 -20 -130 -20 {}
 T {in} -125 -24 0 0 0.2 0.2 {}
 B 5 147.5 -22.5 152.5 -17.5 {name=out dir=out}
 L 4 130 -20 150 -20 {}
 T {out} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=outc dir=out}
+L 4 130 0 150 0 {}
+T {outc} 125 -4 0 1 0.2 0.2 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=trim[5:0] dir=in}
 L 4 -150 0 -130 0 {}
 T {trim[5:0]} -125 -4 0 0 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=vdd dir=inout}
-L 7 130 0 150 0 {}
-T {vdd} 125 -4 0 1 0.2 0.2 {}
-B 5 147.5 17.5 152.5 22.5 {name=vss dir=inout}
+B 5 147.5 17.5 152.5 22.5 {name=vdd dir=inout}
 L 7 130 20 150 20 {}
-T {vss} 125 16 0 1 0.2 0.2 {}
+T {vdd} 125 16 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=vss dir=inout}
+L 7 130 40 150 40 {}
+T {vss} 125 36 0 1 0.2 0.2 {}

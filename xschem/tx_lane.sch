@@ -31,34 +31,24 @@ C {devices/lab_pin.sym} -650 -10 0 1 {name=l5 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} -650 10 0 1 {name=l6 sig_type=std_logic lab=vddl}
 C {devices/lab_pin.sym} -650 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 T {logic output register, own supply} -940 -110 0 0 0.3 0.3 {}
-C {clkbuf.sym} -800 -700 0 0 {name=xck0}
-C {devices/lab_pin.sym} -950 -720 0 0 {name=l8 sig_type=std_logic lab=ck0}
-C {devices/lab_pin.sym} -650 -720 0 1 {name=l9 sig_type=std_logic lab=ck0i}
-C {devices/lab_pin.sym} -950 -700 0 0 {name=l10 sig_type=std_logic lab=vdd,vss,vss,vss,vss,vss}
-C {devices/lab_pin.sym} -650 -700 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -650 -680 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {CK0, fixed load at mid code} -940 -790 0 0 0.3 0.3 {}
-C {clkbuf.sym} -800 -550 0 0 {name=xck90}
-C {devices/lab_pin.sym} -950 -570 0 0 {name=l13 sig_type=std_logic lab=ck90}
-C {devices/lab_pin.sym} -650 -570 0 1 {name=l14 sig_type=std_logic lab=ck90i}
-C {devices/lab_pin.sym} -950 -550 0 0 {name=l15 sig_type=std_logic lab=trim90[5:0]}
-C {devices/lab_pin.sym} -650 -550 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -650 -530 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {CK90, trimmed} -940 -640 0 0 0.3 0.3 {}
-C {clkbuf.sym} -800 -400 0 0 {name=xck180}
-C {devices/lab_pin.sym} -950 -420 0 0 {name=l18 sig_type=std_logic lab=ck180}
-C {devices/lab_pin.sym} -650 -420 0 1 {name=l19 sig_type=std_logic lab=ck180i}
-C {devices/lab_pin.sym} -950 -400 0 0 {name=l20 sig_type=std_logic lab=vdd,vss,vss,vss,vss,vss}
-C {devices/lab_pin.sym} -650 -400 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -650 -380 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {CK180, fixed load at mid code} -940 -490 0 0 0.3 0.3 {}
-C {clkbuf.sym} -800 -250 0 0 {name=xck270}
-C {devices/lab_pin.sym} -950 -270 0 0 {name=l23 sig_type=std_logic lab=ck270}
-C {devices/lab_pin.sym} -650 -270 0 1 {name=l24 sig_type=std_logic lab=ck270i}
-C {devices/lab_pin.sym} -950 -250 0 0 {name=l25 sig_type=std_logic lab=trim270[5:0]}
-C {devices/lab_pin.sym} -650 -250 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -650 -230 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {CK270, trimmed} -940 -340 0 0 0.3 0.3 {}
+C {clkquad.sym} -800 -480 0 0 {name=xclk}
+C {devices/lab_pin.sym} -950 -530 0 0 {name=lq1 sig_type=std_logic lab=ck0}
+C {devices/lab_pin.sym} -950 -510 0 0 {name=lq2 sig_type=std_logic lab=ck90}
+C {devices/lab_pin.sym} -950 -490 0 0 {name=lq3 sig_type=std_logic lab=ck180}
+C {devices/lab_pin.sym} -950 -470 0 0 {name=lq4 sig_type=std_logic lab=ck270}
+C {devices/lab_pin.sym} -950 -450 0 0 {name=lq5 sig_type=std_logic lab=trim90[5:0]}
+C {devices/lab_pin.sym} -950 -430 0 0 {name=lq6 sig_type=std_logic lab=trim270[5:0]}
+C {devices/lab_pin.sym} -650 -570 0 1 {name=lq7 sig_type=std_logic lab=ckm0}
+C {devices/lab_pin.sym} -650 -550 0 1 {name=lq8 sig_type=std_logic lab=ckm90}
+C {devices/lab_pin.sym} -650 -530 0 1 {name=lq9 sig_type=std_logic lab=ckm180}
+C {devices/lab_pin.sym} -650 -510 0 1 {name=lq10 sig_type=std_logic lab=ckm270}
+C {devices/lab_pin.sym} -650 -490 0 1 {name=lq11 sig_type=std_logic lab=ck0i}
+C {devices/lab_pin.sym} -650 -470 0 1 {name=lq12 sig_type=std_logic lab=ck90i}
+C {devices/lab_pin.sym} -650 -450 0 1 {name=lq13 sig_type=std_logic lab=ck180i}
+C {devices/lab_pin.sym} -650 -430 0 1 {name=lq14 sig_type=std_logic lab=ck270i}
+C {devices/lab_pin.sym} -650 -410 0 1 {name=lq15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -650 -390 0 1 {name=lq16 sig_type=std_logic lab=vss}
+T {quarter-rate clock level: mux side ckmN, CMOS side ckNi} -940 -640 0 0 0.3 0.3 {}
 C {div2.sym} -300 -600 0 0 {name=xdiv2}
 C {devices/lab_pin.sym} -450 -640 0 0 {name=l28 sig_type=std_logic lab=ck180i}
 C {devices/lab_pin.sym} -450 -620 0 0 {name=l29 sig_type=std_logic lab=ck270i}
@@ -100,10 +90,10 @@ C {devices/lab_pin.sym} 650 70 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {mux4.sym} 1000 -400 0 0 {name=xmux_main}
 C {devices/lab_pin.sym} 850 -450 0 0 {name=l62 sig_type=std_logic lab=main_p[3:0]}
 C {devices/lab_pin.sym} 850 -430 0 0 {name=l63 sig_type=std_logic lab=main_n[3:0]}
-C {devices/lab_pin.sym} 850 -410 0 0 {name=l64 sig_type=std_logic lab=ck0i}
-C {devices/lab_pin.sym} 850 -390 0 0 {name=l65 sig_type=std_logic lab=ck90i}
-C {devices/lab_pin.sym} 850 -370 0 0 {name=l66 sig_type=std_logic lab=ck180i}
-C {devices/lab_pin.sym} 850 -350 0 0 {name=l67 sig_type=std_logic lab=ck270i}
+C {devices/lab_pin.sym} 850 -410 0 0 {name=l64 sig_type=std_logic lab=ckm0}
+C {devices/lab_pin.sym} 850 -390 0 0 {name=l65 sig_type=std_logic lab=ckm90}
+C {devices/lab_pin.sym} 850 -370 0 0 {name=l66 sig_type=std_logic lab=ckm180}
+C {devices/lab_pin.sym} 850 -350 0 0 {name=l67 sig_type=std_logic lab=ckm270}
 C {devices/lab_pin.sym} 1150 -450 0 1 {name=l68 sig_type=std_logic lab=mux_main_p}
 C {devices/lab_pin.sym} 1150 -430 0 1 {name=l69 sig_type=std_logic lab=mux_main_n}
 C {devices/lab_pin.sym} 1150 -410 0 1 {name=l70 sig_type=std_logic lab=tail_main}
@@ -113,10 +103,10 @@ T {main tap multiplexer} 860 -550 0 0 0.3 0.3 {}
 C {mux4.sym} 1000 -50 0 0 {name=xmux_pre}
 C {devices/lab_pin.sym} 850 -100 0 0 {name=l73 sig_type=std_logic lab=pre_p[3:0]}
 C {devices/lab_pin.sym} 850 -80 0 0 {name=l74 sig_type=std_logic lab=pre_n[3:0]}
-C {devices/lab_pin.sym} 850 -60 0 0 {name=l75 sig_type=std_logic lab=ck0i}
-C {devices/lab_pin.sym} 850 -40 0 0 {name=l76 sig_type=std_logic lab=ck90i}
-C {devices/lab_pin.sym} 850 -20 0 0 {name=l77 sig_type=std_logic lab=ck180i}
-C {devices/lab_pin.sym} 850 0 0 0 {name=l78 sig_type=std_logic lab=ck270i}
+C {devices/lab_pin.sym} 850 -60 0 0 {name=l75 sig_type=std_logic lab=ckm0}
+C {devices/lab_pin.sym} 850 -40 0 0 {name=l76 sig_type=std_logic lab=ckm90}
+C {devices/lab_pin.sym} 850 -20 0 0 {name=l77 sig_type=std_logic lab=ckm180}
+C {devices/lab_pin.sym} 850 0 0 0 {name=l78 sig_type=std_logic lab=ckm270}
 C {devices/lab_pin.sym} 1150 -100 0 1 {name=l79 sig_type=std_logic lab=mux_pre_p}
 C {devices/lab_pin.sym} 1150 -80 0 1 {name=l80 sig_type=std_logic lab=mux_pre_n}
 C {devices/lab_pin.sym} 1150 -60 0 1 {name=l81 sig_type=std_logic lab=tail_pre}
@@ -126,10 +116,10 @@ T {pre tap multiplexer} 860 -200 0 0 0.3 0.3 {}
 C {mux4.sym} 1000 300 0 0 {name=xmux_post}
 C {devices/lab_pin.sym} 850 250 0 0 {name=l84 sig_type=std_logic lab=post_p[3:0]}
 C {devices/lab_pin.sym} 850 270 0 0 {name=l85 sig_type=std_logic lab=post_n[3:0]}
-C {devices/lab_pin.sym} 850 290 0 0 {name=l86 sig_type=std_logic lab=ck0i}
-C {devices/lab_pin.sym} 850 310 0 0 {name=l87 sig_type=std_logic lab=ck90i}
-C {devices/lab_pin.sym} 850 330 0 0 {name=l88 sig_type=std_logic lab=ck180i}
-C {devices/lab_pin.sym} 850 350 0 0 {name=l89 sig_type=std_logic lab=ck270i}
+C {devices/lab_pin.sym} 850 290 0 0 {name=l86 sig_type=std_logic lab=ckm0}
+C {devices/lab_pin.sym} 850 310 0 0 {name=l87 sig_type=std_logic lab=ckm90}
+C {devices/lab_pin.sym} 850 330 0 0 {name=l88 sig_type=std_logic lab=ckm180}
+C {devices/lab_pin.sym} 850 350 0 0 {name=l89 sig_type=std_logic lab=ckm270}
 C {devices/lab_pin.sym} 1150 250 0 1 {name=l90 sig_type=std_logic lab=mux_post_p}
 C {devices/lab_pin.sym} 1150 270 0 1 {name=l91 sig_type=std_logic lab=mux_post_n}
 C {devices/lab_pin.sym} 1150 290 0 1 {name=l92 sig_type=std_logic lab=tail_post}
@@ -168,18 +158,6 @@ C {devices/lab_pin.sym} 2050 80 0 1 {name=l119 sig_type=std_logic lab=padn}
 C {devices/lab_pin.sym} 2050 100 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2050 120 0 1 {name=l121 sig_type=std_logic lab=vss}
 T {estimated wire loads} 2300 -860 0 0 0.4 0.4 {}
-C {devices/capa.sym} 2300 -800 0 0 {name=CW1 m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2300 -830 0 0 {name=lw0a lab=ck0i}
-C {devices/lab_pin.sym} 2300 -770 0 0 {name=lw0b lab=vss}
-C {devices/capa.sym} 2420 -800 0 0 {name=CW2 m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2420 -830 0 0 {name=lw1a lab=ck90i}
-C {devices/lab_pin.sym} 2420 -770 0 0 {name=lw1b lab=vss}
-C {devices/capa.sym} 2540 -800 0 0 {name=CW3 m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2540 -830 0 0 {name=lw2a lab=ck180i}
-C {devices/lab_pin.sym} 2540 -770 0 0 {name=lw2b lab=vss}
-C {devices/capa.sym} 2660 -800 0 0 {name=CW4 m=1 value=30f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2660 -830 0 0 {name=lw3a lab=ck270i}
-C {devices/lab_pin.sym} 2660 -770 0 0 {name=lw3b lab=vss}
 C {devices/capa.sym} 2780 -800 0 0 {name=CW5 m=1 value=15f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2780 -830 0 0 {name=lw4a lab=ck500}
 C {devices/lab_pin.sym} 2780 -770 0 0 {name=lw4b lab=vss}

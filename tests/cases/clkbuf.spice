@@ -1,7 +1,7 @@
 * clkbuf stand-in, delay set by the trim code
 .param clkbuf_base=40p clkbuf_unit=3p clkbuf_jump_code=64 clkbuf_jump=0 clkbuf_dead_code=-1
 
-.subckt clkbuf in out trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt clkbuf in out outc trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 * trim code and delay threshold
 Bcode code vss V = 32*(v(trim5) > v(vdd)/2) + 16*(v(trim4) > v(vdd)/2) + 8*(v(trim3) > v(vdd)/2)
 + + 4*(v(trim2) > v(vdd)/2) + 2*(v(trim1) > v(vdd)/2) + (v(trim0) > v(vdd)/2)
@@ -20,7 +20,8 @@ Bfall vss fall I = (1 - v(high))*1m*min(max((0.45 - v(fall))/0.01, 0), 1) - v(hi
 Cfall fall vss 1p
 Rfall fall vss 1g
 
-* output crosses mid-supply when the running integrator reaches the delay
+* outputs cross mid-supply when the running integrator reaches the delay
 Bout out vss V = v(alive)*v(vdd)*(v(high)*min(max((v(rise) - v(delay))/0.01 + 0.5, 0), 1)
 + + (1 - v(high))*(1 - min(max((v(fall) - v(delay))/0.01 + 0.5, 0), 1)))
+Boutc outc vss V = v(out)
 .ends

@@ -1,0 +1,382 @@
+#!/usr/bin/env python3
+"""Transistor deck of the clock path to the pad: W2-W1, branch edge offsets and tap step responses."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 250e-12
+PERIOD = 1e-9
+EDGE_0_100 = 50e-12 / 0.6
+STEP = 2e-12
+MAX_STEP = 10e-12
+
+# Bench CK0 rises at FIRST_EDGE + k ns. CK180 and CK270 start high, so the multiplexers start
+# inside B3 and their tails see no kick at start-up.
+FIRST_EDGE = 0.25e-9
+START_UP = 3e-9
+PART = 2e-9
+STEP_TAIL = 4e-9
+
+# Bench clock edge to the switch gates, 0.18 to 0.28 ns over corners. Lanes change half a
+# period away from their window, so this only needs to be right within about 100 ps.
+CLOCK_INSERTION = 0.2e-9
+
+# End of an alternating run: the last grid point's crossing comes at most this long after its
+# bench CK0 edge.
+PAD_LATENCY = 0.6e-9
+
+# The search for B0's pad crossing starts this long after CK0's rising edge at the switches.
+ANCHOR_AFTER = 90e-12
+
+PATTERNS = ("alternating", "main_step", "post_step", "pre_step")
+TAPS = ("main", "pre", "post")
+PHASES = (0, 90, 180, 270)
+
+# nets that the deck shares with tx_lane, whose wire loads it copies
+LANE_NETS = re.compile(r"^(lane\[\d\]|(main|pre|post)_[pn]\[\d\]|mux_(main|pre|post)_[pn]|pad[pn])$")
+
+
+class ClockPathError(RuntimeError):
+    pass
+
+
+def lane_bits(pattern):
+    """Bits of each tap's lanes before and after the change, lane k first."""
+    static = ([0] * 4, [0] * 4)
+    if pattern == "alternating":
+        return {"main": ([1, 0, 1, 0], [0, 1, 0, 1]), "pre": static, "post": static}
+    stepping = pattern.split("_")[0]
+    return {tap: (([0] * 4, [1] * 4) if tap == stepping else static) for tap in TAPS}
+
+
+def timeline(pattern, tail=STEP_TAIL):
+    """Bench CK0 edge at which the lanes change (the step time) and the end of the run."""
+    change = FIRST_EDGE + START_UP + (PART if pattern == "alternating" else 0.0)
+    if pattern == "alternating":
+        return change, change + PART + PAD_LATENCY + UI
+    return change, change + tail
+
+
+def lane_change_time(change, lane):
+    """Lane k moves 375 ps before its branch window opens at the switches, in the middle of the closed time."""
+    return change + lane * UI - 1.5 * UI + CLOCK_INSERTION
+
+
+def pwl(points):
+    """PWL pairs for levels that change at the given times with 50 ps 20-80 % edges."""
+    pairs = [f"0 {points[0][1]}"]
+    for (_, before), (at, after) in zip(points, points[1:]):
+        pairs.append(f"{at - EDGE_0_100 / 2:.6e} {before} {at + EDGE_0_100 / 2:.6e} {after}")
+    return " ".join(pairs)
+
+
+def wire_loads(top_text):
+    """Estimated wire loads of tx_lane on the nets this deck shares with it."""
+    loads = []
+    for line in top_text.splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].upper().startswith("CW") and words[2] == "vss" and LANE_NETS.match(words[1]):
+            loads.append(f"c_{words[0].lower()} {words[1]} 0 {words[3]}")
+    return loads
+
+
+def codes_for(pattern, pre, post):
+    if pre is None:
+        pre = 15 if pattern == "pre_step" else 0
+    if post is None:
+        post = 31 if pattern == "post_step" else 0
+    if not 0 <= pre <= 15 or not 0 <= post <= 31:
+        raise ClockPathError(f"pre code {pre} or post code {post} out of range")
+    if (pattern == "pre_step" and pre == 0) or (pattern == "post_step" and post == 0):
+        raise ClockPathError(f"{pattern} with its tap code at 0 has no step to measure")
+    return pre, post
+
+
+def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, post, top_text, tail=STEP_TAIL):
+    change, stop = timeline(pattern, tail)
+    quad = quad_ps * 1e-12
+    channel = ROOT / "build/channel/channel.spice"
+    if not channel.exists():
+        raise ClockPathError("build/channel/channel.spice is missing: run make all")
+
+    lines = [f"* spindle-tx clock path to the pad: {pattern}, trim {trim}, quad {quad_ps:+g} ps, pre {pre}, post {post}",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {channel}",
+             "",
+             "* supplies",
+             f"vvdd vdd 0 {vdd}",
+             f"vvbench vbench 0 {vdd}",
+             "",
+             "* clocks through 50 ohm, 50 ps 20-80 % edges, started inside B3"]
+    high = PERIOD / 2 - EDGE_0_100
+    for phase in PHASES:
+        edge = FIRST_EDGE + (phase % 180) / 360 * PERIOD + (quad if phase in (90, 270) else 0.0)
+        low, top = (vdd, 0) if phase >= 180 else (0, vdd)
+        lines.append(f"vck{phase} ck{phase}_src 0 pulse({low} {top} {edge - EDGE_0_100 / 2:.6e} {EDGE_0_100:.6e} "
+                     f"{EDGE_0_100:.6e} {high:.6e} {PERIOD:.6e})")
+        lines.append(f"rck{phase} ck{phase}_src ck{phase} 50")
+
+    # CKLD falls with a CK0 edge at FIRST_EDGE, so div2 takes the release there and runs from 2 ns
+    lines.append(f"vckld ckld_src 0 pulse({vdd} 0 {FIRST_EDGE - EDGE_0_100 / 2:.6e} {EDGE_0_100:.6e} "
+                 f"{EDGE_0_100:.6e} {2 * PERIOD - EDGE_0_100:.6e} {4 * PERIOD:.6e})")
+    lines.append("rckld ckld_src ckld 50")
+    lines.append(f"vrun run_src 0 {vdd}")
+    lines.append("rrun run_src run 50")
+    lines.append("iiref vbench iref_src 100u")
+    lines.append("riref iref_src iref 50")
+    lines.append(f"ven en 0 {vdd}")
+    lines.append("")
+
+    lines.append("* codes from the logic")
+    for bus, code, width in (("trim", trim, 6), ("pre", pre, 4), ("post", post, 5)):
+        for bit in range(width):
+            lines.append(f"v{bus}_{bit} {bus}[{bit}] 0 {vdd if (code >> bit) & 1 else 0}")
+    trim_bus = " ".join(f"trim[{bit}]" for bit in range(5, -1, -1))
+    lines.append("")
+
+    lines.append("* clock level, divider and retimer as in the lane, retimer lanes static")
+    lines.append(f"xclk ck0 ck90 ck180 ck270 {trim_bus} {trim_bus} ckm0 ckm90 ckm180 ckm270 "
+                 "ck0i ck90i ck180i ck270i vdd 0 clkquad")
+    lines.append("xdiv2 ck180i ck270i ckld run ck500 ck500b s250 vdd 0 div2")
+    lines.append("* ser16to8, ser8to4 and wire on the divider outputs")
+    lines.append("cck500 ck500 0 80f")
+    lines.append("cck500b ck500b 0 30f")
+    lines.append("cs250 s250 0 40f")
+    for lane in range(4):
+        lines.append(f"rlane{lane} 0 lane[{lane}] 50")
+    outputs = " ".join(f"rt_{tap}_{side}[{lane}]" for tap in TAPS for side in "pn" for lane in range(3, -1, -1))
+    lines.append(f"xretimer lane[3] lane[2] lane[1] lane[0] ck0i ck90i ck180i ck270i {outputs} vdd 0 retimer")
+    lines.append("* a mux4 data pair and wire on every retimer output")
+    for tap in TAPS:
+        for side in "pn":
+            for lane in range(4):
+                lines.append(f"crt_{tap}_{side}{lane} rt_{tap}_{side}[{lane}] 0 25f")
+    lines.append("")
+
+    lines.append("* multiplexer data from CMOS inverters (the retimer's output stage), driven by the bench")
+    bits = lane_bits(pattern)
+    for tap in TAPS:
+        before, after = bits[tap]
+        for lane in range(4):
+            for side in "pn":
+                # the inverter's input carries the complement of its output
+                points = [(0.0, (1 - before[lane] if side == "p" else before[lane]) * vdd)]
+                if pattern == "alternating" and tap == "main" and lane == 3:
+                    # B3 conducts at the operating point. Both sides of its pair start on, so the
+                    # pad and the channel start at zero and hold no static level into the 1010.
+                    points = [(0.0, 0.0)] + [(lane_change_time(FIRST_EDGE, 3), points[0][1])]
+                points.append((lane_change_time(change, lane), (1 - after[lane] if side == "p" else after[lane]) * vdd))
+                name = f"{tap}_{side}{lane}"
+                lines.append(f"vd_{name} d_{name}_src 0 pwl({pwl(points)})")
+                lines.append(f"rd_{name} d_{name}_src d_{name} 50")
+                node = f"{tap}_{side}[{lane}]"
+                lines.append(f"xdn_{name} {node} d_{name} 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 "
+                             "ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0")
+                lines.append(f"xdp_{name} {node} d_{name} vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5 nf=1 "
+                             "ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0")
+    lines.append("")
+
+    lines.append("* multiplexers, bias, driver and pads")
+    lines.append("xbias iref en tail_main tail_pre tail_post ibias vdd 0 bias")
+    for tap in TAPS:
+        data = " ".join(f"{tap}_{side}[{lane}]" for side in "pn" for lane in range(3, -1, -1))
+        lines.append(f"xmux_{tap} {data} ckm0 ckm90 ckm180 ckm270 mux_{tap}_p mux_{tap}_n tail_{tap} vdd 0 mux4")
+    pre_bus = " ".join(f"pre[{bit}]" for bit in range(3, -1, -1))
+    post_bus = " ".join(f"post[{bit}]" for bit in range(4, -1, -1))
+    lines.append(f"xdriver mux_main_p mux_main_n mux_pre_p mux_pre_n mux_post_p mux_post_n {pre_bus} {post_bus} "
+                 "ibias padp padn vdd 0 driver")
+    lines.append("xpadp padp vdd 0 pad_esd")
+    lines.append("xpadn padn vdd 0 pad_esd")
+    lines.append("* tx_lane's estimated wire loads on the same nets")
+    lines += wire_loads(top_text)
+    lines.append("")
+
+    lines.append("* channel and far-end receiver")
+    lines.append("xchannel padp padn farp farn channel")
+    lines.append("cfarp farp 0 200f")
+    lines.append("cfarn farn 0 200f")
+    lines.append("rterm farp farn 100")
+    lines.append("")
+
+    saved = ["padp", "padn", "farp", "farn", "ck500"] + [f"ckm{phase}" for phase in PHASES]
+    saved += [f"ck{phase}i" for phase in PHASES]
+    # A 10 ps limit moves W2-W1 by 0.05 ps against 2 ps at tt and takes a quarter of the time.
+    lines.append(".option klu")
+    lines.append(".save " + " ".join(saved))
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append(f"tran {STEP:.1e} {stop:.6e} 0 {MAX_STEP:.1e}")
+    lines.append(f"write {raw} " + " ".join(saved))
+    lines.append(".endc")
+    lines.append(".end")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return change, stop
+
+
+def run_ngspice(folder, deck, log):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise ClockPathError(f"ngspice exited with {result.returncode}; see {log}")
+    for pattern in ("Error", "error:", "Timestep too small", "simulation(s) aborted", "Unable to open"):
+        if pattern in text:
+            raise ClockPathError(f"ngspice reported '{pattern}'; see {log}")
+    return cpu
+
+
+def signal(data, node, raw):
+    key = f"v({node})"
+    if key not in data:
+        raise ClockPathError(f"{key} is missing from {raw}")
+    return data[key]
+
+
+def check_divider(t, ck500, vdd, start, stop):
+    """div2 must toggle through the measured part, or the CMOS side is not loaded as in the lane."""
+    edges = measure.crossings(t, ck500, vdd / 2)
+    edges = edges[(edges > start) & (edges < stop)]
+    if edges.size < 2:
+        raise ClockPathError(f"CK500 has {edges.size} edges between {start * 1e9:.2f} and {stop * 1e9:.2f} ns: "
+                             "div2 did not run")
+
+
+def single_step(t, v, change, what):
+    """Level before and after the step, and its one crossing of the midpoint after the change."""
+    before = v[(t > change - PERIOD) & (t < change)]
+    after = v[t > t[-1] - 0.5 * PERIOD]
+    if before.size == 0 or after.size == 0:
+        raise ClockPathError(f"the {what} waveform does not cover the step")
+    low, high = float(before.mean()), float(after.mean())
+    middle = (low + high) / 2
+    edges = measure.crossings(t[t > change - PERIOD], v[t > change - PERIOD], middle)
+    if abs(high - low) < 10e-3 or edges.size != 1:
+        raise ClockPathError(f"the {what} does not step once: {1e3 * (high - low):.1f} mV with {edges.size} crossings")
+    return low, high, float(edges[0])
+
+
+def b0_crossing(t, pad, ckm0, vdd, start):
+    """The pad's zero crossing where B0 opens, found from CK0's rising edge at the switches.
+
+    Through the local clock buffers, the switches, the driver and the pad, the B0 crossing
+    comes 145 to 287 ps after CK0's mid-supply point over the corners, quadrature cases and trim
+    codes run so far, so one UI from ANCHOR_AFTER past the edge holds it and no neighbour.
+    Either direction counts, so a lane whose polarity is inverted still gets its branches
+    named from the clocks.
+    """
+    opens = measure.crossings(t, ckm0, vdd / 2, rising=True)
+    opens = opens[opens > start]
+    if opens.size == 0:
+        raise ValueError("CK0 never rises at the switches after the start-up")
+    first = opens[0] + ANCHOR_AFTER
+    crossing = measure.crossings(t, pad, 0.0)
+    crossing = crossing[(crossing > first) & (crossing < first + UI)]
+    if crossing.size != 1:
+        raise ValueError(f"{crossing.size} pad crossings in the UI around B0 opening, where one is expected")
+    return float(crossing[0])
+
+
+def run(folder, tag, header, netlist, vdd, pattern="alternating", trim=32, quad_ps=0.0, pre=None, post=None,
+        tail=STEP_TAIL):
+    """Write and run one deck in folder; files are named after tag. Returns figures and waveforms."""
+    if pattern not in PATTERNS:
+        raise ClockPathError(f"unknown pattern {pattern!r}; choose from {', '.join(PATTERNS)}")
+    if not 0 <= trim <= 63:
+        raise ClockPathError(f"trim code {trim} out of range")
+    pre, post = codes_for(pattern, pre, post)
+    top = ROOT / "build/netlist/tx_lane.spice"
+    if not top.exists():
+        raise ClockPathError("build/netlist/tx_lane.spice is missing: run make all")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{tag}.sp"
+    raw = f"{tag}.raw"
+    (folder / raw).unlink(missing_ok=True)
+    change, _ = write_deck(deck, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, post, top.read_text(), tail)
+    cpu = run_ngspice(folder, deck, folder / f"{tag}.log")
+
+    try:
+        data = measure.read_raw(folder / raw)
+    except (FileNotFoundError, ValueError) as error:
+        raise ClockPathError(f"no usable waveforms from ngspice: {error}") from None
+    t = data["time"]
+    pad = signal(data, "padp", raw) - signal(data, "padn", raw)
+    far = signal(data, "farp", raw) - signal(data, "farn", raw)
+    start = FIRST_EDGE + START_UP
+    check_divider(t, signal(data, "ck500", raw), vdd, start, t[-1])
+
+    result = {"pattern": pattern, "trim": trim, "quad_ps": quad_ps, "pre": pre, "post": post,
+              "cpu_seconds": cpu, "t": t, "pad": pad, "far": far, "step_time": change, "figures": {}}
+    try:
+        if pattern == "alternating":
+            # The channel holds any static level for many ns, and a few mV of it shift the
+            # crossings by a ps. The balanced start keeps the drift small, and the crossings are
+            # taken about the pad's mid level to remove the rest. 1010 fills grid points 0 to 7
+            # and 0101 points 9 to 16. Point 8 has two zeros in a row, and the lane changes around
+            # it and the ISI after it move a few crossings by 1 to 13 ps, so we read points 0 to 6
+            # and 12 to 16.
+            grid = b0_crossing(t, pad, signal(data, "ckm0", raw), vdd, start)
+            level = measure.mid_level(t, pad, grid, UI, [0, 1, 3])
+            skew = measure.alternating_skew(t, pad - level, grid, UI, [(0, 7), (12, 5)])
+            result["w2_w1_ps"] = 1e12 * skew["w2_w1"]
+            result["offsets_ps"] = {key: 1e12 * value for key, value in skew["offsets"].items()}
+            result["figures"]["w2_w1_ps"] = result["w2_w1_ps"]
+            for (branch, way), value in result["offsets_ps"].items():
+                result["figures"][f"offset_b{branch}_{way}_ps"] = value
+        else:
+            low, high, crossing = single_step(t, pad, change, "pad")
+            result["figures"]["pad_step_mv"] = 1e3 * (high - low)
+            result["figures"]["pad_delay_ps"] = 1e12 * (crossing - change)
+            low, high, _ = single_step(t, far, change, "far end")
+            result["figures"]["far_step_mv"] = 1e3 * (high - low)
+    except ValueError as error:
+        raise ClockPathError(f"{pattern} measurement failed: {error}") from None
+    result["figures"]["cpu_s"] = cpu
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("pattern", choices=PATTERNS)
+    parser.add_argument("--trim", type=int, default=32, choices=range(64), metavar="0..63")
+    parser.add_argument("--quad-ps", type=float, default=float(os.environ.get("SIGNOFF_QUAD_PS", 0)))
+    parser.add_argument("--pre", type=int, choices=range(16), metavar="0..15")
+    parser.add_argument("--post", type=int, choices=range(32), metavar="0..31")
+    parser.add_argument("--tag", default="clockpath")
+    args = parser.parse_args()
+
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    try:
+        if missing:
+            raise ClockPathError("not run by signoff: missing " + ", ".join(missing))
+        result = run(os.environ["SIGNOFF_DIR"], args.tag, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                     float(os.environ["SIGNOFF_VDD"]), args.pattern, args.trim, args.quad_ps, args.pre, args.post)
+    except ClockPathError as error:
+        print(f"clockpath.py: {error}", file=sys.stderr)
+        return 2
+    print(f"deck: {args.pattern}, trim {result['trim']}, quad {result['quad_ps']:+g} ps, "
+          f"pre {result['pre']}, post {result['post']}")
+    for name, value in result["figures"].items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
