@@ -131,6 +131,41 @@ def ladder_sparams(ladder, f):
     return 2 / denominator, (a + b / Z_ODD - c * Z_ODD - d) / denominator
 
 
+def ladder_abcd(ladder, f):
+    """ABCD of one side of the netlist, ladder then T line, as arrays a, b, c, d over f."""
+    f = np.maximum(np.asarray(f, dtype=float), DC_FLOOR)
+    z, y = section(ladder, f)
+
+    # arccosh(1 + zy/2) written as 2 asinh(sqrt(zy/4)), which keeps its precision near DC
+    theta = 2 * SECTIONS * np.arcsinh(np.sqrt(z * y / 4))
+    z_image = np.sqrt(z / y) / np.sqrt(1 + z * y / 4)
+    a = d = np.cosh(theta)
+    b = z_image * np.sinh(theta)
+    c = np.sinh(theta) / z_image
+
+    phase = 2 * np.pi * f * T_LINE_DELAY
+    t_a = t_d = np.cos(phase)
+    t_b = 1j * Z_ODD * np.sin(phase)
+    t_c = 1j * np.sin(phase) / Z_ODD
+    return a * t_a + b * t_c, a * t_b + b * t_d, c * t_a + d * t_c, c * t_b + d * t_d
+
+
+def line_abcd(f):
+    """ABCD of one side of the scikit-rf line, as arrays a, b, c, d over f."""
+    abcd = line(f).a
+    return abcd[:, 0, 0], abcd[:, 0, 1], abcd[:, 1, 0], abcd[:, 1, 1]
+
+
+def differential_abcd(f, ladder=None):
+    """ABCD of the pair in the differential frame (volts p - n, current (ip - in) / 2).
+
+    The sides are uncoupled, so each side's B doubles and C halves. With a ladder, the
+    netlist's own ladder and T line are used, and without one the scikit-rf line.
+    """
+    a, b, c, d = line_abcd(f) if ladder is None else ladder_abcd(ladder, f)
+    return a, 2 * b, c / 2, d
+
+
 def starting_ladder():
     """The line's own loss on Foster sections, with L and C scaled to the ladder's delay."""
     f = np.logspace(np.log10(FIT_BAND[0]), np.log10(FIT_BAND[1]), 200)

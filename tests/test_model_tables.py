@@ -1,0 +1,102 @@
+"""Skew table: W2-W1 against trim code from two anchor runs, its file and its reader."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import tables  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+PS = 1e-12
+SHIFT = 1.1 * PS * (np.arange(64) - 32) + 0.3 * PS
+
+
+@pytest.mark.parametrize("far_code", [0, 63])
+def test_slope_from_the_anchors(far_code):
+    before = 3.0 * PS
+    far = before - 2 * (SHIFT[far_code] - SHIFT[32])
+    assert tables.skew_slope(SHIFT, before, far_code, far) == pytest.approx(-2.0)
+    table = tables.skew_table(SHIFT, before, far_code, far)
+    assert table[32] == pytest.approx(before)
+    assert table[0] == pytest.approx(before + 2 * 1.1 * PS * 32)
+    assert table[63] == pytest.approx(before - 2 * 1.1 * PS * 31)
+
+
+def test_slope_keeps_a_wrong_sign():
+    # a trim on the wrong phase moves W2-W1 the other way, and the table must show it
+    table = tables.skew_table(SHIFT, 0.0, 63, 2 * (SHIFT[63] - SHIFT[32]))
+    assert table[63] > table[32] > table[0]
+
+
+def test_table_file_text(tmp_path):
+    table = tables.skew_table(SHIFT, 3.0 * PS, 63, (3.0 - 2 * 1.1 * 31) * PS)
+    path = tmp_path / "table.txt"
+    tables.write_skew_table(path, table, 0.6e-3 / PS, 0.15e-3, 0.1e-3, 121e-9, "tt_25C_1v80", 0, 0,
+                            "lane.py skew (schematic)")
+    lines = path.read_text().splitlines()
+    assert lines[:7] == ["# skew table, corner tt_25C_1v80, quad_ps 0, sample 0, from lane.py skew (schematic)",
+                         "gain_mv_per_ps 0.600", "offset_mv 0.150", "noise_mv 0.100", "tau_ns 121.0",
+                         "code w2_w1_ps", "0 73.40"]
+    assert lines[-1] == "63 -65.20" and len(lines) == 70
+    assert path.read_text() == (CASES / "model_skew_table.txt").read_text()
+
+
+def test_round_trip(tmp_path):
+    table = np.linspace(40, -40, 64) * PS
+    path = tmp_path / "table.txt"
+    tables.write_skew_table(path, table, 0.52e-3 / PS, -4.5e-3, 1.2e-3, 60e-9, "ff_n40C_1v89", -15, 3,
+                            "lane.py skew (extracted)")
+    read = tables.read_skew_table(path)
+    assert (read.corner, read.quad_ps, read.sample, read.run) == ("ff_n40C_1v89", -15, 3, "lane.py skew (extracted)")
+    assert read.gain == pytest.approx(0.52e-3 / PS)
+    assert (read.offset, read.noise, read.tau) == pytest.approx((-4.5e-3, 1.2e-3, 60e-9))
+    assert read.w2_w1 == pytest.approx(table, abs=0.005 * PS)
+
+
+def test_reads_the_case():
+    read = tables.read_skew_table(CASES / "model_skew_table.txt")
+    assert read.w2_w1[32] == pytest.approx(3.0 * PS) and read.w2_w1[0] == pytest.approx(73.4 * PS)
+
+
+# bad input
+
+@pytest.mark.parametrize("name, message", [
+    ("missing_row", "lines"), ("bad_header", "header"), ("swapped_codes", "should give code 14"),
+    ("nan", "not finite"), ("no_gain", "gain_mv_per_ps"), ("text", "not a number"),
+])
+def test_garbled_tables(name, message):
+    with pytest.raises(ValueError, match=message):
+        tables.read_skew_table(CASES / f"model_skew_table_{name}.txt")
+
+
+def test_missing_table(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        tables.read_skew_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("arguments", [
+    (SHIFT, 0.0, 40, 1e-12),
+    (SHIFT[:63], 0.0, 63, 1e-12),
+    (np.where(np.arange(64) == 5, np.nan, SHIFT), 0.0, 63, 1e-12),
+    (np.zeros(64), 0.0, 63, 1e-12),
+    (SHIFT, "before", 63, 1e-12),
+])
+def test_bad_anchors(arguments):
+    with pytest.raises(ValueError):
+        tables.skew_table(*arguments)
+
+
+@pytest.mark.parametrize("change", [
+    {"w2_w1": np.zeros(63)}, {"corner": "tt 25C"}, {"corner": ""}, {"run": "two\nlines"},
+    {"gain": -0.6e-3 / PS}, {"tau": 0.0}, {"noise": float("inf")}, {"sample": -1},
+])
+def test_bad_table_values(tmp_path, change):
+    values = {"w2_w1": np.zeros(64), "gain": 0.6e-3 / PS, "offset": 0.0, "noise": 0.1e-3, "tau": 100e-9,
+              "corner": "tt_25C_1v80", "quad_ps": 0, "sample": 0, "run": "lane.py skew (schematic)"}
+    values.update(change)
+    with pytest.raises(ValueError):
+        tables.write_skew_table(tmp_path / "table.txt", **values)
