@@ -1,4 +1,4 @@
-"""lane_logic through d_cosim into the transistor output register, tt."""
+"""lane_cosim through d_cosim into the transistor output register, tt."""
 
 import os
 import subprocess
@@ -8,20 +8,34 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "tests/cases/lane_logic_cosim.sp"
-RTL = [ROOT / "rtl" / name for name in ("prbs7.sv", "ser32to16.sv", "lane_logic.sv")]
+DECK = ROOT / "tests/cases/lane_cosim.sp"
+FILE_LIST = ROOT / "rtl/spindle_logic.f"
+WRAPPER = ROOT / "tb/lane_cosim.sv"
 
 VDD = 1.8
 CKLD_PERIOD = 4e-9
 SAMPLE_AFTER_EDGE = 3e-9
 
-# CKLD edge indices (edge k at k * 4 ns) at which outreg launches run and the first half-word
-RUN_LAUNCH_EDGE = 3
-DATA_LAUNCH_EDGE = 5
+# CKLD edges at k * 4 ns with rst_n released at 6 ns. The logic raises bias_en after edge 4,
+# run_d and the trim codes after edge 7, and pre and post one word later, after edge 9.
+# outreg launches run after edge 8 and the first half-word after edge 11, so the divider
+# captures a zero word first.
+BIAS_EDGE = 4
+TRIM_EDGE = 7
+TAP_EDGE = 9
+RUN_LAUNCH_EDGE = 8
+DATA_LAUNCH_EDGE = 11
+LAST_EDGE = 16
 
-# d_cosim keeps going with its outputs at zero when Icarus cannot start, so the log decides
+# Codes given to the wrapper as plusargs in the deck
+LANE_CODES = {"pre": 3, "post": 28, "trim90": 29, "trim270": 35}
+RESET_CODES = {"pre": 0, "post": 0, "trim90": 32, "trim270": 32}
+BUS_WIDTHS = {"pre": 4, "post": 5, "trim90": 6, "trim270": 6}
+
+# d_cosim keeps going with its outputs at zero when Icarus cannot start or stops, so the log
+# decides
 LOG_FAILURES = ("Unable to open", "Cannot open", "mismatched XSPICE/co-simulator", "Error",
-                "error:", "aborted")
+                "error:", "aborted", "FATAL")
 
 
 class CosimError(RuntimeError):
@@ -40,6 +54,14 @@ def half_words(count):
     return [sum(bits[16 * index + bit] << bit for bit in range(16)) for index in range(count)]
 
 
+def columns():
+    names = ["time", "v(ckld)", "v(run)"] + [f"v(hw{bit})" for bit in range(16)] + ["v(bias_en)"]
+    for bus, width in BUS_WIDTHS.items():
+        separator = "_" if bus.startswith("trim") else ""
+        names += [f"v({bus}{separator}{bit})" for bit in range(width)]
+    return names
+
+
 def build(folder, with_logic=True):
     (folder / "build/rtl").mkdir(parents=True, exist_ok=True)
     (folder / "build/netlist").mkdir(parents=True, exist_ok=True)
@@ -48,8 +70,9 @@ def build(folder, with_logic=True):
 
     if with_logic:
         compiled = subprocess.run(
-            ["iverilog", "-g2012", "-s", "lane_logic", "-o", str(folder / "build/rtl/lane_logic.vvp")]
-            + [str(path) for path in RTL], capture_output=True, text=True)
+            ["iverilog", "-g2012", "-s", "lane_cosim", "-o", str(folder / "build/rtl/lane_cosim.vvp"),
+             "-c", str(FILE_LIST), str(WRAPPER)],
+            cwd=ROOT, capture_output=True, text=True)
         if compiled.returncode != 0:
             raise CosimError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
 
@@ -62,11 +85,15 @@ def build(folder, with_logic=True):
         raise CosimError(f"xschem did not netlist outreg:\n{netlisted.stdout}{netlisted.stderr}")
 
 
-def run_deck(folder):
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, capture_output=True,
+def run_deck(folder, deck_text=None):
+    deck = DECK
+    if deck_text is not None:
+        deck = folder / "lane_cosim.sp"
+        deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
                             text=True)
     log = result.stdout + result.stderr
-    (folder / "lane_logic_cosim.log").write_text(log)
+    (folder / "lane_cosim.log").write_text(log)
     if result.returncode != 0:
         raise CosimError(f"ngspice exited with {result.returncode}")
     problems = [line.strip() for line in log.splitlines()
@@ -74,33 +101,46 @@ def run_deck(folder):
     if problems:
         raise CosimError("ngspice run failed:\n" + "\n".join(problems))
 
-    table = folder / "lane_logic_cosim.txt"
+    table = folder / "lane_cosim.txt"
     if not table.exists():
         raise CosimError("ngspice wrote no waveform table")
     with open(table) as handle:
         names = handle.readline().split()
-    expected = ["time", "v(ckld)", "v(run)"] + [f"v(hw{bit})" for bit in range(16)]
-    if names != expected:
+    if names != columns():
         raise CosimError(f"unexpected columns in the waveform table: {names}")
     return np.loadtxt(table, skiprows=1)
 
 
+def levels_at(data, when, first, count, names):
+    time = data[:, 0]
+    if when > time[-1]:
+        raise CosimError(f"waveform ends at {time[-1] * 1e9:.1f} ns, before {when * 1e9:.1f} ns")
+    levels = [np.interp(when, time, data[:, column]) for column in range(first, first + count)]
+    for name, level in zip(names, levels):
+        if 0.2 * VDD < level < 0.8 * VDD:
+            raise CosimError(f"{name} is at {level:.2f} V at {when * 1e9:.1f} ns")
+    return [int(level > VDD / 2) for level in levels]
+
+
 def decode(data, edges):
     """Run bit and hw word after each CKLD edge, read 3 ns after it at full swing."""
-    time = data[:, 0]
     words = []
+    names = ["run"] + [f"hw[{bit}]" for bit in range(16)]
     for edge in edges:
-        when = edge * CKLD_PERIOD + SAMPLE_AFTER_EDGE
-        if when > time[-1]:
-            raise CosimError(f"waveform ends at {time[-1] * 1e9:.1f} ns, before edge {edge} settles")
-        levels = [np.interp(when, time, data[:, column]) for column in range(2, 19)]
-        for name, level in zip(["run"] + [f"hw[{bit}]" for bit in range(16)], levels):
-            if 0.2 * VDD < level < 0.8 * VDD:
-                raise CosimError(f"{name} is at {level:.2f} V at {when * 1e9:.1f} ns")
-        run = int(levels[0] > VDD / 2)
-        word = sum(int(level > VDD / 2) << bit for bit, level in enumerate(levels[1:]))
-        words.append((run, word))
+        bits = levels_at(data, edge * CKLD_PERIOD + SAMPLE_AFTER_EDGE, 2, 17, names)
+        words.append((bits[0], sum(bit << index for index, bit in enumerate(bits[1:]))))
     return words
+
+
+def codes(data, when):
+    """bias_en and the four code buses from the logic at one instant."""
+    values = {"bias_en": levels_at(data, when, 19, 1, ["bias_en"])[0]}
+    column = 20
+    for bus, width in BUS_WIDTHS.items():
+        bits = levels_at(data, when, column, width, [f"{bus}[{bit}]" for bit in range(width)])
+        values[bus] = sum(bit << index for index, bit in enumerate(bits))
+        column += width
+    return values
 
 
 def first_rise(data, column):
@@ -120,9 +160,9 @@ def waveforms(tmp_path_factory):
 
 
 def test_prbs_half_words_leave_the_flops_in_order(waveforms):
-    edges = range(1, 13)
+    edges = range(1, LAST_EDGE + 1)
     words = decode(waveforms, edges)
-    expected = half_words(13 - DATA_LAUNCH_EDGE)
+    expected = half_words(LAST_EDGE + 1 - DATA_LAUNCH_EDGE)
     for edge, (run, word) in zip(edges, words):
         assert run == int(edge >= RUN_LAUNCH_EDGE), f"run wrong after edge {edge}"
         want = expected[edge - DATA_LAUNCH_EDGE] if edge >= DATA_LAUNCH_EDGE else 0
@@ -137,21 +177,52 @@ def test_launch_edges(waveforms):
     assert 0.1e-9 < data_rise - DATA_LAUNCH_EDGE * CKLD_PERIOD < 1e-9
 
 
+def test_bias_and_codes_follow_the_bring_up(waveforms):
+    bias_rise = first_rise(waveforms, 19)
+    assert 0.3e-9 < bias_rise - BIAS_EDGE * CKLD_PERIOD < 0.8e-9
+    before = codes(waveforms, TRIM_EDGE * CKLD_PERIOD - 0.5e-9)
+    trims = codes(waveforms, TRIM_EDGE * CKLD_PERIOD + 1.5e-9)
+    after = codes(waveforms, TAP_EDGE * CKLD_PERIOD + 1.5e-9)
+    assert before == {"bias_en": 1, **RESET_CODES}
+    assert trims == {"bias_en": 1, **RESET_CODES, "trim90": LANE_CODES["trim90"], "trim270": LANE_CODES["trim270"]}
+    assert after == {"bias_en": 1, **LANE_CODES}
+
+
+def short_deck(text):
+    assert "tran 5p 68n" in text
+    return text.replace("tran 5p 68n", "tran 5p 2n")
+
+
 def test_missing_logic_fails_clearly(tmp_path):
     build(tmp_path, with_logic=False)
-    with pytest.raises(CosimError, match="lane_logic.vvp"):
-        run_deck(tmp_path)
+    with pytest.raises(CosimError, match="lane_cosim.vvp"):
+        run_deck(tmp_path, short_deck(DECK.read_text()))
 
 
-def synthetic(words, runs, stop=52e-9, step=0.1e-9):
+def test_missing_code_fails_clearly(tmp_path):
+    build(tmp_path)
+    text = DECK.read_text()
+    assert '"+post=28"' in text
+    with pytest.raises(CosimError, match=r"\+post=N is missing"):
+        run_deck(tmp_path, short_deck(text.replace(' "+post=28"', "")))
+
+
+def synthetic(words, runs, bus_values=None, stop=52e-9, step=0.1e-9):
     time = np.arange(0.0, stop, step)
-    data = np.zeros((len(time), 19))
+    data = np.zeros((len(time), len(columns())))
     data[:, 0] = time
     for edge, (word, run) in enumerate(zip(words, runs)):
         window = (time >= edge * CKLD_PERIOD + 0.5e-9) & (time < (edge + 1) * CKLD_PERIOD + 0.5e-9)
         data[window, 2] = VDD * run
         for bit in range(16):
             data[window, 3 + bit] = VDD * ((word >> bit) & 1)
+    if bus_values is not None:
+        data[:, 19] = VDD * bus_values["bias_en"]
+        column = 20
+        for bus, width in BUS_WIDTHS.items():
+            for bit in range(width):
+                data[:, column + bit] = VDD * ((bus_values[bus] >> bit) & 1)
+            column += width
     return data
 
 
@@ -160,6 +231,13 @@ def test_decode_known_answer():
     data = synthetic(words, [0, 0, 1, 1, 1])
     assert decode(data, range(5)) == [(0, 0), (0, 0x0001), (1, 0x8000), (1, 0x207F), (1, 0x8A18)]
     assert half_words(2) == [0x207F, 0x8A18]
+
+
+def test_codes_known_answer():
+    # unequal codes on every bus, so a swapped bus or bit order shows
+    values = {"bias_en": 1, "pre": 0b0011, "post": 0b10110, "trim90": 0b000101, "trim270": 0b110000}
+    data = synthetic([0] * 4, [0] * 4, values)
+    assert codes(data, 5e-9) == values
 
 
 def test_decode_refuses_mid_swing_and_short_waveforms():

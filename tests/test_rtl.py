@@ -1,66 +1,217 @@
-"""Icarus bench of prbs7, ser32to16 and hw_reg."""
+"""Icarus benches of spindle_logic: the logic bench, the reset test and the skew-loop harness."""
 
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "tb/tb_ser32to16.sv"
-SOURCES = {name: ROOT / "rtl" / name for name in ("prbs7.sv", "ser32to16.sv", "hw_reg.sv")}
-CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+RUNNER = "tb/run_logic_bench.sh"
+FILE_LIST = ROOT / "rtl/spindle_logic.f"
+TABLES = "tests/cases/logic_synthetic"
+PATCH = ROOT / "tests/faults/cal_single_pass.patch"
+FIGURES = ("failures", "cases", "reset_unknown_bits")
+LOOP_FIGURES = ("c1", "c2", "code", "flag", "timeout", "decisions")
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def run_bench(folder, sources):
-    vvp = folder / "tb_ser32to16.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(BENCH)]
-                              + [str(path) for path in sources], capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
-    result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
-    closing = CLOSING.findall(result.stdout)
-    if len(closing) != 1:
-        raise BenchError(f"no closing line from the bench:\n{result.stdout}{result.stderr}")
-    passed, failed = (int(count) for count in closing[0])
-    return result.returncode, passed, failed, result.stdout
+def figures(output, names):
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
+        if len(values) != 1:
+            raise BenchError(f"'{name} = N' printed {len(values)} times:\n{output}")
+        found[name] = int(values[0])
+    return found
+
+
+def run_bench(root, work, tables=TABLES):
+    result = subprocess.run(["bash", str(root / RUNNER), tables], capture_output=True, text=True,
+                            env={"PATH": "/usr/local/bin:/usr/bin:/bin", "SIGNOFF_DIR": str(work)})
+    return result.returncode, result.stdout + result.stderr
+
+
+def copy_project(folder):
+    for part in ("rtl", "tb", TABLES):
+        shutil.copytree(ROOT / part, folder / part)
+    return folder
 
 
 def test_bench_passes(tmp_path):
-    code, passed, failed, output = run_bench(tmp_path, SOURCES.values())
-    assert (code, failed) == (0, 0), output
-    # 40 PRBS half-words (640 bits) and 40 bench half-words in each of two runs
-    assert passed >= 300
+    code, output = run_bench(ROOT, tmp_path)
+    assert code == 0, output
+    found = figures(output, FIGURES)
+    assert found["failures"] == 0, output
+    assert found["reset_unknown_bits"] == 0, output
+    assert found["cases"] >= 30
 
 
-# Each entry plants one slip in a copy of a source file
+# Each entry plants one slip in a copy: file, text, replacement, and how many to replace
 PLANTED = {
-    "capture on the falling word_clk edge": ("ser32to16.sv", "if (!word_clk)", "if (word_clk)"),
-    "halves swapped": ("ser32to16.sv", "word_clk ? held[15:0] : held[31:16]",
-                       "word_clk ? held[31:16] : held[15:0]"),
-    "high half read from the live word": ("ser32to16.sv", ": held[31:16]", ": word[31:16]"),
-    "x^7 + x^5 + 1": ("prbs7.sv", "bits[i - 6] ^ bits[i - 7]", "bits[i - 5] ^ bits[i - 7]"),
-    "seed not all ones": ("prbs7.sv", "state <= '1;", "state <= 7'h7e;"),
-    "word_clk left out of reset": ("ser32to16.sv", "word_clk <= 1'b0;", ""),
+    "comparator sense inverted": ("rtl/skew_cal.sv", "complement ? !cmp_out : cmp_out",
+                                  "complement ? cmp_out : !cmp_out", 1),
+    "pattern wait of 8 tau": ("rtl/skew_cal.sv", " + {4'b0000, settle[11:2]}", "", 1),
+    "mean rounded down": ("rtl/skew_cal.sv", "{1'b0, second} + 7'd1;", "{1'b0, second};", 1),
+    "trim270 held during calibration": ("rtl/bringup_seq.sv",
+                                        "state == CALIBRATE ? cal_trim : trim270_held",
+                                        "trim270_held", 1),
+    "FFE on during calibration": ("rtl/bringup_seq.sv", "cal_start <= 1'b1;",
+                                  "cal_start <= 1'b1;\n              pre <= code_pre;", 1),
+    "watchdog one cycle late": ("rtl/bringup_seq.sv", "watch >= watchdog", "watch > watchdog", 1),
+    "flagged code loaded": ("rtl/bringup_seq.sv",
+                            "if (cal_failed) begin\n              state <= SAFE;",
+                            "if (cal_failed) begin\n              trim90_held <= cal_code;\n"
+                            "              state <= SAFE;", 1),
+    "capture on the falling word_clk edge": ("rtl/ser32to16.sv", "if (!word_clk)",
+                                             "if (word_clk)", 1),
+    "halves swapped": ("rtl/ser32to16.sv", "word_clk ? held[15:0] : held[31:16]",
+                       "word_clk ? held[31:16] : held[15:0]", 1),
+    "PRBS31 tap at x^27": ("rtl/prbs_gen.sv", "bits[i - 28 +: 28]", "bits[i - 27 +: 28]", 1),
+    "PRBS7 seed not all ones": ("rtl/prbs_gen.sv", "state7  <= '1;", "state7  <= 7'h7e;", 2),
+    "run_d left out of reset": ("rtl/bringup_seq.sv", "      run_d        <= 1'b0;\n", "", 1),
 }
 
 
 @pytest.mark.parametrize("slip", PLANTED)
 def test_bench_catches(tmp_path, slip):
-    name, old, new = PLANTED[slip]
-    text = SOURCES[name].read_text()
-    assert old in text
-    planted = tmp_path / name
-    planted.write_text(f"// deliberate test bug: {slip}\n" + text.replace(old, new, 1))
-    sources = [planted if key == name else path for key, path in SOURCES.items()]
-    code, passed, failed, _ = run_bench(tmp_path, sources)
-    assert code != 0 and failed > 0
+    name, old, new, count = PLANTED[slip]
+    root = copy_project(tmp_path / "project")
+    path = root / name
+    text = path.read_text()
+    assert text.count(old) == count
+    path.write_text(f"// deliberate test bug: {slip}\n" + text.replace(old, new))
+    code, output = run_bench(root, tmp_path / "work")
+    assert code == 0, output
+    found = figures(output, FIGURES)
+    assert found["failures"] > 0 or found["reset_unknown_bits"] > 0, output
+
+
+def test_fault_patch_fails_the_offset_case(tmp_path):
+    root = copy_project(tmp_path / "project")
+    patched = subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=root, capture_output=True,
+                             text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    assert PATCH.read_text().startswith("deliberate test bug")
+    code, output = run_bench(root, tmp_path / "work")
+    assert code == 0, output
+    assert figures(output, FIGURES)["failures"] > 0
+    assert re.search(r"^FAIL R3 offset \+4\.5 mV.*not within one code of the offset-free null",
+                     output, re.MULTILINE), output
 
 
 def test_missing_source_fails(tmp_path):
-    with pytest.raises(BenchError, match="iverilog failed"):
-        run_bench(tmp_path, [SOURCES["prbs7.sv"], SOURCES["ser32to16.sv"]])
+    root = copy_project(tmp_path / "project")
+    (root / "rtl/skew_cal.sv").unlink()
+    code, output = run_bench(root, tmp_path / "work")
+    assert code != 0
+    assert "tb_logic did not compile" in output
+
+
+def test_missing_table_fails(tmp_path):
+    (tmp_path / "empty").mkdir()
+    code, output = run_bench(ROOT, tmp_path / "work", str(tmp_path / "empty"))
+    assert code != 0
+    assert "skew_table_tt_25C_1v80.csv cannot be opened" in output
+    assert not re.search(r"^failures = ", output, re.MULTILINE)
+
+
+# Skew-loop harness
+@pytest.fixture(scope="module")
+def skew_loop(tmp_path_factory):
+    vvp = tmp_path_factory.mktemp("skew_loop") / "skew_loop.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "skew_loop", "-o", str(vvp),
+                               "-c", str(FILE_LIST), "tb/skew_detector.sv", "tb/skew_loop.sv"],
+                              cwd=ROOT, capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
+    return vvp
+
+
+def run_loop(vvp, *arguments):
+    result = subprocess.run(["vvp", "-n", str(vvp), *arguments], cwd=ROOT, capture_output=True,
+                            text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def loop_figures(vvp, *arguments):
+    code, output = run_loop(vvp, *arguments)
+    assert code == 0, output
+    return figures(output, LOOP_FIGURES)
+
+
+def table(corner):
+    return f"+table={TABLES}/skew_table_{corner}.csv"
+
+
+def test_loop_known_answers(skew_loop):
+    # tt: W2-W1 = 1.2 - 2.2 (code - 32) ps, null at 32.55, and +15 ps of quadrature moves it
+    # 30 / 2.2 = 13.6 codes down
+    nominal = loop_figures(skew_loop, table("tt_25C_1v80"))
+    assert nominal == {"c1": 32, "c2": 32, "code": 32, "flag": 0, "timeout": 0, "decisions": 12}
+    late = loop_figures(skew_loop, table("tt_25C_1v80"), "+quad_ps=15")
+    early = loop_figures(skew_loop, table("tt_25C_1v80"), "+quad_ps=-15")
+    assert 18 <= late["code"] <= 19
+    assert 46 <= early["code"] <= 47
+
+
+def test_loop_offset_in_both_signs(skew_loop):
+    # ff with +15 ps: null at 15.76; 4.5 mV moves each pass about 5 codes, in opposite directions
+    plus = loop_figures(skew_loop, table("ff_n40C_1v89"), "+quad_ps=15", "+offset_mv=4.5")
+    minus = loop_figures(skew_loop, table("ff_n40C_1v89"), "+quad_ps=15", "+offset_mv=-4.5")
+    assert plus["c2"] - plus["c1"] >= 8 and minus["c1"] - minus["c2"] >= 8
+    assert 15 <= plus["code"] <= 16 and 15 <= minus["code"] <= 16
+    assert plus["flag"] == 0 and minus["flag"] == 0
+
+
+def test_loop_stuck_comparator(skew_loop):
+    high = loop_figures(skew_loop, table("tt_25C_1v80"), "+stuck=high")
+    low = loop_figures(skew_loop, table("tt_25C_1v80"), "+stuck=low")
+    assert (high["c1"], high["c2"], high["code"], high["flag"]) == (0, 63, 32, 1)
+    assert (low["c1"], low["c2"], low["code"], low["flag"]) == (63, 0, 32, 1)
+
+
+def garble(tmp_path, edit):
+    lines = (ROOT / TABLES / "skew_table_tt_25C_1v80.csv").read_text().splitlines()
+    path = tmp_path / "garbled.csv"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return f"+table={path}"
+
+
+GARBLED = {
+    "63 codes": (lambda lines: lines[:-1], "63 codes, 64 needed"),
+    "extra field": (lambda lines: lines[:10] + [lines[10] + " 1.0"] + lines[11:],
+                    "expected a code and W2-W1"),
+    "codes out of order": (lambda lines: lines[:10] + [lines[11], lines[10]] + lines[12:],
+                           "code 5 where 4 was due"),
+    "no gain": (lambda lines: [line for line in lines if not line.startswith("gain")],
+                "are all needed"),
+    "no header comment": (lambda lines: lines[1:], "first line must be a # line"),
+    "number as text": (lambda lines: [line.replace("tau_ns 120.0", "tau_ns slow") for line in lines],
+                       "expected a name and one number"),
+    "unknown name": (lambda lines: lines[:2] + ["slope_ps 2.2"] + lines[2:], "unknown name slope_ps"),
+    "no column header": (lambda lines: [line for line in lines if not line.startswith("code")],
+                         "unknown name 0 (rows follow a 'code w2_w1_ps' line)"),
+}
+
+
+@pytest.mark.parametrize("garbling", GARBLED)
+def test_loop_refuses_garbled_table(skew_loop, tmp_path, garbling):
+    edit, message = GARBLED[garbling]
+    code, output = run_loop(skew_loop, garble(tmp_path, edit))
+    assert code != 0
+    assert "ERROR: skew table" in output and message in output, output
+    assert "code = " not in output
+
+
+def test_loop_refuses_missing_inputs(skew_loop, tmp_path):
+    code, output = run_loop(skew_loop, f"+table={tmp_path / 'none.csv'}")
+    assert code != 0 and "cannot be opened" in output
+    code, output = run_loop(skew_loop)
+    assert code != 0 and "+table=PATH is missing" in output
+    code, output = run_loop(skew_loop, table("tt_25C_1v80"), "+quad_ps=fifteen")
+    assert code != 0 and "is not a number" in output

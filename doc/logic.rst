@@ -1,0 +1,399 @@
+The logic
+=========
+
+``spindle_logic`` is the synthesised logic in front of the lane. It runs on the one clock CKLD
+(250 MHz), cuts the user's 32-bit word or a PRBS into half-words for the lane's output
+register, and brings the analog side up: bias enable, divider release, skew calibration of the
+CK90/CK270 trim, and the FFE codes. The host talks to it through a small register block.
+``rst_n`` is asserted asynchronously and released through a two-flop synchroniser, so the
+logic acts from the second CKLD edge after the release.
+
+The sources are listed in ``rtl/spindle_logic.f`` in compile order (the package first).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Module
+     - File
+     - Function
+   * - spindle_logic
+     - rtl/spindle_logic.sv
+     - top, reset synchroniser, word mux and the override of the codes
+   * - tap_regs
+     - rtl/tap_regs.sv
+     - register block
+   * - bringup_seq
+     - rtl/bringup_seq.sv
+     - bring-up sequence and watchdog
+   * - skew_cal
+     - rtl/skew_cal.sv
+     - successive approximation of the trim code on 1010 and 0101
+   * - prbs_gen
+     - rtl/prbs_gen.sv
+     - PRBS7, PRBS31 and the two calibration patterns, 32 bits a word
+   * - ser32to16
+     - rtl/ser32to16.sv
+     - word to half-words, and ``word_clk``
+   * - spindle_pkg
+     - rtl/spindle_pkg.sv
+     - addresses, codes and reset values
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Port
+     - Dir
+     - Meaning
+   * - ckld, rst_n
+     - in
+     - clock and reset
+   * - word[31:0]
+     - in
+     - user word, taken whole on the CKLD edge at which ``word_clk`` rises
+   * - word_clk
+     - out
+     - CKLD divided by two, the clock on which the user launches words
+   * - hw_d[15:0], run_d
+     - out
+     - half-word (bit 0 leaves first) and divider release, into the lane's output register
+   * - bias_en
+     - out
+     - bias enable
+   * - pre[3:0], post[4:0]
+     - out
+     - FFE codes to the driver
+   * - trim90[5:0], trim270[5:0]
+     - out
+     - trim codes of the CK90 and CK270 buffers (mid code 32)
+   * - cmp_clk, cmp_out
+     - out, in
+     - one detector decision per ``cmp_clk`` pulse
+   * - reg_addr[2:0], reg_wdata[31:0], reg_we, reg_rdata[31:0]
+     - in, in, in, out
+     - register port. A write lands on the CKLD edge with ``reg_we`` high, and reads are
+       combinational.
+   * - status[5:0]
+     - out
+     - {cmp_stuck, timeout[2:0], out_of_range, done}, the same bits as STATUS
+
+Bring-up
+--------
+
+Writing CONTROL with ``start`` set starts the bring-up. It runs once after each reset, and
+a start in any other state is ignored. With calibration the steps are:
+
+1. ``bias_en`` rises and the logic waits the bias settle.
+2. ``run_d`` rises. FFE stays off (pre = post = 0) and the half-words stay at zero.
+3. skew_cal runs and the averaged code goes to both trim outputs.
+4. pre and post are loaded from CODES and data mode starts (PRBS7, PRBS31 or the user's word,
+   as CONTROL selects). ``done`` is set.
+
+With ``skip_cal`` the bias wait is followed at once by ``run_d`` together with the trim codes
+from CODES. pre and post are loaded one word later and data mode starts with them. This is the
+lane's path, with codes found on the model.
+
+A data source only starts at an edge after which ``ser32to16`` captures a word. Data mode
+starts one word after ``run_d``, so the divider captures a zero word first and flushes the
+serialiser chain's power-up state, and the pad is low before the first data bit (the latency
+is measured on that bit's crossing).
+
+With the reset values (bias settle 100, detector settle 300) a bring-up with calibration
+takes about 3900 CKLD cycles (15.6 us), almost all of it in the detector waits.
+
+Skew calibration
+----------------
+
+The detector averages the pad and its comparator says whether the mean of (p - n) is
+positive. On 1010 (ones in B0 and B2, bit 0 of each half-word is 1) a high ``cmp_out`` means
+the W1 bits are wider than the W2 bits, so W2-W1 is negative and the trial code is too high.
+W2-W1 falls as the code rises (about 2.2 ps a code at tt, 3 at ss and 1.7 at ff).
+
+skew_cal sends 1010 and finds the trim code by successive approximation from the MSB, with
+trim90 and trim270 moved together. Each trial bit is kept unless the comparator says the code
+is too high. The result is c1. It then sends 0101, inverts each decision and finds c2. The
+comparator offset shifts c1 and c2 by the same amount in opposite directions, so we load
+(c1 + c2 + 1) / 2. For example, at ff with +15 ps of quadrature error and a 4.5 mV offset, c1
+and c2 land about 5 codes either side of the null (10 and 20 for a null at 15.8), and the
+loaded code is 15.
+
+Every decision waits the detector settle (SETTLE, counted in CKLD cycles) after a code
+change. The first decision of each pass also follows a pattern change, so it waits 1.25 times
+the settle plus 4 cycles. With the settle set to 8 tau this is 10 tau of the pattern at the
+pad, the 4 cycles covering the capture and the output register. ``cmp_clk`` is high for one
+cycle and ``cmp_out`` is read one cycle after the pulse ends.
+
+A pass that ends at 0 or 63 is clipped, not failed. The calibration is flagged out of range
+when the averaged code lies within ``margin`` of 0 or 63, or when ``|c1 - c2|`` exceeds
+``limit``. When c1 and c2 sit at opposite ends (0 and 63) the comparator did not change its
+mind once in twelve decisions, and ``cmp_stuck`` is set as well. A flagged or stuck
+calibration ends in the safe state.
+
+The reset value of ``limit`` is 20. A 4.5 mV offset (three times the 1.5 mV ceiling) at the
+smallest trim reach of 22 ps over 32 codes (1.375 ps a code of W2-W1) and a gain of
+0.52 mV/ps gives ``|c1 - c2|`` of about 2 x 4.5 / (0.52 x 1.375) + 2 = 15.
+
+Watchdog and safe state
+-----------------------
+
+Every wait (the bias settle, the pattern wait and each detector settle) runs under the
+watchdog in CAL, which restarts at each wait. A wait longer than the watchdog ends the
+bring-up in the safe state with a time-out code. The wait itself never depends on an
+analog handshake, so in practice the watchdog trips when the settle registers are set beyond
+it. Its reset value of 1000 cycles covers the 379-cycle pattern wait at the reset settle.
+
+In the safe state FFE is off, both trims are at 32, the half-words are zero, ``cmp_clk``
+stays low and ``done`` is set. ``bias_en`` and ``run_d`` keep their values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Time-out
+     - Wait that ran past the watchdog
+   * - 0
+     - none
+   * - 1
+     - bias settle
+   * - 2
+     - detector (pattern wait or decision settle)
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 18 12 50
+
+   * - Addr
+     - Name
+     - Field
+     - Reset
+     - Meaning
+   * - 0
+     - CONTROL
+     - [0] start
+     - 0
+     - write 1 to start the bring-up, reads as 0
+   * -
+     -
+     - [1] skip_cal
+     - 0
+     - bring-up without calibration, codes from CODES
+   * -
+     -
+     - [3:2] data_mode
+     - 0
+     - 0 PRBS7, 1 PRBS31, 2 user word, 3 zeros
+   * -
+     -
+     - [4] override
+     - 0
+     - drive pre, post, trim90 and trim270 straight from CODES
+   * - 1
+     - CODES
+     - [3:0] pre
+     - 0
+     - FFE pre code, loaded after calibration
+   * -
+     -
+     - [8:4] post
+     - 0
+     - FFE post code, loaded after calibration
+   * -
+     -
+     - [14:9] trim90
+     - 32
+     - trim code, used with skip_cal or override
+   * -
+     -
+     - [20:15] trim270
+     - 32
+     - trim code, used with skip_cal or override
+   * - 2
+     - SETTLE
+     - [11:0] bias
+     - 100
+     - bias settle in CKLD cycles (400 ns)
+   * -
+     -
+     - [23:12] detector
+     - 300
+     - detector settle in CKLD cycles, 8 tau of the slowest detector (tau about 120 ns)
+   * - 3
+     - CAL
+     - [5:0] margin
+     - 2
+     - flag when the averaged code is within this of 0 or 63
+   * -
+     -
+     - [11:6] limit
+     - 20
+     - flag when \|c1 - c2\| is larger
+   * -
+     -
+     - [27:12] watchdog
+     - 1000
+     - longest allowed wait in CKLD cycles
+   * - 4
+     - STATUS
+     - [0] done
+     - 0
+     - bring-up finished, in data mode or in the safe state
+   * -
+     -
+     - [1] out_of_range
+     - 0
+     - calibration flagged
+   * -
+     -
+     - [4:2] timeout
+     - 0
+     - time-out code
+   * -
+     -
+     - [10:5] c1, [16:11] c2
+     - 0
+     - results of the two passes
+   * -
+     -
+     - [22:17] code
+     - 32
+     - trim code on trim90 (32 in the safe state)
+   * -
+     -
+     - [23] cmp_stuck
+     - 0
+     - c1 and c2 at opposite ends
+
+SETTLE and CAL are read while a wait runs, so a new value acts on the wait in progress.
+STATUS is read-only, addresses 5 to 7 read as zero.
+
+The lane's co-simulation
+------------------------
+
+In the transistor lane the logic runs in Icarus through ngspice's d_cosim. ``tb/lane_cosim.sv``
+wraps ``spindle_logic`` with a small host and is built into ``build/rtl/lane_cosim.vvp`` by
+``make rtl``. The codes come as plusargs in ``sim_args``, all four required, for example::
+
+   .model logic_model d_cosim simulation="ivlng" sim_args=["build/rtl/lane_cosim.vvp" "+pre=0" "+post=28" "+trim90=32" "+trim270=32"] delay=0.45n
+
+The wrapper has one input vector ``{ckld, rst_n}`` and two output vectors, ``{hw_d[15:0],
+run_d}`` and ``{bias_en, pre[3:0], post[4:0], trim90[5:0], trim270[5:0]}``. The XSPICE output
+list takes them in that order, each MSB first, 39 nodes in all. Two vectors are needed because
+d_cosim hangs at the first time step on an Icarus port wider than 32 bits. A missing or
+out-of-range code stops Icarus with a ``FATAL`` line, while ngspice itself still exits 0.
+
+After the reset the host writes CONTROL (start, skip_cal, PRBS7), SETTLE (1 and 1) and CODES
+on three consecutive edges. CONTROL goes first so that the bias starts two cycles earlier. The
+bias wait ends as soon as the short SETTLE lands. With ``rst_n`` released at 2 ns and CKLD
+rising at k x 4 ns, as in the lane bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - CKLD edge
+     - Time (ns)
+     - Event
+   * - 1, 2
+     - 4, 8
+     - reset synchroniser
+   * - 3
+     - 12
+     - CONTROL written, ``bias_en`` rises
+   * - 4, 5
+     - 16, 20
+     - SETTLE and CODES written
+   * - 6
+     - 24
+     - ``run_d`` rises and trim90 and trim270 take the given codes
+   * - 7
+     - 28
+     - the output register launches ``run``, and the divider starts
+   * - 8
+     - 32
+     - pre and post take the given codes
+   * - 9
+     - 36
+     - the first PRBS7 half-word (0x207f) is in ``hw_d``
+   * - 10
+     - 40
+     - the output register launches the first PRBS7 half-word
+
+Verification
+------------
+
+``tb/run_logic_bench.sh`` (the ``logic`` bench, also ``make logic-bench``) compiles and runs
+the logic bench ``tb/tb_logic.sv`` and the reset test ``tb/tb_reset.sv``, and prints
+``failures``, ``cases`` and ``reset_unknown_bits``. It reads the model's tables
+``tests/cases/skew_table_<corner>.csv`` for tt_25C_1v80, ss_105C_1v71 and ff_n40C_1v89, or
+those in a folder given as its argument, and stops with an error when one is missing.
+``tests/cases/logic_synthetic`` holds linear tables for the Python tests.
+
+The detector model in ``tb/skew_detector.sv`` takes the half-word that the output register
+launches and the trim code, and forms the mean pad voltage gain x sum over bits of
+(2 b - 1) w / 8, with w = 250 - d/2 ps for the even bits (W1) and 250 + d/2 ps for the odd
+bits, d being W2-W1 of the code. It follows that voltage with a first-order lag of the table's
+tau, one step a CKLD cycle. At each ``cmp_clk`` pulse the latch decides on
+(v + offset + noise) > 0 with Gaussian noise from a fixed seed. The model also counts
+decisions made before 8 tau of a code change or 10 tau of a pattern change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Expected
+   * - calibration at each corner, quadrature 0, +15 and -15 ps
+     - no flag, loaded code within one code of the table's null, 12 decisions, none early, FFE
+       off during decisions and loaded after, trim90 = trim270, PRBS7 after
+   * - R3 at ff, +15 ps, offset +4.5 and -4.5 mV
+     - as above, with the null taken without offset (one pass alone is about 5 codes off)
+   * - R3 on the ff table scaled to 22 ps of reach
+     - as above (one pass alone is about 6 codes off)
+   * - table shifted by +80 and -80 ps
+     - flag, safe state, done within the cycle limit
+   * - comparator stuck high and low
+     - flag and ``cmp_stuck``, c1 and c2 at opposite ends, safe state
+   * - detector wait of 1 tau
+     - early decisions seen and a wrong or flagged code
+   * - watchdog 20 on bias waits of 30 and 20
+     - time-out 1 after 21 cycles and safe state, then no time-out at the boundary
+   * - watchdog below the pattern wait
+     - time-out 2, no decision, safe state
+   * - skip_cal bring-up, lane_cosim timeline
+     - the edges of the table above, codes from CODES, no comparator clock
+   * - PRBS7 (five periods) and PRBS31
+     - against serial references, 40 half-words each
+   * - 32:16 order with ``word_clk``
+     - user words changed just after the edge where ``word_clk`` falls, halves in order
+       after the output register
+   * - registers, override, asynchronous reset
+     - reset values, read-back, read-only STATUS, outputs cleared at once by ``rst_n``
+
+The reset test holds ``rst_n`` low from time zero with random inputs, releases it, asserts it
+again mid-cycle and releases it once more, and counts every output bit that is ever unknown
+after the first CKLD edge.
+
+The skew bench runs ``build/rtl/skew_loop.vvp`` (``make rtl``) on the table of its run::
+
+   vvp -n build/rtl/skew_loop.vvp +table=PATH +quad_ps=15
+
+It sets the detector settle to 8 tau of the table, runs the whole bring-up with calibration
+and prints ``c1``, ``c2``, ``code`` (the loaded trim), ``flag``, ``timeout`` and ``decisions``
+as ``name = N``. ``+offset_mv=X`` replaces the table's offset and ``+stuck=high`` or
+``+stuck=low`` holds the comparator. A missing, unreadable or garbled table stops it with an
+``ERROR: skew table`` line and a non-zero exit.
+
+The table is plain text written by the model. Lines starting with # are comments, and the
+first line is one, naming the corner and the run. Then come ``gain_mv_per_ps``,
+``offset_mv``, ``noise_mv`` and ``tau_ns`` as name and value, a ``code w2_w1_ps`` line, and
+64 rows of code and W2-W1 in ps for codes 0 to 63 in order. Commas may stand for spaces.
+
+The fault ``tests/faults/cal_single_pass.patch`` makes skew_cal load c1 and skip the
+complement pass. The R3 cases then load a code 5 to 6 codes from the null.

@@ -1,0 +1,195 @@
+// Logic of the spindle-tx lane on the one clock CKLD. It serialises the user's word, PRBS7,
+// PRBS31 or a calibration pattern into half-words for the lane's output register, runs the
+// bring-up with the skew calibration, and drives the bias enable, the FFE codes and the trim.
+// rst_n is asserted asynchronously and released through a two-flop synchroniser.
+`timescale 1ns / 1ps
+
+module spindle_logic
+  import spindle_pkg::*;
+(
+    input  logic        ckld,
+    input  logic        rst_n,
+
+    input  logic [31:0] word,
+    output logic        word_clk,
+    output logic [15:0] hw_d,
+    output logic        run_d,
+
+    output logic        bias_en,
+    output logic [3:0]  pre,
+    output logic [4:0]  post,
+    output logic [5:0]  trim90,
+    output logic [5:0]  trim270,
+
+    output logic        cmp_clk,
+    input  logic        cmp_out,
+
+    input  logic [2:0]  reg_addr,
+    input  logic [31:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [31:0] reg_rdata,
+
+    output logic [5:0]  status
+);
+
+  logic [1:0]  reset_sync;
+  logic        reset_n;
+
+  logic        start;
+  logic        skip_cal;
+  logic [1:0]  data_mode;
+  logic        override;
+  logic [3:0]  code_pre;
+  logic [4:0]  code_post;
+  logic [5:0]  code_trim90;
+  logic [5:0]  code_trim270;
+  logic [11:0] bias_settle;
+  logic [11:0] detector_settle;
+  logic [5:0]  margin;
+  logic [5:0]  limit;
+  logic [15:0] watchdog;
+
+  logic        cal_start;
+  logic        cal_abort;
+  logic        cal_waiting;
+  logic        cal_finished;
+  logic [5:0]  cal_trim;
+  logic [2:0]  cal_source;
+  logic [5:0]  c1;
+  logic [5:0]  c2;
+  logic [5:0]  cal_code;
+  logic        out_of_range;
+  logic        cmp_stuck;
+
+  logic [3:0]  seq_pre;
+  logic [4:0]  seq_post;
+  logic [5:0]  seq_trim90;
+  logic [5:0]  seq_trim270;
+  logic [2:0]  source;
+  logic        data_on;
+  logic        done;
+  logic [2:0]  timeout;
+
+  logic [31:0] generated;
+  logic [31:0] serial_word;
+
+  // Reset synchroniser
+  always_ff @(posedge ckld or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  tap_regs registers (
+      .ckld           (ckld),
+      .rst_n          (reset_n),
+      .reg_addr       (reg_addr),
+      .reg_wdata      (reg_wdata),
+      .reg_we         (reg_we),
+      .reg_rdata      (reg_rdata),
+      .start          (start),
+      .skip_cal       (skip_cal),
+      .data_mode      (data_mode),
+      .override       (override),
+      .pre            (code_pre),
+      .post           (code_post),
+      .trim90         (code_trim90),
+      .trim270        (code_trim270),
+      .bias_settle    (bias_settle),
+      .detector_settle(detector_settle),
+      .margin         (margin),
+      .limit          (limit),
+      .watchdog       (watchdog),
+      .done           (done),
+      .out_of_range   (out_of_range),
+      .timeout        (timeout),
+      .c1             (c1),
+      .c2             (c2),
+      .loaded_code    (seq_trim90),
+      .cmp_stuck      (cmp_stuck)
+  );
+
+  bringup_seq sequencer (
+      .ckld        (ckld),
+      .rst_n       (reset_n),
+      .start       (start),
+      .skip_cal    (skip_cal),
+      .data_mode   (data_mode),
+      .word_clk    (word_clk),
+      .bias_settle (bias_settle),
+      .watchdog    (watchdog),
+      .code_pre    (code_pre),
+      .code_post   (code_post),
+      .code_trim90 (code_trim90),
+      .code_trim270(code_trim270),
+      .cal_start   (cal_start),
+      .cal_abort   (cal_abort),
+      .cal_waiting (cal_waiting),
+      .cal_finished(cal_finished),
+      .cal_failed  (out_of_range || cmp_stuck),
+      .cal_trim    (cal_trim),
+      .cal_code    (cal_code),
+      .cal_source  (cal_source),
+      .bias_en     (bias_en),
+      .run_d       (run_d),
+      .pre         (seq_pre),
+      .post        (seq_post),
+      .trim90      (seq_trim90),
+      .trim270     (seq_trim270),
+      .source      (source),
+      .data_on     (data_on),
+      .done        (done),
+      .timeout     (timeout)
+  );
+
+  skew_cal calibration (
+      .ckld        (ckld),
+      .rst_n       (reset_n),
+      .start       (cal_start),
+      .abort       (cal_abort),
+      .settle      (detector_settle),
+      .margin      (margin),
+      .limit       (limit),
+      .cmp_out     (cmp_out),
+      .cmp_clk     (cmp_clk),
+      .trim        (cal_trim),
+      .source      (cal_source),
+      .waiting     (cal_waiting),
+      .finished    (cal_finished),
+      .c1          (c1),
+      .c2          (c2),
+      .code        (cal_code),
+      .out_of_range(out_of_range),
+      .cmp_stuck   (cmp_stuck)
+  );
+
+  // Half-word path. The generators wait at their seeds until data mode, so the first word
+  // captured in data mode starts each sequence.
+  prbs_gen generator (
+      .ckld   (ckld),
+      .rst_n  (reset_n),
+      .restart(!data_on),
+      .advance(!word_clk),
+      .source (source),
+      .word   (generated)
+  );
+
+  assign serial_word = source == SOURCE_WORD ? word : generated;
+
+  ser32to16 serializer (
+      .ckld    (ckld),
+      .rst_n   (reset_n),
+      .word    (serial_word),
+      .word_clk(word_clk),
+      .hw_d    (hw_d)
+  );
+
+  // Codes to the analog side, or straight from CODES under override
+  assign pre     = override ? code_pre     : seq_pre;
+  assign post    = override ? code_post    : seq_post;
+  assign trim90  = override ? code_trim90  : seq_trim90;
+  assign trim270 = override ? code_trim270 : seq_trim270;
+
+  assign status = {cmp_stuck, timeout, out_of_range, done};
+
+endmodule

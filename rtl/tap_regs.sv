@@ -1,0 +1,111 @@
+// Register block of the host port. Writes land on the CKLD edge with reg_we high, reads are
+// combinational from reg_addr, and STATUS reads the live state of the bring-up. The start bit
+// is a strobe. It reads back as zero and starts the bring-up on the edge it is written.
+`timescale 1ns / 1ps
+
+module tap_regs
+  import spindle_pkg::*;
+(
+    input  logic        ckld,
+    input  logic        rst_n,
+
+    input  logic [2:0]  reg_addr,
+    input  logic [31:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [31:0] reg_rdata,
+
+    // CONTROL
+    output logic        start,
+    output logic        skip_cal,
+    output logic [1:0]  data_mode,
+    output logic        override,
+
+    // CODES
+    output logic [3:0]  pre,
+    output logic [4:0]  post,
+    output logic [5:0]  trim90,
+    output logic [5:0]  trim270,
+
+    // SETTLE and CAL
+    output logic [11:0] bias_settle,
+    output logic [11:0] detector_settle,
+    output logic [5:0]  margin,
+    output logic [5:0]  limit,
+    output logic [15:0] watchdog,
+
+    // STATUS
+    input  logic        done,
+    input  logic        out_of_range,
+    input  logic [2:0]  timeout,
+    input  logic [5:0]  c1,
+    input  logic [5:0]  c2,
+    input  logic [5:0]  loaded_code,
+    input  logic        cmp_stuck
+);
+
+  logic [31:0] control_value;
+  logic [31:0] codes_value;
+  logic [31:0] settle_value;
+  logic [31:0] cal_value;
+  logic [31:0] status_value;
+
+  assign start = reg_we && reg_addr == ADDR_CONTROL && reg_wdata[0];
+
+  always_ff @(posedge ckld or negedge rst_n)
+    if (!rst_n) begin
+      skip_cal        <= 1'b0;
+      data_mode       <= MODE_PRBS7;
+      override        <= 1'b0;
+      pre             <= '0;
+      post            <= '0;
+      trim90          <= TRIM_MID;
+      trim270         <= TRIM_MID;
+      bias_settle     <= RESET_BIAS_SETTLE;
+      detector_settle <= RESET_DETECTOR_SETTLE;
+      margin          <= RESET_MARGIN;
+      limit           <= RESET_LIMIT;
+      watchdog        <= RESET_WATCHDOG;
+    end else if (reg_we) begin
+      case (reg_addr)
+        ADDR_CONTROL: begin
+          skip_cal  <= reg_wdata[1];
+          data_mode <= reg_wdata[3:2];
+          override  <= reg_wdata[4];
+        end
+        ADDR_CODES: begin
+          pre     <= reg_wdata[3:0];
+          post    <= reg_wdata[8:4];
+          trim90  <= reg_wdata[14:9];
+          trim270 <= reg_wdata[20:15];
+        end
+        ADDR_SETTLE: begin
+          bias_settle     <= reg_wdata[11:0];
+          detector_settle <= reg_wdata[23:12];
+        end
+        ADDR_CAL: begin
+          margin   <= reg_wdata[5:0];
+          limit    <= reg_wdata[11:6];
+          watchdog <= reg_wdata[27:12];
+        end
+        default: ;
+      endcase
+    end
+
+  // Read side
+  assign control_value = {27'd0, override, data_mode, skip_cal, 1'b0};
+  assign codes_value   = {11'd0, trim270, trim90, post, pre};
+  assign settle_value  = {8'd0, detector_settle, bias_settle};
+  assign cal_value     = {4'd0, watchdog, limit, margin};
+  assign status_value  = {8'd0, cmp_stuck, loaded_code, c2, c1, timeout, out_of_range, done};
+
+  always_comb
+    case (reg_addr)
+      ADDR_CONTROL: reg_rdata = control_value;
+      ADDR_CODES:   reg_rdata = codes_value;
+      ADDR_SETTLE:  reg_rdata = settle_value;
+      ADDR_CAL:     reg_rdata = cal_value;
+      ADDR_STATUS:  reg_rdata = status_value;
+      default:      reg_rdata = '0;
+    endcase
+
+endmodule

@@ -1,0 +1,743 @@
+// Self-checking testbench of spindle_logic around the model's skew tables
+`timescale 1ns / 1ps
+
+module tb_logic;
+  import spindle_pkg::*;
+
+  localparam int    STREAM_HALVES = 40;
+  localparam int    STREAM_BITS   = 16 * (STREAM_HALVES + 4);
+
+  // Codes the calibration path must load after skew_cal
+  localparam logic [3:0] FFE_PRE  = 4'd3;
+  localparam logic [4:0] FFE_POST = 5'd17;
+
+  logic        ckld  = 1'b0;
+  logic        rst_n = 1'b1;
+  logic [31:0] word  = 32'h1234_5678;
+  logic [2:0]  reg_addr  = '0;
+  logic [31:0] reg_wdata = '0;
+  logic        reg_we    = 1'b0;
+
+  logic        word_clk;
+  logic [15:0] hw_d;
+  logic [15:0] hw;
+  logic        run_d;
+  logic        bias_en;
+  logic [3:0]  pre;
+  logic [4:0]  post;
+  logic [5:0]  trim90;
+  logic [5:0]  trim270;
+  logic        cmp_clk;
+  logic        cmp_out;
+  logic [31:0] reg_rdata;
+  logic [5:0]  status;
+
+  always #2 ckld = ~ckld;
+
+  spindle_logic dut (
+      .ckld     (ckld),
+      .rst_n    (rst_n),
+      .word     (word),
+      .word_clk (word_clk),
+      .hw_d     (hw_d),
+      .run_d    (run_d),
+      .bias_en  (bias_en),
+      .pre      (pre),
+      .post     (post),
+      .trim90   (trim90),
+      .trim270  (trim270),
+      .cmp_clk  (cmp_clk),
+      .cmp_out  (cmp_out),
+      .reg_addr (reg_addr),
+      .reg_wdata(reg_wdata),
+      .reg_we   (reg_we),
+      .reg_rdata(reg_rdata),
+      .status   (status)
+  );
+
+  skew_detector detector (
+      .ckld   (ckld),
+      .hw_d   (hw_d),
+      .trim90 (trim90),
+      .trim270(trim270),
+      .cmp_clk(cmp_clk),
+      .cmp_out(cmp_out)
+  );
+
+  hw_reg output_register (
+      .ckld(ckld),
+      .hw_d(hw_d),
+      .hw  (hw)
+  );
+
+  // The lane's wrapper on its own reset, for its timeline
+  logic        lane_rst_n = 1'b1;
+  logic [38:0] lane_pins;
+
+  lane_cosim lane (
+      .pins_in  ({ckld, lane_rst_n}),
+      .data_out (lane_pins[38:22]),
+      .codes_out(lane_pins[21:0])
+  );
+
+  // Bookkeeping
+  int    failures = 0;
+  int    cases    = 0;
+  int    case_failures;
+  string case_name;
+  string table_folder;
+  string corners[3] = '{"tt_25C_1v80", "ss_105C_1v71", "ff_n40C_1v89"};
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      case_failures++;
+      $display("FAIL %s: %s", case_name, what);
+    end
+  endtask
+
+  task automatic begin_case(input string name);
+    cases++;
+    case_name     = name;
+    case_failures = 0;
+  endtask
+
+  task automatic end_case();
+    $display("case %-40s %s", case_name, case_failures == 0 ? "pass" : "FAIL");
+  endtask
+
+  // Edge count from the rst_n release, and when each output first moves
+  int edge_index = -1000;
+  int ffe_decisions = 0;
+
+  int bias_edge;
+  int run_edge;
+  int code_edge;
+  int data_edge;
+
+  always @(posedge ckld)
+    edge_index++;
+
+  always @(negedge ckld) begin
+    if (bias_en && bias_edge < 0) bias_edge = edge_index;
+    if (run_d && run_edge < 0) run_edge = edge_index;
+    if ((pre != 0 || post != 0) && code_edge < 0) code_edge = edge_index;
+    if (hw_d != 0 && data_edge < 0) data_edge = edge_index;
+  end
+
+  always @(posedge cmp_clk)
+    if (pre != 0 || post != 0)
+      ffe_decisions++;
+
+  // Reference sequences, one bit at a time, in the form of a serial shift register
+  bit prbs7_bits[STREAM_BITS];
+  bit prbs31_bits[STREAM_BITS];
+
+  initial begin
+    bit [6:0]  state7;
+    bit [30:0] state31;
+    state7  = '1;
+    state31 = '1;
+    for (int n = 0; n < STREAM_BITS; n++) begin
+      prbs7_bits[n]  = state7[6];
+      prbs31_bits[n] = state31[30];
+      state7  = {state7[5:0], state7[6] ^ state7[5]};
+      state31 = {state31[29:0], state31[30] ^ state31[27]};
+    end
+  end
+
+  function automatic logic [15:0] reference_half(input bit use31, input int index);
+    logic [15:0] half;
+    for (int i = 0; i < 16; i++)
+      half[i] = use31 ? prbs31_bits[16 * index + i] : prbs7_bits[16 * index + i];
+    return half;
+  endfunction
+
+  // Host port. Writes are called in the low half of CKLD and land on the next rising edge.
+  task automatic write_reg(input logic [2:0] addr, input logic [31:0] data);
+    reg_addr  = addr;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(negedge ckld);
+    reg_we    = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [2:0] addr, output logic [31:0] data);
+    reg_addr = addr;
+    #0.1;
+    data = reg_rdata;
+  endtask
+
+  function automatic logic [31:0] control_word(input bit start, input bit skip, input logic [1:0] mode,
+                                               input bit override);
+    return {27'd0, override, mode, skip, start};
+  endfunction
+
+  function automatic logic [31:0] codes_word(input int pre_code, input int post_code,
+                                             input int trim90_code, input int trim270_code);
+    return {11'd0, 6'(trim270_code), 6'(trim90_code), 5'(post_code), 4'(pre_code)};
+  endfunction
+
+  function automatic logic [31:0] settle_word(input int bias, input int detector_cycles);
+    return {8'd0, 12'(detector_cycles), 12'(bias)};
+  endfunction
+
+  function automatic logic [31:0] cal_word(input int margin, input int limit, input int watchdog);
+    return {4'd0, 16'(watchdog), 6'(limit), 6'(margin)};
+  endfunction
+
+  // Reset across two edges, released in the low half so that edge 0 is the next rising edge.
+  // The synchroniser lets the logic act from edge 2, so the task returns just after edge 1.
+  task automatic reset_dut();
+    @(negedge ckld);
+    rst_n  = 1'b0;
+    reg_we = 1'b0;
+    repeat (2) @(negedge ckld);
+    rst_n         = 1'b1;
+    edge_index    = -1;
+    ffe_decisions = 0;
+    bias_edge     = -1;
+    run_edge      = -1;
+    code_edge     = -1;
+    data_edge     = -1;
+    repeat (2) @(negedge ckld);
+  endtask
+
+  task automatic wait_done(input int limit, output int cycles);
+    cycles = 0;
+    while (!status[0] && cycles < limit) begin
+      @(negedge ckld);
+      cycles++;
+    end
+  endtask
+
+  // Half-word stream from the first non-zero half-word, within a few cycles
+  task automatic check_stream(input bit use31, input int count, input string what);
+    int wait_cycles;
+    int wrong;
+    wait_cycles = 0;
+    while (hw_d == 16'h0 && wait_cycles < 8) begin
+      @(negedge ckld);
+      wait_cycles++;
+    end
+    wrong = 0;
+    for (int index = 0; index < count; index++) begin
+      if (hw_d !== reference_half(use31, index)) begin
+        if (wrong == 0)
+          check(1'b0, $sformatf("%s half-word %0d is %h, expected %h", what, index, hw_d,
+                                reference_half(use31, index)));
+        wrong++;
+      end
+      @(negedge ckld);
+    end
+    check(wrong == 0, $sformatf("%s: %0d of %0d half-words wrong", what, wrong, count));
+  endtask
+
+  function automatic string table_path(input string corner);
+    return {table_folder, "/skew_table_", corner, ".csv"};
+  endfunction
+
+  // Calibration runs
+  int          detector_settle;
+  int          watchdog;
+  int          cal_cycles;
+  logic [31:0] status_word;
+  int          c1;
+  int          c2;
+  int          loaded;
+  bit          flagged;
+  bit          stuck;
+  int          timeout;
+
+  task automatic read_status();
+    read_reg(ADDR_STATUS, status_word);
+    c1      = status_word[10:5];
+    c2      = status_word[16:11];
+    loaded  = status_word[22:17];
+    flagged = status_word[1];
+    stuck   = status_word[23];
+    timeout = status_word[4:2];
+    check(status == {status_word[23], status_word[4:0]}, "status port and STATUS register differ");
+  endtask
+
+  task automatic prepare(input string corner);
+    reset_dut();
+    detector.restore();
+    detector.load(table_path(corner));
+    detector_settle = $rtoi($ceil(8.0 * detector.tau_ns / 4.0));
+    watchdog        = detector_settle + detector_settle / 4 + 4 + 8;
+  endtask
+
+  task automatic calibrate(input int bias_cycles);
+    int limit;
+    write_reg(ADDR_CODES, codes_word(FFE_PRE, FFE_POST, 32, 32));
+    write_reg(ADDR_SETTLE, settle_word(bias_cycles, detector_settle));
+    write_reg(ADDR_CAL, cal_word(2, 20, watchdog));
+    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b0, MODE_PRBS7, 1'b0));
+
+    limit = 2 * (bias_cycles + 2 * (detector_settle * 5 / 4 + 8) + 10 * detector_settle + 40) + 100;
+    wait_done(limit, cal_cycles);
+    check(status[0], $sformatf("no done within %0d cycles", limit));
+
+    read_status();
+  endtask
+
+  task automatic expect_calibrated(input string what);
+    real null_code;
+    int  nearest;
+    null_code = detector.null_code();
+    nearest   = $rtoi(null_code + 0.5);
+    $display("  %s: c1 %0d, c2 %0d, code %0d, null %.2f, flag %0d, %0d decisions in %0d cycles",
+             what, c1, c2, loaded, null_code, flagged, detector.decisions, cal_cycles);
+    check(null_code >= 0.0, "the table has no null within the codes");
+    check(!flagged && !stuck && timeout == 0,
+          $sformatf("flag %0d, stuck %0d, time-out %0d on a table that can be calibrated",
+                    flagged, stuck, timeout));
+    check(loaded >= nearest - 1 && loaded <= nearest + 1,
+          $sformatf("loaded code %0d is not within one code of the offset-free null %.2f",
+                    loaded, null_code));
+    check(loaded == (c1 + c2 + 1) / 2, $sformatf("loaded %0d is not (c1 + c2 + 1) / 2", loaded));
+    check(trim90 == loaded && trim270 == loaded,
+          $sformatf("trim90 %0d and trim270 %0d, loaded code %0d", trim90, trim270, loaded));
+    check(detector.decisions == 12, $sformatf("%0d decisions, 12 expected", detector.decisions));
+    check(detector.early_decisions == 0,
+          $sformatf("%0d decisions before 8 tau of the code or 10 tau of the pattern",
+                    detector.early_decisions));
+    check(detector.split_codes == 0, "trim90 and trim270 apart at a decision");
+    check(detector.unknown_inputs == 0, "unknown half-word or trim code at the detector");
+    check(ffe_decisions == 0, "FFE on during a decision");
+    check(pre == FFE_PRE && post == FFE_POST,
+          $sformatf("FFE codes pre %0d, post %0d after calibration", pre, post));
+    check(run_d && bias_en, "run_d or bias_en low in data mode");
+    check_stream(1'b0, 16, "PRBS7 after calibration");
+  endtask
+
+  task automatic expect_safe(input string what, input int expected_timeout);
+    int pulses;
+    $display("  %s: c1 %0d, c2 %0d, flag %0d, stuck %0d, time-out %0d, %0d cycles",
+             what, c1, c2, flagged, stuck, timeout, cal_cycles);
+    check(timeout == expected_timeout,
+          $sformatf("time-out code %0d, expected %0d", timeout, expected_timeout));
+    check(trim90 == TRIM_MID && trim270 == TRIM_MID,
+          $sformatf("trim %0d/%0d in the safe state", trim90, trim270));
+    check(pre == 0 && post == 0, "FFE not off in the safe state");
+    pulses = detector.decisions;
+    repeat (64) begin
+      @(negedge ckld);
+      check(hw_d == 16'h0, "half-words not zero in the safe state");
+      check(status[0], "done dropped in the safe state");
+    end
+    check(detector.decisions == pulses, "comparator still clocked in the safe state");
+  endtask
+
+  // Cases
+  task automatic case_registers();
+    logic [31:0] value;
+    begin_case("registers");
+    reset_dut();
+    @(negedge ckld);
+
+    read_reg(ADDR_CONTROL, value);
+    check(value == 32'h0, $sformatf("CONTROL resets to %h", value));
+    read_reg(ADDR_CODES, value);
+    check(value == codes_word(0, 0, 32, 32), $sformatf("CODES resets to %h", value));
+    read_reg(ADDR_SETTLE, value);
+    check(value == settle_word(100, 300), $sformatf("SETTLE resets to %h", value));
+    read_reg(ADDR_CAL, value);
+    check(value == cal_word(2, 20, 1000), $sformatf("CAL resets to %h", value));
+    read_reg(ADDR_STATUS, value);
+    check(value == {8'd0, 1'b0, 6'd32, 6'd0, 6'd0, 3'd0, 1'b0, 1'b0},
+          $sformatf("STATUS resets to %h", value));
+
+    @(negedge ckld);
+    write_reg(ADDR_CODES, 32'hffff_ffff);
+    write_reg(ADDR_SETTLE, 32'hffff_ffff);
+    write_reg(ADDR_CAL, 32'hffff_ffff);
+    write_reg(ADDR_CONTROL, 32'hffff_fffe);
+    read_reg(ADDR_CODES, value);
+    check(value == 32'h001f_ffff, $sformatf("CODES reads %h after all ones", value));
+    read_reg(ADDR_SETTLE, value);
+    check(value == 32'h00ff_ffff, $sformatf("SETTLE reads %h after all ones", value));
+    read_reg(ADDR_CAL, value);
+    check(value == 32'h0fff_ffff, $sformatf("CAL reads %h after all ones", value));
+    read_reg(ADDR_CONTROL, value);
+    check(value == 32'h0000_001e, $sformatf("CONTROL reads %h after all ones but start", value));
+
+    @(negedge ckld);
+    write_reg(ADDR_CODES, codes_word(9, 22, 5, 60));
+    write_reg(ADDR_SETTLE, settle_word(1234, 2345));
+    write_reg(ADDR_CAL, cal_word(7, 33, 54321));
+    write_reg(ADDR_CONTROL, control_word(1'b0, 1'b1, MODE_WORD, 1'b0));
+    read_reg(ADDR_CODES, value);
+    check(value == codes_word(9, 22, 5, 60), $sformatf("CODES reads %h", value));
+    read_reg(ADDR_SETTLE, value);
+    check(value == settle_word(1234, 2345), $sformatf("SETTLE reads %h", value));
+    read_reg(ADDR_CAL, value);
+    check(value == cal_word(7, 33, 54321), $sformatf("CAL reads %h", value));
+    read_reg(ADDR_CONTROL, value);
+    check(value == control_word(1'b0, 1'b1, MODE_WORD, 1'b0), $sformatf("CONTROL reads %h", value));
+
+    // Read-only and unmapped addresses, and a write without reg_we
+    @(negedge ckld);
+    write_reg(ADDR_STATUS, 32'hffff_ffff);
+    read_reg(ADDR_STATUS, value);
+    check(value == {8'd0, 1'b0, 6'd32, 17'd0}, $sformatf("STATUS took a write: %h", value));
+    for (int addr = 5; addr < 8; addr++) begin
+      write_reg(3'(addr), 32'hffff_ffff);
+      read_reg(3'(addr), value);
+      check(value == 32'h0, $sformatf("address %0d reads %h", addr, value));
+    end
+    reg_addr  = ADDR_CODES;
+    reg_wdata = 32'h0;
+    repeat (2) @(negedge ckld);
+    read_reg(ADDR_CODES, value);
+    check(value == codes_word(9, 22, 5, 60), "CODES changed with reg_we low");
+    check(!bias_en && !status[0], "the bring-up started without a start write");
+    end_case();
+  endtask
+
+  task automatic case_override();
+    begin_case("override");
+    reset_dut();
+    @(negedge ckld);
+    write_reg(ADDR_CODES, codes_word(5, 9, 11, 50));
+    check(pre == 0 && post == 0 && trim90 == 32 && trim270 == 32, "codes reached the outputs early");
+    write_reg(ADDR_CONTROL, control_word(1'b0, 1'b0, MODE_PRBS7, 1'b1));
+    check(pre == 5 && post == 9 && trim90 == 11 && trim270 == 50,
+          $sformatf("override drives pre %0d, post %0d, trim %0d/%0d", pre, post, trim90, trim270));
+    write_reg(ADDR_CONTROL, control_word(1'b0, 1'b0, MODE_PRBS7, 1'b0));
+    check(pre == 0 && post == 0 && trim90 == 32 && trim270 == 32, "override did not let go");
+    end_case();
+  endtask
+
+  // Skip-cal bring-up with the lane's writes (CONTROL, SETTLE and CODES from edge 2)
+  task automatic case_skip_cal();
+    begin_case("skip_cal bring-up");
+    reset_dut();
+    detector.restore();
+    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b1, MODE_PRBS7, 1'b0));
+    write_reg(ADDR_SETTLE, settle_word(1, 1));
+    write_reg(ADDR_CODES, codes_word(2, 28, 20, 41));
+    repeat (10) @(negedge ckld);
+    $display("  edges from the rst_n release: bias_en %0d, run_d %0d, codes %0d, first half-word %0d",
+             bias_edge, run_edge, code_edge, data_edge);
+    check(bias_edge == 2 && run_edge == 5 && code_edge == 7 && data_edge == 8,
+          "timeline is not bias_en 2, run_d 5, codes 7, first half-word 8");
+    check(pre == 2 && post == 28 && trim90 == 20 && trim270 == 41,
+          $sformatf("codes pre %0d, post %0d, trim %0d/%0d", pre, post, trim90, trim270));
+    check(status == 6'b000001, $sformatf("status %b", status));
+    check(detector.decisions == 0, "the comparator was clocked without calibration");
+
+    // hw_reg launches each half-word one edge later
+    @(negedge ckld);
+    check(hw == reference_half(1'b0, edge_index - data_edge - 1), "output register out of step");
+    end_case();
+  endtask
+
+  task automatic case_lane_wrapper();
+    int lane_bias_edge;
+    int lane_run_edge;
+    int lane_code_edge;
+    int lane_data_edge;
+    int lane_pre;
+    int lane_post;
+    int lane_trim90;
+    int lane_trim270;
+    int wrong;
+    begin_case("lane_cosim timeline");
+    if (!$value$plusargs("pre=%d", lane_pre) || !$value$plusargs("post=%d", lane_post)
+        || !$value$plusargs("trim90=%d", lane_trim90) || !$value$plusargs("trim270=%d", lane_trim270))
+      $fatal(1, "the lane wrapper case needs +pre, +post, +trim90 and +trim270");
+
+    @(negedge ckld);
+    lane_rst_n = 1'b0;
+    repeat (2) @(negedge ckld);
+    lane_rst_n = 1'b1;
+    edge_index = -1;
+
+    lane_bias_edge = -1;
+    lane_run_edge  = -1;
+    lane_code_edge = -1;
+    lane_data_edge = -1;
+    wrong          = 0;
+    @(negedge ckld);
+    for (int cycles = 0; cycles < 30; cycles++) begin
+      if (lane_pins[21] && lane_bias_edge < 0) lane_bias_edge = edge_index;
+      if (lane_pins[22] && lane_run_edge < 0) lane_run_edge = edge_index;
+      if (lane_pins[20:0] == {4'(lane_pre), 5'(lane_post), 6'(lane_trim90), 6'(lane_trim270)}
+          && lane_code_edge < 0)
+        lane_code_edge = edge_index;
+      if (lane_pins[38:23] != 0 && lane_data_edge < 0) lane_data_edge = edge_index;
+      if (lane_data_edge >= 0
+          && lane_pins[38:23] !== reference_half(1'b0, edge_index - lane_data_edge))
+        wrong++;
+      @(negedge ckld);
+    end
+    $display("  lane_cosim edges: bias_en %0d, run_d %0d, codes %0d, first half-word %0d",
+             lane_bias_edge, lane_run_edge, lane_code_edge, lane_data_edge);
+    check(lane_bias_edge == 2 && lane_run_edge == 5 && lane_code_edge == 7 && lane_data_edge == 8,
+          "lane_cosim timeline is not bias_en 2, run_d 5, codes 7, first half-word 8");
+    check(wrong == 0, $sformatf("%0d lane_cosim half-words differ from PRBS7", wrong));
+    lane_rst_n = 1'b0;
+    end_case();
+  endtask
+
+  task automatic case_prbs31();
+    begin_case("PRBS31");
+    reset_dut();
+    detector.restore();
+    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b1, MODE_PRBS31, 1'b0));
+    write_reg(ADDR_SETTLE, settle_word(1, 1));
+    check_stream(1'b1, STREAM_HALVES, "PRBS31");
+    end_case();
+  endtask
+
+  task automatic case_prbs7_long();
+    begin_case("PRBS7, five periods");
+    reset_dut();
+    detector.restore();
+    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b1, MODE_PRBS7, 1'b0));
+    write_reg(ADDR_SETTLE, settle_word(1, 1));
+    check_stream(1'b0, STREAM_HALVES, "PRBS7");
+    end_case();
+  endtask
+
+  // User words. The word changes just after the edge where word_clk falls, so a capture on
+  // that edge, or a high half read from the live word, would pair halves of different words.
+  bit          word_case = 1'b0;
+  logic [15:0] expected_halves[$];
+  real         due_times[$];
+
+  always @(negedge word_clk)
+    if (word_case)
+      #0.1 word = word * 32'd1664525 + 32'd1013904223;
+
+  always @(posedge ckld)
+    if (word_case && status[0] && !word_clk) begin
+      // The output register launches the halves one and two edges after the capture
+      expected_halves.push_back(word[15:0]);
+      due_times.push_back($realtime + 4.0);
+      expected_halves.push_back(word[31:16]);
+      due_times.push_back($realtime + 8.0);
+    end
+
+  task automatic case_user_word();
+    int compared;
+    begin_case("32:16 order with word_clk");
+    reset_dut();
+    detector.restore();
+    expected_halves.delete();
+    due_times.delete();
+    word_case = 1'b1;
+    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b1, MODE_WORD, 1'b0));
+    write_reg(ADDR_SETTLE, settle_word(1, 1));
+
+    compared = 0;
+    for (int cycles = 0; cycles < 60; cycles++) begin
+      @(negedge ckld);
+      check(word_clk == !edge_index[0], $sformatf("word_clk out of phase after edge %0d", edge_index));
+      if (due_times.size() != 0 && due_times[0] < $realtime) begin
+        check(hw === expected_halves[0],
+              $sformatf("half-word after edge %0d is %h, expected %h", edge_index, hw,
+                        expected_halves[0]));
+        void'(expected_halves.pop_front());
+        void'(due_times.pop_front());
+        compared++;
+      end
+    end
+    word_case = 1'b0;
+    check(compared >= 40, $sformatf("only %0d half-words compared", compared));
+    end_case();
+  endtask
+
+  // Reset asserted mid-cycle in data mode clears the outputs at once
+  task automatic case_reset_in_data();
+    begin_case("asynchronous reset");
+    reset_dut();
+    detector.restore();
+    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b1, MODE_PRBS7, 1'b0));
+    write_reg(ADDR_SETTLE, settle_word(1, 1));
+    write_reg(ADDR_CODES, codes_word(4, 8, 12, 16));
+    repeat (10) @(negedge ckld);
+    check(run_d && hw_d != 0, "not in data mode before the reset");
+    #0.7 rst_n = 1'b0;
+    #0.1;
+    check(!run_d && !bias_en && hw_d == 0 && !word_clk && !cmp_clk && status == 0,
+          "run_d, bias_en, hw_d, word_clk, cmp_clk or status not cleared at once");
+    check(pre == 0 && post == 0 && trim90 == 32 && trim270 == 32, "codes not back to reset values");
+    repeat (2) @(negedge ckld);
+    rst_n = 1'b1;
+    repeat (20) begin
+      @(negedge ckld);
+      check(!run_d && !bias_en && hw_d == 0, "the logic left idle without a start write");
+    end
+    end_case();
+  endtask
+
+  task automatic case_nominal(input string corner, input real quad_ps);
+    begin_case($sformatf("calibration %s quad %+0.0f", corner, quad_ps));
+    prepare(corner);
+    detector.shift_ps = -2.0 * quad_ps;
+    calibrate(8);
+    expect_calibrated(corner);
+    end_case();
+  endtask
+
+  // R3 offset of three times the 1.5 mV ceiling, at ff with +15 ps
+  task automatic case_offset(input real offset_mv, input real reach_ps);
+    string name;
+    real   single_pass;
+    if (reach_ps > 0.0)
+      name = $sformatf("R3 offset %+.1f mV, reach %0.0f ps", offset_mv, reach_ps);
+    else
+      name = $sformatf("R3 offset %+.1f mV, ff table", offset_mv);
+    begin_case(name);
+    prepare("ff_n40C_1v89");
+    detector.shift_ps = -30.0;
+    if (reach_ps > 0.0)
+      detector.set_reach(reach_ps);
+    detector.offset_forced    = 1'b1;
+    detector.forced_offset_mv = offset_mv;
+    calibrate(8);
+    single_pass = offset_mv / (detector.gain_mv_per_ps
+                               * (detector.skew_ps(31) - detector.skew_ps(32)));
+    $display("  one pass alone would be about %.1f codes off", single_pass);
+    expect_calibrated("R3");
+    end_case();
+  endtask
+
+  task automatic case_beyond_reach(input real shift_ps);
+    begin_case($sformatf("beyond reach %+0.0f ps", shift_ps));
+    prepare("tt_25C_1v80");
+    detector.shift_ps = shift_ps;
+    calibrate(8);
+    check(status[0], "no done");
+    check(flagged, "out-of-range flag not set");
+    expect_safe("beyond reach", 0);
+    end_case();
+  endtask
+
+  task automatic case_stuck(input int how);
+    begin_case(how == detector.STUCK_HIGH ? "comparator stuck high" : "comparator stuck low");
+    prepare("tt_25C_1v80");
+    detector.stuck = how;
+    calibrate(8);
+    check(flagged && stuck, $sformatf("flag %0d, stuck %0d with a stuck comparator", flagged, stuck));
+    check(how == detector.STUCK_HIGH ? (c1 == 0 && c2 == 63) : (c1 == 63 && c2 == 0),
+          $sformatf("c1 %0d, c2 %0d", c1, c2));
+    expect_safe("stuck", 0);
+    end_case();
+  endtask
+
+  // A detector wait of one tau must spoil the code, which shows that the bench models settling
+  task automatic case_short_wait();
+    real null_code;
+    int  nearest;
+    begin_case("detector wait of 1 tau");
+    prepare("tt_25C_1v80");
+    detector.shift_ps = -30.0;
+    detector_settle = $rtoi($ceil(detector.tau_ns / 4.0));
+    watchdog        = 1000;
+    calibrate(8);
+    null_code = detector.null_code();
+    nearest   = $rtoi(null_code + 0.5);
+    $display("  short wait: c1 %0d, c2 %0d, code %0d, null %.2f, flag %0d, %0d early decisions",
+             c1, c2, loaded, null_code, flagged, detector.early_decisions);
+    check(detector.early_decisions > 0, "the detector model saw no early decision");
+    check(flagged || loaded < nearest - 1 || loaded > nearest + 1,
+          "a wait of one tau still gave the right code");
+    end_case();
+  endtask
+
+  task automatic case_watchdog_bias(input int bias_cycles, input int watchdog_cycles);
+    int cycles;
+    begin_case($sformatf("watchdog %0d on a bias wait of %0d", watchdog_cycles, bias_cycles));
+    reset_dut();
+    detector.restore();
+    write_reg(ADDR_SETTLE, settle_word(bias_cycles, 1));
+    write_reg(ADDR_CAL, cal_word(2, 20, watchdog_cycles));
+    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b1, MODE_PRBS7, 1'b0));
+    wait_done(bias_cycles + 10, cycles);
+    check(status[0], "no done");
+    if (bias_cycles > watchdog_cycles) begin
+      check(status[4:2] == TIMEOUT_BIAS, $sformatf("time-out code %0d", status[4:2]));
+      check(!run_d, "divider released after a bias time-out");
+      check(cycles == watchdog_cycles + 1, $sformatf("time-out after %0d cycles", cycles));
+      cal_cycles = cycles;
+      read_status();
+      expect_safe("bias time-out", TIMEOUT_BIAS);
+    end else begin
+      check(status[4:2] == TIMEOUT_NONE, $sformatf("time-out code %0d", status[4:2]));
+      check(run_d, "divider not released");
+    end
+    end_case();
+  endtask
+
+  task automatic case_watchdog_detector();
+    begin_case("watchdog on the detector wait");
+    prepare("tt_25C_1v80");
+    watchdog = detector_settle + 2;
+    calibrate(8);
+    check(detector.decisions == 0, $sformatf("%0d decisions before the time-out", detector.decisions));
+    expect_safe("detector time-out", TIMEOUT_DETECTOR);
+    end_case();
+  endtask
+
+  // Sequence
+  initial begin
+    if (!$value$plusargs("tables=%s", table_folder))
+      table_folder = "tests/cases";
+
+    // Known answers for the references
+    begin_case("references");
+    check(reference_half(1'b0, 0) == 16'h207f && reference_half(1'b0, 1) == 16'h8a18,
+          "PRBS7 reference does not start 207f 8a18");
+    for (int n = 0; n + 127 < STREAM_BITS; n++)
+      if (prbs7_bits[n] != prbs7_bits[n + 127]) begin
+        check(1'b0, $sformatf("PRBS7 reference period is not 127 at bit %0d", n));
+        break;
+      end
+    for (int n = 0; n < 62; n++)
+      check(prbs31_bits[n] == (n < 31 || n > 58),
+            $sformatf("PRBS31 reference bit %0d is %0d", n, prbs31_bits[n]));
+    end_case();
+
+    // Every table first, so that a missing one stops the run before any result
+    foreach (corners[i])
+      detector.load(table_path(corners[i]));
+
+    case_lane_wrapper();
+    case_registers();
+    case_override();
+    case_skip_cal();
+    case_prbs7_long();
+    case_prbs31();
+    case_user_word();
+    case_reset_in_data();
+
+    foreach (corners[i]) begin
+      case_nominal(corners[i], 0.0);
+      case_nominal(corners[i], 15.0);
+      case_nominal(corners[i], -15.0);
+    end
+
+    case_offset(4.5, 0.0);
+    case_offset(-4.5, 0.0);
+    case_offset(4.5, 22.0);
+    case_offset(-4.5, 22.0);
+
+    case_beyond_reach(80.0);
+    case_beyond_reach(-80.0);
+    case_stuck(detector.STUCK_HIGH);
+    case_stuck(detector.STUCK_LOW);
+    case_short_wait();
+    case_watchdog_bias(30, 20);
+    case_watchdog_bias(20, 20);
+    case_watchdog_detector();
+
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+
+endmodule

@@ -1,35 +1,0 @@
-* lane_logic in Icarus through d_cosim into the outreg flops, tt 25 C
-* run from a folder that holds build/rtl/lane_logic.vvp and build/netlist/outreg.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include build/netlist/outreg.spice
-.temp 25
-.param vdd=1.8
-
-* supply, load clock through 50 ohm, reset
-vvddl vddl 0 {vdd}
-vckld ckld_src 0 pulse(0 {vdd} -41.65p 83.3p 83.3p 1.9167n 4n)
-rckld ckld_src ckld 50
-vrst rst_n 0 pwl(0 0 5.9n 0 6.1n {vdd})
-
-* logic
-* The bridges' own delays are set to 1 ps, so the outputs are mid-swing 0.5 ns after the
-* CKLD edge (0.45 ns in d_cosim and half of the 100 ps ramp).
-.model lane_logic_model d_cosim simulation="ivlng" sim_args=["build/rtl/lane_logic.vvp"] delay=0.45n
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-abridge_in [ckld rst_n] [ckld_dig rst_n_dig] to_logic
-alogic [ckld_dig rst_n_dig] [hw_d15_dig hw_d14_dig hw_d13_dig hw_d12_dig hw_d11_dig hw_d10_dig hw_d9_dig hw_d8_dig hw_d7_dig hw_d6_dig hw_d5_dig hw_d4_dig hw_d3_dig hw_d2_dig hw_d1_dig hw_d0_dig run_d_dig] lane_logic_model
-abridge_out [hw_d15_dig hw_d14_dig hw_d13_dig hw_d12_dig hw_d11_dig hw_d10_dig hw_d9_dig hw_d8_dig hw_d7_dig hw_d6_dig hw_d5_dig hw_d4_dig hw_d3_dig hw_d2_dig hw_d1_dig hw_d0_dig run_d_dig] [hw_d15 hw_d14 hw_d13 hw_d12 hw_d11 hw_d10 hw_d9 hw_d8 hw_d7 hw_d6 hw_d5 hw_d4 hw_d3 hw_d2 hw_d1 hw_d0 run_d] from_logic
-
-* output register
-xreg hw_d15 hw_d14 hw_d13 hw_d12 hw_d11 hw_d10 hw_d9 hw_d8 hw_d7 hw_d6 hw_d5 hw_d4 hw_d3 hw_d2 hw_d1 hw_d0 run_d ckld hw15 hw14 hw13 hw12 hw11 hw10 hw9 hw8 hw7 hw6 hw5 hw4 hw3 hw2 hw1 hw0 run vddl 0 outreg
-
-.control
-set num_threads=1
-tran 5p 52n 0 10p
-set wr_singlescale
-set wr_vecnames
-wrdata lane_logic_cosim.txt v(ckld) v(run) v(hw0) v(hw1) v(hw2) v(hw3) v(hw4) v(hw5) v(hw6) v(hw7) v(hw8) v(hw9) v(hw10) v(hw11) v(hw12) v(hw13) v(hw14) v(hw15)
-.endc
-.end
