@@ -6,9 +6,11 @@ XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
 LEAF_CELLS := clkbuf div2 ser16to8 ser8to4 retimer mux4 driver pad_esd bias outreg
+LEAF_CELLS += clkquad
+LEAF_CELLS += dcd_detect
 LEAF_NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl channel test lane-tt signoff setup clean ffe-sweep
+.PHONY: all netlist rtl channel test lane-tt signoff setup clean tables crossed
 
 all: netlist rtl channel
 
@@ -30,27 +32,34 @@ build/netlist/tx_lane.spice: xschem/tx_lane.sch $(LEAF_CELLS:%=xschem/%.sym) | $
 	awk '/^\.subckt tx_lane /{keep=1} keep{print} keep && /^\.ends/{exit}' build/netlist/top/tx_lane.spice > $@
 	@grep -q '^\.ends' $@ || { echo "tx_lane netlist has no .ends"; exit 1; }
 
+# clkquad keeps only its own subcircuit too: signoff supplies clkbuf.
+build/netlist/clkquad.spice: xschem/clkquad.sch xschem/clkquad.sym xschem/clkbuf.sym | $(XSCHEM_HOME)/.xschem
+	@mkdir -p build/netlist build/netlist/top
+	$(XSCHEM) -o build/netlist/top $<
+	awk '/^\.subckt clkquad /{keep=1} keep{print} keep && /^\.ends/{exit}' build/netlist/top/clkquad.spice > $@
+	@grep -q '^\.ends' $@ || { echo "clkquad netlist has no .ends"; exit 1; }
+
 $(XSCHEM_HOME)/.xschem:
 	@mkdir -p $@
 
 # Logic for the lane's co-simulation (d_cosim loads the .vvp through ngspice's ivlng shim)
-LANE_LOGIC_SRC := rtl/prbs7.sv rtl/ser32to16.sv rtl/lane_logic.sv
-HW_BENCH_SRC := tb/tb_ser32to16.sv rtl/prbs7.sv rtl/ser32to16.sv rtl/hw_reg.sv
+LOGIC_SRC := $(shell cat rtl/spindle_logic.f)
 
-rtl: build/rtl/lane_logic.vvp
+rtl: build/rtl/lane_cosim.vvp build/rtl/skew_loop.vvp
 
-build/rtl/lane_logic.vvp: $(LANE_LOGIC_SRC)
+build/rtl/lane_cosim.vvp: rtl/spindle_logic.f $(LOGIC_SRC) tb/lane_cosim.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -s lane_logic -o $@ $(LANE_LOGIC_SRC)
+	iverilog -g2012 -Wall -s lane_cosim -o $@ -c rtl/spindle_logic.f tb/lane_cosim.sv
 
-# Icarus bench of the half-word path (tests/test_rtl.py runs the same)
-.PHONY: rtl-bench
-rtl-bench: build/rtl/tb_ser32to16.vvp
-	vvp -n build/rtl/tb_ser32to16.vvp
-
-build/rtl/tb_ser32to16.vvp: $(HW_BENCH_SRC)
+# Skew loop that the skew bench runs on each table of the model
+build/rtl/skew_loop.vvp: rtl/spindle_logic.f $(LOGIC_SRC) tb/skew_detector.sv tb/skew_loop.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -s tb_ser32to16 -o $@ $(HW_BENCH_SRC)
+	iverilog -g2012 -Wall -s skew_loop -o $@ -c rtl/spindle_logic.f tb/skew_detector.sv tb/skew_loop.sv
+
+# Logic bench and reset test on the model's skew tables (signoff bench "logic")
+.PHONY: logic-bench
+logic-bench:
+	bash tb/run_logic_bench.sh
 
 # Channel netlist, generated from model/channel.py
 channel: build/channel/channel.spice
@@ -62,8 +71,7 @@ build/channel/channel.spice: model/channel.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Lane at the typical corner; the far-end eye is copied into doc/. signoff sim exits 1 while the
-# model rows are unmeasured, so the PRBS row decides here.
+# Lane at the typical corner; the far-end eye is copied into doc/ once the PRBS row is met
 lane-tt: all
 	signoff sim signoff/spindle_tx.toml lane --corner tt_25C_1v80 | tee build/lane_tt.log
 	grep -q '^row prbs_typical_errors, met' build/lane_tt.log
@@ -75,6 +83,25 @@ signoff: all
 clean:
 	rm -rf build
 
-# FFE code sweep on the lane at tt (eleven lane runs, four at a time)
-ffe-sweep: all
-	$(PYTHON) bench/ffe_sweep.py --jobs 4
+# Skew tables of the logic bench, from the skew bench at quad 0 with no mismatch at each corner
+TABLE_CORNERS := tt_25C_1v80,ss_105C_1v71,ff_n40C_1v89
+
+tables: all
+	signoff sim signoff/spindle_tx.toml skew --corner $(TABLE_CORNERS) --at quad_ps=0 --samples 0 --out build/tables
+	for corner in $(subst $(comma), ,$(TABLE_CORNERS)); do \
+	  cp build/tables/spec/skew/$${corner}_quad_ps_0.0/skew_table.csv tests/cases/skew_table_$$corner.csv || exit 1; \
+	done
+
+comma := ,
+
+# Crossed corners, outside CI: each block's shortest bench, results in doc/crossed_corners.rst
+CROSSED_CORNERS := ss_n40C_1v71,ff_105C_1v71,ss_105C_1v71_rclow,ff_n40C_1v89_rchigh
+CROSSED_BENCHES := driver trim r1 r2 r4 dcd
+
+crossed: all
+	for bench in $(CROSSED_BENCHES); do \
+	  signoff sim bench/crossed_corners.toml $$bench --corner $(CROSSED_CORNERS) --out build/crossed/$$bench; \
+	done; \
+	signoff sim bench/crossed_corners.toml skew --corner $(CROSSED_CORNERS) --at quad_ps=0 --samples 0 \
+	  --out build/crossed/skew; \
+	$(PYTHON) bench/crossed_report.py doc/crossed_corners.rst $(foreach bench,$(CROSSED_BENCHES) skew,$(bench)=build/crossed/$(bench))

@@ -4,32 +4,45 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parent
+sys.path.insert(0, str(BENCH))
+sys.path.insert(0, str(ROOT / "model"))
+import clockpath  # noqa: E402
+import detector  # noqa: E402
 import measure  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 UI = 250e-12
 CKLD_PERIOD = 4e-9
 EDGE_0_100 = 50e-12 / 0.6
-
-# Fixed FFE codes for the lane, from the sweep in doc/ffe_sweep.rst
-PRE_CODE = 0
-POST_CODE = 28
 TRIM_MID = 32
+TRIM_CODES = 64
 
-# Logic timeline (rtl/lane_logic.sv defaults): CKLD rising edges at k * 4 ns, k >= 1
-FIRST_DATA_EDGE = 5
+# Lane timeline (tb/lane_cosim.sv): CKLD edge k at k x 4 ns from t = 0, reset released at 2 ns,
+# two edges of reset synchroniser, three register writes, run_d on edge 6, a zero word through
+# the chain, and the output register launches the first PRBS7 half-word on edge 10
+RESET_RELEASE = 2e-9
+FIRST_DATA_EDGE = 10
 SKIPPED_BITS = 16
 COMPARED_BITS = 128
 
-LEAF_CELLS = ["clkbuf", "div2", "ser16to8", "ser8to4", "retimer", "mux4",
-              "driver", "pad_esd", "bias", "outreg"]
+LEAF_CELLS = ["clkquad", "clkbuf", "div2", "ser16to8", "ser8to4", "retimer", "mux4",
+              "driver", "pad_esd", "bias", "outreg", "dcd_detect"]
+
+# The detector's gain figure assumes this half swing at the pad; the skew bench rescales it
+# to the swing of its own run.
+DETECTOR_HALF_SWING = detector.PAD_AMPLITUDE
+
+# A far-end step keeps moving for many ns through the channel's skin loss, so the model
+# needs this much pad record after each tap step.
+STEP_RECORD = 12.5e-9
 
 
 class BenchError(RuntimeError):
@@ -54,7 +67,32 @@ def environment():
         raise BenchError("not run by signoff: missing " + ", ".join(missing))
     env = {name: os.environ[name] for name in needed}
     env["vdd"] = float(env["SIGNOFF_VDD"])
+    env["SIGNOFF_TEMP"] = os.environ.get("SIGNOFF_TEMP", "")
+    try:
+        env["quad_ps"] = float(os.environ.get("SIGNOFF_QUAD_PS", "0"))
+        env["sample"] = int(os.environ.get("SIGNOFF_SEED") or 0)
+    except ValueError as error:
+        raise BenchError(f"bad SIGNOFF_QUAD_PS or SIGNOFF_SEED: {error}") from None
     return env
+
+
+class CpuLog:
+    """CPU seconds of every simulation a bench runs, for its log."""
+
+    def __init__(self):
+        self.steps = []
+
+    def __call__(self, what, seconds):
+        self.steps.append((what, seconds))
+        print(f"cpu: {what} {seconds:.1f} s")
+
+    def total(self):
+        return sum(seconds for _, seconds in self.steps)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # Netlist census: the IP holds kit devices and wire loads only
@@ -108,20 +146,271 @@ def census(netlist_text, top_text):
     return cells
 
 
-def write_deck(env, run_dir, pre_code, post_code, stop_time):
+
+# Block runs at the corner
+
+def deck_with_cells(env, deck_text):
+    """A plain deck of the project with signoff's header and cells put in after its title line."""
+    title, _, body = deck_text.partition("\n")
+    return "\n".join([title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", body])
+
+
+def run_deck(folder, name, text, cpu):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    started = children_cpu()
+    with open(folder / f"{name}.log", "w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    cpu(name, children_cpu() - started)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^(Error|error:)", log, re.MULTILINE):
+        raise BenchError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
+    return log
+
+
+def trim_shape(env, folder, cpu):
+    """Clock shift of every trim code (s), from the trim deck run at this corner and sample."""
+    delays = folder / "trim_delay.txt"
+    delays.unlink(missing_ok=True)
+    log = run_deck(folder, "trim", deck_with_cells(env, (BENCH / "trim.sp").read_text()), cpu)
+    if "early_ps =" not in log:
+        raise BenchError(f"the trim deck printed no figures; see {folder / 'trim.log'}")
+    return read_trim_delays(delays)
+
+
+def read_trim_delays(path):
+    """The trim deck's wrdata file: code and delay (ps) on each line, codes 0 to 63 in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: the trim deck wrote no delays")
+    codes, delays = [], []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            code, delay = (float(word) for word in words)
+        except ValueError:
+            raise BenchError(f"unreadable line in {path}: {line!r}") from None
+        codes.append(code)
+        delays.append(delay)
+    if codes != list(range(TRIM_CODES)) or not np.all(np.isfinite(delays)):
+        raise BenchError(f"{path} does not hold one finite delay for each code 0 to {TRIM_CODES - 1}")
+    return np.array(delays) * 1e-12
+
+
+def clock_run(env, folder, tag, cpu, **options):
+    try:
+        result = clockpath.run(folder, tag, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vdd"], **options)
+    except clockpath.ClockPathError as error:
+        raise BenchError(f"clock path run {tag}: {error}") from None
+    cpu(f"clock path {tag}", result["cpu_seconds"])
+    return result
+
+
+def half_swing(t, pad, change, window=1.5e-9):
+    """Half the peak-to-peak pad voltage over the window of alternating bits that ends at change."""
+    t = np.asarray(t, dtype=float)
+    pad = np.asarray(pad, dtype=float)
+    inside = (t > change - window) & (t < change)
+    if t.shape != pad.shape or t.ndim != 1 or not inside.any():
+        raise BenchError("the pad waveform does not cover the alternating bits before the pattern change")
+    if not np.all(np.isfinite(pad[inside])):
+        raise BenchError("the pad waveform holds NaN or infinite values")
+    swing = float(pad[inside].max() - pad[inside].min()) / 2
+    if swing <= 0:
+        raise BenchError("the pad does not move over the alternating bits")
+    return swing
+
+
+def detector_run(env, folder, cpu):
+    folder.mkdir(parents=True, exist_ok=True)
+    started = children_cpu()
+    try:
+        figures = detector.detector_figures({**env, "temp": detector_temperature(env)}, folder)
+    except (detector.BenchError, ValueError) as error:
+        raise BenchError(f"detector run: {error}") from None
+    cpu("dcd_detect offset, settling and noise", children_cpu() - started)
+    return figures
+
+
+def detector_temperature(env):
+    header = Path(env["SIGNOFF_HEADER"]).read_text()
+    found = re.search(r"^\.temp\s+(\S+)", header, re.MULTILINE)
+    if not found:
+        raise BenchError("the signoff header has no .temp line")
+    return float(found.group(1))
+
+
+def skew_loop(folder, table):
+    """The logic's bring-up with calibration on the model's table, in Icarus."""
+    vvp = ROOT / "build/rtl/skew_loop.vvp"
+    if not vvp.exists():
+        raise BenchError("build/rtl/skew_loop.vvp is missing: run make all")
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+table={table}", "+quad_ps=0"], cwd=folder,
+                          capture_output=True, text=True)
+    (folder / "skew_loop.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise BenchError(f"the skew loop failed; see {folder / 'skew_loop.log'}")
+    return loop_figures(done.stdout)
+
+
+def loop_figures(text):
+    """c1, c2, the code loaded, the flag, the time-out code and the decision count, each printed once."""
+    figures = {}
+    for name in ("c1", "c2", "code", "flag", "timeout", "decisions"):
+        found = re.findall(rf"^{name} = (-?\d+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"the skew loop printed {len(found)} lines '{name} = N', not one")
+        figures[name] = int(found[0])
+    if not 0 <= figures["code"] < TRIM_CODES:
+        raise BenchError(f"the skew loop loaded code {figures['code']}, outside 0 to {TRIM_CODES - 1}")
+    return figures
+
+
+def offsets_in_seconds(result):
+    try:
+        return [[1e-12 * result["offsets_ps"][(branch, way)] for way in ("rise", "fall")] for branch in range(4)]
+    except KeyError as error:
+        raise BenchError(f"the alternating run has no edge offset {error}") from None
+
+
+def skew(env, cpu):
+    """Calibration on the model of this corner, quadrature case and sample, then W2-W1 on transistors."""
+    import tables
+
+    folder = Path(env["SIGNOFF_DIR"])
+    quad = env["quad_ps"]
+    shift = trim_shape(env, folder / "trim", cpu)
+    print(f"trim: {1e12 * (shift[TRIM_MID] - shift[0]):.2f} ps early, "
+          f"{1e12 * (shift[-1] - shift[TRIM_MID]):.2f} ps late of CK90 shift")
+
+    before = clock_run(env, folder / "clock", "alternating_32", cpu, pattern="alternating", trim=TRIM_MID, quad_ps=quad)
+    # the null lies on the side the code-32 run points to: W2-W1 falls as the code rises
+    far_code = 63 if before["w2_w1_ps"] > 0 else 0
+    far = clock_run(env, folder / "clock", f"alternating_{far_code}", cpu, pattern="alternating", trim=far_code,
+                    quad_ps=quad)
+    figures = detector_run(env, folder / "detector", cpu)
+
+    swing = half_swing(before["t"], before["pad"], before["step_time"])
+    gain = figures["gain_mv_per_ps"] * swing / DETECTOR_HALF_SWING
+    w2_w1 = tables.skew_table(shift, 1e-12 * before["w2_w1_ps"], far_code, 1e-12 * far["w2_w1_ps"])
+    slope = (far["w2_w1_ps"] - before["w2_w1_ps"]) / (1e12 * (shift[far_code] - shift[TRIM_MID]))
+    table = folder / "skew_table.csv"
+    sample = f"mismatch sample {env['sample']}" if env["sample"] else "no mismatch"
+    run = f"bench/lane.py skew, {sample}, schematic; generated, do not edit"
+    try:
+        tables.write_skew_table(table, w2_w1, gain * 1e-3 / 1e-12, figures["offset_mv"] * 1e-3,
+                                figures["noise_mv"] * 1e-3, figures["tau_ns"] * 1e-9, env["SIGNOFF_CORNER"],
+                                round(quad), env["sample"], run)
+    except ValueError as error:
+        raise BenchError(f"skew table: {error}") from None
+    print(f"table: W2-W1 {before['w2_w1_ps']:+.2f} ps at code 32, {far['w2_w1_ps']:+.2f} ps at code {far_code}, "
+          f"{slope:.3f} ps per ps of clock shift; pad half swing {1e3 * swing:.1f} mV")
+    print(f"detector: gain {gain:.3f} mV/ps, offset {figures['offset_mv']:+.3f} mV, noise {figures['noise_mv']:.3f} mV "
+          f"rms, tau {figures['tau_ns']:.1f} ns")
+
+    loop = skew_loop(folder, table)
+    print(f"skew_cal: c1 {loop['c1']}, c2 {loop['c2']}, code loaded {loop['code']}, flag {loop['flag']}, "
+          f"time-out {loop['timeout']}, {loop['decisions']} decisions")
+    if loop["timeout"] or loop["flag"]:
+        print("skew_cal ended in the safe state, trim at mid code")
+    after = clock_run(env, folder / "clock", f"alternating_{loop['code']}", cpu, pattern="alternating",
+                      trim=loop["code"], quad_ps=quad)
+    return {"before": before, "after": after, "loop": loop, "detector": figures, "gain": gain, "slope": slope}
+
+
+def print_skew(calibration):
+    loop = calibration["loop"]
+    print(f"before_ps = {calibration['before']['w2_w1_ps']:.3f}")
+    print(f"after_ps = {calibration['after']['w2_w1_ps']:.3f}")
+    print(f"code_loaded = {loop['code']}")
+    print(f"c1 = {loop['c1']}")
+    print(f"c2 = {loop['c2']}")
+    print(f"cal_flag = {loop['flag']}")
+
+
+def tap_steps(env, trim, cpu):
+    """Pad step of each tap at full code, at the calibrated trim code."""
+    import link
+
+    folder = Path(env["SIGNOFF_DIR"]) / "clock"
+    steps = {}
+    for tap in ("main", "post", "pre"):
+        result = clock_run(env, folder, f"{tap}_step", cpu, pattern=f"{tap}_step", trim=trim, quad_ps=0.0,
+                           tail=STEP_RECORD)
+        figures = result["figures"]
+        print(f"{tap} step: {figures['pad_step_mv']:.1f} mV at the pad, {figures['far_step_mv']:.1f} mV at the "
+              f"far end, pad crossing {figures['pad_delay_ps']:.1f} ps after the lane change")
+        steps[tap] = link.PadStep(result["t"], result["pad"], result["step_time"])
+        error = link.far_end_error(result["t"], result["pad"], result["t"], result["far"])
+        print(f"{tap} step: model far end from the pad against the run's far end, {100 * error:.2f} % of the swing")
+    try:
+        return link.far_steps(steps)
+    except ValueError as error:
+        raise BenchError(f"tap steps: {error}") from None
+
+
+def model(env, cpu):
+    """Calibrated trim code, tap steps and edge offsets at that code, and FFE training."""
+    import link
+    import plots
+    import stateye
+    import training
+
+    calibration = skew(env, cpu)
+    code = calibration["loop"]["code"]
+    offsets = link.edge_offsets(offsets_in_seconds(calibration["after"]))
+    steps = tap_steps(env, code, cpu)
+
+    started = resource.getrusage(resource.RUSAGE_SELF)
+    result = training.train(stateye.StatisticalEye(steps, offsets))
+    finished = resource.getrusage(resource.RUSAGE_SELF)
+    cpu("model training", finished.ru_utime - started.ru_utime)
+    for step in result.trace:
+        if step.kept:
+            print(f"training: sweep {step.sweep} {step.tap}: pre {step.pre}, post {step.post}, "
+                  f"{step.width_ui:.3f} UI, {1e3 * step.height:.1f} mV")
+    print(result.eye.summary())
+    folder = Path(env["SIGNOFF_DIR"])
+    plots.bathtub(folder / "bathtub.png", result.eye, "model bench", env["SIGNOFF_CORNER"])
+    plots.training_trace(folder / "training.png", result, "model bench", env["SIGNOFF_CORNER"])
+    return {"calibration": calibration, "steps": steps, "offsets": offsets, "training": result}
+
+
+def print_model(found):
+    result = found["training"]
+    print(f"stat_width_ui = {result.eye.width_ui:.4f}")
+    print(f"stat_height_mv = {1e3 * result.eye.height:.2f}")
+    print(f"pre_code = {result.pre}")
+    print(f"post_code = {result.post}")
+    print(f"trim_code = {found['calibration']['loop']['code']}")
+
+
+
+# Lane deck
+
+CODE_PORTS = (("pre", 4), ("post", 5), ("trim90", 6), ("trim270", 6))
+
+
+def code_nodes(bus, width):
+    # XSPICE vector ports take no bracketed names, so the logic drives trim90_5 ... and so on
+    return [f"{bus}_{bit}" for bit in range(width - 1, -1, -1)]
+
+
+def write_deck(env, run_dir, codes, stop_time):
     vdd = env["vdd"]
-    header = env["SIGNOFF_HEADER"]
-    netlist = env["SIGNOFF_NETLIST"]
     top = ROOT / "build/netlist/tx_lane.spice"
     channel = ROOT / "build/channel/channel.spice"
-    logic = ROOT / "build/rtl/lane_logic.vvp"
+    logic = ROOT / "build/rtl/lane_cosim.vvp"
     for path in (top, channel, logic):
         if not path.exists():
             raise BenchError(f"{path.relative_to(ROOT)} is missing: run make all")
 
     lines = ["* spindle-tx lane: PRBS7 through pads and channel",
-             f".include {header}",
-             f".include {netlist}",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
              f".include {top}",
              f".include {channel}",
              "",
@@ -131,44 +420,39 @@ def write_deck(env, run_dir, pre_code, post_code, stop_time):
              f"vvbench vbench 0 {vdd}",
              ""]
 
-    # Quarter-rate phases and the load clock through 50 ohm
+    # Quarter-rate phases and the load clock through 50 ohm. Edge times are written to 12 digits:
+    # rounded to 5, edges that coincide land femtoseconds apart, and ngspice then crawls through
+    # each pair of breakpoints in sub-femtosecond steps.
     lines.append("* clocks, 50 ohm sources, 50 ps 20-80 % edges")
     period = 1e-9
     for name, offset in (("ck0", 0.0), ("ck90", 0.25e-9), ("ck180", 0.5e-9), ("ck270", 0.75e-9)):
-        start = period + offset - EDGE_0_100 / 2
+        start = offset
         high = period / 2 - EDGE_0_100
-        lines.append(f"v{name} {name}_src 0 pulse(0 {vdd} {start:.5e} {EDGE_0_100:.5e} "
-                     f"{EDGE_0_100:.5e} {high:.5e} {period:.5e})")
+        lines.append(f"v{name} {name}_src 0 pulse(0 {vdd} {start:.12e} {EDGE_0_100:.12e} "
+                     f"{EDGE_0_100:.12e} {high:.12e} {period:.12e})")
         lines.append(f"r{name} {name}_src {name} 50")
-    start = CKLD_PERIOD - EDGE_0_100 / 2
+    start = 0.0
     high = CKLD_PERIOD / 2 - EDGE_0_100
-    lines.append(f"vckld ckld_src 0 pulse(0 {vdd} {start:.5e} {EDGE_0_100:.5e} {EDGE_0_100:.5e} "
-                 f"{high:.5e} {CKLD_PERIOD:.5e})")
+    lines.append(f"vckld ckld_src 0 pulse(0 {vdd} {start:.12e} {EDGE_0_100:.12e} {EDGE_0_100:.12e} "
+                 f"{high:.12e} {CKLD_PERIOD:.12e})")
     lines.append("rckld ckld_src ckld 50")
     lines.append("iiref vbench iref_src 100u")
     lines.append("riref iref_src iref 50")
-    lines.append("")
 
-    # Static logic levels: enable, trim at mid code, FFE codes
-    lines.append("* register levels from the logic")
+    # The bias takes about 40 ns to come up after bias_en, longer than the lane can afford, so
+    # the deck holds it enabled from the start and only loads the logic's bias_en.
     lines.append(f"ven en 0 {vdd}")
-    for bus, code, width in (("trim90", TRIM_MID, 6), ("trim270", TRIM_MID, 6),
-                             ("pre", pre_code, 4), ("post", post_code, 5)):
-        for bit in range(width):
-            level = vdd if (code >> bit) & 1 else 0
-            lines.append(f"v{bus}_{bit} {bus}[{bit}] 0 {level}")
+    lines.append("rbias_en bias_en 0 1meg")
     lines.append("")
 
-    lines.append("* logic: lane_logic.sv in Icarus")
-    lines += logic_lines(logic, vdd)
+    lines.append("* logic: spindle_logic in Icarus, loading the codes it was given")
+    lines += logic_lines(logic, vdd, codes)
     lines.append("")
 
     lines.append("* the lane, the channel and the far-end receiver")
-    ports = (" ".join(f"hw_d{bit}" for bit in range(15, -1, -1)) + " run_d ckld ck0 ck90 ck180 ck270"
-             + " iref en " + " ".join(f"trim90[{bit}]" for bit in range(5, -1, -1))
-             + " " + " ".join(f"trim270[{bit}]" for bit in range(5, -1, -1))
-             + " " + " ".join(f"pre[{bit}]" for bit in range(3, -1, -1))
-             + " " + " ".join(f"post[{bit}]" for bit in range(4, -1, -1))
+    ports = (" ".join(f"hw_d{bit}" for bit in range(15, -1, -1)) + " run_d ckld ck0 ck90 ck180 ck270 iref en "
+             + " ".join(code_nodes("trim90", 6) + code_nodes("trim270", 6) + code_nodes("pre", 4)
+                        + code_nodes("post", 5))
              + " padp padn vdd vddl 0")
     lines.append(f"xlane {ports} tx_lane")
     lines.append("xchannel padp padn farp farn channel")
@@ -177,11 +461,14 @@ def write_deck(env, run_dir, pre_code, post_code, stop_time):
     lines.append("rterm farp farn 100")
     lines.append("")
 
-    saved = saved_vectors()
+    saved = saved_vectors() + [node for bus, width in CODE_PORTS for node in code_nodes(bus, width)]
+    lines.append(".option klu")
     lines.append(".save " + " ".join(saved))
     lines.append(".control")
     lines.append("set num_threads=1")
-    lines.append(f"tran 5p {stop_time:.4e}")
+    # ngspice drops trtol to 1 once XSPICE devices are present; 7 is its usual value
+    lines.append("set xtrtol=7")
+    lines.append(f"tran 5p {stop_time:.4e} 0 10p")
     lines.append("write lane.raw " + " ".join(saved))
     lines.append(".endc")
     lines.append(".end")
@@ -189,18 +476,22 @@ def write_deck(env, run_dir, pre_code, post_code, stop_time):
     return saved
 
 
-def logic_lines(vvp, vdd):
-    # XSPICE vector ports take no bracketed names, so the logic side uses hw_d15 ... hw_d0
-    digital = " ".join(f"hw_d{bit}_dig" for bit in range(15, -1, -1)) + " run_d_dig"
-    analog = " ".join(f"hw_d{bit}" for bit in range(15, -1, -1)) + " run_d"
-    return [f"vrst rst_n 0 pwl(0 0 5.9n 0 6.1n {vdd})",
-            f'.model lane_logic_model d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=0.45n',
+def logic_lines(vvp, vdd, codes):
+    # d_cosim stalls on an Icarus port wider than 32 bits, so the wrapper has two output ports:
+    # {hw_d, run_d} and {bias_en, pre, post, trim90, trim270}
+    analog = ([f"hw_d{bit}" for bit in range(15, -1, -1)] + ["run_d", "bias_en"]
+              + [node for bus, width in CODE_PORTS for node in code_nodes(bus, width)])
+    digital = " ".join(f"{node}_dig" for node in analog)
+    plusargs = " ".join(f'"+{bus}={codes[bus]}"' for bus, _ in CODE_PORTS)
+    return [f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE - 0.1e-9:.4e} 0 {RESET_RELEASE + 0.1e-9:.4e} {vdd})",
+            f'.model lane_logic_model d_cosim simulation="ivlng" sim_args=["{vvp}" {plusargs}] delay=0.45n',
             f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
             f".model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} "
             "t_rise=100p t_fall=100p",
             "abridge_in [ckld rst_n] [ckld_dig rst_n_dig] to_logic",
             f"alogic [ckld_dig rst_n_dig] [{digital}] lane_logic_model",
-            f"abridge_out [{digital}] [{analog}] from_logic"]
+            f"abridge_out [{digital}] [{' '.join(analog)}] from_logic"]
+
 
 
 def quoted(node):
@@ -210,6 +501,7 @@ def quoted(node):
 def saved_vectors():
     nodes = ["ckld", "padp", "padn", "farp", "farn", "xlane.run", "xlane.ck500", "xlane.s250"]
     nodes += [f"xlane.ck{phase}i" for phase in (0, 90, 180, 270)]
+    nodes += [f"xlane.ckm{phase}" for phase in (0, 90, 180, 270)]
     nodes += [f"xlane.hw[{bit}]" for bit in range(16)]
     nodes += [f"xlane.lane[{bit}]" for bit in range(4)]
     nodes += [f"xlane.xretimer.{name}" for name in ("r1_0", "r1_1", "r1_2", "r1_3", "r2_1", "r2_2",
@@ -221,19 +513,23 @@ def saved_vectors():
 
 
 def run_ngspice(run_dir, deck):
+    """Run a deck in run_dir and return the CPU seconds it took."""
     log = run_dir / (Path(deck).stem + ".log")
+    started = children_cpu()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=handle,
                                 stderr=subprocess.STDOUT)
+    seconds = children_cpu() - started
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
-    # d_cosim fails quietly: a missing .vvp leaves the logic at zero and ngspice exits 0
+    # d_cosim fails quietly: a missing .vvp, a refused plusarg or a stalled port leaves the logic
+    # at zero and ngspice exits 0
     for pattern in ("Error", "error:", "Timestep too small", "simulation(s) aborted",
-                    "Unable to open", "mismatched XSPICE/co-simulator"):
+                    "Unable to open", "mismatched XSPICE/co-simulator", "FATAL"):
         if pattern in text:
             raise BenchError(f"ngspice reported '{pattern}'; see {log}")
-    return text
+    return seconds
 
 
 def vector(data, node):
@@ -250,7 +546,7 @@ def edges(t, v, level, rising=None, after=0.0):
 
 def branch_windows(t, clocks, vmid, after):
     """Open and close times of every branch window: (opening clock, closing clock) per branch."""
-    pairs = {0: ("ck0i", "ck270i"), 1: ("ck90i", "ck0i"), 2: ("ck180i", "ck90i"), 3: ("ck270i", "ck180i")}
+    pairs = {0: ("ckm0", "ckm270"), 1: ("ckm90", "ckm0"), 2: ("ckm180", "ckm90"), 3: ("ckm270", "ckm180")}
     windows = {}
     for branch, (opening, closing) in pairs.items():
         opens = edges(t, clocks[opening], vmid, True, after)
@@ -299,8 +595,9 @@ def handoff_margins(t, data, vdd, launch):
     margins["pre3_latch_setup"], margins["pre3_latch_hold"] = measure.setup_hold(
         edges(t, lanes[0], vmid, None, launch), edges(t, clocks["ck90i"], vmid, False, launch))
 
-    # retimer outputs around the mux4 branch windows
-    windows = branch_windows(t, clocks, vmid, launch)
+    # retimer outputs around the mux4 branch windows, which the mux-side phases set
+    mux_clocks = {name: vector(data, f"xlane.{name}") for name in ("ckm0", "ckm90", "ckm180", "ckm270")}
+    windows = branch_windows(t, mux_clocks, vmid, launch)
     befores, afters = [], []
     for tap in ("main", "pre", "post"):
         for branch in range(4):
@@ -345,7 +642,11 @@ def eye_plot(path, t, vdiff, t0, ui, count, corner):
     plt.close(figure)
 
 
-def lane(env, pre_code=PRE_CODE, post_code=POST_CODE):
+
+def lane(env, cpu):
+    """The codes found on the model at this corner, then PRBS7 on the whole transistor lane."""
+    import deterministic
+
     run_dir = Path(env["SIGNOFF_DIR"])
     vdd = env["vdd"]
     top_text = (ROOT / "build/netlist/tx_lane.spice").read_text()
@@ -354,16 +655,29 @@ def lane(env, pre_code=PRE_CODE, post_code=POST_CODE):
         listing = ", ".join(f"{count} {name}" for name, count in sorted(devices.items()))
         print(f"census {cell}: {listing}")
 
+    found = model(env, cpu)
+    training = found["training"]
+    trim = found["calibration"]["loop"]["code"]
+    codes = {"pre": training.pre, "post": training.post, "trim90": trim, "trim270": trim}
+
     launch = FIRST_DATA_EDGE * CKLD_PERIOD
     sent_count = SKIPPED_BITS + COMPARED_BITS
-    search = (launch + 3e-9, launch + 9e-9)
+    search = (launch + 4.5e-9, launch + 7e-9)
     stop = search[1] + (sent_count + 2) * UI
-    print(f"deck: PRBS7 from the CKLD edge at {launch * 1e9:.0f} ns, pre {pre_code}, post {post_code}, "
-          f"trim {TRIM_MID}, transient to {stop * 1e9:.1f} ns")
-    write_deck(env, run_dir, pre_code, post_code, stop)
-    run_ngspice(run_dir, "lane.sp")
+    print(f"deck: PRBS7 from the CKLD edge at {launch * 1e9:.0f} ns, codes from the model: pre {codes['pre']}, "
+          f"post {codes['post']}, trim {trim}; transient to {stop * 1e9:.1f} ns")
+    write_deck(env, run_dir, codes, stop)
+    seconds = run_ngspice(run_dir, "lane.sp")
+    cpu("lane", seconds)
     data = measure.read_raw(run_dir / "lane.raw")
     t = data["time"]
+
+    # the logic loaded the codes it was given
+    for bus, width in CODE_PORTS:
+        level = [np.interp(launch, t, vector(data, node)) > vdd / 2 for node in code_nodes(bus, width)]
+        value = int("".join("1" if bit else "0" for bit in level), 2)
+        if value != codes[bus]:
+            raise BenchError(f"the logic drives {bus} = {value} at the first data edge, not {codes[bus]}")
 
     # the logic sent PRBS7 from the expected edge
     ckld_edges = edges(t, vector(data, "ckld"), vdd / 2, True)
@@ -395,32 +709,49 @@ def lane(env, pre_code=PRE_CODE, post_code=POST_CODE):
     margins, capture = handoff_margins(t, data, vdd, launch)
     capture_after_launch = capture[0] - launch_edges[0]
 
+    # the model's eye of the same bits
+    modelled = deterministic.deterministic_eye(found["steps"], training.pre, training.post, found["offsets"])
+    agreement = deterministic.agreement(modelled["height"], modelled["width_ui"], eye["height_at_centre"],
+                                        eye["width_ui"])
+
     eye_plot(run_dir / "eye_far_end.png", t, far, centre, UI, COMPARED_BITS, env["SIGNOFF_CORNER"])
     print(f"far end: bit 0 centre at {t0 * 1e9:.3f} ns, eye centre {eye['centre'] * 1e12:+.1f} ps")
+    print(f"model, same bits: {1e3 * modelled['height']:.2f} mV, {modelled['width_ui']:.4f} UI")
+    print_skew(found["calibration"])
+    print_model(found)
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {COMPARED_BITS}")
     print(f"eye_height_mv = {1e3 * eye['height_at_centre']:.2f}")
     print(f"eye_width_ui = {eye['width_ui']:.4f}")
     print(f"latency_ui = {latency:.3f}")
     print(f"energy_pj_bit = {1e12 * energy:.3f}")
+    print(f"model_height_err_pct = {agreement['model_height_err_pct']:.2f}")
+    print(f"model_width_err_pct = {agreement['model_width_err_pct']:.2f}")
+    print(f"model_eye_height_mv = {1e3 * modelled['height']:.2f}")
+    print(f"model_eye_width_ui = {modelled['width_ui']:.4f}")
     print(f"capture_after_launch_ns = {1e9 * capture_after_launch:.3f}")
     for name, value in margins.items():
         print(f"margin_{name}_ps = {1e12 * value:.1f}")
+    print(f"lane_cpu_s_per_bit = {seconds / sent_count:.3f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("step", choices=["lane", "model", "skew"])
-    parser.add_argument("--pre", type=int, default=PRE_CODE, choices=range(16), metavar="0..15")
-    parser.add_argument("--post", type=int, default=POST_CODE, choices=range(32), metavar="0..31")
     args = parser.parse_args()
+    cpu = CpuLog()
     try:
-        if args.step != "lane":
-            raise BenchError(f"the {args.step} bench is not built yet")
-        lane(environment(), args.pre, args.post)
+        env = environment()
+        if args.step == "skew":
+            print_skew(skew(env, cpu))
+        elif args.step == "model":
+            print_model(model(env, cpu))
+        else:
+            lane(env, cpu)
     except (BenchError, ValueError, FileNotFoundError) as error:
         print(f"lane.py {args.step}: {error}", file=sys.stderr)
         return 2
+    print(f"cpu_s = {cpu.total():.1f}")
     return 0
 
 

@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before any circuit work by reviewers who had only the specification and
 the plan, and who reported faults they could show with a worked case. The plan was then fixed.
-A second reading of the plan and the specification added cases C1 to C3. The table gives each
-case, its severity, the fix and the test or run that covers it, with the result as it stands.
-Results name their run (bench, corner, schematic). "Not run yet" means the part that runs the
-case is not built.
+A second reading of the plan and the specification added cases C1 to C3. The first lane was then
+read as netlists and waveforms (R9), and the plan for the logic, the drawn multiplexer and the
+flow was read against the specification and the landed project (R10 to R14). Before the clock
+level, the detector, the logic and the model were designed, their design was read once more for
+faults between the parts (D1 to D4). The table gives each case, its severity, the fix and the
+test or run that covers it, with the result as it stands. Results name their run (bench, corner,
+schematic or model). "Not run yet" means the part that runs the case is not built.
 
 .. list-table::
    :header-rows: 1
@@ -44,9 +47,11 @@ case is not built.
      - serious
      - Comparator offset sigma at most 1.5 mV, reach per pass at least 22 ps at ff, flag from
        the averaged code only, mismatch row with quadrature error.
-     - Trim reach: ``trim`` bench, 29.1 ps early and 27.2 ps late at ff (block run). The logic
-       bench's offset case and skew_after_cal_mismatch: not run yet (skew_cal, dcd_detect and
-       the skew bench are not built).
+     - ``trim`` bench: 27.7 ps early and 25.7 ps late at ff. ``dcd_offset`` bench: offset sigma
+       0.94 mV over 20 samples at tt (0.97 mV at ss, 0.88 mV at ff over 5). ``logic`` bench on
+       the ff table with +15 ps and +-4.5 mV: no flag, loaded code within one code of the
+       offset-free null, also on the table scaled to 22 ps of reach. ``skew`` bench, row
+       skew_after_cal_mismatch (5 samples at +-15 ps, tt): results in the README.
    * - R4
      - CKLD falls as CK0 rises, so a release flop on those coincident edges could start CK500
        a nanosecond early or late.
@@ -61,22 +66,27 @@ case is not built.
        complement average as about 3 ps of W2-W1.
      - moderate
      - A 2 to 5 ns pole ahead of a tau of at least 50 ns, ripple under 0.3 mV.
-     - Not run yet: dcd_detect is not built.
+     - dcd_detect: 20 kohm and 200 fF (4 ns), then 50 kohm and 1 pF, into a preamplifier and a
+       StrongARM. ``dcd`` bench, rows dcd_ripple and dcd_trip_spread: ripple at most 0.035 mV,
+       trip-point spread over five cmp_clk phases on 1010 and 0101 at most 0.008 mV (tt, ss,
+       ff, schematic).
    * - R6
      - With full taps at 105 C the driver's off devices carried 0.7 to 3.4 mA of the main
        tail.
      - serious
      - mux4 swing at least 0.75 V at every corner, 47 ohm loads, corrected common-mode line.
-     - mux4 block runs: single-ended swing 0.84 V or more at every corner and resistor
-       corner tried. Driver block runs at ss and ff, 105 C, full codes: off-side current at
-       most 0.2 % of each tail with a 0.75 V gate swing. The ``driver`` deck does not print
-       the off-side currents yet.
+     - ``driver`` bench, row driver_off_side at -40 and 105 C on every corner, gates at a 0.75 V
+       swing: largest off-side current 0.097 % of its tail (post pair, ss, 105 C). The post
+       de-emphasis from the measured tails is 9.63 dB at ss and 105 C against 9.52 dB measured.
    * - R7
      - With the post tap reversed, training picks post 0 and pre-only FFE still passes the
        statistical eye row, so the planted fault could escape.
      - serious
      - The circuit fault that must move a model row is the main pair's outputs crossed.
-     - Not run yet: the model and the fault are not built.
+     - Fault driver_main_crossed (tests/faults/driver_main_crossed.patch) on the ``model``
+       bench: training keeps FFE off and stat_eye_width reads 0 UI at tt (run by hand on a
+       patched copy); the sign-off run checks it at every corner. The clean model bench gives
+       0.72 UI at tt.
    * - R8
      - With loads at 62 ohm and 750 fF at the pad, return loss fell to 11.3 dB.
      - moderate
@@ -104,5 +114,85 @@ case is not built.
      - serious
      - ser32to16 outputs word_clk from its own divider and takes the whole word on the CKLD
        edge at which word_clk rises.
-     - ``tb/tb_ser32to16.sv`` (tests/test_rtl.py): a word changed just after the other edge
-       still arrives whole, 331 checks passed.
+     - ``logic`` bench, case "32:16 order with word_clk" (tb/tb_logic.sv): a word changed just
+       after the other edge still arrives whole.
+   * - R9
+     - The four phases were loaded unequally (retimer ranks and div2 on some phases only), so
+       W2-W1 before calibration was +22 ps at tt, +31 ps at ss and +16 ps at ff, which left
+       under 5 ps of trim reach at ff with +15 ps of quadrature error.
+     - serious
+     - clkbuf drives the multiplexers and the CMOS side from separate output stages, so the
+       mux-side phases carry equal loads. The four buffers, their trim wiring and the wire
+       loads form the level clkquad.
+     - ``skew`` bench at quad 0, before_ps (code 32): -0.33 ps at tt, -0.50 ps at ss, -0.20 ps
+       at ff; project row skew_before_quad0 at +-6 ps. The lane's handoff margins moved by under
+       10 ps (lane bench, every corner).
+   * - R10
+     - The trim deck placed its own clkbuf copies, so a slip in tx_lane's phase wiring could
+       not reach the trim rows.
+     - serious
+     - tx_lane, the trim deck and the skew bench's clock path all place clkquad.
+     - Moving trim90 from the CK90 buffer to the CK0 buffer in clkquad, on a copy: early -32.8 ps
+       and late -30.9 ps at tt, so both trim rows fail. The fault trim_on_ck0 as a patch is
+       listed in signoff/pending.
+   * - R11
+     - A 3 sigma offset at the measured sigma leaves one pass inside the trim's reach, so the
+       offset case could not catch a single pass, and a stuck comparator never timed out.
+     - serious
+     - The offset case uses 4.5 mV and checks the loaded code within one code of the
+       offset-free null. A stuck comparator sets the flag and its own status bit.
+     - ``logic`` bench, 30 cases pass. Fault cal_single_pass on a patched copy: the R3 cases
+       load codes 14 and 21 for a null of 17.6 (ff table), so logic_bench fails.
+   * - R12
+     - With skew_cal in the bring-up the lane would wait microseconds for its first bit, and
+       the lane has no detector.
+     - serious
+     - A register selects a bring-up that skips skew_cal and loads the codes found on the model.
+     - ``logic`` bench cases "skip_cal bring-up" and "lane_cosim timeline". The lane bench runs
+       spindle_logic in d_cosim on that path with the trained and calibrated codes, and checks
+       the codes the logic drives at the first data edge.
+   * - R13
+     - One lane run took 22 CPU minutes, so CI would not fit in 30 minutes with the new runs.
+     - serious
+     - The lane's cost was profiled and cut; every bench prints its CPU seconds.
+     - Lane bench: clock edges written to 12 digits, KLU, a 10 ps step limit and xtrtol 7 cut a
+       65.5 ns lane from 1252 to 1503 CPU s to 275 to 345 CPU s, with the eye height 0.30 % lower.
+       The lane prints lane_cpu_s_per_bit; the sign-off report gives the totals (README).
+   * - R14
+     - The clock path and the drawn multiplexer could each use the whole 6 ps residual.
+     - serious
+     - The clock path closes within +-3 ps on the schematic multiplexer; the +-6 ps row on the
+       whole path must hold after extraction.
+     - Schematic: before_ps at quad 0 within +-0.51 ps at every corner (``skew`` bench). The
+       extracted side is not run yet: the multiplexer is not drawn.
+   * - D1
+     - The detector's slow pole is (R1 + R2) C2, so a 100-cycle wait was only 3.3 time
+       constants, and the first decision after the static bias wait was 10 mV short of settled.
+     - serious
+     - Detector settle reset value of 300 CKLD cycles (eight time constants at the slowest
+       corner), a wait after every code or pattern change, ten time constants of pattern before
+       the first decision, and a detector model with memory in the logic bench.
+     - ``dcd`` bench: tau 83 to 122 ns over corners (row dcd_tau, 50 to 150 ns). ``logic``
+       bench case "detector wait of 1 tau" loads a wrong code (24 for a null of 18.9), so the
+       bench sees settling.
+   * - D2
+     - An abs(c1 - c2) limit of 12 flagged a part that could be calibrated at the trim's reach
+       floor (13 codes apart at ff with 4.5 mV).
+     - serious
+     - Limit reset value 20.
+     - ``logic`` bench, R3 case on the ff table scaled to 22 ps of reach: no flag.
+   * - D3
+     - Nine trim codes of pad runs for each skew point would have taken 200 to 440 CPU minutes
+       in CI.
+     - serious
+     - The skew bench takes the trim's shape from the trim deck and only three short pad runs
+       (code 32, one far code, the code found); the comparator offset comes from DC inputs.
+     - ``skew`` bench: about 150 CPU s a run at tt (command log of each run).
+   * - D4
+     - The channel's ABCD is per side, and a per-side frame with a 100 ohm load put the far-end
+       peak 38 % high.
+     - moderate
+     - The model works in the differential frame (B doubled, C halved, 100 ohm with 100 fF).
+     - tests/test_model_link.py: the model's far end from a recorded near end matches ngspice
+       within 0.02 % of the peak; the per-side frame is off by more than 20 %. In the model
+       bench, each tap-step run's far end agrees with the model's within 0.01 % of the swing.

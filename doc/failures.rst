@@ -40,6 +40,31 @@ Reset held from time zero
    ``word_clk``, never saw a reset edge and stayed unknown. Fix: reset is asserted at 0.5 ns in
    the testbench and the lane deck releases it at 6 ns, after one CKLD edge.
 
+Wide co-simulation port stalled
+   An Icarus port wider than 32 bits stops d_cosim at its first time step with no message. Fix:
+   the lane's wrapper splits its outputs over a 17-bit and a 22-bit port.
+
+A fatal stop in Icarus passed quietly
+   When the co-simulated logic stops with ``$fatal`` (a missing plusarg), ngspice exits 0 and the
+   outputs stay at zero. Fix: the lane bench treats ``FATAL`` in the log as a failed run.
+
+String case and string ternary in Icarus
+   A ``case`` on a string fails at run time and never matches, and a ternary of two
+   ``$sformatf`` results gives an empty string. Fix: if/else chains.
+
+Bit-serial PRBS was slow
+   A bit-by-bit loop made the logic bench's data mode about five times slower. Fix: vector XORs
+   of 6 bits (PRBS7) or 28 bits (PRBS31) a pass.
+
+Short-wait case blind at the nominal null
+   With the null at code 32, the first SAR trial is already right, so a detector wait of one
+   time constant still gave the right code. Fix: the case runs at +15 ps of quadrature error.
+
+Bias enable from the logic in the lane
+   The bias block takes about 40 ns to reach its current after ``bias_en``, and the lane then
+   gave 48 errors over 128 bits at tt. Fix: the lane deck holds ``en`` high from the start and
+   only loads the logic's ``bias_en``, because the lane cannot afford the settling.
+
 Driver and pad
 --------------
 
@@ -53,6 +78,21 @@ Fixed-width resistor symbols ignore the multiplier
    The ``res_high_po_5p73`` subcircuit ignores ``m`` and ``mult`` in ngspice, so three in
    parallel still simulated as one (140 ohm). Fix: the generic ``res_high_po`` symbol with
    W = 5.73 and ``mult``, which multiplies as expected.
+
+Off-side current from a reversed pair
+   Comparing the grounded-gate state with the whole pair reversed read the main off current 3 %
+   low against device probes, because the tail moves when the off device is removed. Fix: the
+   off current is solved from both pad shifts through a 2x2 pad response taken with 100 uA draws.
+
+Tap tails read low with the code switched off
+   Taking a tap's tail as the drop in supply current with its code off read 1 to 1.5 % low,
+   because the on-side pad rises and the other tails grow. Fix: the nominal tail is drawn from
+   the pad while the code is off.
+
+Six digits in ngspice's vector substitution
+   ``$&vec`` keeps only six digits, and ``let`` vectors stay in the plot of the analysis that made
+   them. Fix: ``$curplot`` is saved after each operating point and values are read as
+   ``{$plot}.v(node)``.
 
 Clock buffers and divider
 -------------------------
@@ -83,6 +123,34 @@ Condition in an ngspice control block skipped a check
    as false with only a warning, so the trim deck's first failure check never fired. Fix: the
    values are copied into the bookkeeping plot first, and figures are printed only when every
    check succeeds, so a failed evaluation voids the run.
+
+Equal output stages made the CMOS clocks early
+   With the CMOS-side stage of clkbuf the same size as the multiplexer side, ck0i to ck270i rose
+   4 to 10 ps earlier than before, and the lane's margin after the branch window fell to 98.7 ps
+   at ff. Fix: an 11.5 um PMOS on the CMOS side, which keeps its delay within 5 ps of the old
+   buffer.
+
+Three multiplexers in the trim deck
+   Loading clkquad with three mux4 cost about 6 s a code. Fix: 16 fF a phase, which moves the
+   CK90 shift by 0.1 ps against the three mux4 at tt, ss and ff.
+
+Static start level in the clock-path deck
+   The first W2-W1 runs read -6.7 ps with 12 ps between rising and falling crossings, because the
+   channel held the start-up level and left 45 to 60 mV of offset that differed between the 1010
+   and 0101 parts. Fix: B3's pair starts with both sides on so the pad starts at zero, and
+   crossings are taken about each period's mid level.
+
+Pattern change in the clock-path deck
+   The double zero where 1010 turns into 0101, and the lane changes around it, moved nearby
+   crossings by up to 13 ps. Fix: only grid points 0 to 6 and 12 to 16 are read.
+
+Fixed pad latency
+   A grid fixed 300 ps after the CK0 edge missed B0 at ss. Fix: the grid starts at the first
+   rising pad crossing 150 to 600 ps after the edge.
+
+Model checks at -40 C
+   At ff and -40 C private decks stopped on a kit model check of nfet_01v8. Fix: they run with
+   signoff's ``.spiceinit`` (``set ng_nomodcheck``), as signoff's own runs do.
 
 Multiplexer and bias
 --------------------
@@ -140,3 +208,73 @@ R1 data sources drifted
    every repeat began with a 50 ps glitch. The figures were not affected up to 42 ns, but
    tests/test_decks.py caught it with a transparent output register: the capture setup read
    3.75 ns and the hold 0.05 ns. Fix: the repeat starts at 2.05 ns.
+
+Duty-cycle detector
+-------------------
+
+Large StrongARM pair on the RC node
+   A 24 to 40 um^2 input pair clocked straight off the averaging node pushed its drains above
+   vdd on channel charge, and reset and latch mismatch still gave 2.3 to 3.2 mV of offset sigma.
+   Fix: a static preamplifier (80/0.5 pair, 38 kohm loads) ahead of a small StrongARM, 0.90 mV
+   sigma over 20 samples at tt.
+
+SR latch load set the decision
+   The NAND inputs on the StrongARM's outputs loaded them differently with the latch state, so
+   the last decision moved the trip point by up to 20 mV. Fix: each output drives two inverters,
+   the first tripping near 0.55 V, below the latch's metastable level.
+
+No noise from the kit's poly resistors in .noise
+   ngspice turns the xhigh_po body into a B source with no thermal noise, so ``.noise`` gave
+   2.8 uV where kT/C is 64 uV. Fix: the RC network's noise is 4kT Re(Z) at the comparator input,
+   integrated from an AC sweep.
+
+Pattern start-up error
+   A 1010 pattern started at an edge left 0.2 mV at the comparator input, decaying with the
+   100 ns pole, which a short run reads as offset. Fix: the operating point is taken at the
+   pattern's mean and the pattern starts where the slow average is already on its steady state.
+
+Detector read before the logic reads it
+   The first bench read ``out`` 3 ns after the cmp_clk edge, while the clock was still high, so at
+   the crossed corners ss -40 C and ff 105 C 1.71 V it caught the SR latch mid-flip (1.17 V and
+   1.07 V). Fix: ``out`` is read over the last nanosecond before the CKLD edge one cycle after the
+   pulse, where the logic registers it, and must hold one logic level there.
+
+Slow SR latch at ss and -40 C
+   The kit nand2_1 latch left its metastable point with a 0.47 ns time constant at ss, -40 C and
+   1.71 V, so a set cut short by the clock's reset (1.97 uV at the pads) left ``out`` at 0.69 to
+   0.86 V through the logic's read. Fix: NAND gates of lvt devices, which resolve the same race
+   within 1.2 ns of the reset.
+
+Model
+-----
+
+Far-end tail wrapped
+   A 64k-point transform wrapped the channel's microsecond skin-loss tail onto the start of the
+   far-end record. Fix: the pad-to-far impulse response comes from a 2.1 us transform and is
+   convolved with the pad's increments.
+
+Far end through the scikit-rf line
+   The far end through the scikit-rf line missed the netlist's far end in ngspice by up to 2.5 %
+   of the peak on the cursors, the ladder fit's own error. Fix: the model uses the netlist's
+   ladder and T line as its ABCD (0.02 % from ngspice), because that is what the transistors see.
+
+Width moved with rounding noise
+   On a 10 ps phase grid the error rate fell from 1e-6 to the rounding floor between neighbouring
+   phases, so the width at 1e-12 moved by about 0.001 UI. Fix: phases are added where the rate
+   leaves the resolved range.
+
+Jitter interpolation too coarse
+   With 4 ps of jitter the width came out 1.3 ps wider than the closed form on a linear edge.
+   Fix: monotone cubic interpolation in Q, with extra phases wherever Q moves by more than 1.
+
+Lane bench CPU
+--------------
+
+Clock edges a few femtoseconds apart
+   The lane deck wrote its pulse times to five digits, so edges that coincide (CKLD, CK0, CK180)
+   landed femtoseconds apart. After each breakpoint ngspice cut its step to a tenth of the gap and
+   took about 17 steps to grow back, and 42 % of all steps were under 1 ps. Together with the
+   Sparse solver and the trtol of 1 that ngspice forces with XSPICE devices, the lane took 8.7 to
+   10.4 CPU s a bit. Fix: times to 12 digits, ``.option klu``, a 10 ps step limit and
+   ``xtrtol=7``: 1.9 to 2.4 CPU s a bit, with the far-end eye height 0.30 % lower and no other
+   figure moved by more than 0.9 ps or 0.01 %.

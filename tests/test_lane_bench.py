@@ -73,3 +73,68 @@ def test_environment_must_come_from_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(lane.BenchError, match="SIGNOFF_HEADER"):
         lane.environment()
+
+
+# trim deck delays, skew loop output, pad swing
+
+def write_delays(path, delays, codes=None):
+    codes = range(len(delays)) if codes is None else codes
+    path.write_text("".join(f" {code:.10e} {delay:.10e} \n" for code, delay in zip(codes, delays)))
+    return path
+
+
+def test_trim_delays_are_read_in_seconds(tmp_path):
+    delays = np.linspace(-32.5, 30.25, 64)
+    shift = lane.read_trim_delays(write_delays(tmp_path / "trim_delay.txt", delays))
+    assert shift.shape == (64,)
+    assert shift[0] == pytest.approx(-32.5e-12)
+    assert shift[-1] == pytest.approx(30.25e-12)
+
+
+@pytest.mark.parametrize("case", ["missing", "short", "swapped", "text", "nan"])
+def test_trim_delays_refuse_bad_files(tmp_path, case):
+    path = tmp_path / "trim_delay.txt"
+    delays = list(np.linspace(-30, 30, 64))
+    if case == "short":
+        write_delays(path, delays[:63])
+    elif case == "swapped":
+        write_delays(path, delays, codes=[1, 0] + list(range(2, 64)))
+    elif case == "text":
+        write_delays(path, delays)
+        path.write_text(path.read_text().replace("1.0000000000e+00", "one", 1))
+    elif case == "nan":
+        write_delays(path, delays[:10] + [float("nan")] + delays[11:])
+    with pytest.raises(lane.BenchError):
+        lane.read_trim_delays(path)
+
+
+LOOP_OUTPUT = "skew_loop: table\nc1 = 29\nc2 = 35\ncode = 32\nflag = 0\ntimeout = 0\ndecisions = 12\n"
+
+
+def test_loop_figures_read_each_line():
+    figures = lane.loop_figures(LOOP_OUTPUT)
+    assert figures == {"c1": 29, "c2": 35, "code": 32, "flag": 0, "timeout": 0, "decisions": 12}
+
+
+@pytest.mark.parametrize("text", [LOOP_OUTPUT.replace("c2 = 35\n", ""),
+                                  LOOP_OUTPUT + "code = 31\n",
+                                  LOOP_OUTPUT.replace("code = 32", "code = 64"),
+                                  LOOP_OUTPUT.replace("flag = 0", "flag = x")])
+def test_loop_figures_refuse_missing_repeated_or_bad_lines(text):
+    with pytest.raises(lane.BenchError):
+        lane.loop_figures(text)
+
+
+def test_half_swing_of_a_known_square_wave():
+    t = np.arange(0, 6e-9, 1e-12)
+    pad = np.where(np.floor(t / 250e-12) % 2 == 0, 0.29, -0.31)
+    assert lane.half_swing(t, pad, 5e-9) == pytest.approx(0.30)
+    assert lane.half_swing(t, 2 * pad, 5e-9) == pytest.approx(0.60)
+
+
+def test_half_swing_needs_the_window_and_a_moving_pad():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(lane.BenchError):
+        lane.half_swing(t, np.zeros_like(t), 1.5e-9)
+    with pytest.raises(lane.BenchError):
+        lane.half_swing(t, np.sin(t * 1e10), 5e-9 + 3e-9)
