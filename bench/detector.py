@@ -521,11 +521,14 @@ def offset_search(env, run_dir):
     clock = f"v({nodes['clock']})"
     latch = f"v({nodes['x']}) v({nodes['y']})"
     lines = deck_lines(env, "dcd_detect offset, DC pads", clock_start=start)
-    body = [f"save v(out) {clock} {latch} {device_gm(STRONGARM_DEVICE)}"]
+    body = [f"save v(out) {clock} {latch}"]
     body += search_lines("offset", -SEARCH_SPAN, SEARCH_SPAN, SEARCH_STEPS, stop, vdd)
 
     # The last probe lies within one step of the trip point; rerun its pulse for the StrongARM.
-    body += ["alter vtest dc = $mid",
+    # Its gm is saved for this run alone, because ngspice 45 can crash in `destroy all` on a
+    # plot that holds a device vector.
+    body += [f"save {device_gm(STRONGARM_DEVICE)}",
+             "alter vtest dc = $mid",
              f"tran {STEP / 4:.3e} {start + CLOCK_HIGH:.6e}",
              f"wrdata integration.txt {clock} {latch} {device_gm(STRONGARM_DEVICE)}"]
     text = run_ngspice(run_dir, "offset", lines + control(body), ["integration.txt"])

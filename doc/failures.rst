@@ -278,3 +278,12 @@ Clock edges a few femtoseconds apart
    10.4 CPU s a bit. Fix: times to 12 digits, ``.option klu``, a 10 ps step limit and
    ``xtrtol=7``: 1.9 to 2.4 CPU s a bit, with the far-end eye height 0.30 % lower and no other
    figure moved by more than 0.9 ps or 0.01 %.
+
+Detector offset search crashed ngspice
+--------------------------------------
+
+The offset search of dcd_detect crashed ngspice 45 with a segmentation fault in some runs
+and not in others, depending only on the length of the environment (HOME) and of the include
+paths. The search saved the StrongARM's gm as a device vector and cleared each probe's plot
+with ``destroy all``. The gm is now saved only for the last run, which is never destroyed, and
+the detector tests pass with 24 lengths of HOME.
