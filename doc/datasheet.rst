@@ -3,8 +3,10 @@ spindle-tx datasheet
 
 spindle-tx is a 4 Gb/s NRZ current-mode transmitter slice on SKY130 at 1.8 V. It takes a
 half-word from the logic's output register at 250 MHz and drives a differential pad with a
-three-tap FFE (pre, main, post). The figures below are from transistor-level schematics with
-junction areas and estimated wire loads. No block is drawn or extracted yet.
+three-tap FFE (pre, main, post). The logic (spindle_logic, doc/logic.rst) brings the lane up,
+calibrates the CK90/CK270 trim against a duty-cycle detector at the pad, and loads FFE codes
+trained on the model. The figures below are from transistor-level schematics with junction
+areas and estimated wire loads, or from the model. No block is drawn or extracted yet.
 
 Operating conditions
 --------------------
@@ -33,7 +35,7 @@ run_d           in      divider release from the logic, registered in outreg
 ckld            in      load clock, 250 MHz
 ck0 ... ck270   in      quarter-rate phases, 1 GHz
 iref            in      100 uA reference, sunk
-en              in      bias enable, high to run
+en              in      bias enable, high to run (the logic's bias_en)
 trim90[5:0]     in      CK90 buffer delay code, 0 earliest, 32 nominal, 63 latest
 trim270[5:0]    in      CK270 buffer delay code, as trim90
 pre[3:0]        in      pre-tap current, 0.2 mA a step (0 to 3 mA)
@@ -44,46 +46,87 @@ vddl            supply  supply of the logic's output register
 vss             ground
 ==============  ======  ================================================================
 
+Duty-cycle detector
+-------------------
+
+==============  ======  ================================================================
+Pin             Dir     Function
+==============  ======  ================================================================
+padp, padn      in      the lane's pads, through at least 70 kohm a side
+clk             in      the logic's cmp_clk, one pulse per decision
+out             out     held decision, high when the averaged padp - padn plus the offset is
+                        positive; valid one CKLD cycle after the pulse
+vdd, vss        supply
+==============  ======  ================================================================
+
 Measured figures
 ----------------
 
-Each figure names the bench that made it. Lane figures are with pre 0, post 28 and trim at
-code 32 over 128 bits of PRBS7 (see doc/ffe_sweep.rst).
+Each figure names the bench that made it, from one sign-off run of CI on a clean clone. Lane
+figures are at the FFE codes trained on the model and the trim code that the logic's calibration
+found on the model at the same corner, over 128 bits of PRBS7, which proves no low error rate.
+The statistical eye is a model estimate with 2 ps rms random jitter and 1 mV rms noise. Lane,
+skew, driver, trim and dcd figures are from schematics, model figures from the model.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 14 14 24
+   :widths: 40 13 13 13 11
 
    * - Figure
      - tt
      - ss
      - ff
      - Bench
+   * - bit errors over 128 bits of PRBS7
+     - 0
+     - 0
+     - 0
+     - lane
    * - far-end eye height (mV)
-     - 153.9
-     - 123.4
-     - 153.0
+     - 155.2
+     - 156.3
+     - 148.3
      - lane
    * - far-end eye width (UI)
+     - 0.859
      - 0.845
-     - 0.762
-     - 0.868
-     - lane
-   * - bit errors over 128 bits
-     - 0
-     - 0
-     - 0
+     - 0.869
      - lane
    * - latency, CKLD edge to the first bit at the pad (UI)
-     - 17.35
-     - 17.66
-     - 17.11
+     - 17.27
+     - 17.56
+     - 17.05
      - lane
    * - energy, lane supply (pJ/bit)
-     - 12.75
-     - 11.28
-     - 13.67
+     - 13.19
+     - 11.77
+     - 14.18
      - lane
+   * - FFE codes trained on the model, pre / post
+     - 1 / 31
+     - 2 / 31
+     - 1 / 31
+     - model
+   * - statistical eye width at 1e-12, estimate (UI)
+     - 0.720
+     - 0.693
+     - 0.726
+     - model
+   * - trim code loaded at quad 0
+     - 31
+     - 31
+     - 31
+     - skew
+   * - W2-W1 before calibration, quad 0 (ps)
+     - -0.28
+     - -0.50
+     - -0.20
+     - skew
+   * - W2-W1 after calibration, worst of quad -15, 0, +15 (ps)
+     - 2.45
+     - 2.55
+     - 2.36
+     - skew
    * - near-end swing, FFE off (Vppd), at -40 and 105 C
      - 0.562, 0.572
      - 0.588, 0.593
@@ -104,16 +147,33 @@ code 32 over 128 bits of PRBS7 (see doc/ffe_sweep.rst).
      - 18.1
      - 16.8
      - driver
+   * - off-side current at full codes, worst of -40 and 105 C (% of tail)
+     - 0.085
+     - 0.097
+     - 0.068
+     - driver
    * - trim reach early / late from code 32 (ps)
-     - 34.2 / 32.3
-     - 39.0 / 36.4
-     - 29.1 / 27.2
+     - 32.8 / 30.9
+     - 37.1 / 34.6
+     - 27.7 / 25.7
      - trim
    * - largest trim step (ps)
-     - 1.07
-     - 1.23
-     - 0.91
+     - 1.04
+     - 1.18
+     - 0.88
      - trim
+   * - detector time constant (ns)
+     - 102
+     - 122
+     - 83
+     - dcd
+   * - detector ripple at the comparator input (mV)
+     - 0.020
+     - 0.012
+     - 0.035
+     - dcd
 
-Not measured yet: W2-W1 before and after calibration, the statistical eye and the model's
-agreement (their benches are not built), and every figure on an extracted layout.
+The detector's offset is 0.90 mV rms over 20 mismatch samples at tt (dcd_offset bench). The
+logic bench runs 30 cases with no failure, and no output of spindle_logic is unknown after
+reset (logic bench, Icarus). Not measured yet: the logic's flow (route and slack), and every
+figure on an extracted layout.

@@ -7,7 +7,8 @@ A second reading of the plan and the specification added cases C1 to C3. The fir
 read as netlists and waveforms (R9), and the plan for the logic, the drawn multiplexer and the
 flow was read against the specification and the landed project (R10 to R14). Before the clock
 level, the detector, the logic and the model were designed, their design was read once more for
-faults between the parts (D1 to D4). The table gives each case, its severity, the fix and the
+faults between the parts (D1 to D4), and every block's shortest bench was run at the crossed
+corners (X1). The table gives each case, its severity, the fix and the
 test or run that covers it, with the result as it stands. Results name their run (bench, corner,
 schematic or model). "Not run yet" means the part that runs the case is not built.
 
@@ -39,8 +40,8 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
        settled only 21 ps before the window at ss.
      - The lane bench prints the setup and hold margin of every handoff. ``r2`` bench (nibble
        pairs whose bit 0 and bit 4 differ): no error at tt, ss and ff in block runs. Lane
-       bench at tt, ss and ff: no bit error over 128 bits, latency 17.1 to 17.7 UI (no
-       slip), smallest margin 94 ps (hold of the B3 pre-lane latch at ff).
+       bench at tt, ss and ff: no bit error over 128 bits, latency 17.05 to 17.56 UI (no
+       slip), smallest margin 97 ps (hold of the B3 pre-lane latch at ff).
    * - R3
      - At ff with +15 ps of quadrature and a 9 mV comparator offset, one calibration pass ran
        out of trim reach, and the part was flagged although it could be calibrated.
@@ -48,10 +49,10 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
      - Comparator offset sigma at most 1.5 mV, reach per pass at least 22 ps at ff, flag from
        the averaged code only, mismatch row with quadrature error.
      - ``trim`` bench: 27.7 ps early and 25.7 ps late at ff. ``dcd_offset`` bench: offset sigma
-       0.94 mV over 20 samples at tt (0.97 mV at ss, 0.88 mV at ff over 5). ``logic`` bench on
+       0.90 mV over 20 samples at tt. ``logic`` bench on
        the ff table with +15 ps and +-4.5 mV: no flag, loaded code within one code of the
        offset-free null, also on the table scaled to 22 ps of reach. ``skew`` bench, row
-       skew_after_cal_mismatch (5 samples at +-15 ps, tt): results in the README.
+       skew_after_cal_mismatch (5 samples at +-15 ps, tt): -0.53 to 2.94 ps.
    * - R4
      - CKLD falls as CK0 rises, so a release flop on those coincident edges could start CK500
        a nanosecond early or late.
@@ -163,7 +164,7 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
      - serious
      - The clock path closes within +-3 ps on the schematic multiplexer; the +-6 ps row on the
        whole path must hold after extraction.
-     - Schematic: before_ps at quad 0 within +-0.51 ps at every corner (``skew`` bench). The
+     - Schematic: before_ps at quad 0 within +-0.50 ps at every corner (``skew`` bench). The
        extracted side is not run yet: the multiplexer is not drawn.
    * - D1
      - The detector's slow pole is (R1 + R2) C2, so a 100-cycle wait was only 3.3 time
@@ -196,3 +197,13 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
      - tests/test_model_link.py: the model's far end from a recorded near end matches ngspice
        within 0.02 % of the peak; the per-side frame is off by more than 20 %. In the model
        bench, each tap-step run's far end agrees with the model's within 0.01 % of the swing.
+   * - X1
+     - At the crossed corners (slow and cold, fast and hot at low supply, passives against
+       transistors), dcd_detect missed its rows at ss -40 C 1.71 V and ff 105 C 1.71 V: its
+       bench read the output 3 ns after the clock edge, and the kit's NAND latch was too slow
+       to hold the decision there.
+     - serious
+     - The bench reads the output where the logic reads it, one CKLD cycle after the pulse,
+       and the latch is built from lvt NAND gates.
+     - ``make crossed`` (doc/crossed_corners.rst): every block's shortest bench meets its rows
+       at ss_n40C_1v71, ff_105C_1v71, ss_105C_1v71_rclow and ff_n40C_1v89_rchigh.

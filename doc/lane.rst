@@ -199,17 +199,17 @@ clkbuf outputs and CK500.
 ================================================  ========  ========  ========
 Handoff                                           tt        ss        ff
 ================================================  ========  ========  ========
-outreg to ser16to8 capture, setup                 1647      1604      1657
-outreg to ser16to8 capture, hold                  2238      2265      2232
-ser8to4 lanes to rank 1 (CK180), setup            362       249       451
-ser8to4 lanes to rank 1 (CK180), hold             387       434       350
-rank 1 to rank 2 (CK0, CK90), setup               343       290       377
-rank 1 to rank 2 (CK0, CK90), hold                359       389       338
-lane 0 to the B3 pre-lane latch, setup            630       520       715
-lane 0 to the B3 pre-lane latch, hold             128       177       94
-retimer outputs before their window opens         297       191       342
-retimer outputs after their window closes         137       179       108
+outreg to ser16to8 capture, setup                 1641      1597      1653
+outreg to ser16to8 capture, hold                  2244      2273      2236
+ser8to4 lanes to rank 1 (CK180), setup            367       257       454
+ser8to4 lanes to rank 1 (CK180), hold             381       427       347
+rank 1 to rank 2 (CK0, CK90), setup               342       288       376
+rank 1 to rank 2 (CK0, CK90), hold                364       395       341
+lane 0 to the B3 pre-lane latch, setup            629       520       712
+lane 0 to the B3 pre-lane latch, hold             129       177       97
+retimer outputs before their window opens         291       190       335
+retimer outputs after their window closes         131       170       105
 ================================================  ========  ========  ========
 
-The tightest margins are at ff, where the fast flops give the least hold: 94 ps on the B3
-pre-lane latch and 108 ps after a window closes.
+The tightest margins are at ff, where the fast flops give the least hold: 97 ps on the B3
+pre-lane latch and 105 ps after a window closes.

@@ -18,57 +18,88 @@ CK90 and CK270 buffers.
 ## Block diagram
 
 ```
- word[31:0] @125M  +---- logic (SystemVerilog, CKLD 250 MHz): ser32to16, prbs7, word_clk ----+
- ----------------->|                                                                        |
-                   +--hw_d[15:0], run_d --> [outreg: 17 x sky130_fd_sc_hd__dfxtp_1, own supply]
-                                                  | hw[15:0], run
- CK0..CK270 -->[clkbuf x4, trim on CK90/CK270]    v
- CKLD -------->[div2: CK500, S250, staged release]
+ word[31:0] @125M  +-- spindle_logic (SystemVerilog, CKLD 250 MHz): ser32to16, prbs_gen, tap_regs, --+
+ ----------------->|   skew_cal, bringup_seq                                                         |
+                   +--hw_d[15:0], run_d --> [outreg: 17 x sky130_fd_sc_hd__dfxtp_1, own supply]       |
+                          pre, post, trim90, trim270, bias_en, cmp_clk       | hw[15:0], run   cmp_out |
+ CK0..CK270 -->[clkquad: clkbuf x4, trim on CK90/CK270]                       v                   ^     |
+                 | ckm0..270 (mux side)   | ck0i..270i (CMOS side)                                |     |
+ CKLD -------->[div2: CK500, S250, staged release]                                         [dcd_detect]
    hw -->[ser16to8]-->[ser8to4]-->[retimer: main, pre, post lanes]-->[mux4 x3]-->[driver]-->[pad_esd x2]--> channel --> 100 ohm
                                                                          ^           ^
                                                         [bias: IREF mirrors, mux tails, driver reference]
 ```
 
 Each block is one xschem schematic in `xschem/`, netlisted into `build/netlist/`. The lane's
-top is `xschem/tx_lane.sch`. The block ports and the timeline are in
-[doc/lane.rst](doc/lane.rst).
+top is `xschem/tx_lane.sch`. The block ports, the timeline and the benches are in
+[doc/lane.rst](doc/lane.rst), the logic in [doc/logic.rst](doc/logic.rst).
+
+The logic brings the lane up. After reset it enables the bias, releases the divider, runs the
+skew calibration with FFE off (1010, then 0101 with the comparator's decision inverted, and the
+rounded mean of the two codes on both trims, which cancels the comparator's offset) and loads
+the FFE codes. The FFE codes come from training on the model: a statistical eye at 1e-12, built
+from each tap's transistor step response at the pad and the channel, with the W1 and W2 bit
+widths carried as data-dependent edge offsets. A register selects a bring-up that skips the
+calibration and loads codes from the registers. The transistor lane uses it, because it has
+no detector and cannot afford microseconds of settling, and it loads the codes that the logic
+found on the model at the same corner.
 
 ## Results
 
-Every figure below comes from transistors (schematic netlists with junction areas and estimated
-wire loads; nothing is drawn or extracted yet) or from the channel model, and names its run.
-The lane runs use fixed FFE codes (pre 0, post 28) from the sweep in
-[doc/ffe_sweep.rst](doc/ffe_sweep.rst), not codes trained on the model, and trim at mid code.
-Each lane run compares 128 bits of PRBS7, which shows the lane works but proves no low error rate.
+Every figure comes from transistors (schematic netlists with junction areas and estimated wire
+loads; nothing is drawn or extracted yet) or from the model, and names its bench. All come from
+one `signoff run signoff/spindle_tx.toml` of CI on a clean clone (tt_25C_1v80, ss_105C_1v71,
+ff_n40C_1v89). The lane runs at the FFE codes trained on the model and the trim code that the
+logic's calibration found on the model at that corner. Each lane run compares 128 bits of
+PRBS7, which shows the lane works but proves no low error rate. Rates from the model are
+estimates with 2 ps rms random jitter and 1 mV rms noise.
 
-| row (limit) | figure | run |
-|---|---|---|
-| PRBS7 bit errors at tt (0 over >= 127 bits) | 0 of 128 | lane bench, tt_25C_1v80, schematic |
-| PRBS7 bit errors, every corner (0) | 0 of 128 at each corner | lane bench, tt, ss_105C_1v71, ff_n40C_1v89, schematic |
-| far-end eye height (>= 50 mV) | 154 mV tt, 123 mV ss, 153 mV ff | lane bench, schematic, fixed codes |
-| far-end eye width (>= 0.45 UI) | 0.85 UI tt, 0.76 UI ss, 0.87 UI ff | lane bench, schematic, fixed codes |
-| latency (<= 24 UI, stretch 18 UI) | 17.3 UI tt, 17.7 UI ss, 17.1 UI ff | lane bench, schematic |
-| worst handoff margin | 94 ps hold, lane 0 into the B3 pre-lane latch (ff) | lane bench, every corner, schematic |
-| energy at tt (<= 45 pJ/bit) | 12.7 pJ/bit | lane bench, tt_25C_1v80, schematic |
-| near-end swing, FFE off (>= 0.48 Vppd) | 0.527 Vppd worst (ff, -40 C) | driver bench, every corner at -40 and 105 C, schematic |
-| post-tap range (>= 8 dB) | 9.52 dB worst (ss, 105 C) | driver bench, schematic |
-| pre-tap range (>= 3 dB) | 4.31 dB worst (ss, 105 C) | driver bench, schematic |
-| return loss to 2 GHz (>= 12 dB) | 16.8 dB worst (ff, -40 C) | driver bench, schematic |
-| trim range, early and late (>= 20 ps) | 29.1 and 27.2 ps worst (ff) | trim bench, every corner, schematic |
-| trim step (<= 1.5 ps) | 1.23 ps worst (ss) | trim bench, every corner, schematic |
-| W2-W1 after calibration (<= 10 ps) | unmet: not built | skew bench |
-| statistical eye width (>= 0.15 UI) | unmet: not built | model bench |
-| model agreement, height and width (<= 20 %) | unmet: not built | lane bench with the model |
-| logic bench and reset test | unmet: not built | logic bench |
-| flow: routing, slack at slow and fast | unmet: not built | flow |
-| channel SDD21 at 2 GHz (-14.0 +- 0.2 dB) | -14.00 dB (model), -14.01 dB (netlist) | tests/test_channel.py |
+| row (limit) | tt | ss | ff | run |
+|---|---|---|---|---|
+| PRBS7 bit errors (0 over at least 127 bits) | 0 of 128 | 0 of 128 | 0 of 128 | lane bench, schematic |
+| far-end eye height (at least 50 mV) | 155.2 mV | 156.3 mV | 148.3 mV | lane bench, schematic |
+| far-end eye width (at least 0.45 UI) | 0.859 UI | 0.845 UI | 0.869 UI | lane bench, schematic |
+| latency (at most 24 UI, stretch 18 UI) | 17.27 UI | 17.56 UI | 17.05 UI | lane bench, schematic |
+| energy (at most 45 pJ/bit at tt) | 13.2 pJ/bit | 11.8 pJ/bit | 14.2 pJ/bit | lane bench, schematic |
+| FFE codes trained on the model (pre, post) | 1, 31 | 2, 31 | 1, 31 | model bench |
+| trim code loaded by the calibration, quad 0 | 31 | 31 | 31 | skew bench, logic on the model's table |
+| statistical eye width at 1e-12 (at least 0.15 UI) | 0.720 UI | 0.693 UI | 0.726 UI | model bench (estimate, 2 ps rms jitter, 1 mV rms noise) |
+| model against transistors, eye height (at most 20 %) | 6.4 % | 0.04 % | 4.2 % | lane bench with the model |
+| model against transistors, eye width (at most 20 %) | 0.21 % | 1.14 % | 0.53 % | lane bench with the model |
+| W2-W1 before calibration, quad 0 (project row, +-6 ps) | -0.28 ps | -0.50 ps | -0.20 ps | skew bench, schematic |
+| W2-W1 before calibration, quad -15 / +15 ps | 33.4 / -33.9 ps | 34.8 / -35.6 ps | 31.4 / -31.7 ps | skew bench, schematic |
+| W2-W1 after calibration, worst of quad -15, 0, +15 (at most 10 ps, stretch 5) | 2.45 ps | 2.55 ps | 2.36 ps | skew bench, schematic |
+| W2-W1 after calibration with mismatch, 5 samples at -15 and +15 ps (at most 10 ps) | -0.53 to 2.94 ps | | | skew bench, schematic |
+| near-end swing, FFE off, worst of -40 and 105 C (at least 0.48 Vppd) | 0.562 Vppd | 0.588 Vppd | 0.527 Vppd | driver bench, schematic |
+| post-tap de-emphasis at code 31 (at least 8 dB) | 9.69 dB | 9.52 dB | 9.74 dB | driver bench, schematic |
+| pre-tap de-emphasis at code 15 (at least 3 dB) | 4.37 dB | 4.31 dB | 4.38 dB | driver bench, schematic |
+| return loss to 2 GHz (at least 12 dB) | 19.2 dB | 18.1 dB | 16.8 dB | driver bench, schematic |
+| off-side current at full codes (project row, under 2 %) | 0.085 % | 0.097 % | 0.068 % | driver bench, schematic |
+| trim reach early / late (at least 20 ps) | 32.8 / 30.9 ps | 37.1 / 34.6 ps | 27.7 / 25.7 ps | trim bench, schematic |
+| largest trim step (at most 1.5 ps) | 1.04 ps | 1.18 ps | 0.88 ps | trim bench, schematic |
+| detector offset sigma (project row, at most 1.5 mV) | 0.90 mV, 20 samples | | | dcd_offset bench, schematic |
+| detector ripple at the comparator (project row, under 0.3 mV) | 0.020 mV | 0.012 mV | 0.035 mV | dcd bench, schematic |
+| detector time constant (project row, 50 to 150 ns) | 102 ns | 122 ns | 83 ns | dcd bench, schematic |
+| logic bench failures (30 cases) and unknown bits after reset (0) | 0 and 0 | | | logic bench (Icarus, model tables) |
+| flow: route violations, slack at slow and fast corners | not built | | | pending |
+| channel SDD21 at 2 GHz (-14.0 +- 0.2 dB) | -14.00 dB (model), -14.01 dB (netlist) | | | tests/test_channel.py |
 
 The specification asks for the far-end eye and the latency on the extracted main-tap
 multiplexer at the slow corner. That multiplexer is not drawn yet, so these rows stand on the
 schematic. Everything that is unmet or not built is listed, with its reason, in
 `signoff/pending`, which CI prints.
 
+With the trim at mid code and no quadrature error, W2-W1 at the pad is within 0.5 ps at every
+corner, because clkquad gives the multiplexers their own output stage and equal loads on all
+four phases (skew bench, schematic). With +15 or -15 ps of quadrature error it is about -34 or +34 ps before
+calibration. After calibration the residual is at most one trim code (about 2.6 ps of W2-W1 at
+tt): both passes land on the last code below the null, and their mean rounds to it.
+
 ![far-end eye at tt](doc/eye_far_end_tt.png)
+
+![bathtub at ss](doc/bathtub_ss.png)
+
+![training trace at ss](doc/training_ss.png)
 
 ## Using it
 
@@ -79,16 +110,19 @@ make setup lane-tt     # installs the Python packages, builds, runs the lane at 
 make test              # builds and runs the tests
 ```
 
-`make signoff` runs the whole sign-off and `make ffe-sweep` the FFE code sweep. CI
-(`.ci/run`) installs what it uses, builds everything from source, runs `pytest` and then
-`signoff run` on every configuration in `signoff/`.
+`make signoff` runs the whole sign-off. `make tables` regenerates the logic bench's skew tables
+(tests/cases/skew_table_*.csv) from the skew bench at each corner, and `make crossed` runs each
+block's shortest bench at the crossed corners and writes [doc/crossed_corners.rst](doc/crossed_corners.rst).
+CI (`.ci/run`) installs what it uses (Debian packages where a tool is absent, pip for
+requirements.txt), builds everything from source, runs `pytest` and then `signoff run` on every
+configuration in `signoff/`.
 
 The project needs `signoff`, the sign-off command installed on the machine, which runs every
 bench at the typical, slow and fast corners and judges each figure against the specification.
 Its last line is its verdict, and only `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the verdict is at best `SIGNOFF OPEN`. Other tools: ngspice (with d_cosim
-and Icarus for the logic), xschem, Icarus Verilog, Python with NumPy, SciPy, matplotlib and
-scikit-rf, and the SKY130 kit in `$PDK_ROOT`.
+and Icarus for the logic), xschem, Icarus Verilog, patch, Python with NumPy, SciPy, matplotlib
+and scikit-rf, and the SKY130 kit in `$PDK_ROOT`.
 
 ## Documents
 
@@ -97,6 +131,8 @@ scikit-rf, and the SKY130 kit in `$PDK_ROOT`.
 | doc/lane.rst | blocks, ports, timeline, the lane bench and how its measurements are made |
 | doc/datasheet.rst | ports, operating conditions and measured figures |
 | doc/design_review.rst | review cases, fixes and the runs that cover them |
-| doc/ffe_sweep.rst | the FFE code sweep behind the lane's fixed codes |
+| doc/logic.rst | spindle_logic: modules, ports, registers, bring-up and calibration, the logic bench |
+| doc/crossed_corners.rst | every block's shortest bench at the crossed corners (generated by `make crossed`) |
 | doc/failures.rst | design failures met, with cause and fix |
 | doc/channel_loss.png | channel SDD21, scikit-rf model against the ngspice netlist |
+| doc/eye_far_end_tt.png, doc/bathtub_ss.png, doc/training_ss.png | far-end eye (lane bench, tt), bathtub and training trace (model bench, ss) |
