@@ -10,9 +10,9 @@ LEAF_CELLS += clkquad
 LEAF_CELLS += dcd_detect
 LEAF_NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl channel test lane-tt signoff setup clean tables crossed
+.PHONY: all netlist rtl channel layout test lane-tt signoff setup clean tables crossed
 
-all: netlist rtl channel
+all: netlist rtl channel layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -41,6 +41,18 @@ build/netlist/clkquad.spice: xschem/clkquad.sch xschem/clkquad.sym xschem/clkbuf
 
 $(XSCHEM_HOME)/.xschem:
 	@mkdir -p $@
+
+# Drawn main-tap multiplexer (Magic, from the PDK's device generators)
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/mux4.gds
+
+build/layout/mux4.gds: layout/mux4.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/mux4.tcl < /dev/null > build/layout/mux4.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout; see build/layout/mux4.log"; exit 1; }
 
 # Logic for the lane's co-simulation (d_cosim loads the .vvp through ngspice's ivlng shim)
 LOGIC_SRC := $(shell cat rtl/spindle_logic.f)

@@ -352,7 +352,7 @@ def tap_steps(env, trim, cpu):
         raise BenchError(f"tap steps: {error}") from None
 
 
-def model(env, cpu):
+def model(env, cpu, bench="model"):
     """Calibrated trim code, tap steps and edge offsets at that code, and FFE training."""
     import link
     import plots
@@ -374,8 +374,8 @@ def model(env, cpu):
                   f"{step.width_ui:.3f} UI, {1e3 * step.height:.1f} mV")
     print(result.eye.summary())
     folder = Path(env["SIGNOFF_DIR"])
-    plots.bathtub(folder / "bathtub.png", result.eye, "model bench", env["SIGNOFF_CORNER"])
-    plots.training_trace(folder / "training.png", result, "model bench", env["SIGNOFF_CORNER"])
+    plots.bathtub(folder / "bathtub.png", result.eye, bench, env["SIGNOFF_CORNER"])
+    plots.training_trace(folder / "training.png", result, bench, env["SIGNOFF_CORNER"])
     return {"calibration": calibration, "steps": steps, "offsets": offsets, "training": result}
 
 
@@ -655,7 +655,7 @@ def lane(env, cpu):
         listing = ", ".join(f"{count} {name}" for name, count in sorted(devices.items()))
         print(f"census {cell}: {listing}")
 
-    found = model(env, cpu)
+    found = model(env, cpu, "lane")
     training = found["training"]
     trim = found["calibration"]["loop"]["code"]
     codes = {"pre": training.pre, "post": training.post, "trim90": trim, "trim270": trim}

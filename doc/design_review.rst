@@ -8,7 +8,8 @@ read as netlists and waveforms (R9), and the plan for the logic, the drawn multi
 flow was read against the specification and the landed project (R10 to R14). Before the clock
 level, the detector, the logic and the model were designed, their design was read once more for
 faults between the parts (D1 to D4), and every block's shortest bench was run at the crossed
-corners (X1). The table gives each case, its severity, the fix and the
+corners (X1). The plan of the drawn multiplexer was read for faults before it was drawn (L1 to
+L5). The table gives each case, its severity, the fix and the
 test or run that covers it, with the result as it stands. Results name their run (bench, corner,
 schematic or model). "Not run yet" means the part that runs the case is not built.
 
@@ -207,3 +208,41 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
        and the latch is built from lvt NAND gates.
      - ``make crossed`` (doc/crossed_corners.rst): every block's shortest bench meets its rows
        at ss_n40C_1v71, ff_105C_1v71, ss_105C_1v71_rclow and ff_n40C_1v89_rchigh.
+   * - L1
+     - Capacitance-only extraction sees a slipped clock wire only by its capacitance, and a
+       detour of 15 to 25 fF moves W2-W1 by only about 4 ps at ff: a fault that small could
+       pass unseen if the clean cell sat near a limit.
+     - serious
+     - The fault's detour adds 18 fF to ck90_buf. The clean cell's W2-W1 is recorded, and
+       the fault rebuilds the layout from the patched script (``build = "make layout"``).
+     - ``mux4`` bench, extracted: clean -0.08 ps at every corner; fault mux_clock_wire
+       -9.3 ps at tt, -14.0 ps at ss, -7.1 ps at ff, caught by mux4_width_mismatch.
+   * - L2
+     - The block bench drives the clock pins through 50 ohm, so it cannot see a difference
+       in pin load that the lane's clkquad would turn into skew.
+     - serious
+     - Each clock input is drawn the same way, and the pin nets are compared on the
+       extraction. The lane's skew bench runs with the extracted multiplexer.
+     - Extraction: clock pins 2.04 to 2.07 fF. ``skew`` bench with the extracted multiplexer:
+       before_ps at quad 0 in the README, next to the schematic figures.
+   * - L3
+     - The clock channel balances the four clocks only for some orders of the tracks; with
+       complementary clocks side by side, their coupling would add 2.5 fF to one pair.
+     - moderate
+     - Tracks ck0, ck90, ck180, ck270 from the bottom, each between vss shields.
+     - Extraction: ck0_buf to ck270_buf 15.62 to 15.72 fF; ck0 plus ck180 less ck90 plus
+       ck270 is -0.016 fF.
+   * - L4
+     - The generator's width is that of one finger, and its resistor length is the body's;
+       a slip in either changes the swing with no DRC error.
+     - moderate
+     - Widths per finger in the script; LVS compares W, L and the finger count.
+     - ``signoff run signoff/mux4.toml``: LVS match, 34 devices, both resistors l = 3.
+   * - L5
+     - The block bench holds 1010 only, while the lane's skew bench averages 1010 and 0101,
+       so a difference between rising and falling crossings would count twice on the block.
+     - minor
+     - Kept. For a linear output stage the rising and falling differential crossings meet at
+       the same time, whatever the imbalance between out_p and out_n.
+     - ``mux4`` bench: the four clock-to-output delays, two rising and two falling crossings,
+       agree within 0.25 ps on the extraction.

@@ -287,3 +287,30 @@ and not in others, depending only on the length of the environment (HOME) and of
 paths. The search saved the StrongARM's gm as a device vector and cleared each probe's plot
 with ``destroy all``. The gm is now saved only for the last run, which is never destroyed, and
 the detector tests pass with 24 lengths of HOME.
+
+Gate contacts of the clock switches on both sides
+-------------------------------------------------
+
+The kit's transistor generator puts the gate contacts of alternate fingers on the top and the
+bottom when L is under 0.26 um. The clock switches then had gate contacts on the side away
+from the clock channel, and a clock would have had to reach round the device. The generator's
+alternation is turned off (``min_allc 0``) and the gaps between its poly and li pads are
+filled, so each switch has one gate row facing the channel.
+
+ck270 heavier than the other clocks
+-----------------------------------
+
+In the first drawing ck270_buf carried 0.24 fF more than the other buffered clocks, because its
+wrap-round run to B0 and B3's riser passed closer to the right-hand supply spines than any
+other clock wire came to a spine. The right-hand spines were moved 1.9 um out, which cut the
+excess to 0.1 fF.
+
+Multiplexer outputs five times heavier than estimated
+-----------------------------------------------------
+
+The schematic carried 5 fF of wire on each output. The extraction gives 25.9 fF, because the
+drain fingers of the data pairs lie beside their source fingers (4 fF from each output to each
+pair node). On the mux4 bench the clock-to-output delay grew by 24 to 30 ps and the swing of the
+alternating pattern at ff fell from 0.775 V to 0.748 V, just under the architecture's 0.75 V.
+W2-W1 did not move (under 0.1 ps), and the static swing, which keeps the driver's off devices
+off, is unchanged. Not fixed: the lane's rows are judged on this extraction.

@@ -1,0 +1,90 @@
+* mux4 block bench: 1010 on the branches, output widths, swing and clock-to-output delays
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* clock sources, 50 ohm and 50 ps 20-80 % edges
+* The phases start inside the B3 window (CK180 and CK270 high), so the tail node does not sit
+* at 0 V at the operating point and kick the mirror gate when switching starts.
+.param ramp = 83.3p
+.param high = '500p - ramp'
+vck0 ck0_src 0 pulse(0 {vdd} '0.25n - ramp/2' {ramp} {ramp} {high} 1n)
+vck90 ck90_src 0 pulse(0 {vdd} '0.5n - ramp/2' {ramp} {ramp} {high} 1n)
+vck180 ck180_src 0 pulse({vdd} 0 '0.25n - ramp/2' {ramp} {ramp} {high} 1n)
+vck270 ck270_src 0 pulse({vdd} 0 '0.5n - ramp/2' {ramp} {ramp} {high} 1n)
+rck0 ck0_src ck0 50
+rck90 ck90_src ck90 50
+rck180 ck180_src ck180 50
+rck270 ck270_src ck270 50
+
+* retimer output stage with its cross pair
+.subckt data_out in_p in_n out_p out_n vdd vss
+xnp out_p in_p vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xpp out_p in_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xnn out_n in_n vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xpn out_n in_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xcn1 out_n out_p vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.9 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xcp1 out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xcn2 out_p out_n vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.9 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xcp2 out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+
+* data: ones on B0 and B2, zeros on B1 and B3, held through 50 ohm
+vhigh level_high 0 {vdd}
+vlow level_low 0 0
+rin_p0 level_low in_p0 50
+rin_n0 level_high in_n0 50
+rin_p1 level_high in_p1 50
+rin_n1 level_low in_n1 50
+rin_p2 level_low in_p2 50
+rin_n2 level_high in_n2 50
+rin_p3 level_high in_p3 50
+rin_n3 level_low in_n3 50
+xdata0 in_p0 in_n0 d_p0 d_n0 vdd vss data_out
+xdata1 in_p1 in_n1 d_p1 d_n1 vdd vss data_out
+xdata2 in_p2 in_n2 d_p2 d_n2 vdd vss data_out
+xdata3 in_p3 in_n3 d_p3 d_n3 vdd vss data_out
+
+* tail: the bias's main mirror, 22 to 1
+* 92.7 uA into the diode gives a 2.0 mA tail at tt.
+iref vdd tail_gate 92.7u
+xdiode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=30 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=30 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=22 m=22
+vtail itail tail 0
+
+xdut d_p3 d_p2 d_p1 d_p0 d_n3 d_n2 d_n1 d_n0 ck0 ck90 ck180 ck270 out_p out_n itail vdd vss mux4
+
+* load: the driver's main pair into 50 ohm
+* Its tail copies 100 uA at 80 to 1 (8 mA) rather than the driver's 12 mA. In the lane each pad
+* sees about 24 ohm (47 ohm loads and the line), so 8 mA into 50 ohm stays closer to its levels.
+iload vdd load_gate 100u
+xload_diode load_gate load_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xload_tail common load_gate vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=80 m=80
+xload_p pad_n out_p common vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xload_n pad_p out_n common vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+rpad_p vdd pad_p 50
+rpad_n vdd pad_n 50
+
+* bench/mux4_post.py measures the four cycles after 4 ns from the waveforms written here
+.control
+set num_threads=1
+set filetype=binary
+tran 1p 8.7n 0 1p
+write mux4.raw v(vdd) v(ck0) v(ck90) v(ck180) v(ck270) v(out_p) v(out_n) i(vtail)
+.endc
+
+.end
