@@ -6,7 +6,8 @@ half-word from the logic's output register at 250 MHz and drives a differential 
 three-tap FFE (pre, main, post). The logic (spindle_logic, doc/logic.rst) brings the lane up,
 calibrates the CK90/CK270 trim against a duty-cycle detector at the pad, and loads FFE codes
 trained on the model. The figures below are from transistor-level schematics with junction
-areas and estimated wire loads, or from the model. No block is drawn or extracted yet.
+areas and estimated wire loads, with the main-tap multiplexer drawn and extracted, or from the
+model.
 
 Operating conditions
 --------------------
@@ -66,7 +67,8 @@ Each figure names the bench that made it, from one sign-off run of CI on a clean
 figures are at the FFE codes trained on the model and the trim code that the logic's calibration
 found on the model at the same corner, over 128 bits of PRBS7, which proves no low error rate.
 The statistical eye is a model estimate with 2 ps rms random jitter and 1 mV rms noise. Lane,
-skew, driver, trim and dcd figures are from schematics, model figures from the model.
+skew and model runs simulate the drawn main-tap multiplexer's extraction (doc/mux4_layout.rst)
+and the other blocks' schematics. Driver, trim and dcd figures are from schematics.
 
 .. list-table::
    :header-rows: 1
@@ -84,33 +86,33 @@ skew, driver, trim and dcd figures are from schematics, model figures from the m
      - lane
    * - far-end eye height (mV)
      - 155.2
-     - 156.3
-     - 148.3
+     - 129.0
+     - 147.9
      - lane
    * - far-end eye width (UI)
-     - 0.859
-     - 0.845
-     - 0.869
+     - 0.843
+     - 0.791
+     - 0.854
      - lane
    * - latency, CKLD edge to the first bit at the pad (UI)
-     - 17.27
-     - 17.56
-     - 17.05
+     - 17.38
+     - 17.64
+     - 17.14
      - lane
    * - energy, lane supply (pJ/bit)
-     - 13.19
-     - 11.77
-     - 14.18
+     - 13.38
+     - 11.84
+     - 14.40
      - lane
    * - FFE codes trained on the model, pre / post
      - 1 / 31
-     - 2 / 31
+     - 1 / 31
      - 1 / 31
      - model
    * - statistical eye width at 1e-12, estimate (UI)
-     - 0.720
-     - 0.693
-     - 0.726
+     - 0.714
+     - 0.688
+     - 0.723
      - model
    * - trim code loaded at quad 0
      - 31
@@ -118,14 +120,14 @@ skew, driver, trim and dcd figures are from schematics, model figures from the m
      - 31
      - skew
    * - W2-W1 before calibration, quad 0 (ps)
-     - -0.28
-     - -0.50
-     - -0.20
+     - -0.46
+     - -0.61
+     - -0.21
      - skew
    * - W2-W1 after calibration, worst of quad -15, 0, +15 (ps)
-     - 2.45
-     - 2.55
-     - 2.36
+     - 2.26
+     - 2.60
+     - 2.01
      - skew
    * - near-end swing, FFE off (Vppd), at -40 and 105 C
      - 0.562, 0.572
@@ -175,5 +177,5 @@ skew, driver, trim and dcd figures are from schematics, model figures from the m
 
 The detector's offset is 0.90 mV rms over 20 mismatch samples at tt (dcd_offset bench). The
 logic bench runs 30 cases with no failure, and no output of spindle_logic is unknown after
-reset (logic bench, Icarus). Not measured yet: the logic's flow (route and slack), and every
-figure on an extracted layout.
+reset (logic bench, Icarus). The drawn multiplexer alone gives W2-W1 of -0.08 ps at every
+corner (mux4 bench, extracted). Not measured yet: the logic's flow (route and slack).

@@ -165,8 +165,9 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
      - serious
      - The clock path closes within +-3 ps on the schematic multiplexer; the +-6 ps row on the
        whole path must hold after extraction.
-     - Schematic: before_ps at quad 0 within +-0.50 ps at every corner (``skew`` bench). The
-       extracted side is not run yet: the multiplexer is not drawn.
+     - Schematic: before_ps at quad 0 within +-0.50 ps at every corner (``skew`` bench). With the
+       multiplexer extracted: -0.46 ps at tt, -0.61 ps at ss, -0.21 ps at ff (``skew`` bench,
+       mux4 extracted), and the mux4 bench alone -0.08 ps at every corner.
    * - D1
      - The detector's slow pole is (R1 + R2) C2, so a 100-cycle wait was only 3.3 time
        constants, and the first decision after the static bias wait was 10 mV short of settled.

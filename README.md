@@ -25,7 +25,7 @@ CK90 and CK270 buffers.
  CK0..CK270 -->[clkquad: clkbuf x4, trim on CK90/CK270]                       v                   ^     |
                  | ckm0..270 (mux side)   | ck0i..270i (CMOS side)                                |     |
  CKLD -------->[div2: CK500, S250, staged release]                                         [dcd_detect]
-   hw -->[ser16to8]-->[ser8to4]-->[retimer: main, pre, post lanes]-->[mux4 x3]-->[driver]-->[pad_esd x2]--> channel --> 100 ohm
+   hw -->[ser16to8]-->[ser8to4]-->[retimer: main, pre, post lanes]-->[mux4 x3, drawn]-->[driver]-->[pad_esd x2]--> channel --> 100 ohm
                                                                          ^           ^
                                                         [bias: IREF mirrors, mux tails, driver reference]
 ```
@@ -46,8 +46,10 @@ found on the model at the same corner.
 
 ## Results
 
-Every figure comes from transistors (schematic netlists with junction areas and estimated wire
-loads; nothing is drawn or extracted yet) or from the model, and names its bench. All come from
+Every figure comes from transistors or from the model, and names its bench. The main-tap
+multiplexer is drawn in Magic (doc/mux4_layout.rst), and every lane, skew and model run
+simulates its extraction for all three taps. The other blocks are schematic netlists with
+junction areas and estimated wire loads. All come from
 one `signoff run signoff/spindle_tx.toml` of CI on a clean clone (tt_25C_1v80, ss_105C_1v71,
 ff_n40C_1v89). The lane runs at the FFE codes trained on the model and the trim code that the
 logic's calibration found on the model at that corner. Each lane run compares 128 bits of
@@ -56,20 +58,21 @@ estimates with 2 ps rms random jitter and 1 mV rms noise.
 
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
-| PRBS7 bit errors (0 over at least 127 bits) | 0 of 128 | 0 of 128 | 0 of 128 | lane bench, schematic |
-| far-end eye height (at least 50 mV) | 155.2 mV | 156.3 mV | 148.3 mV | lane bench, schematic |
-| far-end eye width (at least 0.45 UI) | 0.859 UI | 0.845 UI | 0.869 UI | lane bench, schematic |
-| latency (at most 24 UI, stretch 18 UI) | 17.27 UI | 17.56 UI | 17.05 UI | lane bench, schematic |
-| energy (at most 45 pJ/bit at tt) | 13.2 pJ/bit | 11.8 pJ/bit | 14.2 pJ/bit | lane bench, schematic |
-| FFE codes trained on the model (pre, post) | 1, 31 | 2, 31 | 1, 31 | model bench |
-| trim code loaded by the calibration, quad 0 | 31 | 31 | 31 | skew bench, logic on the model's table |
-| statistical eye width at 1e-12 (at least 0.15 UI) | 0.720 UI | 0.693 UI | 0.726 UI | model bench (estimate, 2 ps rms jitter, 1 mV rms noise) |
-| model against transistors, eye height (at most 20 %) | 6.4 % | 0.04 % | 4.2 % | lane bench with the model |
-| model against transistors, eye width (at most 20 %) | 0.21 % | 1.14 % | 0.53 % | lane bench with the model |
-| W2-W1 before calibration, quad 0 (project row, +-6 ps) | -0.28 ps | -0.50 ps | -0.20 ps | skew bench, schematic |
-| W2-W1 before calibration, quad -15 / +15 ps | 33.4 / -33.9 ps | 34.8 / -35.6 ps | 31.4 / -31.7 ps | skew bench, schematic |
-| W2-W1 after calibration, worst of quad -15, 0, +15 (at most 10 ps, stretch 5) | 2.45 ps | 2.55 ps | 2.36 ps | skew bench, schematic |
-| W2-W1 after calibration with mismatch, 5 samples at -15 and +15 ps (at most 10 ps) | -0.53 to 2.94 ps | | | skew bench, schematic |
+| PRBS7 bit errors (0 over at least 127 bits) | 0 of 128 | 0 of 128 | 0 of 128 | lane bench, mux4 extracted |
+| far-end eye height (at least 50 mV) | 155.2 mV | 129.0 mV | 147.9 mV | lane bench, mux4 extracted |
+| far-end eye width (at least 0.45 UI) | 0.843 UI | 0.791 UI | 0.854 UI | lane bench, mux4 extracted |
+| latency (at most 24 UI, stretch 18 UI) | 17.38 UI | 17.64 UI | 17.14 UI | lane bench, mux4 extracted |
+| energy (at most 45 pJ/bit at tt) | 13.4 pJ/bit | 11.8 pJ/bit | 14.4 pJ/bit | lane bench, mux4 extracted |
+| FFE codes trained on the model (pre, post) | 1, 31 | 1, 31 | 1, 31 | model bench, mux4 extracted |
+| trim code loaded by the calibration, quad -15 / 0 / +15 ps | 44 / 31 / 19 | 43 / 31 / 20 | 47 / 31 / 16 | skew bench, logic on the model's table |
+| statistical eye width at 1e-12 (at least 0.15 UI) | 0.714 UI | 0.688 UI | 0.723 UI | model bench (estimate, 2 ps rms jitter, 1 mV rms noise) |
+| model against transistors, eye height (at most 20 %) | 4.7 % | 10.9 % | 4.1 % | lane bench with the model |
+| model against transistors, eye width (at most 20 %) | 1.6 % | 7.3 % | 1.1 % | lane bench with the model |
+| W2-W1 of the drawn mux4 alone (at most +-3 ps) | -0.08 ps | -0.07 ps | -0.08 ps | mux4 bench, extracted |
+| W2-W1 before calibration, quad 0 (project row, +-6 ps) | -0.46 ps | -0.61 ps | -0.21 ps | skew bench, mux4 extracted |
+| W2-W1 before calibration, quad -15 / +15 ps | 35.2 / -36.1 ps | 36.0 / -37.0 ps | 34.3 / -34.7 ps | skew bench, mux4 extracted |
+| W2-W1 after calibration, worst of quad -15, 0, +15 (at most 10 ps, stretch 5) | 2.26 ps | 2.60 ps | 2.01 ps | skew bench, mux4 extracted |
+| W2-W1 after calibration with mismatch, 5 samples at -15 and +15 ps (at most 10 ps) | -1.42 to 1.96 ps | | | skew bench, mux4 extracted |
 | near-end swing, FFE off, worst of -40 and 105 C (at least 0.48 Vppd) | 0.562 Vppd | 0.588 Vppd | 0.527 Vppd | driver bench, schematic |
 | post-tap de-emphasis at code 31 (at least 8 dB) | 9.69 dB | 9.52 dB | 9.74 dB | driver bench, schematic |
 | pre-tap de-emphasis at code 15 (at least 3 dB) | 4.37 dB | 4.31 dB | 4.38 dB | driver bench, schematic |
@@ -84,16 +87,29 @@ estimates with 2 ps rms random jitter and 1 mV rms noise.
 | flow: route violations, slack at slow and fast corners | not built | | | pending |
 | channel SDD21 at 2 GHz (-14.0 +- 0.2 dB) | -14.00 dB (model), -14.01 dB (netlist) | | | tests/test_channel.py |
 
-The specification asks for the far-end eye and the latency on the extracted main-tap
-multiplexer at the slow corner. That multiplexer is not drawn yet, so these rows stand on the
-schematic. Everything that is unmet or not built is listed, with its reason, in
-`signoff/pending`, which CI prints.
+The specification judges the far-end eye and the latency at the slow corner on the extracted
+main-tap multiplexer, and they stand on it at every corner. Everything that is unmet or not
+built is listed, with its reason, in `signoff/pending`, which CI prints.
 
-With the trim at mid code and no quadrature error, W2-W1 at the pad is within 0.5 ps at every
+With the trim at mid code and no quadrature error, W2-W1 at the pad is within 0.61 ps at every
 corner, because clkquad gives the multiplexers their own output stage and equal loads on all
-four phases (skew bench, schematic). With +15 or -15 ps of quadrature error it is about -34 or +34 ps before
-calibration. After calibration the residual is at most one trim code (about 2.6 ps of W2-W1 at
-tt): both passes land on the last code below the null, and their mean rounds to it.
+four phases, and the drawn multiplexer's four clocks carry the same wire. The extraction moved
+it by 0.18 ps at tt, 0.11 ps at ss and 0.01 ps at ff (skew bench, quad 0):
+
+| W2-W1 before calibration, quad 0 | tt | ss | ff |
+|---|---|---|---|
+| mux4 schematic | -0.28 ps | -0.50 ps | -0.20 ps |
+| mux4 extracted | -0.46 ps | -0.61 ps | -0.21 ps |
+
+With +15 or -15 ps of quadrature error W2-W1 is about -36 or +36 ps before calibration, and
+after it at most 2.6 ps, one trim code: both passes land on the last code below the null, and
+their mean rounds to it.
+
+The drawn multiplexer's outputs carry 26 fF where the schematic estimated 5 fF, which slows
+its output by 24 to 30 ps. At ss the far-end eye fell from 156 mV and 0.845 UI on the schematic
+multiplexer to 129 mV and 0.791 UI, and the model's agreement there from 0.04 % to 10.9 % in
+height. At every corner the weakest bits at the far end are isolated ones after a run of zeros
+(lane bench).
 
 ![far-end eye at tt](doc/eye_far_end_tt.png)
 
@@ -110,7 +126,9 @@ make setup lane-tt     # installs the Python packages, builds, runs the lane at 
 make test              # builds and runs the tests
 ```
 
-`make signoff` runs the whole sign-off. `make tables` regenerates the logic bench's skew tables
+`make layout` draws the main-tap multiplexer with Magic into build/layout/mux4.gds, and
+`signoff run signoff/mux4.toml` checks its DRC, LVS and W2-W1 on the extraction. `make signoff`
+runs the whole sign-off. `make tables` regenerates the logic bench's skew tables
 (tests/cases/skew_table_*.csv) from the skew bench at each corner, and `make crossed` runs each
 block's shortest bench at the crossed corners and writes [doc/crossed_corners.rst](doc/crossed_corners.rst).
 CI (`.ci/run`) installs what it uses (Debian packages where a tool is absent, pip for
@@ -121,8 +139,9 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 bench at the typical, slow and fast corners and judges each figure against the specification.
 Its last line is its verdict, and only `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the verdict is at best `SIGNOFF OPEN`. Other tools: ngspice (with d_cosim
-and Icarus for the logic), xschem, Icarus Verilog, patch, Python with NumPy, SciPy, matplotlib
-and scikit-rf, and the SKY130 kit in `$PDK_ROOT`.
+and Icarus for the logic), xschem, Icarus Verilog, Magic, Netgen and KLayout (for the drawn
+multiplexer), patch, Python with NumPy, SciPy, matplotlib and scikit-rf, and the SKY130 kit in
+`$PDK_ROOT`.
 
 ## Documents
 
@@ -132,6 +151,7 @@ and scikit-rf, and the SKY130 kit in `$PDK_ROOT`.
 | doc/datasheet.rst | ports, operating conditions and measured figures |
 | doc/design_review.rst | review cases, fixes and the runs that cover them |
 | doc/logic.rst | spindle_logic: modules, ports, registers, bring-up and calibration, the logic bench |
+| doc/mux4_layout.rst, doc/mux4_layout.png | the drawn main-tap multiplexer: floorplan, extracted capacitance, its bench and fault |
 | doc/crossed_corners.rst | every block's shortest bench at the crossed corners (generated by `make crossed`) |
 | doc/failures.rst | design failures met, with cause and fix |
 | doc/channel_loss.png | channel SDD21, scikit-rf model against the ngspice netlist |
