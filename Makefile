@@ -10,7 +10,7 @@ LEAF_CELLS += clkquad
 LEAF_CELLS += dcd_detect
 LEAF_NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl channel layout test lane-tt signoff setup clean tables crossed
+.PHONY: all netlist rtl channel layout test lane-tt signoff setup clean tables crossed energy
 
 all: netlist rtl channel layout
 
@@ -73,6 +73,11 @@ build/rtl/skew_loop.vvp: rtl/spindle_logic.f $(LOGIC_SRC) tb/skew_detector.sv tb
 logic-bench:
 	bash tb/run_logic_bench.sh
 
+# Stock OpenROAD flow on the logic and its output register (signoff bench "flow")
+.PHONY: flow
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build/flow bash flow/run_flow.sh
+
 # Channel netlist, generated from model/channel.py
 channel: build/channel/channel.spice
 
@@ -80,8 +85,20 @@ build/channel/channel.spice: model/channel.py
 	@mkdir -p build/channel
 	$(PYTHON) model/channel.py --spice $@
 
-test: all
-	$(PYTHON) -m pytest -q tests
+# Each test file runs on its own, so `make -j8 test` spreads them over the cores.
+TEST_FILES := $(wildcard tests/test_*.py)
+
+test: $(TEST_FILES:tests/%.py=test-%)
+
+test-%: all
+	@mkdir -p build/tests
+	@$(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=build/tests/$* tests/$*.py \
+		> build/tests/$*.log 2>&1 || { cat build/tests/$*.log; echo "$*: FAILED"; exit 1; }
+	@echo "$*: $$(tail -n 1 build/tests/$*.log)"
+
+# Energy by block: the lane at tt with a 0 V ammeter on each block's supply pin
+energy: all
+	SPINDLE_LANE_METERS=1 signoff sim signoff/spindle_tx.toml lane --corner tt_25C_1v80 | tee build/energy_tt.log
 
 # Lane at the typical corner; the far-end eye is copied into doc/ once the PRBS row is met
 lane-tt: all

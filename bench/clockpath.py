@@ -20,6 +20,7 @@ PERIOD = 1e-9
 EDGE_0_100 = 50e-12 / 0.6
 STEP = 2e-12
 MAX_STEP = 10e-12
+STEP_RUN_MAX_STEP = 20e-12
 
 # Bench CK0 rises at FIRST_EDGE + k ns. CK180 and CK270 start high, so the multiplexers start
 # inside B3 and their tails see no kick at start-up.
@@ -213,11 +214,15 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
     saved = ["padp", "padn", "farp", "farn", "ck500"] + [f"ckm{phase}" for phase in PHASES]
     saved += [f"ck{phase}i" for phase in PHASES]
     # A 10 ps limit moves W2-W1 by 0.05 ps against 2 ps at tt and takes a quarter of the time.
+    # The step runs take a 20 ps limit, which moves their pad steps by 0.02 % and keeps the
+    # trained codes at tt and ss in 37 % fewer points. On the alternating runs it would move
+    # W2-W1 by up to 1 ps.
+    max_step = MAX_STEP if pattern == "alternating" else STEP_RUN_MAX_STEP
     lines.append(".option klu")
     lines.append(".save " + " ".join(saved))
     lines.append(".control")
     lines.append("set num_threads=1")
-    lines.append(f"tran {STEP:.1e} {stop:.6e} 0 {MAX_STEP:.1e}")
+    lines.append(f"tran {STEP:.1e} {stop:.6e} 0 {max_step:.1e}")
     lines.append(f"write {raw} " + " ".join(saved))
     lines.append(".endc")
     lines.append(".end")

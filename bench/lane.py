@@ -147,6 +147,154 @@ def census(netlist_text, top_text):
 
 
 
+# Supply ammeters of the lane deck
+
+SUPPLY_PORTS = ("vdd", "vddl")
+SHARED_BLOCKS = {"xpadp": "pads", "xpadn": "pads"}
+BLOCK_SUM_TOLERANCE = 0.005
+
+
+class Ammeter:
+    def __init__(self, instance, port, net):
+        self.instance = instance
+        self.port = port
+        self.net = net
+        self.node = f"{port}_{instance}"
+        self.source = f"v{self.node}"
+        self.block = SHARED_BLOCKS.get(instance, instance[1:])
+
+    def current(self):
+        return f"i(v.xlane.{self.source})"
+
+
+def logical_lines(text):
+    """Lines with their continuations joined, each with the raw lines it came from."""
+    joined = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and joined:
+            joined[-1][0] += " " + raw[1:].strip()
+            joined[-1][1].append(raw)
+        else:
+            joined.append([raw, [raw]])
+    return joined
+
+
+def spice_words(line):
+    # quoted expressions hold spaces
+    return re.findall(r"(?:[^\s']+|'[^']*')+", line)
+
+
+def subcircuit_ports(netlist_text):
+    ports = {}
+    for line, _ in logical_lines(netlist_text):
+        words = spice_words(line)
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return ports
+
+
+def with_words_replaced(raws, replacements):
+    """Raw lines of one element with the words at the given positions replaced, line breaks kept."""
+    lines = []
+    position = 0
+    for raw in raws:
+        continued = raw.startswith("+")
+        words = spice_words(raw[1:] if continued else raw)
+        for index in range(len(words)):
+            words[index] = replacements.get(position + index, words[index])
+        position += len(words)
+        lines.append(("+ " if continued else "") + " ".join(words))
+    return lines
+
+
+def metered_top(top_text, ports):
+    """Copy of tx_lane with a 0 V ammeter between every block's supply pin and its net.
+
+    The pins are the instance nodes at the subcircuit's ports named vdd or vddl, found by
+    name in the cell netlist, so a reordered port list (an extracted layout) still lands on
+    the supply. Each pin moves to a node of its own (vdd_xretimer) that a source named for
+    it (vvdd_xretimer) joins to the net the pin was on. Nothing else changes. These sources
+    are ammeters of the lane bench and no part of the IP: the census reads tx_lane itself,
+    never this copy. Returns the copy's text and its ammeters.
+    """
+    lines = []
+    meters = []
+    inside = False
+    found = False
+    used = set(spice_words(top_text.lower()))
+    for line, raws in logical_lines(top_text):
+        words = spice_words(line)
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "tx_lane"
+            found = found or inside
+        elif inside and keyword.startswith(".ends"):
+            lines.append("* supply ammeters of the lane bench")
+            lines += [f"{meter.source} {meter.node} {meter.net} 0" for meter in meters]
+            inside = False
+        elif inside and keyword.startswith("x"):
+            replacements, added = meter_instance(words, ports, used)
+            meters += added
+            lines += with_words_replaced(raws, replacements)
+            continue
+        lines += raws
+    if not found:
+        raise BenchError("the top netlist holds no tx_lane subcircuit")
+    if inside:
+        raise BenchError("the tx_lane subcircuit has no .ends")
+    return "\n".join(lines) + "\n", meters
+
+
+def meter_instance(words, ports, used):
+    """The ammeters of one instance, and its supply pins' new nodes by word position."""
+    instance = words[0].lower()
+    positions = [index for index, word in enumerate(words) if index and "=" not in word]
+    if not positions:
+        raise BenchError(f"{instance} in tx_lane names no subcircuit")
+    model = words[positions.pop()].lower()
+    if model not in ports:
+        raise BenchError(f"{instance} in tx_lane is a {model}, which has no subcircuit in the cell netlist")
+    names = ports[model]
+    if len(positions) != len(names):
+        raise BenchError(f"{instance} in tx_lane has {len(positions)} pins but {model} has {len(names)} ports")
+    replacements = {}
+    meters = []
+    for position, port in zip(positions, names):
+        if port not in SUPPLY_PORTS:
+            continue
+        meter = Ammeter(instance, port, words[position])
+        if meter.node in used or meter.source in used:
+            raise BenchError(f"tx_lane already uses the name {meter.node} or {meter.source}")
+        replacements[position] = meter.node
+        meters.append(meter)
+    if not meters:
+        raise BenchError(f"{instance} in tx_lane has no supply pin: {model} has no port named "
+                         + " or ".join(SUPPLY_PORTS))
+    return replacements, meters
+
+
+def block_energies(t, data, vdd, window, meters):
+    """Energy per bit (J) of each block over window, and the sum over the ammeters on vdd."""
+    energies = {}
+    on_vdd = 0.0
+    for meter in meters:
+        key = meter.current()
+        if key not in data:
+            raise BenchError(f"{key} is not in the raw file")
+        energy = measure.drawn_energy_per_bit(t, data[key], vdd, window[0], window[1], 1 / UI)
+        energies[meter.block] = energies.get(meter.block, 0.0) + energy
+        if meter.net.lower() == "vdd":
+            on_vdd += energy
+    return energies, on_vdd
+
+
+def check_block_sum(total, blocks_sum):
+    # a gap means an instance that draws from vdd outside any ammeter
+    if not abs(blocks_sum - total) <= BLOCK_SUM_TOLERANCE * abs(total):
+        raise BenchError(f"the blocks on vdd add up to {1e12 * blocks_sum:.3f} pJ/bit but vvdd gives "
+                         f"{1e12 * total:.3f} pJ/bit, more than {100 * BLOCK_SUM_TOLERANCE:.1f} % apart")
+
+
 # Block runs at the corner
 
 def deck_with_cells(env, deck_text):
@@ -399,12 +547,12 @@ def code_nodes(bus, width):
     return [f"{bus}_{bit}" for bit in range(width - 1, -1, -1)]
 
 
-def write_deck(env, run_dir, codes, stop_time):
+def write_deck(env, run_dir, codes, stop_time, top, meters):
+    """The lane deck, on top (the metered copy of tx_lane), saving every ammeter's current."""
     vdd = env["vdd"]
-    top = ROOT / "build/netlist/tx_lane.spice"
     channel = ROOT / "build/channel/channel.spice"
     logic = ROOT / "build/rtl/lane_cosim.vvp"
-    for path in (top, channel, logic):
+    for path in (channel, logic):
         if not path.exists():
             raise BenchError(f"{path.relative_to(ROOT)} is missing: run make all")
 
@@ -461,7 +609,8 @@ def write_deck(env, run_dir, codes, stop_time):
     lines.append("rterm farp farn 100")
     lines.append("")
 
-    saved = saved_vectors() + [node for bus, width in CODE_PORTS for node in code_nodes(bus, width)]
+    saved = (saved_vectors() + [node for bus, width in CODE_PORTS for node in code_nodes(bus, width)]
+             + [meter.current() for meter in meters])
     lines.append(".option klu")
     lines.append(".save " + " ".join(saved))
     lines.append(".control")
@@ -623,7 +772,15 @@ def launched_bits(t, data, vdd, launch_edges):
     return np.array(bits, dtype=int)
 
 
-def eye_plot(path, t, vdiff, t0, ui, count, corner):
+def netlist_source(netlist_text):
+    """How the blocks were simulated: the extracted mux4 carries Magic's wire capacitors (Cw)."""
+    body = re.search(r"^\.subckt mux4\b(.*?)^\.ends", netlist_text, re.S | re.M | re.I)
+    if body and re.search(r"^Cw", body.group(1), re.M):
+        return "schematic, mux4 extracted"
+    return "schematic"
+
+
+def eye_plot(path, t, vdiff, t0, ui, count, corner, source="schematic"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -635,7 +792,7 @@ def eye_plot(path, t, vdiff, t0, ui, count, corner):
         axes.plot(offsets / ui, 1e3 * np.interp(times, t, vdiff), color="tab:blue", lw=0.6, antialiased=False)
     axes.set_xlabel("time from eye centre (UI)")
     axes.set_ylabel("differential voltage (mV)")
-    axes.set_title(f"far end, {count} bits of PRBS7, lane bench, {corner}, schematic", fontsize=10)
+    axes.set_title(f"far end, {count} bits of PRBS7, lane bench, {corner}, {source}", fontsize=10)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
@@ -649,8 +806,12 @@ def lane(env, cpu):
 
     run_dir = Path(env["SIGNOFF_DIR"])
     vdd = env["vdd"]
-    top_text = (ROOT / "build/netlist/tx_lane.spice").read_text()
-    cells = census(Path(env["SIGNOFF_NETLIST"]).read_text(), top_text)
+    top = ROOT / "build/netlist/tx_lane.spice"
+    if not top.exists():
+        raise BenchError("build/netlist/tx_lane.spice is missing: run make all")
+    top_text = top.read_text()
+    netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    cells = census(netlist_text, top_text)
     for cell, devices in cells.items():
         listing = ", ".join(f"{count} {name}" for name, count in sorted(devices.items()))
         print(f"census {cell}: {listing}")
@@ -666,7 +827,16 @@ def lane(env, cpu):
     stop = search[1] + (sent_count + 2) * UI
     print(f"deck: PRBS7 from the CKLD edge at {launch * 1e9:.0f} ns, codes from the model: pre {codes['pre']}, "
           f"post {codes['post']}, trim {trim}; transient to {stop * 1e9:.1f} ns")
-    write_deck(env, run_dir, codes, stop)
+    # The ammeters change the operating point's matrix, and at ss the transient then failed
+    # at its first step on a flop node of div2. The sign-off lane runs without them, and the
+    # breakdown by block is a run of its own (make energy).
+    top, meters = ROOT / "build/netlist/tx_lane.spice", []
+    if os.environ.get("SPINDLE_LANE_METERS") == "1":
+        metered_text, meters = metered_top(top_text, subcircuit_ports(netlist_text))
+        top = run_dir / "tx_lane_metered.spice"
+        top.write_text(metered_text)
+        print("ammeters: " + ", ".join(f"{meter.source} ({meter.block}, {meter.net})" for meter in meters))
+    write_deck(env, run_dir, codes, stop, top, meters)
     seconds = run_ngspice(run_dir, "lane.sp")
     cpu("lane", seconds)
     data = measure.read_raw(run_dir / "lane.raw")
@@ -705,7 +875,12 @@ def lane(env, cpu):
     pad = vector(data, "padp") - vector(data, "padn")
     latency = measure.first_bit_latency(t, vector(data, "ckld"), vector(data, "xlane.hw[0]"), pad,
                                         vdd / 2, UI)
-    energy = measure.energy_per_bit(t, data["i(vvdd)"], vdd, launch + 8e-9, launch + 40e-9, 1 / UI)
+    window = (launch + 8e-9, launch + 40e-9)
+    energy = measure.energy_per_bit(t, data["i(vvdd)"], vdd, window[0], window[1], 1 / UI)
+    blocks, blocks_sum = {}, None
+    if meters:
+        blocks, blocks_sum = block_energies(t, data, vdd, window, meters)
+        check_block_sum(energy, blocks_sum)
     margins, capture = handoff_margins(t, data, vdd, launch)
     capture_after_launch = capture[0] - launch_edges[0]
 
@@ -714,7 +889,8 @@ def lane(env, cpu):
     agreement = deterministic.agreement(modelled["height"], modelled["width_ui"], eye["height_at_centre"],
                                         eye["width_ui"])
 
-    eye_plot(run_dir / "eye_far_end.png", t, far, centre, UI, COMPARED_BITS, env["SIGNOFF_CORNER"])
+    eye_plot(run_dir / "eye_far_end.png", t, far, centre, UI, COMPARED_BITS, env["SIGNOFF_CORNER"],
+             netlist_source(netlist_text))
     print(f"far end: bit 0 centre at {t0 * 1e9:.3f} ns, eye centre {eye['centre'] * 1e12:+.1f} ps")
     print(f"model, same bits: {1e3 * modelled['height']:.2f} mV, {modelled['width_ui']:.4f} UI")
     print_skew(found["calibration"])
@@ -725,6 +901,10 @@ def lane(env, cpu):
     print(f"eye_width_ui = {eye['width_ui']:.4f}")
     print(f"latency_ui = {latency:.3f}")
     print(f"energy_pj_bit = {1e12 * energy:.3f}")
+    for block, value in blocks.items():
+        print(f"energy_{block}_pj_bit = {1e12 * value:.3f}")
+    if meters:
+        print(f"energy_blocks_sum_pj_bit = {1e12 * blocks_sum:.3f}")
     print(f"model_height_err_pct = {agreement['model_height_err_pct']:.2f}")
     print(f"model_width_err_pct = {agreement['model_width_err_pct']:.2f}")
     print(f"model_eye_height_mv = {1e3 * modelled['height']:.2f}")

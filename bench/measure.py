@@ -304,6 +304,22 @@ def energy_per_bit(t, i_supply, vdd, t_start, t_stop, bit_rate):
     i_supply is the source's current as ngspice reports it, i(vvdd), which is negative
     while the source delivers power, so the power drawn is -vdd * i_supply.
     """
+    energy = drawn_energy_per_bit(t, i_supply, vdd, t_start, t_stop, bit_rate)
+
+    # A source that takes in power on average means the current was passed with its sign flipped.
+    if energy <= 0:
+        raise ValueError(
+            f"mean supply power is {energy * bit_rate:.4e} W, which suggests a flipped current. Pass the "
+            "source current as ngspice gives it (negative while delivering).")
+    return energy
+
+
+def drawn_energy_per_bit(t, i_supply, vdd, t_start, t_stop, bit_rate):
+    """Energy per bit in J as energy_per_bit, with the same sign, but any sign is accepted.
+
+    One block on an ammeter can hand charge back over the window (a pad's junction
+    capacitance when the pad ends lower than it started), so its share may be negative.
+    """
     t, i_supply = _waveform(t, i_supply, "i_supply")
     vdd = _scalar("vdd", vdd, positive=True)
     t_start = _scalar("t_start", t_start)
@@ -319,12 +335,6 @@ def energy_per_bit(t, i_supply, vdd, t_start, t_stop, bit_rate):
     current = np.interp(times, t, i_supply)
     charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times))
     power = -vdd * charge / (t_stop - t_start)
-
-    # A source that takes in power on average means the current was passed with its sign flipped.
-    if power <= 0:
-        raise ValueError(
-            f"mean supply power is {power:.4e} W, which suggests a flipped current. Pass the "
-            "source current as ngspice gives it (negative while delivering).")
     return float(power / bit_rate)
 
 

@@ -178,4 +178,67 @@ and the other blocks' schematics. Driver, trim and dcd figures are from schemati
 The detector's offset is 0.90 mV rms over 20 mismatch samples at tt (dcd_offset bench). The
 logic bench runs 30 cases with no failure, and no output of spindle_logic is unknown after
 reset (logic bench, Icarus). The drawn multiplexer alone gives W2-W1 of -0.08 ps at every
-corner (mux4 bench, extracted). Not measured yet: the logic's flow (route and slack).
+corner (mux4 bench, extracted). The logic through the stock OpenROAD flow (flow bench,
+doc/flow.rst) routes with no violation and meets setup at both corners (+0.069 ns slow, +0.875
+ns fast), and the half-word reaches the lane 0.963 ns after the CKLD pin at the slow corner.
+Hold is missed by 0.156 ns at the slow corner and 0.031 ns at the fast one.
+
+Energy by block
+---------------
+
+Supply energy per bit at tt over 32 ns of PRBS7 at the trained and calibrated codes, from a 0 V
+ammeter on each block's supply pin in the lane bench's copy of tx_lane (``make energy``: lane
+bench at tt_25C_1v80 with the ammeters, mux4 extracted). The blocks on vdd add up to the lane's
+total. The CML blocks draw their tails whatever the data, so the driver and the three
+multiplexers take 87 % of the energy.
+
+========================================  ========
+Block                                     pJ/bit
+========================================  ========
+driver (three tap pairs and their loads)  7.89
+mux4 main tap                             1.25
+mux4 pre tap                              1.25
+mux4 post tap                             1.25
+clkquad (four clock buffers)              0.94
+retimer                                   0.43
+div2                                      0.17
+ser16to8                                  0.13
+bias                                      0.09
+ser8to4                                   0.00
+pads (ESD)                                0.00
+sum on vdd, equal to the lane's total     13.38
+outreg, on vddl                           0.05
+========================================  ========
+
+Plots
+-----
+
+.. figure:: channel_loss.png
+
+   Channel SDD21, scikit-rf model against the ngspice netlist (tests/test_channel.py).
+
+.. figure:: eye_far_end_tt.png
+
+   Far-end eye, 128 bits of PRBS7 (lane bench, tt_25C_1v80, mux4 extracted).
+
+.. figure:: eye_far_end_ss.png
+
+   Far-end eye, 128 bits of PRBS7 (lane bench, ss_105C_1v71, mux4 extracted).
+
+.. figure:: eye_far_end_ff.png
+
+   Far-end eye, 128 bits of PRBS7 (lane bench, ff_n40C_1v89, mux4 extracted).
+
+.. figure:: bathtub_ss.png
+
+   Bathtub at the trained codes, estimate with 2 ps rms random jitter and 1 mV rms noise
+   (model bench, ss_105C_1v71).
+
+.. figure:: training_ss.png
+
+   FFE training trace (model bench, ss_105C_1v71).
+
+.. figure:: mux4_layout.png
+   :width: 400
+
+   The drawn main-tap multiplexer (layout/mux4.tcl, rendered by layout/render.py).

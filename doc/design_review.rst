@@ -109,7 +109,9 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
      - The flow must constrain hw[15:0] to arrive within 1.2 ns of the CKLD pin with
        propagated clocks, and the lane's output register must be clocked through the routed
        insertion delay.
-     - Not run yet: the flow is not built. Listed in signoff/pending.
+     - ``flow`` bench (row hw_arrival, at most 1.2 ns): 0.963 ns at the slow corner and 0.325 ns at the fast one. The output
+       register is clocked from the CKLD pin's net, as outreg is in the lane, so the lane's
+       handoff margins need no insertion delay added.
    * - C3
      - The logic had no word clock, so the user's word and ser32to16's half-select could
        differ in phase and every word could be torn.
@@ -135,8 +137,9 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
      - serious
      - tx_lane, the trim deck and the skew bench's clock path all place clkquad.
      - Moving trim90 from the CK90 buffer to the CK0 buffer in clkquad, on a copy: early -32.8 ps
-       and late -30.9 ps at tt, so both trim rows fail. The fault trim_on_ck0 as a patch is
-       listed in signoff/pending.
+       and late -30.9 ps at tt, so both trim rows fail. Fault trim_on_ck0
+       (tests/faults/trim_on_ck0.patch) fails trim_range_early at every corner in the sign-off
+       run.
    * - R11
      - A 3 sigma offset at the measured sigma leaves one pass inside the trim's reach, so the
        offset case could not catch a single pass, and a stuck comparator never timed out.

@@ -314,3 +314,32 @@ pair node). On the mux4 bench the clock-to-output delay grew by 24 to 30 ps and 
 alternating pattern at ff fell from 0.775 V to 0.748 V, just under the architecture's 0.75 V.
 W2-W1 did not move (under 0.1 ps), and the static swing, which keeps the driver's off devices
 off, is unchanged. Not fixed: the lane's rows are judged on this extraction.
+
+Supply ammeters stopped the lane at ss
+--------------------------------------
+
+To break the lane's energy down by block, the lane bench put a 0 V source between each block's
+supply pin and vdd. At ss the transient then stopped at its first step ("timestep too small"
+on a flop node of div2), while the same deck without the sources ran. The operating point of
+the lane needs gmin and source stepping and ends in ngspice's transient operating point, and
+the extra branches moved where it landed. The sign-off lane runs without the sources, and the
+breakdown is a run of its own at tt (``make energy``).
+
+CI time
+-------
+
+CI must fit in 30 minutes, reckoned as the sign-off run's CPU minutes over eight, plus its
+longest run, plus build and tests. The sign-off run with the extracted multiplexer took about
+180 CPU minutes, its longest run (the lane at ff) about 15, and build and tests 6, which
+reckons to about 43 minutes. Three cuts were tried:
+
+1. Tests run file by file in parallel (``make -j8 test``): 2.1 minutes of wall time in place
+   of 5. Kept.
+2. A 20 ps step limit on the clock-path tap-step runs: 36 CPU s less a lane or model run, with
+   the tap steps within 0.1 mV and the statistical eye within 0.3 mV. Kept. The same limit on
+   the alternating runs moved W2-W1 after calibration by 1 ps at tt, so they keep 10 ps.
+3. A shorter bring-up in the lane (the first five CKLD edges 1 ns apart): the tt lane
+   transient fell from 623 to 386 CPU s, but the eye moved by 7 % (155.2 to 165.7 mV at tt),
+   because the channel's tail and the multiplexers' settling supply current carry the start-up
+   into the measured bits. Not kept. Measuring the trim on the first clock edges instead of the
+   second moved delays by up to 6 ps and was not kept either.

@@ -75,8 +75,9 @@ Ports
      - one detector decision per ``cmp_clk`` pulse
    * - reg_addr[2:0], reg_wdata[31:0], reg_we, reg_rdata[31:0]
      - in, in, in, out
-     - register port. A write lands on the CKLD edge with ``reg_we`` high, and reads are
-       combinational.
+     - register port. A write lands on the CKLD edge with ``reg_we`` high. ``reg_rdata`` is
+       registered, so after each CKLD edge it holds the register that ``reg_addr`` selected
+       before that edge.
    * - status[5:0]
      - out
      - {cmp_stuck, timeout[2:0], out_of_range, done}, the same bits as STATUS
@@ -105,6 +106,22 @@ is measured on that bit's crossing).
 With the reset values (bias settle 100, detector settle 300) a bring-up with calibration
 takes about 3900 CKLD cycles (15.6 us), almost all of it in the detector waits.
 
+Waits and SETTLE
+----------------
+
+Every wait is a down-counter that takes its length when the wait starts and ends the wait
+when it runs out, and the watchdog is another one. The bias wait lasts the bias settle from
+the CONTROL write, and a settle of 0 or 1 lasts one cycle. A SETTLE write during the bias wait
+restarts it, so the wait then ends the new bias settle after the write, while the watchdog
+keeps counting from the start. This lets the host start the bias first and shorten its wait
+with the next write, as the lane's bring-up does.
+
+The detector waits load their lengths when they start, from registers that follow SETTLE one
+cycle after a write, so a SETTLE write acts on detector waits that start two or more cycles
+later. The watchdog takes CAL when a wait starts, so a CAL write acts on waits that start one or
+more cycles later. A write while a detector wait runs therefore acts from the next wait on. A
+detector settle of 0 is taken as 1.
+
 Skew calibration
 ----------------
 
@@ -122,10 +139,15 @@ and c2 land about 5 codes either side of the null (10 and 20 for a null at 15.8)
 loaded code is 15.
 
 Every decision waits the detector settle (SETTLE, counted in CKLD cycles) after a code
-change. The first decision of each pass also follows a pattern change, so it waits 1.25 times
-the settle plus 4 cycles. With the settle set to 8 tau this is 10 tau of the pattern at the
-pad, the 4 cycles covering the capture and the output register. ``cmp_clk`` is high for one
-cycle and ``cmp_out`` is read one cycle after the pulse ends.
+change at the trim outputs. The first decision of each pass also follows a pattern change, so
+it waits 1.25 times the settle plus 4 cycles. With the settle set to 8 tau this is 10 tau of
+the pattern at the pad, the 4 cycles covering the capture and the output register. ``cmp_clk``
+is high for one cycle and ``cmp_out`` is read one cycle after the pulse ends.
+
+A new trial code reaches the trim outputs through the sequencer's register one cycle after
+skew_cal sets it, and the wait for its decision is one cycle longer to match. After the second
+pass the mean and the range checks below are worked out one bit a cycle, which takes 8 more
+cycles before the code is loaded.
 
 A pass that ends at 0 or 63 is clipped, not failed. The calibration is flagged out of range
 when the averaged code lies within ``margin`` of 0 or 63, or when ``|c1 - c2|`` exceeds
@@ -144,7 +166,8 @@ Every wait (the bias settle, the pattern wait and each detector settle) runs und
 watchdog in CAL, which restarts at each wait. A wait longer than the watchdog ends the
 bring-up in the safe state with a time-out code. The wait itself never depends on an
 analog handshake, so in practice the watchdog trips when the settle registers are set beyond
-it. Its reset value of 1000 cycles covers the 379-cycle pattern wait at the reset settle.
+it. Its reset value of 1000 cycles covers the 379-cycle pattern wait at the reset settle. The
+pattern wait is the longest wait, so a watchdog that covers it covers the others.
 
 In the safe state FFE is off, both trims are at 32, the half-words are zero, ``cmp_clk``
 stays low and ``done`` is set. ``bias_en`` and ``run_d`` keep their values.
@@ -193,7 +216,7 @@ Registers
      -
      - [4] override
      - 0
-     - drive pre, post, trim90 and trim270 straight from CODES
+     - drive pre, post, trim90 and trim270 from CODES, one cycle behind the writes
    * - 1
      - CODES
      - [3:0] pre
@@ -270,8 +293,9 @@ Registers
      - 0
      - c1 and c2 at opposite ends
 
-SETTLE and CAL are read while a wait runs, so a new value acts on the wait in progress.
-STATUS is read-only, addresses 5 to 7 read as zero.
+SETTLE and CAL act on the waits as described under Waits and SETTLE. STATUS is read-only,
+addresses 5 to 7 read as zero. A read takes one cycle: ``reg_rdata`` shows the register that
+``reg_addr`` selected before the last CKLD edge, as it stood before that edge.
 
 The lane's co-simulation
 ------------------------
@@ -290,7 +314,7 @@ out-of-range code stops Icarus with a ``FATAL`` line, while ngspice itself still
 
 After the reset the host writes CONTROL (start, skip_cal, PRBS7), SETTLE (1 and 1) and CODES
 on three consecutive edges. CONTROL goes first so that the bias starts two cycles earlier. The
-bias wait ends as soon as the short SETTLE lands. With ``rst_n`` released at 2 ns and CKLD
+SETTLE write restarts the bias wait with a settle of 1, so it ends on the next edge. With ``rst_n`` released at 2 ns and CKLD
 rising at k x 4 ns, as in the lane bench:
 
 .. list-table::
@@ -324,6 +348,29 @@ rising at k x 4 ns, as in the lane bench:
    * - 10
      - 40
      - the output register launches the first PRBS7 half-word
+
+Timing
+------
+
+The logic closes at 250 MHz at the slow corner of the OpenROAD flow (``flow/``), where a flop
+takes about 1.2 ns from clock to output and a single gate 0.3 to 1 ns. A path can therefore
+hold only a few gates, and the RTL is arranged for that:
+
+- Waits and the watchdog count down. A count is kept as nibbles with a zero flag each, so the
+  borrow into a nibble is the AND of the flags below it, and the end of a wait is a flag too.
+- The pattern wait is counted in three parts (the settle, a quarter of it plus one, and 3
+  cycles), so no adder is needed.
+- The mean and the range checks of the calibration run one bit a cycle, LSB first.
+- The bias wait loads its count in the cycle after the start or a SETTLE write, and the
+  sequencer leaves its first state on flags, so that paths from the register port end at
+  ``bias_en`` and ``bias_restart``. ``reg_addr`` is decoded once for reads and writes.
+- ``pre``, ``post``, the trims, ``status``, ``word_clk`` and ``reg_rdata`` come straight from
+  flops. The user's word meets one gate before its own register, and the half-word reaches the
+  output register through an OR and a multiplexer.
+
+The hold repair puts about 1.2 ns of delay cells (at the slow corner) on the register port
+and ``word`` inputs, because their minimum input delays are short against the clock tree, so
+paths from those ports have the least room.
 
 Verification
 ------------
@@ -374,7 +421,8 @@ decisions made before 8 tau of a code change or 10 tau of a pattern change.
      - user words changed just after the edge where ``word_clk`` falls, halves in order
        after the output register
    * - registers, override, asynchronous reset
-     - reset values, read-back, read-only STATUS, outputs cleared at once by ``rst_n``
+     - reset values, read-back one cycle after the address, read-only STATUS, override one cycle
+       after its write, outputs cleared at once by ``rst_n``
 
 The reset test holds ``rst_n`` low from time zero with random inputs, releases it, asserts it
 again mid-cycle and releases it once more, and counts every output bit that is ever unknown

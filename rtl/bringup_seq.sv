@@ -8,161 +8,217 @@
 module bringup_seq
   import spindle_pkg::*;
 (
-    input  logic        ckld,
-    input  logic        rst_n,
+    input  logic               ckld,
+    input  logic               rst_n,
 
-    input  logic        start,
-    input  logic        skip_cal,
-    input  logic [1:0]  data_mode,
-    input  logic        word_clk,
-    input  logic [11:0] bias_settle,
-    input  logic [15:0] watchdog,
-    input  logic [3:0]  code_pre,
-    input  logic [4:0]  code_post,
-    input  logic [5:0]  code_trim90,
-    input  logic [5:0]  code_trim270,
+    input  logic               start,
+    input  logic               skip_cal,
+    input  logic [1:0]         data_mode,
+    input  logic               override,
+    input  logic               word_clk,
+    input  length_t            bias_length,
+    input  logic               settle_write,
+    input  length_t            watchdog_length,
+    input  logic [3:0]         code_pre,
+    input  logic [4:0]         code_post,
+    input  logic [5:0]         code_trim90,
+    input  logic [5:0]         code_trim270,
 
-    output logic        cal_start,
-    output logic        cal_abort,
-    input  logic        cal_waiting,
-    input  logic        cal_finished,
-    input  logic        cal_failed,
-    input  logic [5:0]  cal_trim,
-    input  logic [5:0]  cal_code,
-    input  logic [2:0]  cal_source,
+    output logic               cal_start,
+    output logic               cal_abort,
+    input  logic               cal_waiting,
+    input  logic               cal_finished,
+    input  logic               cal_failed,
+    input  logic [5:0]         cal_trim,
+    input  logic [5:0]         cal_code,
+    input  logic [SOURCES-1:0] cal_source,
 
-    output logic        bias_en,
-    output logic        run_d,
-    output logic [3:0]  pre,
-    output logic [4:0]  post,
-    output logic [5:0]  trim90,
-    output logic [5:0]  trim270,
-    output logic [2:0]  source,
-    output logic        data_on,
-    output logic        done,
-    output logic [2:0]  timeout
+    output logic               bias_en,
+    output logic               run_d,
+    output logic [3:0]         pre,
+    output logic [4:0]         post,
+    output logic [5:0]         trim90,
+    output logic [5:0]         trim270,
+    output logic [5:0]         loaded_code,
+    output logic [SOURCES-1:0] source,
+    output logic               data_on,
+    output logic               done,
+    output logic [2:0]         timeout
 );
 
-  typedef enum logic [2:0] {IDLE, BIAS_WAIT, RELEASE, CALIBRATE, LOAD, DATA, SAFE} state_t;
+  // BIAS waits for the start with bias_en low and runs the bias wait with bias_en high, so that
+  // only bias_en and bias_restart hang on the start write from the host port
+  typedef enum logic [2:0] {BIAS, RELEASE, CALIBRATE, LOAD, DATA, SAFE} state_t;
 
-  state_t      state;
-  logic [11:0] count;
-  logic [15:0] watch;
-  logic        waiting;
-  logic        expired;
-  logic [5:0]  trim90_held;
-  logic [5:0]  trim270_held;
+  state_t     state;
+  logic       bias_restart;
+  countdown_t bias_count;
+  countdown_t watch;
+  logic       bias_over;
+  logic       waiting;
+  logic       expired;
+  logic [3:0] pre_held;
+  logic [4:0] post_held;
+  logic [5:0] trim90_held;
+  logic [5:0] trim270_held;
 
-  // Watchdog, restarted by every wait
-  assign waiting = state == BIAS_WAIT || (state == CALIBRATE && cal_waiting);
-  assign expired = waiting && watch >= watchdog;
+  // Watchdog
+  // It counts down from the CAL value and is reloaded in every cycle outside a wait, so a wait
+  // expires after exactly that many cycles. skew_cal only waits while we are in CALIBRATE.
+  assign waiting   = (state == BIAS && bias_en) || cal_waiting;
+  assign expired   = waiting && count_zero(watch);
+  assign cal_abort = expired && cal_waiting;
 
   always_ff @(posedge ckld or negedge rst_n)
     if (!rst_n)
-      watch <= '0;
+      watch <= count_from(length_of(RESET_WATCHDOG));
     else if (waiting && !expired)
-      watch <= watch + 16'd1;
+      watch <= count_down(watch);
     else
-      watch <= '0;
+      watch <= count_from(watchdog_length);
 
-  assign cal_abort = expired && state == CALIBRATE;
+  // Bias wait
+  // The wait lasts the bias settle from the start, and a settle of 0 or 1 lasts one cycle. A
+  // SETTLE write during the wait restarts it with the new value, which lets the host raise the
+  // bias first and shorten its wait afterwards. The count is loaded in the cycle after the start
+  // or the write, one lower, so that the path from the host port ends at bias_restart.
+  always_ff @(posedge ckld or negedge rst_n)
+    if (!rst_n) begin
+      bias_restart <= 1'b0;
+      bias_count   <= count_from(length_of('0));
+    end else begin
+      bias_restart <= state == BIAS && (bias_en ? settle_write : start);
+      if (bias_restart)
+        bias_count <= count_down(count_from(bias_length));
+      else if (state == BIAS)
+        bias_count <= count_down(bias_count);
+    end
+
+  assign bias_over = bias_restart ? length_short(bias_length) : bias_count.last;
 
   // A half-word source may only start where the next edge captures a word (word_clk low after
   // this edge). Data starts one word after run_d, so the divider has captured a zero word
   // and flushed the chain's power-up state before the first data bit reaches the pad.
   always_ff @(posedge ckld or negedge rst_n)
     if (!rst_n) begin
-      state        <= IDLE;
-      count        <= '0;
+      state        <= BIAS;
       cal_start    <= 1'b0;
       bias_en      <= 1'b0;
       run_d        <= 1'b0;
-      pre          <= '0;
-      post         <= '0;
+      pre_held     <= '0;
+      post_held    <= '0;
       trim90_held  <= TRIM_MID;
       trim270_held <= TRIM_MID;
+      pre          <= '0;
+      post         <= '0;
+      trim90       <= TRIM_MID;
+      trim270      <= TRIM_MID;
+      data_on      <= 1'b0;
+      done         <= 1'b0;
       timeout      <= TIMEOUT_NONE;
-    end else begin
-      cal_start <= 1'b0;
+    end else begin : step
+      logic [3:0] next_pre;
+      logic [4:0] next_post;
+      logic [5:0] next_trim90;
+      logic [5:0] next_trim270;
+
+      next_pre     = pre_held;
+      next_post    = post_held;
+      next_trim90  = trim90_held;
+      next_trim270 = trim270_held;
+      cal_start   <= 1'b0;
 
       case (state)
-        IDLE:
-          if (start) begin
-            bias_en <= 1'b1;
-            count   <= '0;
-            state   <= BIAS_WAIT;
-          end
-
-        BIAS_WAIT:
-          if (expired) begin
+        BIAS:
+          if (!bias_en) begin
+            if (start)
+              bias_en <= 1'b1;
+          end else if (expired) begin
             timeout <= TIMEOUT_BIAS;
+            done    <= 1'b1;
             state   <= SAFE;
-          end else if (count + 12'd1 >= bias_settle) begin
+          end else if (bias_over) begin
             state <= RELEASE;
-          end else begin
-            count <= count + 12'd1;
           end
 
         RELEASE:
           if (word_clk) begin
             run_d <= 1'b1;
             if (skip_cal) begin
-              trim90_held  <= code_trim90;
-              trim270_held <= code_trim270;
-              state        <= LOAD;
+              next_trim90  = code_trim90;
+              next_trim270 = code_trim270;
+              state       <= LOAD;
             end else begin
               cal_start <= 1'b1;
               state     <= CALIBRATE;
             end
           end
 
+        // skew_cal owns the trim and the pattern while it runs. Its trial codes reach the trim
+        // outputs one cycle after it sets them.
         CALIBRATE:
           if (expired) begin
-            timeout <= TIMEOUT_DETECTOR;
-            state   <= SAFE;
+            next_trim90  = TRIM_MID;
+            next_trim270 = TRIM_MID;
+            timeout     <= TIMEOUT_DETECTOR;
+            done        <= 1'b1;
+            state       <= SAFE;
+          end else if (cal_finished && cal_failed) begin
+            next_trim90  = TRIM_MID;
+            next_trim270 = TRIM_MID;
+            done        <= 1'b1;
+            state       <= SAFE;
           end else if (cal_finished) begin
-            if (cal_failed) begin
-              state <= SAFE;
-            end else begin
-              trim90_held  <= cal_code;
-              trim270_held <= cal_code;
-              state        <= LOAD;
-            end
+            next_trim90  = cal_code;
+            next_trim270 = cal_code;
+            state       <= LOAD;
+          end else begin
+            next_trim90  = cal_trim;
+            next_trim270 = cal_trim;
           end
 
         LOAD:
           if (word_clk) begin
-            pre   <= code_pre;
-            post  <= code_post;
-            state <= DATA;
+            next_pre  = code_pre;
+            next_post = code_post;
+            data_on  <= 1'b1;
+            done     <= 1'b1;
+            state    <= DATA;
           end
 
-        // The codes are still at their reset values on the way to SAFE
+        // FFE is still off on the way to SAFE
         DATA, SAFE: ;
 
-        default:
+        default: begin
+          done  <= 1'b1;
           state <= SAFE;
+        end
       endcase
+
+      pre_held     <= next_pre;
+      post_held    <= next_post;
+      trim90_held  <= next_trim90;
+      trim270_held <= next_trim270;
+
+      // The outputs are flops, so CODES under override reaches them one cycle after a write
+      pre     <= override ? code_pre     : next_pre;
+      post    <= override ? code_post    : next_post;
+      trim90  <= override ? code_trim90  : next_trim90;
+      trim270 <= override ? code_trim270 : next_trim270;
     end
 
-  // skew_cal owns the trim and the pattern while it runs
-  assign trim90  = state == CALIBRATE ? cal_trim : trim90_held;
-  assign trim270 = state == CALIBRATE ? cal_trim : trim270_held;
+  assign loaded_code = trim90_held;
 
-  always_comb
-    case (state)
-      CALIBRATE: source = cal_source;
-      DATA:
-        case (data_mode)
-          MODE_PRBS7:  source = SOURCE_PRBS7;
-          MODE_PRBS31: source = SOURCE_PRBS31;
-          MODE_WORD:   source = SOURCE_WORD;
-          default:     source = SOURCE_ZERO;
-        endcase
-      default:   source = SOURCE_ZERO;
-    endcase
-
-  assign data_on = state == DATA;
-  assign done    = state == DATA || state == SAFE;
+  // Word source. skew_cal's pattern is zero outside CALIBRATE.
+  always_comb begin
+    source = cal_source;
+    if (data_on)
+      case (data_mode)
+        MODE_PRBS7:  source[SOURCE_PRBS7]  = 1'b1;
+        MODE_PRBS31: source[SOURCE_PRBS31] = 1'b1;
+        MODE_WORD:   source[SOURCE_WORD]   = 1'b1;
+        default:     ;
+      endcase
+  end
 
 endmodule

@@ -1,6 +1,6 @@
 // Word source for data mode and calibration. PRBS7 (x^7 + x^6 + 1) and PRBS31
 // (x^31 + x^28 + 1) start from all ones and put their first bit in bit 0 of the word, so it
-// leaves first. Both generators sit at their seeds while restart is high and step 32 bits on
+// leaves first. Both generators hold their first word while restart is high and step 32 bits on
 // each advance. The fixed patterns 1010 and 0101 name the value of bit 0 first, so 1010 sends
 // its ones in branches B0 and B2.
 `timescale 1ns / 1ps
@@ -8,65 +8,70 @@
 module prbs_gen
   import spindle_pkg::*;
 (
-    input  logic        ckld,
-    input  logic        rst_n,
-    input  logic        restart,
-    input  logic        advance,
-    input  logic [2:0]  source,
-    output logic [31:0] word
+    input  logic               ckld,
+    input  logic               rst_n,
+    input  logic               restart,
+    input  logic               advance,
+    input  logic [SOURCES-1:0] source,
+    output logic [31:0]        word
 );
 
-  // Each state holds the next bits to leave, bit 0 first
-  logic [6:0]  state7;
-  logic [30:0] state31;
-  logic [38:0] ahead7;
-  logic [62:0] ahead31;
+  // Each register holds the word that leaves next, bit 0 first
   logic [31:0] word7;
   logic [31:0] word31;
 
-  // Each pass adds as many bits as the taps allow (6 for PRBS7, 28 for PRBS31)
-  function automatic logic [38:0] extend7(input logic [6:0] first);
-    logic [42:0] bits;
-    bits      = '0;
-    bits[6:0] = first;
-    for (int i = 7; i < 39; i += 6)
-      bits[i +: 6] = bits[i - 6 +: 6] ^ bits[i - 7 +: 6];
-    return bits[38:0];
+  // First word from the seed
+  function automatic logic [31:0] first7(input logic [6:0] seed);
+    logic [31:0] bits;
+    bits[6:0] = seed;
+    for (int n = 7; n < 32; n++)
+      bits[n] = bits[n - 6] ^ bits[n - 7];
+    return bits;
   endfunction
 
-  function automatic logic [62:0] extend31(input logic [30:0] first);
-    logic [86:0] bits;
-    bits       = '0;
-    bits[30:0] = first;
-    for (int i = 31; i < 63; i += 28)
-      bits[i +: 28] = bits[i - 28 +: 28] ^ bits[i - 31 +: 28];
-    return bits[62:0];
+  function automatic logic [31:0] first31(input logic [30:0] seed);
+    return {seed[3] ^ seed[0], seed};
   endfunction
 
-  assign ahead7  = extend7(state7);
-  assign ahead31 = extend31(state31);
-  assign word7   = ahead7[31:0];
-  assign word31  = ahead31[31:0];
+  // Next word from this one
+  // Each PRBS7 bit is written as a sum of bits 25 to 31 of this word, to keep a chain of six
+  // XORs out of the path. PRBS31 needs at most two XORs as it stands.
+  function automatic logic [31:0] next7(input logic [31:0] current);
+    logic [6:0]  terms [39];
+    logic [31:0] bits;
+    for (int k = 0; k < 7; k++)
+      terms[k] = 7'(1) << k;
+    for (int n = 7; n < 39; n++)
+      terms[n] = terms[n - 6] ^ terms[n - 7];
+    for (int n = 0; n < 32; n++)
+      bits[n] = ^(current[31:25] & terms[n + 7]);
+    return bits;
+  endfunction
+
+  function automatic logic [31:0] next31(input logic [31:0] current);
+    logic [63:0] bits;
+    bits[31:0] = current;
+    for (int n = 32; n < 64; n++)
+      bits[n] = bits[n - 28] ^ bits[n - 31];
+    return bits[63:32];
+  endfunction
 
   always_ff @(posedge ckld or negedge rst_n)
     if (!rst_n) begin
-      state7  <= '1;
-      state31 <= '1;
+      word7  <= first7('1);
+      word31 <= first31('1);
     end else if (restart) begin
-      state7  <= '1;
-      state31 <= '1;
+      word7  <= first7('1);
+      word31 <= first31('1);
     end else if (advance) begin
-      state7  <= ahead7[38:32];
-      state31 <= ahead31[62:32];
+      word7  <= next7(word7);
+      word31 <= next31(word31);
     end
 
-  always_comb
-    case (source)
-      SOURCE_PRBS7:  word = word7;
-      SOURCE_PRBS31: word = word31;
-      SOURCE_1010:   word = 32'h5555_5555;
-      SOURCE_0101:   word = 32'haaaa_aaaa;
-      default:       word = '0;
-    endcase
+  // One source at most is selected
+  assign word = ({32{source[SOURCE_PRBS7]}}  & word7)
+              | ({32{source[SOURCE_PRBS31]}} & word31)
+              | ({32{source[SOURCE_1010]}}   & 32'h5555_5555)
+              | ({32{source[SOURCE_0101]}}   & 32'haaaa_aaaa);
 
 endmodule

@@ -32,46 +32,44 @@ module spindle_logic
     output logic [5:0]  status
 );
 
-  logic [1:0]  reset_sync;
-  logic        reset_n;
+  logic [1:0]         reset_sync;
+  logic               reset_n;
 
-  logic        start;
-  logic        skip_cal;
-  logic [1:0]  data_mode;
-  logic        override;
-  logic [3:0]  code_pre;
-  logic [4:0]  code_post;
-  logic [5:0]  code_trim90;
-  logic [5:0]  code_trim270;
-  logic [11:0] bias_settle;
-  logic [11:0] detector_settle;
-  logic [5:0]  margin;
-  logic [5:0]  limit;
-  logic [15:0] watchdog;
+  logic               start;
+  logic               skip_cal;
+  logic [1:0]         data_mode;
+  logic               override;
+  logic [3:0]         code_pre;
+  logic [4:0]         code_post;
+  logic [5:0]         code_trim90;
+  logic [5:0]         code_trim270;
+  length_t            bias_length;
+  logic [11:0]        detector_settle;
+  logic               settle_write;
+  logic [5:0]         margin;
+  logic [5:0]         limit;
+  length_t            watchdog_length;
 
-  logic        cal_start;
-  logic        cal_abort;
-  logic        cal_waiting;
-  logic        cal_finished;
-  logic [5:0]  cal_trim;
-  logic [2:0]  cal_source;
-  logic [5:0]  c1;
-  logic [5:0]  c2;
-  logic [5:0]  cal_code;
-  logic        out_of_range;
-  logic        cmp_stuck;
+  logic               cal_start;
+  logic               cal_abort;
+  logic               cal_waiting;
+  logic               cal_finished;
+  logic [5:0]         cal_trim;
+  logic [SOURCES-1:0] cal_source;
+  logic [5:0]         c1;
+  logic [5:0]         c2;
+  logic [5:0]         cal_code;
+  logic               out_of_range;
+  logic               cmp_stuck;
 
-  logic [3:0]  seq_pre;
-  logic [4:0]  seq_post;
-  logic [5:0]  seq_trim90;
-  logic [5:0]  seq_trim270;
-  logic [2:0]  source;
-  logic        data_on;
-  logic        done;
-  logic [2:0]  timeout;
+  logic [5:0]         loaded_code;
+  logic [SOURCES-1:0] source;
+  logic               data_on;
+  logic               done;
+  logic [2:0]         timeout;
 
-  logic [31:0] generated;
-  logic [31:0] serial_word;
+  logic [31:0]        generated;
+  logic               phase;
 
   // Reset synchroniser
   always_ff @(posedge ckld or negedge rst_n)
@@ -95,51 +93,55 @@ module spindle_logic
       .post           (code_post),
       .trim90         (code_trim90),
       .trim270        (code_trim270),
-      .bias_settle    (bias_settle),
+      .bias_length    (bias_length),
       .detector_settle(detector_settle),
+      .settle_write   (settle_write),
       .margin         (margin),
       .limit          (limit),
-      .watchdog       (watchdog),
+      .watchdog_length(watchdog_length),
       .done           (done),
       .out_of_range   (out_of_range),
       .timeout        (timeout),
       .c1             (c1),
       .c2             (c2),
-      .loaded_code    (seq_trim90),
+      .loaded_code    (loaded_code),
       .cmp_stuck      (cmp_stuck)
   );
 
   bringup_seq sequencer (
-      .ckld        (ckld),
-      .rst_n       (reset_n),
-      .start       (start),
-      .skip_cal    (skip_cal),
-      .data_mode   (data_mode),
-      .word_clk    (word_clk),
-      .bias_settle (bias_settle),
-      .watchdog    (watchdog),
-      .code_pre    (code_pre),
-      .code_post   (code_post),
-      .code_trim90 (code_trim90),
-      .code_trim270(code_trim270),
-      .cal_start   (cal_start),
-      .cal_abort   (cal_abort),
-      .cal_waiting (cal_waiting),
-      .cal_finished(cal_finished),
-      .cal_failed  (out_of_range || cmp_stuck),
-      .cal_trim    (cal_trim),
-      .cal_code    (cal_code),
-      .cal_source  (cal_source),
-      .bias_en     (bias_en),
-      .run_d       (run_d),
-      .pre         (seq_pre),
-      .post        (seq_post),
-      .trim90      (seq_trim90),
-      .trim270     (seq_trim270),
-      .source      (source),
-      .data_on     (data_on),
-      .done        (done),
-      .timeout     (timeout)
+      .ckld           (ckld),
+      .rst_n          (reset_n),
+      .start          (start),
+      .skip_cal       (skip_cal),
+      .data_mode      (data_mode),
+      .override       (override),
+      .word_clk       (phase),
+      .bias_length    (bias_length),
+      .settle_write   (settle_write),
+      .watchdog_length(watchdog_length),
+      .code_pre       (code_pre),
+      .code_post      (code_post),
+      .code_trim90    (code_trim90),
+      .code_trim270   (code_trim270),
+      .cal_start      (cal_start),
+      .cal_abort      (cal_abort),
+      .cal_waiting    (cal_waiting),
+      .cal_finished   (cal_finished),
+      .cal_failed     (out_of_range || cmp_stuck),
+      .cal_trim       (cal_trim),
+      .cal_code       (cal_code),
+      .cal_source     (cal_source),
+      .bias_en        (bias_en),
+      .run_d          (run_d),
+      .pre            (pre),
+      .post           (post),
+      .trim90         (trim90),
+      .trim270        (trim270),
+      .loaded_code    (loaded_code),
+      .source         (source),
+      .data_on        (data_on),
+      .done           (done),
+      .timeout        (timeout)
   );
 
   skew_cal calibration (
@@ -169,26 +171,21 @@ module spindle_logic
       .ckld   (ckld),
       .rst_n  (reset_n),
       .restart(!data_on),
-      .advance(!word_clk),
+      .advance(!phase),
       .source (source),
       .word   (generated)
   );
 
-  assign serial_word = source == SOURCE_WORD ? word : generated;
-
   ser32to16 serializer (
-      .ckld    (ckld),
-      .rst_n   (reset_n),
-      .word    (serial_word),
-      .word_clk(word_clk),
-      .hw_d    (hw_d)
+      .ckld     (ckld),
+      .rst_n    (reset_n),
+      .word     (word),
+      .generated(generated),
+      .use_word (source[SOURCE_WORD]),
+      .word_clk (word_clk),
+      .phase    (phase),
+      .hw_d     (hw_d)
   );
-
-  // Codes to the analog side, or straight from CODES under override
-  assign pre     = override ? code_pre     : seq_pre;
-  assign post    = override ? code_post    : seq_post;
-  assign trim90  = override ? code_trim90  : seq_trim90;
-  assign trim270 = override ? code_trim270 : seq_trim270;
 
   assign status = {cmp_stuck, timeout, out_of_range, done};
 

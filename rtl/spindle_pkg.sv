@@ -1,4 +1,4 @@
-// Register map and shared codes of spindle_logic
+// Register map, shared codes and wait counters of spindle_logic
 `timescale 1ns / 1ps
 
 package spindle_pkg;
@@ -16,13 +16,13 @@ package spindle_pkg;
   localparam logic [1:0] MODE_WORD   = 2'd2;
   localparam logic [1:0] MODE_ZERO   = 2'd3;
 
-  // Word sources into ser32to16
-  localparam logic [2:0] SOURCE_ZERO   = 3'd0;
-  localparam logic [2:0] SOURCE_PRBS7  = 3'd1;
-  localparam logic [2:0] SOURCE_PRBS31 = 3'd2;
-  localparam logic [2:0] SOURCE_1010   = 3'd3;
-  localparam logic [2:0] SOURCE_0101   = 3'd4;
-  localparam logic [2:0] SOURCE_WORD   = 3'd5;
+  // Word sources into ser32to16, one bit each. With no bit set the word is zero.
+  localparam int SOURCES       = 5;
+  localparam int SOURCE_PRBS7  = 0;
+  localparam int SOURCE_PRBS31 = 1;
+  localparam int SOURCE_1010   = 2;
+  localparam int SOURCE_0101   = 3;
+  localparam int SOURCE_WORD   = 4;
 
   // Time-out codes in STATUS
   localparam logic [2:0] TIMEOUT_NONE     = 3'd0;
@@ -38,5 +38,69 @@ package spindle_pkg;
   localparam logic [5:0]  RESET_MARGIN          = 6'd2;
   localparam logic [5:0]  RESET_LIMIT           = 6'd20;
   localparam logic [15:0] RESET_WATCHDOG        = 16'd1000;
+
+  // Wait counters
+  // A length is kept with a flag for each nibble that is zero, and a running count also with a
+  // flag for a count of one or less. The borrow into a nibble is the AND of the flags below it,
+  // so a 16-bit count steps within one CKLD cycle at the slow corner instead of rippling through
+  // every lower bit, and the end of a wait is read from flags alone.
+  typedef struct packed {
+    logic [15:0] value;
+    logic [3:0]  zero;
+  } length_t;
+
+  typedef struct packed {
+    logic [15:0] value;
+    logic [3:0]  zero;
+    logic        last;
+  } countdown_t;
+
+  function automatic length_t length_of(input logic [15:0] value);
+    logic [3:0] zero;
+    for (int n = 0; n < 4; n++)
+      zero[n] = value[4*n +: 4] == 4'd0;
+    return {value, zero};
+  endfunction
+
+  function automatic logic length_short(input length_t length);
+    return &length.zero[3:1] && length.value[3:1] == 3'd0;
+  endfunction
+
+  // A length of zero taken as one
+  function automatic length_t at_least_one(input length_t length);
+    logic empty;
+    empty = &length.zero;
+    return {length.value[15:1], length.value[0] || empty, length.zero[3:1],
+            length.zero[0] && !empty};
+  endfunction
+
+  function automatic countdown_t count_from(input length_t length);
+    return {length, length_short(length)};
+  endfunction
+
+  function automatic countdown_t count_down(input countdown_t count);
+    logic [15:0] value;
+    logic [3:0]  zero;
+    logic [3:0]  was_zero;
+    logic        last;
+    logic        borrow;
+    value    = count.value;
+    zero     = count.zero;
+    was_zero = count.zero;
+    last     = &was_zero[3:1] && (value[3:0] == 4'd1 || value[3:0] == 4'd2);
+    borrow   = 1'b1;
+    for (int n = 0; n < 4; n++) begin
+      if (borrow) begin
+        value[4*n +: 4] = value[4*n +: 4] - 4'd1;
+        zero[n]         = value[4*n +: 4] == 4'd0;
+      end
+      borrow = borrow && was_zero[n];
+    end
+    return {value, zero, last};
+  endfunction
+
+  function automatic logic count_zero(input countdown_t count);
+    return &count.zero;
+  endfunction
 
 endpackage

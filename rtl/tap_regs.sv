@@ -1,6 +1,8 @@
-// Register block of the host port. Writes land on the CKLD edge with reg_we high, reads are
-// combinational from reg_addr, and STATUS reads the live state of the bring-up. The start bit
-// is a strobe. It reads back as zero and starts the bring-up on the edge it is written.
+// Register block of the host port. Writes land on the CKLD edge with reg_we high, and reg_rdata
+// is registered, so after each edge it holds the register that reg_addr selected before it, with
+// STATUS showing the live state of the bring-up. The start bit is a strobe that reads back as
+// zero and starts the bring-up on the edge it is written. The bias settle and the watchdog are
+// kept with their nibble flags, so that the sequencer can load them in the cycle after a write.
 `timescale 1ns / 1ps
 
 module tap_regs
@@ -27,11 +29,12 @@ module tap_regs
     output logic [5:0]  trim270,
 
     // SETTLE and CAL
-    output logic [11:0] bias_settle,
+    output length_t     bias_length,
     output logic [11:0] detector_settle,
+    output logic        settle_write,
     output logic [5:0]  margin,
     output logic [5:0]  limit,
-    output logic [15:0] watchdog,
+    output length_t     watchdog_length,
 
     // STATUS
     input  logic        done,
@@ -48,8 +51,11 @@ module tap_regs
   logic [31:0] settle_value;
   logic [31:0] cal_value;
   logic [31:0] status_value;
+  logic [11:0] bias_settle;
+  logic [15:0] watchdog;
 
-  assign start = reg_we && reg_addr == ADDR_CONTROL && reg_wdata[0];
+  assign start        = reg_we && reg_addr == ADDR_CONTROL && reg_wdata[0];
+  assign settle_write = reg_we && reg_addr == ADDR_SETTLE;
 
   always_ff @(posedge ckld or negedge rst_n)
     if (!rst_n) begin
@@ -60,11 +66,11 @@ module tap_regs
       post            <= '0;
       trim90          <= TRIM_MID;
       trim270         <= TRIM_MID;
-      bias_settle     <= RESET_BIAS_SETTLE;
+      bias_length     <= length_of({4'd0, RESET_BIAS_SETTLE});
       detector_settle <= RESET_DETECTOR_SETTLE;
       margin          <= RESET_MARGIN;
       limit           <= RESET_LIMIT;
-      watchdog        <= RESET_WATCHDOG;
+      watchdog_length <= length_of(RESET_WATCHDOG);
     end else if (reg_we) begin
       case (reg_addr)
         ADDR_CONTROL: begin
@@ -79,33 +85,39 @@ module tap_regs
           trim270 <= reg_wdata[20:15];
         end
         ADDR_SETTLE: begin
-          bias_settle     <= reg_wdata[11:0];
+          bias_length     <= length_of({4'd0, reg_wdata[11:0]});
           detector_settle <= reg_wdata[23:12];
         end
         ADDR_CAL: begin
-          margin   <= reg_wdata[5:0];
-          limit    <= reg_wdata[11:6];
-          watchdog <= reg_wdata[27:12];
+          margin          <= reg_wdata[5:0];
+          limit           <= reg_wdata[11:6];
+          watchdog_length <= length_of(reg_wdata[27:12]);
         end
         default: ;
       endcase
     end
 
   // Read side
+  assign bias_settle = bias_length.value[11:0];
+  assign watchdog    = watchdog_length.value;
+
   assign control_value = {27'd0, override, data_mode, skip_cal, 1'b0};
   assign codes_value   = {11'd0, trim270, trim90, post, pre};
   assign settle_value  = {8'd0, detector_settle, bias_settle};
   assign cal_value     = {4'd0, watchdog, limit, margin};
   assign status_value  = {8'd0, cmp_stuck, loaded_code, c2, c1, timeout, out_of_range, done};
 
-  always_comb
-    case (reg_addr)
-      ADDR_CONTROL: reg_rdata = control_value;
-      ADDR_CODES:   reg_rdata = codes_value;
-      ADDR_SETTLE:  reg_rdata = settle_value;
-      ADDR_CAL:     reg_rdata = cal_value;
-      ADDR_STATUS:  reg_rdata = status_value;
-      default:      reg_rdata = '0;
-    endcase
+  always_ff @(posedge ckld or negedge rst_n)
+    if (!rst_n)
+      reg_rdata <= '0;
+    else
+      case (reg_addr)
+        ADDR_CONTROL: reg_rdata <= control_value;
+        ADDR_CODES:   reg_rdata <= codes_value;
+        ADDR_SETTLE:  reg_rdata <= settle_value;
+        ADDR_CAL:     reg_rdata <= cal_value;
+        ADDR_STATUS:  reg_rdata <= status_value;
+        default:      reg_rdata <= '0;
+      endcase
 
 endmodule

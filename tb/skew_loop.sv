@@ -135,8 +135,9 @@ module skew_loop;
     if (!status[0])
       $fatal(1, "skew_loop: no done after %0d cycles", limit);
 
+    // reg_rdata is registered, so STATUS is there one edge after the address
     reg_addr = ADDR_STATUS;
-    #0.1;
+    @(negedge ckld);
     status_word = reg_rdata;
     if (trim90 !== trim270)
       $fatal(1, "skew_loop: trim90 %0d and trim270 %0d differ", trim90, trim270);

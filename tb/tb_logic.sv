@@ -162,9 +162,10 @@ module tb_logic;
     reg_we    = 1'b0;
   endtask
 
+  // reg_rdata is registered, so a read set up in the low half is taken at the next low half
   task automatic read_reg(input logic [2:0] addr, output logic [31:0] data);
     reg_addr = addr;
-    #0.1;
+    @(negedge ckld);
     data = reg_rdata;
   endtask
 
@@ -402,10 +403,14 @@ module tb_logic;
     @(negedge ckld);
     write_reg(ADDR_CODES, codes_word(5, 9, 11, 50));
     check(pre == 0 && post == 0 && trim90 == 32 && trim270 == 32, "codes reached the outputs early");
+    // The code outputs are flops, so override acts one cycle after its write
     write_reg(ADDR_CONTROL, control_word(1'b0, 1'b0, MODE_PRBS7, 1'b1));
+    check(pre == 0 && post == 0 && trim90 == 32 && trim270 == 32, "override acted on its own edge");
+    @(negedge ckld);
     check(pre == 5 && post == 9 && trim90 == 11 && trim270 == 50,
           $sformatf("override drives pre %0d, post %0d, trim %0d/%0d", pre, post, trim90, trim270));
     write_reg(ADDR_CONTROL, control_word(1'b0, 1'b0, MODE_PRBS7, 1'b0));
+    @(negedge ckld);
     check(pre == 0 && post == 0 && trim90 == 32 && trim270 == 32, "override did not let go");
     end_case();
   endtask

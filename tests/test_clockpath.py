@@ -121,6 +121,14 @@ def test_codes_reach_the_clock_level_and_driver(tmp_path, pattern, trim, pre, po
     assert f"xclk ck0 ck90 ck180 ck270 {trim_bus} {trim_bus} ckm0" in text
 
 
+def test_only_the_step_runs_take_the_longer_step_limit(tmp_path):
+    limits = {}
+    for pattern in clockpath.PATTERNS:
+        words = re.search(r"^tran (.*)$", deck_text(tmp_path, pattern), re.M)[1].split()
+        limits[pattern] = float(words[3])
+    assert limits == {"alternating": 10e-12, "main_step": 20e-12, "post_step": 20e-12, "pre_step": 20e-12}
+
+
 def test_tap_codes_default_to_full_scale_for_their_step():
     assert clockpath.codes_for("post_step", None, None) == (0, 31)
     assert clockpath.codes_for("pre_step", None, None) == (15, 0)

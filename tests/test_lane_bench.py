@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -138,3 +139,166 @@ def test_half_swing_needs_the_window_and_a_moving_pad():
         lane.half_swing(t, np.zeros_like(t), 1.5e-9)
     with pytest.raises(lane.BenchError):
         lane.half_swing(t, np.sin(t * 1e10), 5e-9 + 3e-9)
+
+
+# supply ammeters
+
+CELLS = """.subckt inverter a y vdd vss
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+.ends
+.subckt register d q clk vddl vss
+x1 clk d vss vss vddl vddl q sky130_fd_sc_hd__dfxtp_1
+.ends
+.subckt swapped vss vdd a
+XR1 a vdd vss sky130_fd_pr__res_high_po W=1 L=1
+.ends
+.subckt passive a b vss
+XR1 a b vss sky130_fd_pr__res_high_po W=1 L=1
+.ends
+"""
+
+SYNTHETIC_TOP = """.subckt other a vdd vss
+xkeep a b vdd vss inverter
+.ends
+.subckt tx_lane in out vdd vddl vss
+*.PININFO in:I out:O vdd:B vddl:B vss:B
+xfirst in mid vdd vss inverter
+xreg mid
++ q clk vddl vss register
+xlast vss vdd out swapped
+CW1 mid vss 5f m=1
+.ends
+"""
+
+
+def test_every_instance_gets_its_own_supply_node_and_ammeter():
+    text, meters = lane.metered_top(SYNTHETIC_TOP, lane.subcircuit_ports(CELLS))
+    assert [(meter.instance, meter.port, meter.net, meter.block) for meter in meters] == [
+        ("xfirst", "vdd", "vdd", "first"), ("xreg", "vddl", "vddl", "reg"), ("xlast", "vdd", "vdd", "last")]
+    lines = text.splitlines()
+    assert "xfirst in mid vdd_xfirst vss inverter" in lines
+    assert "+ q clk vddl_xreg vss register" in lines
+    assert "xlast vss vdd_xlast out swapped" in lines
+    assert "vvdd_xfirst vdd_xfirst vdd 0" in lines
+    assert "vvddl_xreg vddl_xreg vddl 0" in lines
+    assert "vvdd_xlast vdd_xlast vdd 0" in lines
+    assert meters[0].current() == "i(v.xlane.vvdd_xfirst)"
+
+
+def restored(text, meters):
+    """The metered copy with every net put back and the ammeters dropped."""
+    for meter in meters:
+        text = text.replace(f"\n{meter.source} {meter.node} {meter.net} 0", "")
+        text = re.sub(rf"(?<=\s){meter.node}(?=\s)", meter.net, text)
+    return text.replace("* supply ammeters of the lane bench\n", "")
+
+
+def test_other_nets_lines_and_subcircuits_are_untouched():
+    text, meters = lane.metered_top(SYNTHETIC_TOP, lane.subcircuit_ports(CELLS))
+    assert restored(text, meters) == SYNTHETIC_TOP
+    assert "xkeep a b vdd vss inverter" in text.splitlines()
+    for meter in meters:
+        assert text.split().count(meter.node) == 2
+
+
+def test_an_instance_without_a_supply_port_fails():
+    top = SYNTHETIC_TOP.replace("CW1", "xres mid out vss passive\nCW1")
+    with pytest.raises(lane.BenchError, match="xres .* no supply pin"):
+        lane.metered_top(top, lane.subcircuit_ports(CELLS))
+
+
+@pytest.mark.parametrize("original, replacement", [("inverter\nxreg", "other_cell\nxreg"),
+                                                   ("in mid vdd vss", "in mid vdd")])
+def test_an_unknown_cell_or_a_wrong_pin_count_fails(original, replacement):
+    top = SYNTHETIC_TOP.replace(original, replacement)
+    with pytest.raises(lane.BenchError, match="xfirst"):
+        lane.metered_top(top, lane.subcircuit_ports(CELLS))
+
+
+def test_a_name_already_in_tx_lane_fails():
+    top = SYNTHETIC_TOP.replace("CW1 mid", "CW1 vdd_xfirst")
+    with pytest.raises(lane.BenchError, match="vdd_xfirst"):
+        lane.metered_top(top, lane.subcircuit_ports(CELLS))
+
+
+def test_real_tx_lane_has_one_ammeter_per_instance():
+    top = lane.ROOT / "build/netlist/tx_lane.spice"
+    cells = sorted((lane.ROOT / "build/netlist").glob("*.spice"))
+    if not top.exists() or len(cells) < len(lane.LEAF_CELLS):
+        pytest.fail("build/netlist is missing or incomplete: run make netlist first")
+    ports = lane.subcircuit_ports("".join(path.read_text() for path in cells if path != top))
+    top_text = top.read_text()
+    text, meters = lane.metered_top(top_text, ports)
+
+    assert [meter.instance for meter in meters] == [
+        "xoutreg", "xclk", "xdiv2", "xser16to8", "xser8to4", "xretimer", "xmux_main", "xmux_pre", "xmux_post",
+        "xbias", "xdriver", "xpadp", "xpadn"]
+    assert {meter.block for meter in meters} == {
+        "outreg", "clk", "div2", "ser16to8", "ser8to4", "retimer", "mux_main", "mux_pre", "mux_post", "bias",
+        "driver", "pads"}
+    assert [meter.net for meter in meters if meter.block == "outreg"] == ["vddl"]
+    assert all(meter.net == "vdd" for meter in meters if meter.block != "outreg")
+
+    # each pin on a node of its own, and nothing else moved
+    for meter in meters:
+        assert text.split().count(meter.node) == 2
+    assert restored(text, meters) == top_text
+
+    # the census still reads tx_lane itself and refuses the copy
+    lane.census(cells_text(), top_text)
+    with pytest.raises(lane.BenchError, match="ideal element"):
+        lane.census(cells_text(), text)
+
+
+def meter_data(currents):
+    t = np.linspace(0, 50e-9, 501)
+    data = {"time": t}
+    for source, amperes in currents.items():
+        data[f"i(v.xlane.{source})"] = np.full_like(t, -amperes)
+    return t, data
+
+
+def test_block_energies_and_the_sum_on_vdd():
+    meters = [lane.Ammeter("xclk", "vdd", "vdd"), lane.Ammeter("xpadp", "vdd", "vdd"),
+              lane.Ammeter("xpadn", "vdd", "vdd"), lane.Ammeter("xoutreg", "vddl", "vddl")]
+    # 1 mA at 1.8 V and 4 Gb/s is 0.45 pJ/bit; a pad that hands back charge counts negative
+    t, data = meter_data({"vvdd_xclk": 4e-3, "vvdd_xpadp": 1e-3, "vvdd_xpadn": -0.5e-3, "vvddl_xoutreg": 2e-3})
+    energies, on_vdd = lane.block_energies(t, data, 1.8, (10e-9, 40e-9), meters)
+    assert energies["clk"] == pytest.approx(1.8e-12)
+    assert energies["pads"] == pytest.approx(0.225e-12)
+    assert energies["outreg"] == pytest.approx(0.9e-12)
+    assert on_vdd == pytest.approx(2.025e-12)
+
+    del data["i(v.xlane.vvdd_xpadn)"]
+    with pytest.raises(lane.BenchError, match="vvdd_xpadn"):
+        lane.block_energies(t, data, 1.8, (10e-9, 40e-9), meters)
+
+
+def test_the_sum_on_vdd_must_match_the_total():
+    # clk 1.8, driver 2.7, pads 0.225 pJ/bit: 4.725 in all
+    meters = [lane.Ammeter("xclk", "vdd", "vdd"), lane.Ammeter("xdriver", "vdd", "vdd"),
+              lane.Ammeter("xpadp", "vdd", "vdd")]
+    t, data = meter_data({"vvdd_xclk": 4e-3, "vvdd_xdriver": 6e-3, "vvdd_xpadp": 0.5e-3})
+    total = lane.measure.energy_per_bit(t, -np.full_like(t, 10.5e-3), 1.8, 10e-9, 40e-9, 4e9)
+    assert total == pytest.approx(4.725e-12)
+
+    _, on_vdd = lane.block_energies(t, data, 1.8, (10e-9, 40e-9), meters)
+    lane.check_block_sum(total, on_vdd)
+    lane.check_block_sum(total, on_vdd * 1.004)
+
+    # without the pads the blocks come to 4.5 pJ/bit, 4.8 % short
+    _, on_vdd = lane.block_energies(t, data, 1.8, (10e-9, 40e-9), meters[:2])
+    assert on_vdd == pytest.approx(4.5e-12)
+    with pytest.raises(lane.BenchError, match="4.500 pJ/bit but vvdd gives 4.725"):
+        lane.check_block_sum(total, on_vdd)
+    with pytest.raises(lane.BenchError):
+        lane.check_block_sum(total, total * 1.006)
+
+
+def test_netlist_source_names_the_extracted_multiplexer():
+    extracted = ".subckt mux4 a b vss\nXM1 a b vss vss nfet\nCw1 a vss 1f\n.ends\n.subckt driver a\n.ends\n"
+    drawn_elsewhere = ".subckt mux4 a b vss\nXM1 a b vss vss nfet\n.ends\n.subckt driver a\nCw1 a 0 1f\n.ends\n"
+    assert lane.netlist_source(extracted) == "schematic, mux4 extracted"
+    assert lane.netlist_source(drawn_elsewhere) == "schematic"
+    assert lane.netlist_source("") == "schematic"

@@ -1,0 +1,28 @@
+# Routed design at one corner: its Liberty alone, the flow's parasitics, propagated clocks
+read_db $::env(SPINDLE_RESULTS)/6_final.odb
+read_liberty $::env(SPINDLE_LIB)
+read_spef $::env(SPINDLE_RESULTS)/6_final.spef
+set ::clock_tree_built 1
+source $::env(SPINDLE_SDC)
+
+set lane_ports [get_ports {hw[*] run}]
+
+# Figures
+sta::redirect_file_begin $::env(SPINDLE_REPORT)
+puts "liberty [get_name [lindex [get_libs *] 0]]"
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+report_checks -path_delay max -to $lane_ports -format end -group_path_count 100 \
+  -endpoint_path_count 1 -digits 4
+report_clock_latency -digits 4
+check_setup -verbose
+sta::redirect_file_end
+
+# Paths to read
+sta::redirect_file_begin $::env(SPINDLE_PATHS)
+report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -digits 4
+report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -digits 4
+report_checks -path_delay max -to $lane_ports -format full_clock_expanded -digits 4
+report_tns -digits 4
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+sta::redirect_file_end

@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# Stock OpenROAD flow on spindle_logic_out, then the routed design timed one corner at a time
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+: "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts/flow}"
+: "${PDK_ROOT:?PDK_ROOT must point at the PDK}"
+
+work=${SIGNOFF_DIR:-$root/build/flow}
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
+stage_dir=sky130hd/spindle_logic_out/base
+results=$work/results/$stage_dir
+logs=$work/logs/$stage_dir
+liberty_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# Stock flow from a clean start
+# The flow's make rules do not see the SDC or the hook scripts, so old results are removed.
+rm -rf "$work/objects" "$work/logs" "$work/reports" "$work/results"
+echo "flow: running in $work"
+if ! /usr/bin/time -f '%e %U %S' -o "$work/flow_time.txt" \
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish \
+    > "$work/flow.log" 2>&1; then
+  tail -n 30 "$work/flow.log" >&2
+  echo "flow: OpenROAD flow failed, see $work/flow.log" >&2
+  exit 1
+fi
+
+# Static timing, one Liberty at a time
+for corner in slow fast; do
+  case $corner in
+    slow) liberty=$liberty_dir/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
+    fast) liberty=$liberty_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
+  esac
+  if ! SPINDLE_RESULTS=$results SPINDLE_LIB=$liberty SPINDLE_SDC=$root/flow/constraint.sdc \
+      SPINDLE_REPORT=$work/timing_$corner.rpt SPINDLE_PATHS=$work/paths_$corner.rpt \
+      openroad -no_init -no_splash -threads 2 -exit "$root/flow/corner_timing.tcl" \
+      > "$work/timing_$corner.log" 2>&1; then
+    tail -n 30 "$work/timing_$corner.log" >&2
+    echo "flow: timing at the $corner corner failed" >&2
+    exit 1
+  fi
+done
+
+python3 "$root/flow/flow_figures.py" \
+  --flow-log "$work/flow.log" \
+  --route-metrics "$logs/5_2_route.json" \
+  --final-metrics "$logs/6_report.json" \
+  --time "$work/flow_time.txt" \
+  --slow "$work/timing_slow.rpt" \
+  --fast "$work/timing_fast.rpt"
