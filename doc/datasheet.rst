@@ -179,9 +179,9 @@ The detector's offset is 0.90 mV rms over 20 mismatch samples at tt (dcd_offset 
 logic bench runs 30 cases with no failure, and no output of spindle_logic is unknown after
 reset (logic bench, Icarus). The drawn multiplexer alone gives W2-W1 of -0.08 ps at every
 corner (mux4 bench, extracted). The logic through the stock OpenROAD flow (flow bench,
-doc/flow.rst) routes with no violation and meets setup at both corners (+0.069 ns slow, +0.875
-ns fast), and the half-word reaches the lane 0.963 ns after the CKLD pin at the slow corner.
-Hold is missed by 0.156 ns at the slow corner and 0.031 ns at the fast one.
+doc/flow.rst) routes with no violation and meets setup and hold at both corners (slow: setup
++0.178 ns, hold +0.264 ns; fast: setup +0.880 ns, hold +0.134 ns), and the half-word
+reaches the lane 0.936 ns after the CKLD pin at the slow corner.
 
 Energy by block
 ---------------

@@ -109,7 +109,7 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
      - The flow must constrain hw[15:0] to arrive within 1.2 ns of the CKLD pin with
        propagated clocks, and the lane's output register must be clocked through the routed
        insertion delay.
-     - ``flow`` bench (row hw_arrival, at most 1.2 ns): 0.963 ns at the slow corner and 0.325 ns at the fast one. The output
+     - ``flow`` bench (row hw_arrival, at most 1.2 ns): 0.936 ns at the slow corner and 0.320 ns at the fast one. The output
        register is clocked from the CKLD pin's net, as outreg is in the lane, so the lane's
        handoff margins need no insertion delay added.
    * - C3

@@ -343,3 +343,18 @@ reckons to about 43 minutes. Three cuts were tried:
    because the channel's tail and the multiplexers' settling supply current carry the start-up
    into the measured bits. Not kept. Measuring the trim on the first clock edges instead of the
    second moved delays by up to 6 ps and was not kept either.
+
+Logic setup at the slow corner, then hold
+-----------------------------------------
+
+The first flow run missed setup at the slow corner by 3.58 ns, with 162 failing endpoints: the
+bring-up's wait compares (``count + 1 >= settle + settle/4 + 4``), the watchdog and the
+calibration's state and code arithmetic were 12-bit adds and compares in one cycle, about 7 ns
+at ss_100C_1v60, where one flop alone takes 1.2 ns from clock to output. Resizing, the
+faster-adder swap and synthesis against the slow Liberty gained nothing. The waits and the
+watchdog now count down with zero flags, the calibration's mean and range checks run one bit a
+cycle, and the codes, status and read data come straight from flops. The lane's bring-up is
+unchanged cycle for cycle at the logic's ports. The
+second run missed setup by 0.106 ns, and the third met setup (+0.069 ns) but missed hold by
+0.156 ns at the slow corner and 0.031 ns at the fast one. After further restructuring of the
+same paths (doc/logic.rst gives the result), the fourth met every row (slow: setup +0.178 ns, hold +0.264 ns).

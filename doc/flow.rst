@@ -28,19 +28,18 @@ Results
 =========================================  ==========  ==========
 Figure (flow bench)                        slow        fast
 =========================================  ==========  ==========
-setup slack (ns)                           +0.069      +0.875
-hold slack (ns)                            -0.156      -0.031
-latest arrival of hw and run (ns)          0.963       0.325
+setup slack (ns)                           +0.178      +0.880
+hold slack (ns)                            +0.264      +0.134
+latest arrival of hw and run (ns)          0.936       0.320
 clock insertion, output register (ns)      0.001       0.001
-clock insertion, other flops, latest (ns)  1.164       0.488
+clock insertion, other flops, latest (ns)  1.202       0.502
 =========================================  ==========  ==========
 
-The routed block has 2885 cells and no detailed-route violation. The flow took 527 s of wall
-time and 865 CPU s on two cores. Both hold rows are missed and stand in signoff/pending: the
-flow repairs hold with both corners loaded at once, and timing each corner alone still finds
-short paths.
+The routed block has 2919 cells and no detailed-route violation, and every flow row is met. The
+flow took 1117 s of wall time and 1654 CPU s on two cores (sign-off run of CI).
 
 The logic's wait counters, watchdog and calibration arithmetic were first written as 12-bit
 adds and compares in one cycle, which take about 7 ns at ss_100C_1v60 (setup slack -3.58 ns).
-The waits now count down from targets computed into registers, and the calibration's next
-state is split over a pipeline stage (doc/logic.rst, doc/failures.rst).
+The waits and the watchdog now count down with zero flags, the calibration's mean and range
+checks run one bit a cycle, and the codes, status and read data come straight from flops
+(doc/logic.rst, doc/failures.rst).

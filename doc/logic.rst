@@ -362,8 +362,8 @@ hold only a few gates, and the RTL is arranged for that:
   cycles), so no adder is needed.
 - The mean and the range checks of the calibration run one bit a cycle, LSB first.
 - The bias wait loads its count in the cycle after the start or a SETTLE write, and the
-  sequencer leaves its first state on flags, so that paths from the register port end at
-  ``bias_en`` and ``bias_restart``. ``reg_addr`` is decoded once for reads and writes.
+  sequencer leaves its first state on flags, so that the start and the SETTLE write from the
+  register port end at ``bias_en`` and ``bias_restart``.
 - ``pre``, ``post``, the trims, ``status``, ``word_clk`` and ``reg_rdata`` come straight from
   flops. The user's word meets one gate before its own register, and the half-word reaches the
   output register through an OR and a multiplexer.

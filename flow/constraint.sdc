@@ -34,7 +34,7 @@ set_output_delay -min 0.0 -clock ckld [get_ports word_clk]
 set_load 0.020 [get_ports word_clk]
 
 # Register bus, from the user's logic on CKLD
-# The read data is a multiplexer straight from reg_addr, so the two ends share one period.
+# The read data comes from a register, one cycle after reg_addr.
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $register_inputs
 set_input_delay -max 1.0 -clock ckld $register_inputs

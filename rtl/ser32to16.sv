@@ -43,7 +43,7 @@ module ser32to16 (
       end
     end
 
-  // The halves are high in the cycle that follows a capture
+  // half_select is high in the cycle that follows a capture
   assign taken = user_word | held;
   assign hw_d  = half_select ? taken[15:0] : taken[31:16];
 

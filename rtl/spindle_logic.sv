@@ -165,7 +165,7 @@ module spindle_logic
       .cmp_stuck   (cmp_stuck)
   );
 
-  // Half-word path. The generators wait at their seeds until data mode, so the first word
+  // Half-word path. The generators hold their first words until data mode, so the first word
   // captured in data mode starts each sequence.
   prbs_gen generator (
       .ckld   (ckld),

@@ -66,7 +66,7 @@ estimates with 2 ps rms random jitter and 1 mV rms noise.
 | FFE codes trained on the model (pre, post) | 1, 31 | 1, 31 | 1, 31 | model bench, mux4 extracted |
 | trim code loaded by the calibration, quad -15 / 0 / +15 ps | 44 / 31 / 19 | 43 / 31 / 20 | 47 / 31 / 16 | skew bench, logic on the model's table |
 | statistical eye width at 1e-12 (at least 0.15 UI) | 0.714 UI | 0.688 UI | 0.723 UI | model bench (estimate, 2 ps rms jitter, 1 mV rms noise) |
-| model against transistors, eye height (at most 20 %) | 4.7 % | 10.9 % | 4.1 % | lane bench with the model |
+| model against transistors, eye height (at most 20 %) | 4.7 % | 11.1 % | 4.1 % | lane bench with the model |
 | model against transistors, eye width (at most 20 %) | 1.6 % | 7.3 % | 1.1 % | lane bench with the model |
 | W2-W1 of the drawn mux4 alone (at most +-3 ps) | -0.08 ps | -0.07 ps | -0.08 ps | mux4 bench, extracted |
 | W2-W1 before calibration, quad 0 (project row, +-6 ps) | -0.46 ps | -0.61 ps | -0.21 ps | skew bench, mux4 extracted |
@@ -85,9 +85,9 @@ estimates with 2 ps rms random jitter and 1 mV rms noise.
 | detector time constant (project row, 50 to 150 ns) | 102 ns | 122 ns | 83 ns | dcd bench, schematic |
 | logic bench failures (30 cases) and unknown bits after reset (0) | 0 and 0 | | | logic bench (Icarus, model tables) |
 | flow: route violations (0) | 0 | | | flow bench (stock OpenROAD flow) |
-| flow: setup / hold slack, slow corner (at least 0 ns) | +0.069 / -0.156 ns (hold missed) | | | flow bench, ss_100C_1v60, 5 % derate |
-| flow: setup / hold slack, fast corner (at least 0 ns) | +0.875 / -0.031 ns (hold missed) | | | flow bench, ff_n40C_1v95, 5 % derate |
-| half-word arrival after the CKLD pin (project row, at most 1.2 ns) | 0.963 / 0.325 ns | | | flow bench, slow / fast corner |
+| flow: setup / hold slack, slow corner (at least 0 ns) | +0.178 / +0.264 ns | | | flow bench, ss_100C_1v60, 5 % derate |
+| flow: setup / hold slack, fast corner (at least 0 ns) | +0.880 / +0.134 ns | | | flow bench, ff_n40C_1v95, 5 % derate |
+| half-word arrival after the CKLD pin (project row, at most 1.2 ns) | 0.936 / 0.320 ns | | | flow bench, slow / fast corner |
 | channel SDD21 at 2 GHz (-14.0 +- 0.2 dB) | -14.00 dB (model), -14.01 dB (netlist) | | | tests/test_channel.py |
 
 The specification judges the far-end eye and the latency at the slow corner on the extracted
@@ -110,7 +110,7 @@ their mean rounds to it.
 
 The drawn multiplexer's outputs carry 26 fF where the schematic estimated 5 fF, which slows
 its output by 24 to 30 ps. At ss the far-end eye fell from 156 mV and 0.845 UI on the schematic
-multiplexer to 129 mV and 0.791 UI, and the model's agreement there from 0.04 % to 10.9 % in
+multiplexer to 129 mV and 0.791 UI, and the model's agreement there from 0.04 % to 11.1 % in
 height. At every corner the weakest bits at the far end are isolated ones after a run of zeros
 (lane bench).
 
