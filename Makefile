@@ -85,10 +85,13 @@ build/channel/channel.spice: model/channel.py
 	@mkdir -p build/channel
 	$(PYTHON) model/channel.py --spice $@
 
-# Each test file runs on its own, so `make -j8 test` spreads them over the cores.
-TEST_FILES := $(wildcard tests/test_*.py)
+# pytest-xdist spreads the tests over the cores one test at a time; test-NAME runs one file.
+TEST_JOBS ?= 8
 
-test: $(TEST_FILES:tests/%.py=test-%)
+test: all
+	@mkdir -p build/tests
+	@rm -rf build/tests/all
+	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(TEST_JOBS) --durations=5 --basetemp=build/tests/all tests
 
 test-%: all
 	@mkdir -p build/tests
@@ -134,3 +137,15 @@ crossed: all
 	signoff sim bench/crossed_corners.toml skew --corner $(CROSSED_CORNERS) --at quad_ps=0 --samples 0 \
 	  --out build/crossed/skew; \
 	$(PYTHON) bench/crossed_report.py doc/crossed_corners.rst $(foreach bench,$(CROSSED_BENCHES) skew,$(bench)=build/crossed/$(bench))
+
+# PRBS31 long run on the link model, outside CI: the model bench at each corner, then 10^6 bits
+# through the model of each run; results in build/prbs31/long_run.txt and doc/prbs31_long_run.rst
+.PHONY: prbs31
+PRBS31_CORNERS := tt_25C_1v80,ss_105C_1v71,ff_n40C_1v89
+PRBS31_JOBS ?= 3
+
+prbs31: all
+	signoff sim signoff/spindle_tx.toml model --corner $(PRBS31_CORNERS) -j $(PRBS31_JOBS) --out build/prbs31
+	$(PYTHON) model/long_run.py $(foreach corner,$(subst $(comma), ,$(PRBS31_CORNERS)),build/prbs31/spec/model/$(corner)) \
+		> build/prbs31/long_run.txt
+	cat build/prbs31/long_run.txt

@@ -218,7 +218,9 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
     # trained codes at tt and ss in 37 % fewer points. On the alternating runs it would move
     # W2-W1 by up to 1 ps.
     max_step = MAX_STEP if pattern == "alternating" else STEP_RUN_MAX_STEP
-    lines.append(".option klu")
+    # With the default 100 Newton steps the operating point falls back to gmin stepping, which
+    # takes two thirds of the op time; 400 lets it converge directly.
+    lines.append(".option klu itl1=400")
     lines.append(".save " + " ".join(saved))
     lines.append(".control")
     lines.append("set num_threads=1")

@@ -2,6 +2,7 @@
 """Command bench for the lane, the model and the skew loop (run by signoff at each corner)."""
 
 import argparse
+import json
 import os
 import re
 import resource
@@ -484,10 +485,11 @@ def tap_steps(env, trim, cpu):
     import link
 
     folder = Path(env["SIGNOFF_DIR"]) / "clock"
-    steps = {}
+    steps, records = {}, {}
     for tap in ("main", "post", "pre"):
         result = clock_run(env, folder, f"{tap}_step", cpu, pattern=f"{tap}_step", trim=trim, quad_ps=0.0,
                            tail=STEP_RECORD)
+        records[tap] = {"file": f"{folder.name}/{tap}_step.raw", "step_time_ns": 1e9 * result["step_time"]}
         figures = result["figures"]
         print(f"{tap} step: {figures['pad_step_mv']:.1f} mV at the pad, {figures['far_step_mv']:.1f} mV at the "
               f"far end, pad crossing {figures['pad_delay_ps']:.1f} ps after the lane change")
@@ -495,7 +497,7 @@ def tap_steps(env, trim, cpu):
         error = link.far_end_error(result["t"], result["pad"], result["t"], result["far"])
         print(f"{tap} step: model far end from the pad against the run's far end, {100 * error:.2f} % of the swing")
     try:
-        return link.far_steps(steps)
+        return link.far_steps(steps), records
     except ValueError as error:
         raise BenchError(f"tap steps: {error}") from None
 
@@ -510,7 +512,7 @@ def model(env, cpu, bench="model"):
     calibration = skew(env, cpu)
     code = calibration["loop"]["code"]
     offsets = link.edge_offsets(offsets_in_seconds(calibration["after"]))
-    steps = tap_steps(env, code, cpu)
+    steps, records = tap_steps(env, code, cpu)
 
     started = resource.getrusage(resource.RUSAGE_SELF)
     result = training.train(stateye.StatisticalEye(steps, offsets))
@@ -524,7 +526,30 @@ def model(env, cpu, bench="model"):
     folder = Path(env["SIGNOFF_DIR"])
     plots.bathtub(folder / "bathtub.png", result.eye, bench, env["SIGNOFF_CORNER"])
     plots.training_trace(folder / "training.png", result, bench, env["SIGNOFF_CORNER"])
-    return {"calibration": calibration, "steps": steps, "offsets": offsets, "training": result}
+    return {"calibration": calibration, "steps": steps, "offsets": offsets, "training": result,
+            "step_records": records}
+
+
+def found_for_long_run(found, corner, netlist="schematic"):
+    """What model/long_run.py needs from a model run: codes, offsets, eye centre and the step files."""
+    eye = found["training"].eye
+    offsets = 1e12 * np.asarray(found["offsets"], dtype=float)
+    return {
+        "corner": corner,
+        "netlist": netlist,
+        "trim_code": int(found["calibration"]["loop"]["code"]),
+        "pre_code": int(found["training"].pre),
+        "post_code": int(found["training"].post),
+        "edge_offsets_ps": {"rising": [float(value) for value in offsets[:, 0]],
+                            "falling": [float(value) for value in offsets[:, 1]]},
+        "eye": {"centre_ps": 1e12 * float(eye.centre), "jitter_ps_rms": 1e12 * float(eye.jitter),
+                "noise_mv_rms": 1e3 * float(eye.noise), "target_rate": float(eye.target)},
+        "steps": {tap: dict(record) for tap, record in found["step_records"].items()},
+    }
+
+
+def write_found(path, found, corner, netlist="schematic"):
+    Path(path).write_text(json.dumps(found_for_long_run(found, corner, netlist), indent=2) + "\n")
 
 
 def print_model(found):
@@ -611,13 +636,18 @@ def write_deck(env, run_dir, codes, stop_time, top, meters):
 
     saved = (saved_vectors() + [node for bus, width in CODE_PORTS for node in code_nodes(bus, width)]
              + [meter.current() for meter in meters])
-    lines.append(".option klu")
+    # 400 Newton steps let the operating point converge directly, where the default 100 falls
+    # back to gmin stepping and spends 30 s. The latches settle in other states, which the
+    # bring-up overwrites before the first half-word.
+    lines.append(".option klu itl1=400")
     lines.append(".save " + " ".join(saved))
     lines.append(".control")
     lines.append("set num_threads=1")
     # ngspice drops trtol to 1 once XSPICE devices are present; 7 is its usual value
     lines.append("set xtrtol=7")
-    lines.append(f"tran 5p {stop_time:.4e} 0 10p")
+    # A 20 ps step limit moves the eye by 0.3 % and the latency by 0.01 UI against 10 ps, with
+    # 40 % fewer points.
+    lines.append(f"tran 5p {stop_time:.4e} 0 20p")
     lines.append("write lane.raw " + " ".join(saved))
     lines.append(".endc")
     lines.append(".end")
@@ -925,7 +955,10 @@ def main():
         if args.step == "skew":
             print_skew(skew(env, cpu))
         elif args.step == "model":
-            print_model(model(env, cpu))
+            found = model(env, cpu)
+            write_found(Path(env["SIGNOFF_DIR"]) / "model_found.json", found, env["SIGNOFF_CORNER"],
+                        netlist_source(Path(env["SIGNOFF_NETLIST"]).read_text()))
+            print_model(found)
         else:
             lane(env, cpu)
     except (BenchError, ValueError, FileNotFoundError) as error:

@@ -59,9 +59,11 @@ clane1 lane1 0 15f
 clane2 lane2 0 15f
 clane3 lane3 0 15f
 
+.option klu
 .control
 set num_threads=1
-tran 2p 42n
+* a 10 ps step limit moves the capture time by 0.2 ps against 2 ps points, in a fifth of the time
+tran 2p 42n 0 10p
 let half = vecmax(v(vdd)) / 2
 
 * run is launched at 12 ns, so half-words from 16 ns on are checked

@@ -95,9 +95,11 @@ cpost_n1 post_n1 0 25f
 cpost_n2 post_n2 0 25f
 cpost_n3 post_n3 0 25f
 
+.option klu
 .control
 set num_threads=1
-tran 2p 25n
+* a 10 ps step limit moves the setup and hold margins by 0.2 ps against 2 ps points, in half the time
+tran 2p 25n 0 10p
 let half = vecmax(v(vdd)) / 2
 
 * clock insertion through the clock level

@@ -40,8 +40,10 @@ cl500 ck500 vss 80f
 cl500b ck500b vss 30f
 cl250 s250 vss 40f
 
-.tran 2p 20n
+* a 10 ps step limit moves the lags by 0.3 ps against 2 ps points, in a quarter of the time
+.tran 2p 20n 0 10p
 
+.option klu
 .control
 set num_threads=1
 run

@@ -9,7 +9,7 @@ flow was read against the specification and the landed project (R10 to R14). Bef
 level, the detector, the logic and the model were designed, their design was read once more for
 faults between the parts (D1 to D4), and every block's shortest bench was run at the crossed
 corners (X1). The plan of the drawn multiplexer was read for faults before it was drawn (L1 to
-L5). The table gives each case, its severity, the fix and the
+L5), and so was the plan of the margin scan and the PRBS31 long run (M1 to M5). The table gives each case, its severity, the fix and the
 test or run that covers it, with the result as it stands. Results name their run (bench, corner,
 schematic or model). "Not run yet" means the part that runs the case is not built.
 
@@ -250,3 +250,54 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
        the same time, whatever the imbalance between out_p and out_n.
      - ``mux4`` bench: the four clock-to-output delays, two rising and two falling crossings,
        agree within 0.25 ps on the extraction.
+   * - M1
+     - The scan's status bits were planned at STATUS[7:6], which c1 already holds, so a
+       normal bring-up (c1 = 31) would read as a scan running and done. A scan time-out
+       written into the bring-up's timeout field would look like a failed calibration.
+     - serious
+     - scanning, scan_done and scan_timeout sit in STATUS[26:24]. The bring-up's timeout
+       field and the status[5:0] port are left alone.
+     - Logic bench, time-out case: the scan stops after 6 decisions with scan_timeout and
+       scan_done set and the bring-up time-out at 0 (34 cases, 0 failures).
+   * - M2
+     - In data mode the pattern would be ORed into PRBS7 (the comparator then reads 1 at
+       every code), override would hold the trims at one code, FFE would stay on, a scan
+       after a bias time-out would see no pattern at all, and a scan strobe in CONTROL would
+       rewrite the data mode.
+     - serious
+     - SCAN has its own address (5). During a scan the data source is dropped, override is
+       ignored and pre = post = 0. A scan is taken only when the bring-up is done with run_d
+       high and no scan runs.
+     - Logic bench: scans before the start, during calibration and after a bias time-out are
+       ignored; a scan with override set and FFE codes non-zero steps the trims with FFE off
+       and the pattern alone, then PRBS7 resumes with no error. Planted slips in
+       tests/test_rtl.py (override in force, data source kept, scan during calibration, scan
+       after a bias time-out) are each caught.
+   * - M3
+     - A shift register puts code 0 at bit 0 only after all 64 shifts, so a scan cut short
+       leaves the bits misplaced; a bench that excuses one code either side of the flip cannot
+       see a one-code shift or a swapped pattern sense.
+     - serious
+     - Each curve bit has its own enable decoded from the code. The bench builds a zero-noise
+       table with codes 3 and 50 of the opposite sign, which calibration never visits, and
+       checks every bit against the sign worked out for the pattern asked for.
+     - Logic bench: 1010 reads 0xfffbffff_fff80008 and 0101 reads 0x00040000_007ffff7, all 64
+       bits as worked out from the table. Slips "scan curve stored in reverse" and "0101 scan
+       stores the inverted decision" are caught.
+   * - M4
+     - The read port was already the worst path at the slow corner (reg_addr to reg_rdata,
+       +0.178 ns). Two more 32-bit sources in its multiplexer would cost an extra gate level.
+     - serious
+     - One source in the read multiplexer, a 2:1 selection of the curve on a register bit
+       that the last SCAN write set.
+     - ``flow`` bench on the logic with the scan: every flow row met (the datasheet and
+       doc/flow.rst give the figures of the sign-off run).
+   * - M5
+     - The model bench printed only the codes and the eye, so the long run had no edge
+       offsets or eye centre to read. One ``signoff sim`` call per corner would empty the
+       folder of the one before, and a Gaussian tail at Q above 38 underflows to a rate of 0.
+     - serious
+     - The model bench writes model_found.json. ``make prbs31`` runs the three corners in
+       one call, and the rate is printed as log10 from ``log_ndtr``.
+     - tests/test_long_run.py (known answers, a Q whose rate underflows, missing and garbled
+       input). ``make prbs31``: 0 errors in 10^6 bits at tt, ss and ff (doc/prbs31_long_run.rst).

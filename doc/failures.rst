@@ -344,6 +344,36 @@ reckons to about 43 minutes. Three cuts were tried:
    into the measured bits. Not kept. Measuring the trim on the first clock edges instead of the
    second moved delays by up to 6 ps and was not kept either.
 
+That left CI at 44 minutes of wall time (2645 s on a clean clone), so the runs were looked at
+again, one deck at a time:
+
+4. ngspice's operating point. With the default 100 Newton steps, the clock-path deck's
+   operating point fell back to gmin stepping and took 2345 iterations, a third of the run.
+   The lane's took 36 s. With ``itl1=400`` both converge directly (133 and 377 iterations).
+   The clock-path figures come out identical, W2-W1 and every branch offset. The lane's
+   latches settle in other states, which the bring-up overwrites, and its eye at tt moved
+   from 155.16 to 154.88 mV. Kept.
+5. The r1, r2 and r4 decks had no step limit, so ngspice took the 2 ps print step as its
+   limit (22,000 points for r1). A 10 ps limit with KLU took r1 from 862 to 165 s, r2 from
+   86 to 40 s and r4 from 24 to 7 s, and moved every figure by 0.3 ps or less. Kept.
+6. A 20 ps step limit on the lane transient: 6188 points in place of 10,445, and 359 CPU s in
+   place of 456 at tt. The eye moved by 0.3 % (154.36 mV, 0.8449 UI), the latency by 0.01 UI
+   and the energy by 0.02 %. Kept.
+7. An 8 ps step limit on the trim deck saved 30 % of its time and moved no code of the
+   transistor clkquad by more than 0.08 ps, but the deck's test with the behavioural clkbuf
+   (a 20 ps jump at code 45) then read two codes 0.55 ps off, outside its 0.5 ps tolerance.
+   Not kept.
+8. Three ns of start-up in the clock-path deck cut to 2 ns gave 11 % fewer points with W2-W1
+   within 0.06 ps; 1.5 ns broke the search for the B0 crossing. Not kept, for a small gain.
+9. The tests spread test by test over eight cores with pytest-xdist: 2.6 minutes of wall time,
+   most of it the lane co-simulation that one test module sets up. Kept.
+10. The flow on four threads, and a floorplan that keeps the power grid's last met4 stripe
+    off the pins. At 40 % utilization one stripe fell on the die's right edge, its via pads a
+    track from the word pins, and detailed routing spent 4.5 minutes on its last 15
+    violations. 42 % moved the stripe inside and the flow's wall time fell from 1117 to 583 s
+    on the same netlist, but the margin scan's extra cells brought the stripe back. A 4 um
+    margin between core and die holds for any cell area and is kept (doc/flow.rst).
+
 Logic setup at the slow corner, then hold
 -----------------------------------------
 

@@ -28,18 +28,57 @@ Results
 =========================================  ==========  ==========
 Figure (flow bench)                        slow        fast
 =========================================  ==========  ==========
-setup slack (ns)                           +0.178      +0.880
-hold slack (ns)                            +0.264      +0.134
-latest arrival of hw and run (ns)          0.936       0.320
+setup slack (ns)                           +0.193      +0.885
+hold slack (ns)                            +0.263      +0.124
+latest arrival of hw and run (ns)          0.927       0.315
 clock insertion, output register (ns)      0.001       0.001
-clock insertion, other flops, latest (ns)  1.202       0.502
+clock insertion, other flops, latest (ns)  1.180       0.493
 =========================================  ==========  ==========
 
-The routed block has 2919 cells and no detailed-route violation, and every flow row is met. The
-flow took 1117 s of wall time and 1654 CPU s on two cores (sign-off run of CI).
+The routed block has 2910 cells and no detailed-route violation, and every flow row is met. The
+flow took 583 s of wall time and 1540 CPU s on four threads. These figures come from a run of
+``flow/run_flow.sh`` on this machine, not from a sign-off run of CI.
 
 The logic's wait counters, watchdog and calibration arithmetic were first written as 12-bit
 adds and compares in one cycle, which take about 7 ns at ss_100C_1v60 (setup slack -3.58 ns).
 The waits and the watchdog now count down with zero flags, the calibration's mean and range
 checks run one bit a cycle, and the codes, status and read data come straight from flops
 (doc/logic.rst, doc/failures.rst).
+
+Run time
+--------
+
+Nearly all of the flow's time goes to routing. The power grid has a met4 stripe every
+13.57 um from the core's left edge. At 40 % utilization with the core on the die's edge, a VSS
+stripe lay on the right edge beside the word pins. Fifteen violations were then left after the
+fourth pass, ten of them met3 spacing between those pins and the stripe's via pads, and a
+stubborn-tile pass took over three minutes to clear them. A core that fits exactly at 42 % kept
+the stripe 7.5 um inside on that netlist, but the margin scan added about 770 cells, which
+brought a stripe back to within 3 um of the edge, and the router again needed its stubborn-tile
+pass. The floorplan now keeps 4 um between core and die (``CORE_MARGIN``), which holds the
+pins clear of the last stripe whatever the cell area.
+
+Pin access runs once before global routing and again in detailed routing, at about 250 CPU s
+each (a third time after the diode). The count of 163 unique instances understates the work.
+The router first checks the access points of about 1270 unique pins, then builds a pattern for
+each unique instance, and then chooses patterns for about 1460 groups of abutting cells, which
+grows with the whole instance count. ``-no_pin_access`` in ``DETAILED_ROUTE_ARGS`` would reuse
+the access points stored by global routing, which give the same routes. We leave it out
+because a diode added by the antenna repair then has no access point and the second routing
+pass stops with DRT-0218.
+
+The flow and the timing step run with four threads, which leaves half of CI's eight cores to
+the ngspice benches. The table gives runs of ``flow/run_flow.sh`` on this machine, the first
+three on the netlist before the margin scan (2910 to 2924 cells), the last two on the netlist
+with it (3691 cells). The runs from the third on shared the machine with other simulations, so
+their wall times are only a guide.
+
+======================================  ==========  =========  ==========================
+Settings                                wall (s)    CPU (s)    routing passes
+======================================  ==========  =========  ==========================
+40 %, two threads (CI)                  1117        1654       stubborn-tile pass, 4.5 min
+40 %, four threads                      716         1959       stubborn-tile pass, 3.2 min
+42 %, four threads                      583         1540       clean after the fourth
+42 %, four threads, margin scan         stopped                stubborn-tile pass
+40 %, 4 um margin, margin scan          820         1931       clean after the sixth
+======================================  ==========  =========  ==========================

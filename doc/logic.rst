@@ -4,7 +4,8 @@ The logic
 ``spindle_logic`` is the synthesised logic in front of the lane. It runs on the one clock CKLD
 (250 MHz), cuts the user's 32-bit word or a PRBS into half-words for the lane's output
 register, and brings the analog side up: bias enable, divider release, skew calibration of the
-CK90/CK270 trim, and the FFE codes. The host talks to it through a small register block.
+CK90/CK270 trim, and the FFE codes. Once the lane is up, it can also read the skew detector at
+every trim code (the margin scan). The host talks to it through a small register block.
 ``rst_n`` is asserted asynchronously and released through a two-flop synchroniser, so the
 logic acts from the second CKLD edge after the release.
 
@@ -28,7 +29,7 @@ The sources are listed in ``rtl/spindle_logic.f`` in compile order (the package 
      - bring-up sequence and watchdog
    * - skew_cal
      - rtl/skew_cal.sv
-     - successive approximation of the trim code on 1010 and 0101
+     - successive approximation of the trim code on 1010 and 0101, and the margin scan
    * - prbs_gen
      - rtl/prbs_gen.sv
      - PRBS7, PRBS31 and the two calibration patterns, 32 bits a word
@@ -185,6 +186,65 @@ stays low and ``done`` is set. ``bias_en`` and ``run_d`` keep their values.
    * - 2
      - detector (pattern wait or decision settle)
 
+Margin scan
+-----------
+
+The margin scan lets a part report its own skew curve. skew_cal sends one calibration pattern,
+steps trim90 and trim270 together from code 0 to 63 and keeps the comparator's decision at every
+code, so the host can see where the decisions change and how cleanly. Writing SCAN with
+``start`` set starts a scan on the pattern in the same write. It is taken only when the bring-up
+is done with ``run_d`` high and no scan runs. That is data mode, or the safe state after the
+divider release. A start at any other time is ignored, as ``start`` in CONTROL is.
+
+The scan begins with the pattern wait of a calibration pass (1.25 times the detector settle plus
+4 cycles). Each code then gets one decision, with ``cmp_clk`` high for one cycle and ``cmp_out``
+read one cycle after the pulse ends, followed by the code wait before the next code. The decision
+at code k goes straight into bit k of a 64-bit curve, which is cleared when the scan starts. The
+raw comparator is stored on both patterns. At the reset settle (300) a scan takes about 19,500
+CKLD cycles (78 us), nearly all of it in the 63 code waits.
+
+While the scan runs the pad carries the pattern alone, because the data source is paused rather
+than ORed with it. FFE is off and the trims come from the scan even with ``override`` set. CONTROL
+is left alone, so ``data_mode`` and ``override`` hold their values. When the scan ends the FFE
+and trim codes return at once (CODES under override, the loaded codes otherwise) and the data
+source resumes at the next word boundary. Note that the PRBS generators restart from their seeds,
+so a checker at the far end has to lock again. In the safe state the half-words go back to zero.
+
+Every wait of the scan runs under the watchdog in CAL, as in calibration. A wait that runs past
+it ends the scan early with ``scan_timeout`` and ``scan_done`` set. The codes and the data source
+are restored and the lane stays in data mode, because the scan is only a diagnostic. The bits
+read so far keep their codes and the rest read as zero. The bring-up's ``timeout`` field and
+``done`` are not touched.
+
+The curve is read through SCAN, one half at a time. A write with ``half`` set (and ``start``
+clear) selects codes 32 to 63 for the reads that follow. On 1010 a high ``cmp_out`` means W2-W1
+is negative, so the 1010 curve reads 0 below the null and 1 above it, and the 0101 curve the
+other way round. The comparator offset moves the two changes by the same number of codes in
+opposite directions, so the null lies midway between them and half their distance is the offset
+in codes. As an example, the logic bench's scan table has W2-W1 = 2 (20.5 - code) ps, a gain of
+0.5 mV/ps and a +2.2 mV offset, with codes 3 and 50 given the other sign:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 20 46
+
+   * - Pattern
+     - Codes 0 to 31
+     - Codes 32 to 63
+     - Reading
+   * - 1010
+     - 0xfff80008
+     - 0xfffbffff
+     - changes to 1 at code 19, single bits at 3 and 50
+   * - 0101
+     - 0x007ffff7
+     - 0x00040000
+     - changes to 0 at code 23, single bits at 3 and 50
+
+The changes at 19 and 23 put the null at 20.5 and the offset at 2 codes (4 ps of W2-W1, or 2 mV
+at this gain). Calibration on the same table finds c1 = 18 and c2 = 22 and loads 20. It never
+tries codes 3 or 50, so only the scan shows them.
+
 Registers
 ---------
 
@@ -292,9 +352,44 @@ Registers
      - [23] cmp_stuck
      - 0
      - c1 and c2 at opposite ends
+   * -
+     -
+     - [24] scanning
+     - 0
+     - margin scan running
+   * -
+     -
+     - [25] scan_done
+     - 0
+     - set when a scan ends, cleared when the next one starts
+   * -
+     -
+     - [26] scan_timeout
+     - 0
+     - the last scan was ended by the watchdog
+   * - 5
+     - SCAN
+     - [0] start
+     - 0
+     - write 1 to start a margin scan
+   * -
+     -
+     - [1] pattern
+     - 0
+     - written, 0 for 1010 and 1 for 0101
+   * -
+     -
+     - [2] half
+     - 0
+     - written, the half of the curve that reads return
+   * -
+     -
+     - [31:0] curve
+     - 0
+     - read, bit k is ``cmp_out`` at code 32 x half + k
 
 SETTLE and CAL act on the waits as described under Waits and SETTLE. STATUS is read-only,
-addresses 5 to 7 read as zero. A read takes one cycle: ``reg_rdata`` shows the register that
+and addresses 6 and 7 read as zero. A read takes one cycle: ``reg_rdata`` shows the register that
 ``reg_addr`` selected before the last CKLD edge, as it stood before that edge.
 
 The lane's co-simulation
@@ -367,6 +462,10 @@ hold only a few gates, and the RTL is arranged for that:
 - ``pre``, ``post``, the trims, ``status``, ``word_clk`` and ``reg_rdata`` come straight from
   flops. The user's word meets one gate before its own register, and the half-word reaches the
   output register through an OR and a multiplexer.
+- The worst path of the block runs from ``reg_addr`` through the read multiplexer, so the curve
+  meets that multiplexer through a single 2:1 selection on the ``half`` flop.
+- A scan start from the register port ends at the scan flags of the sequencer, and skew_cal
+  starts from a flop one cycle later.
 
 The hold repair puts about 1.2 ns of delay cells (at the slow corner) on the register port
 and ``word`` inputs, because their minimum input delays are short against the clock tree, so
@@ -388,7 +487,10 @@ launches and the trim code, and forms the mean pad voltage gain x sum over bits 
 bits, d being W2-W1 of the code. It follows that voltage with a first-order lag of the table's
 tau, one step a CKLD cycle. At each ``cmp_clk`` pulse the latch decides on
 (v + offset + noise) > 0 with Gaussian noise from a fixed seed. The model also counts
-decisions made before 8 tau of a code change or 10 tau of a pattern change.
+decisions made before 8 tau of a code change or 10 tau of a pattern change. The scan cases use a
+table that the bench writes into the model itself (tau 20 ns, no noise), so every bit of a curve
+can be checked exactly against the sign of (-gain x W2-W1 + offset) on 1010 and
+(gain x W2-W1 + offset) on 0101.
 
 .. list-table::
    :header-rows: 1
@@ -423,6 +525,17 @@ decisions made before 8 tau of a code change or 10 tau of a pattern change.
    * - registers, override, asynchronous reset
      - reset values, read-back one cycle after the address, read-only STATUS, override one cycle
        after its write, outputs cleared at once by ``rst_n``
+   * - margin scan on 1010 and 0101 after calibration, scan table
+     - all 64 bits as the table gives, 64 decisions at codes 0 to 63 in turn, none early, the
+       pattern alone at the pad with FFE off, calibration results and codes unchanged, PRBS7 from
+       its seed after each scan
+   * - scan start before the bring-up, during calibration and after a bias time-out
+     - ignored, no decision and the scan bits clear
+   * - scan in data mode with override and FFE codes set, a second start mid-scan
+     - as above with the second start ignored, then the override codes and PRBS7 back
+   * - SETTLE raised past the watchdog after the fifth decision of a scan
+     - six bits as the table gives and the rest zero, ``scan_timeout`` and ``scan_done`` set,
+       bring-up time-out 0, data mode and the codes back
 
 The reset test holds ``rst_n`` low from time zero with random inputs, releases it, asserts it
 again mid-cycle and releases it once more, and counts every output bit that is ever unknown

@@ -27,7 +27,12 @@ export SETUP_SLACK_MARGIN = 0.05
 export ADDER_MAP_FILE :=
 
 # Floorplan
+# The grid has a met4 stripe every 13.57 um from the core's left edge. When one falls on the
+# core's right edge, its met3 via pads sit a track from the word pins there, and the router
+# spends minutes on them or never clears them. A 4 um margin between core and die keeps the
+# pins clear of the last stripe whatever the cell area.
 export CORE_UTILIZATION = 40
+export CORE_MARGIN      = 4
 export PLACE_DENSITY    = 0.55
 export IO_CONSTRAINTS   = $(PROJECT_ROOT)/flow/io.tcl
 

@@ -2,7 +2,9 @@
 // the divider, runs skew_cal with FFE off and then loads the FFE codes and enters data mode.
 // With skip_cal it loads the trim and FFE codes from the registers at the release instead. Every
 // wait runs under the watchdog, and a time-out, a flagged calibration or a stuck comparator ends
-// in the safe state (FFE off, trim at mid code) with done set.
+// in the safe state (FFE off, trim at mid code) with done set. Once the divider runs, the host
+// can start a margin scan, during which skew_cal owns the trims and the pad, FFE is off and data
+// mode pauses. The codes and the data source in force come back when it ends.
 `timescale 1ns / 1ps
 
 module bringup_seq
@@ -23,9 +25,12 @@ module bringup_seq
     input  logic [4:0]         code_post,
     input  logic [5:0]         code_trim90,
     input  logic [5:0]         code_trim270,
+    input  logic               scan_request,
 
     output logic               cal_start,
     output logic               cal_abort,
+    output logic               cal_scan_start,
+    input  logic               cal_scanning,
     input  logic               cal_waiting,
     input  logic               cal_finished,
     input  logic               cal_failed,
@@ -43,7 +48,10 @@ module bringup_seq
     output logic [SOURCES-1:0] source,
     output logic               data_on,
     output logic               done,
-    output logic [2:0]         timeout
+    output logic [2:0]         timeout,
+    output logic               scanning,
+    output logic               scan_done,
+    output logic               scan_timeout
 );
 
   // BIAS waits for the start with bias_en low and runs the bias wait with bias_en high, so that
@@ -57,6 +65,7 @@ module bringup_seq
   logic       bias_over;
   logic       waiting;
   logic       expired;
+  logic       scan_accept;
   logic [3:0] pre_held;
   logic [4:0] post_held;
   logic [5:0] trim90_held;
@@ -95,6 +104,31 @@ module bringup_seq
     end
 
   assign bias_over = bias_restart ? length_short(bias_length) : bias_count.last;
+
+  // Margin scan
+  // A start is taken once the bring-up is done with the divider running, which rules out the
+  // safe state after a bias time-out. A time-out of a scan wait ends the scan and leaves the
+  // bring-up's own time-out code alone.
+  assign scan_accept = scan_request && done && run_d && !scanning;
+
+  always_ff @(posedge ckld or negedge rst_n)
+    if (!rst_n) begin
+      cal_scan_start <= 1'b0;
+      scanning       <= 1'b0;
+      scan_done      <= 1'b0;
+      scan_timeout   <= 1'b0;
+    end else begin
+      cal_scan_start <= scan_accept;
+      if (scan_accept) begin
+        scanning     <= 1'b1;
+        scan_done    <= 1'b0;
+        scan_timeout <= 1'b0;
+      end else if (scanning && (cal_finished || cal_abort)) begin
+        scanning     <= 1'b0;
+        scan_done    <= 1'b1;
+        scan_timeout <= cal_abort;
+      end
+    end
 
   // A half-word source may only start where the next edge captures a word (word_clk low after
   // this edge). Data starts one word after run_d, so the divider has captured a zero word
@@ -186,8 +220,15 @@ module bringup_seq
             state    <= DATA;
           end
 
+        // The data source pauses for a scan and resumes at a word boundary, as from LOAD
+        DATA:
+          if (cal_scan_start)
+            data_on <= 1'b0;
+          else if (!scanning && !data_on && word_clk)
+            data_on <= 1'b1;
+
         // FFE is still off on the way to SAFE
-        DATA, SAFE: ;
+        SAFE: ;
 
         default: begin
           done  <= 1'b1;
@@ -200,16 +241,24 @@ module bringup_seq
       trim90_held  <= next_trim90;
       trim270_held <= next_trim270;
 
-      // The outputs are flops, so CODES under override reaches them one cycle after a write
-      pre     <= override ? code_pre     : next_pre;
-      post    <= override ? code_post    : next_post;
-      trim90  <= override ? code_trim90  : next_trim90;
-      trim270 <= override ? code_trim270 : next_trim270;
+      // The outputs are flops, so CODES under override reaches them one cycle after a write. A
+      // scan's codes reach them one cycle after skew_cal sets them, as in CALIBRATE.
+      if (cal_scanning) begin
+        pre     <= '0;
+        post    <= '0;
+        trim90  <= cal_trim;
+        trim270 <= cal_trim;
+      end else begin
+        pre     <= override ? code_pre     : next_pre;
+        post    <= override ? code_post    : next_post;
+        trim90  <= override ? code_trim90  : next_trim90;
+        trim270 <= override ? code_trim270 : next_trim270;
+      end
     end
 
   assign loaded_code = trim90_held;
 
-  // Word source. skew_cal's pattern is zero outside CALIBRATE.
+  // Word source. skew_cal's pattern is zero outside CALIBRATE and a scan.
   always_comb begin
     source = cal_source;
     if (data_on)

@@ -3,7 +3,8 @@
 // decision inverted (c2), and the mean (c1 + c2 + 1) / 2 cancels the comparator's offset.
 // Each decision waits the detector settle after every code change, and the first decision of a
 // pass waits 10 tau of the new pattern. The mean and the range checks are then worked out one
-// bit a cycle, LSB first, which keeps every carry chain out of the CKLD cycle.
+// bit a cycle, LSB first, which keeps every carry chain out of the CKLD cycle. A margin scan
+// uses the same waits on one pattern and stores the comparator at every code from 0 to 63.
 `timescale 1ns / 1ps
 
 module skew_cal
@@ -13,6 +14,8 @@ module skew_cal
     input  logic               rst_n,
     input  logic               start,
     input  logic               abort,
+    input  logic               scan_start,
+    input  logic               scan_pattern,
     input  logic [11:0]        settle,
     input  logic [5:0]         margin,
     input  logic [5:0]         limit,
@@ -26,7 +29,9 @@ module skew_cal
     output logic [5:0]         c2,
     output logic [5:0]         code,
     output logic               out_of_range,
-    output logic               cmp_stuck
+    output logic               cmp_stuck,
+    output logic               scanning,
+    output logic [63:0]        curve
 );
 
   // The pattern wait is counted in three parts (settle, settle / 4 + 1 and 3 cycles), so no
@@ -91,7 +96,7 @@ module skew_cal
   // selects exclude each other, so they are ORed rather than chained. The quarter part and the
   // code wait run down to zero, one cycle longer than their lengths. For the code wait that cycle
   // is the sequencer's register, through which the new code reaches the trim outputs.
-  assign load_settle   = (state == IDLE && start) || (state == READ && final_step);
+  assign load_settle   = (state == IDLE && (start || scan_start)) || (state == READ && final_step);
   assign load_code     = state == READ && !final_step;
   assign load_quarter  = state == PATTERN_WAIT && count.last;
   assign load_pipeline = state == QUARTER_WAIT && count_zero(count);
@@ -124,6 +129,7 @@ module skew_cal
   always_ff @(posedge ckld or negedge rst_n)
     if (!rst_n) begin
       state        <= IDLE;
+      scanning     <= 1'b0;
       complement   <= 1'b0;
       step         <= '0;
       kept         <= '0;
@@ -168,6 +174,13 @@ module skew_cal
             trim    <= 6'b100000;
             waiting <= 1'b1;
             state   <= PATTERN_WAIT;
+          end else if (scan_start) begin
+            scanning <= 1'b1;
+            source   <= scan_pattern ? SOURCES'(1) << SOURCE_0101 : SOURCES'(1) << SOURCE_1010;
+            step     <= '0;
+            trim     <= '0;
+            waiting  <= 1'b1;
+            state    <= PATTERN_WAIT;
           end
 
         PATTERN_WAIT:
@@ -197,9 +210,21 @@ module skew_cal
           state   <= READ;
         end
 
-        // One cycle after the pulse, cmp_out has long settled
+        // One cycle after the pulse, cmp_out has long settled. A scan keeps step at zero, so
+        // each of its decisions is followed by a code wait.
         READ:
-          if (!final_step) begin
+          if (scanning) begin
+            if (trim == 6'd63) begin
+              scanning <= 1'b0;
+              source   <= '0;
+              finished <= 1'b1;
+              state    <= IDLE;
+            end else begin
+              trim    <= trim + 6'd1;
+              waiting <= 1'b1;
+              state   <= CODE_WAIT;
+            end
+          end else if (!final_step) begin
             kept    <= result;
             step    <= step >> 1;
             trim    <= result | (step >> 1);
@@ -272,12 +297,27 @@ module skew_cal
 
       // A watchdog abort only comes in a wait, where the other registers need no reset
       if (abort) begin
-        state   <= IDLE;
-        waiting <= 1'b0;
-        cmp_clk <= 1'b0;
-        source  <= '0;
-        trim    <= TRIM_MID;
+        state    <= IDLE;
+        scanning <= 1'b0;
+        waiting  <= 1'b0;
+        cmp_clk  <= 1'b0;
+        source   <= '0;
+        trim     <= TRIM_MID;
       end
     end
+
+  // Scan curve
+  // Each bit has its own enable decoded from the code, so a scan cut short by the watchdog keeps
+  // every bit read so far at its own code and the rest at zero. The raw comparator is stored on
+  // both patterns.
+  always_ff @(posedge ckld or negedge rst_n)
+    if (!rst_n)
+      curve <= '0;
+    else if (state == IDLE && scan_start)
+      curve <= '0;
+    else if (state == READ && scanning)
+      for (int k = 0; k < 64; k++)
+        if (trim == 6'(k))
+          curve[k] <= cmp_out;
 
 endmodule

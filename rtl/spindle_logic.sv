@@ -1,6 +1,7 @@
 // Logic of the spindle-tx lane on the one clock CKLD. It serialises the user's word, PRBS7,
 // PRBS31 or a calibration pattern into half-words for the lane's output register, runs the
-// bring-up with the skew calibration, and drives the bias enable, the FFE codes and the trim.
+// bring-up with the skew calibration and the margin scan, and drives the bias enable, the FFE
+// codes and the trim.
 // rst_n is asserted asynchronously and released through a two-flop synchroniser.
 `timescale 1ns / 1ps
 
@@ -61,12 +62,20 @@ module spindle_logic
   logic [5:0]         cal_code;
   logic               out_of_range;
   logic               cmp_stuck;
+  logic               scan_request;
+  logic               scan_pattern;
+  logic               cal_scan_start;
+  logic               cal_scanning;
+  logic [63:0]        curve;
 
   logic [5:0]         loaded_code;
   logic [SOURCES-1:0] source;
   logic               data_on;
   logic               done;
   logic [2:0]         timeout;
+  logic               scanning;
+  logic               scan_done;
+  logic               scan_timeout;
 
   logic [31:0]        generated;
   logic               phase;
@@ -99,13 +108,19 @@ module spindle_logic
       .margin         (margin),
       .limit          (limit),
       .watchdog_length(watchdog_length),
+      .scan_request   (scan_request),
+      .scan_pattern   (scan_pattern),
+      .curve          (curve),
       .done           (done),
       .out_of_range   (out_of_range),
       .timeout        (timeout),
       .c1             (c1),
       .c2             (c2),
       .loaded_code    (loaded_code),
-      .cmp_stuck      (cmp_stuck)
+      .cmp_stuck      (cmp_stuck),
+      .scanning       (scanning),
+      .scan_done      (scan_done),
+      .scan_timeout   (scan_timeout)
   );
 
   bringup_seq sequencer (
@@ -123,8 +138,11 @@ module spindle_logic
       .code_post      (code_post),
       .code_trim90    (code_trim90),
       .code_trim270   (code_trim270),
+      .scan_request   (scan_request),
       .cal_start      (cal_start),
       .cal_abort      (cal_abort),
+      .cal_scan_start (cal_scan_start),
+      .cal_scanning   (cal_scanning),
       .cal_waiting    (cal_waiting),
       .cal_finished   (cal_finished),
       .cal_failed     (out_of_range || cmp_stuck),
@@ -141,7 +159,10 @@ module spindle_logic
       .source         (source),
       .data_on        (data_on),
       .done           (done),
-      .timeout        (timeout)
+      .timeout        (timeout),
+      .scanning       (scanning),
+      .scan_done      (scan_done),
+      .scan_timeout   (scan_timeout)
   );
 
   skew_cal calibration (
@@ -149,6 +170,8 @@ module spindle_logic
       .rst_n       (reset_n),
       .start       (cal_start),
       .abort       (cal_abort),
+      .scan_start  (cal_scan_start),
+      .scan_pattern(scan_pattern),
       .settle      (detector_settle),
       .margin      (margin),
       .limit       (limit),
@@ -162,7 +185,9 @@ module spindle_logic
       .c2          (c2),
       .code        (cal_code),
       .out_of_range(out_of_range),
-      .cmp_stuck   (cmp_stuck)
+      .cmp_stuck   (cmp_stuck),
+      .scanning    (cal_scanning),
+      .curve       (curve)
   );
 
   // Half-word path. The generators hold their first words until data mode, so the first word

@@ -9,6 +9,7 @@ package spindle_pkg;
   localparam logic [2:0] ADDR_SETTLE  = 3'd2;
   localparam logic [2:0] ADDR_CAL     = 3'd3;
   localparam logic [2:0] ADDR_STATUS  = 3'd4;
+  localparam logic [2:0] ADDR_SCAN    = 3'd5;
 
   // CONTROL data modes
   localparam logic [1:0] MODE_PRBS7  = 2'd0;

@@ -3,6 +3,7 @@
 // STATUS showing the live state of the bring-up. The start bit is a strobe that reads back as
 // zero and starts the bring-up on the edge it is written. The bias settle and the watchdog are
 // kept with their nibble flags, so that the sequencer can load them in the cycle after a write.
+// SCAN returns half of the margin-scan curve, chosen by a bit of its last write.
 `timescale 1ns / 1ps
 
 module tap_regs
@@ -36,6 +37,11 @@ module tap_regs
     output logic [5:0]  limit,
     output length_t     watchdog_length,
 
+    // SCAN
+    output logic        scan_request,
+    output logic        scan_pattern,
+    input  logic [63:0] curve,
+
     // STATUS
     input  logic        done,
     input  logic        out_of_range,
@@ -43,7 +49,10 @@ module tap_regs
     input  logic [5:0]  c1,
     input  logic [5:0]  c2,
     input  logic [5:0]  loaded_code,
-    input  logic        cmp_stuck
+    input  logic        cmp_stuck,
+    input  logic        scanning,
+    input  logic        scan_done,
+    input  logic        scan_timeout
 );
 
   logic [31:0] control_value;
@@ -51,11 +60,14 @@ module tap_regs
   logic [31:0] settle_value;
   logic [31:0] cal_value;
   logic [31:0] status_value;
+  logic [31:0] scan_value;
+  logic        scan_half;
   logic [11:0] bias_settle;
   logic [15:0] watchdog;
 
   assign start        = reg_we && reg_addr == ADDR_CONTROL && reg_wdata[0];
   assign settle_write = reg_we && reg_addr == ADDR_SETTLE;
+  assign scan_request = reg_we && reg_addr == ADDR_SCAN && reg_wdata[0];
 
   always_ff @(posedge ckld or negedge rst_n)
     if (!rst_n) begin
@@ -71,6 +83,8 @@ module tap_regs
       margin          <= RESET_MARGIN;
       limit           <= RESET_LIMIT;
       watchdog_length <= length_of(RESET_WATCHDOG);
+      scan_pattern    <= 1'b0;
+      scan_half       <= 1'b0;
     end else if (reg_we) begin
       case (reg_addr)
         ADDR_CONTROL: begin
@@ -93,6 +107,10 @@ module tap_regs
           limit           <= reg_wdata[11:6];
           watchdog_length <= length_of(reg_wdata[27:12]);
         end
+        ADDR_SCAN: begin
+          scan_pattern <= reg_wdata[1];
+          scan_half    <= reg_wdata[2];
+        end
         default: ;
       endcase
     end
@@ -105,7 +123,12 @@ module tap_regs
   assign codes_value   = {11'd0, trim270, trim90, post, pre};
   assign settle_value  = {8'd0, detector_settle, bias_settle};
   assign cal_value     = {4'd0, watchdog, limit, margin};
-  assign status_value  = {8'd0, cmp_stuck, loaded_code, c2, c1, timeout, out_of_range, done};
+  assign status_value  = {5'd0, scan_timeout, scan_done, scanning, cmp_stuck, loaded_code, c2, c1,
+                          timeout, out_of_range, done};
+
+  // The worst path of the block runs from reg_addr through this multiplexer, so the curve meets
+  // it through a single 2:1 selection on a register bit.
+  assign scan_value = scan_half ? curve[63:32] : curve[31:0];
 
   always_ff @(posedge ckld or negedge rst_n)
     if (!rst_n)
@@ -117,6 +140,7 @@ module tap_regs
         ADDR_SETTLE:  reg_rdata <= settle_value;
         ADDR_CAL:     reg_rdata <= cal_value;
         ADDR_STATUS:  reg_rdata <= status_value;
+        ADDR_SCAN:    reg_rdata <= scan_value;
         default:      reg_rdata <= '0;
       endcase
 

@@ -163,6 +163,17 @@ module skew_detector (
     step_fraction = 1.0 - $exp(-CKLD_NS / tau_ns);
   endtask
 
+  // Table made up by the bench, rows written straight into w2_w1_ps
+  task automatic define(input string name, input real gain, input real offset, input real noise,
+                        input real tau);
+    title          = name;
+    gain_mv_per_ps = gain;
+    offset_mv      = offset;
+    noise_mv       = noise;
+    tau_ns         = tau;
+    step_fraction  = 1.0 - $exp(-CKLD_NS / tau_ns);
+  endtask
+
   // Case settings back to the table as written
   task automatic restore();
     shift_ps      = 0.0;

@@ -378,7 +378,7 @@ module tb_logic;
     read_reg(ADDR_CONTROL, value);
     check(value == control_word(1'b0, 1'b1, MODE_WORD, 1'b0), $sformatf("CONTROL reads %h", value));
 
-    // Read-only and unmapped addresses, and a write without reg_we
+    // Read-only STATUS, SCAN with no curve yet, unmapped addresses and a write without reg_we
     @(negedge ckld);
     write_reg(ADDR_STATUS, 32'hffff_ffff);
     read_reg(ADDR_STATUS, value);
@@ -688,6 +688,278 @@ module tb_logic;
     end_case();
   endtask
 
+  // Margin scan
+  // The scan table falls 2 ps a code through a null at 20.5, and codes 3 and 50 have the other
+  // sign. Successive approximation never visits either of them, so only a scan can show them.
+  task automatic prepare_scan();
+    reset_dut();
+    detector.restore();
+    detector.define("# scan table, null at 20.5, codes 3 and 50 inverted", 0.5, 2.2, 0.0, 20.0);
+    for (int code = 0; code < 64; code++)
+      detector.w2_w1_ps[code] = 2.0 * (20.5 - code);
+    detector.w2_w1_ps[3]  = -10.0;
+    detector.w2_w1_ps[50] = 10.0;
+    detector_settle = $rtoi($ceil(8.0 * detector.tau_ns / 4.0));
+    watchdog        = detector_settle + detector_settle / 4 + 4 + 8;
+  endtask
+
+  // 1010 puts its ones in W1, so the pad averages -gain x (W2-W1) on it and +gain x (W2-W1) on 0101
+  function automatic bit expected_decision(input bit pattern, input int code);
+    real mean_mv;
+    mean_mv = detector.gain_mv_per_ps * detector.skew_ps(code);
+    return (pattern ? mean_mv : -mean_mv) + detector.offset_mv > 0.0;
+  endfunction
+
+  function automatic logic [31:0] scan_word(input bit start, input bit pattern, input bit half);
+    return {29'd0, half, pattern, start};
+  endfunction
+
+  bit          scan_watch = 1'b0;
+  logic [15:0] scan_pad;
+  int          scan_pulses;
+  int          scan_code_errors;
+  int          scan_pad_errors;
+  int          scan_ffe_errors;
+  int          scan_first_decision;
+  int          scan_cycles;
+  int          scan_decisions;
+
+  always @(posedge cmp_clk)
+    if (scan_watch) begin
+      if (trim90 != scan_pulses || trim270 != scan_pulses)
+        scan_code_errors++;
+      scan_pulses++;
+    end
+
+  // From the first decision to the last the pad carries the pattern alone, with FFE off
+  always @(negedge ckld)
+    if (scan_watch && scan_pulses > 0 && scan_pulses < 64) begin
+      if (hw_d !== scan_pad)
+        scan_pad_errors++;
+      if (pre != 0 || post != 0)
+        scan_ffe_errors++;
+    end
+
+  task automatic start_scan(input bit pattern);
+    scan_pad            = pattern ? 16'haaaa : 16'h5555;
+    scan_pulses         = 0;
+    scan_code_errors    = 0;
+    scan_pad_errors     = 0;
+    scan_ffe_errors     = 0;
+    scan_first_decision = detector.decisions;
+    scan_watch          = 1'b1;
+    write_reg(ADDR_SCAN, scan_word(1'b1, pattern, 1'b0));
+    scan_cycles = 1;
+  endtask
+
+  // Polls STATUS until scan_done, which returns one cycle after it is set
+  task automatic finish_scan();
+    int limit;
+    limit = 2 * (detector_settle * 5 / 4 + 8 + 64 * (detector_settle + 4)) + 100;
+    read_status();
+    while (!status_word[25] && scan_cycles < limit) begin
+      read_status();
+      scan_cycles++;
+    end
+    scan_watch     = 1'b0;
+    scan_decisions = detector.decisions - scan_first_decision;
+    check(status_word[25], $sformatf("no scan_done within %0d cycles", limit));
+    check(!status_word[24], "scanning still set with scan_done");
+  endtask
+
+  task automatic expect_full_scan();
+    check(scan_decisions == 64, $sformatf("%0d decisions in the scan, 64 expected", scan_decisions));
+    check(!status_word[26], "scan_timeout set on a scan within the watchdog");
+    check(scan_code_errors == 0, $sformatf("%0d decisions not at trim codes 0 to 63 in turn",
+                                           scan_code_errors));
+    check(scan_pad_errors == 0, $sformatf("%0d half-words other than the pattern during the scan",
+                                          scan_pad_errors));
+    check(scan_ffe_errors == 0, "FFE on during the scan");
+    check(detector.early_decisions == 0,
+          $sformatf("%0d decisions before 8 tau of the code or 10 tau of the pattern",
+                    detector.early_decisions));
+    check(detector.split_codes == 0, "trim90 and trim270 apart at a decision");
+  endtask
+
+  task automatic read_curve(output logic [63:0] curve);
+    logic [31:0] low;
+    logic [31:0] high;
+    write_reg(ADDR_SCAN, scan_word(1'b0, 1'b0, 1'b0));
+    read_reg(ADDR_SCAN, low);
+    write_reg(ADDR_SCAN, scan_word(1'b0, 1'b0, 1'b1));
+    read_reg(ADDR_SCAN, high);
+    curve = {high, low};
+  endtask
+
+  // Codes from codes_read on were never read and must be zero
+  task automatic check_curve(input logic [63:0] curve, input bit pattern, input int codes_read,
+                             input string what);
+    int    wrong;
+    bit    expected;
+    string changes;
+    wrong   = 0;
+    changes = "";
+    for (int code = 0; code < 64; code++) begin
+      expected = code < codes_read ? expected_decision(pattern, code) : 1'b0;
+      if (curve[code] !== expected) begin
+        if (wrong == 0)
+          check(1'b0, $sformatf("%s: code %0d reads %b, the table gives %b", what, code, curve[code],
+                                expected));
+        wrong++;
+      end
+      if (code > 0 && curve[code] !== curve[code - 1])
+        changes = {changes, $sformatf(" %0d", code)};
+    end
+    $display("  %s: curve %h, changes at codes%s, %0d decisions in %0d cycles", what, curve,
+             changes, scan_decisions, scan_cycles);
+    check(wrong == 0, $sformatf("%s: %0d of 64 bits differ from the table", what, wrong));
+  endtask
+
+  task automatic case_scan_curves();
+    logic [63:0] curve;
+    int          c1_before;
+    int          c2_before;
+    int          loaded_before;
+    begin_case("margin scan on 1010 and 0101");
+    prepare_scan();
+    calibrate(8);
+    $display("  scan table: c1 %0d, c2 %0d, code %0d, flag %0d, %0d decisions", c1, c2, loaded,
+             flagged, detector.decisions);
+    check(!flagged && timeout == 0 && loaded >= 20 && loaded <= 21,
+          "calibration on the scan table did not load 20 or 21");
+    c1_before     = c1;
+    c2_before     = c2;
+    loaded_before = loaded;
+
+    for (int pattern = 0; pattern < 2; pattern++) begin
+      start_scan(pattern);
+      finish_scan();
+      check_stream(1'b0, 8, "PRBS7 after the scan");
+      expect_full_scan();
+      read_curve(curve);
+      check_curve(curve, pattern, 64, pattern ? "0101" : "1010");
+    end
+
+    read_status();
+    check(c1 == c1_before && c2 == c2_before && loaded == loaded_before && !flagged && timeout == 0,
+          "the scans changed the calibration results in STATUS");
+    check(trim90 == loaded && trim270 == loaded && pre == FFE_PRE && post == FFE_POST,
+          $sformatf("codes pre %0d, post %0d, trim %0d/%0d after the scans", pre, post, trim90,
+                    trim270));
+    end_case();
+  endtask
+
+  // A scan start before done, during calibration and after a bias time-out must be ignored
+  task automatic case_scan_ignored();
+    int cycles;
+    int decisions;
+    begin_case("scan before the bring-up is done");
+    prepare_scan();
+    write_reg(ADDR_SCAN, scan_word(1'b1, 1'b0, 1'b0));
+    repeat (4 * detector_settle) @(negedge ckld);
+    read_status();
+    check(detector.decisions == 0 && status_word[26:24] == 3'b000 && hw_d == 0 && !bias_en,
+          "a scan ran before the start");
+
+    write_reg(ADDR_SETTLE, settle_word(8, detector_settle));
+    write_reg(ADDR_CAL, cal_word(2, 20, watchdog));
+    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b0, MODE_PRBS7, 1'b0));
+    for (cycles = 0; detector.decisions < 3 && cycles < 20 * detector_settle; cycles++)
+      @(negedge ckld);
+    write_reg(ADDR_SCAN, scan_word(1'b1, 1'b1, 1'b0));
+    wait_done(20 * detector_settle, cycles);
+    repeat (4 * detector_settle) @(negedge ckld);
+    read_status();
+    check(status[0] && !flagged && timeout == 0, "calibration disturbed by a scan start");
+    check(detector.decisions == 12 && status_word[26:24] == 3'b000,
+          $sformatf("%0d decisions and scan bits %b after a scan start during calibration",
+                    detector.decisions, status_word[26:24]));
+
+    // Safe state with the divider stopped
+    reset_dut();
+    decisions = detector.decisions;
+    write_reg(ADDR_SETTLE, settle_word(30, 1));
+    write_reg(ADDR_CAL, cal_word(2, 20, 20));
+    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b1, MODE_PRBS7, 1'b0));
+    wait_done(40, cycles);
+    write_reg(ADDR_SCAN, scan_word(1'b1, 1'b0, 1'b0));
+    repeat (400) @(negedge ckld);
+    read_status();
+    check(status[0] && timeout == TIMEOUT_BIAS && !run_d, "no bias time-out");
+    check(detector.decisions == decisions && status_word[26:24] == 3'b000 && hw_d == 0
+          && trim90 == TRIM_MID && trim270 == TRIM_MID,
+          "a scan ran in the safe state after a bias time-out");
+    end_case();
+  endtask
+
+  // Override, FFE and PRBS7 are all in force when the scan starts, and a second start mid-scan
+  // must not restart it
+  task automatic case_scan_in_data();
+    logic [63:0] curve;
+    logic [31:0] value;
+    int          cycles;
+    begin_case("margin scan in data mode with override");
+    prepare_scan();
+    write_reg(ADDR_CODES, codes_word(5, 9, 11, 50));
+    write_reg(ADDR_SETTLE, settle_word(8, detector_settle));
+    write_reg(ADDR_CAL, cal_word(2, 20, watchdog));
+    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b1, MODE_PRBS7, 1'b1));
+    wait_done(100, cycles);
+    check_stream(1'b0, 8, "PRBS7 before the scan");
+    check(pre == 5 && post == 9 && trim90 == 11 && trim270 == 50, "override codes not in force");
+
+    start_scan(1'b1);
+    for (cycles = 0; scan_pulses < 10 && cycles < 20 * detector_settle; cycles++)
+      @(negedge ckld);
+    write_reg(ADDR_SCAN, scan_word(1'b1, 1'b0, 1'b0));
+    scan_cycles += cycles + 1;
+    finish_scan();
+    check_stream(1'b0, STREAM_HALVES, "PRBS7 after the scan");
+    expect_full_scan();
+    check(pre == 5 && post == 9 && trim90 == 11 && trim270 == 50,
+          $sformatf("codes pre %0d, post %0d, trim %0d/%0d after the scan", pre, post, trim90,
+                    trim270));
+    read_reg(ADDR_CONTROL, value);
+    check(value == control_word(1'b0, 1'b1, MODE_PRBS7, 1'b1), $sformatf("CONTROL reads %h", value));
+    read_curve(curve);
+    check_curve(curve, 1'b1, 64, "0101 under override");
+    end_case();
+  endtask
+
+  // SETTLE raised past the watchdog in the code wait after the fifth decision, so the sixth
+  // decision is the last
+  task automatic case_scan_watchdog();
+    logic [63:0] curve;
+    int          cycles;
+    begin_case("watchdog during a scan");
+    prepare_scan();
+    write_reg(ADDR_CODES, codes_word(2, 6, 30, 34));
+    write_reg(ADDR_SETTLE, settle_word(8, detector_settle));
+    write_reg(ADDR_CAL, cal_word(2, 20, watchdog));
+    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b1, MODE_PRBS7, 1'b0));
+    wait_done(100, cycles);
+
+    start_scan(1'b0);
+    for (cycles = 0; scan_pulses < 5 && cycles < 20 * detector_settle; cycles++)
+      @(negedge ckld);
+    repeat (10) @(negedge ckld);
+    write_reg(ADDR_SETTLE, settle_word(8, watchdog + 50));
+    scan_cycles += cycles + 11;
+    finish_scan();
+    check_stream(1'b0, 16, "PRBS7 after the time-out");
+    check(scan_decisions == 6, $sformatf("%0d decisions before the time-out, 6 expected",
+                                         scan_decisions));
+    check(status_word[26] && status_word[25], "scan_timeout or scan_done not set");
+    check(status_word[4:2] == TIMEOUT_NONE && status_word[0] && run_d && bias_en,
+          "the bring-up's time-out or done changed, or the lane left data mode");
+    check(pre == 2 && post == 6 && trim90 == 30 && trim270 == 34,
+          $sformatf("codes pre %0d, post %0d, trim %0d/%0d after the time-out", pre, post, trim90,
+                    trim270));
+    read_curve(curve);
+    check_curve(curve, 1'b0, scan_decisions, "1010 cut short");
+    end_case();
+  endtask
+
   // Sequence
   initial begin
     if (!$value$plusargs("tables=%s", table_folder))
@@ -739,6 +1011,11 @@ module tb_logic;
     case_watchdog_bias(30, 20);
     case_watchdog_bias(20, 20);
     case_watchdog_detector();
+
+    case_scan_curves();
+    case_scan_ignored();
+    case_scan_in_data();
+    case_scan_watchdog();
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

@@ -302,3 +302,24 @@ def test_netlist_source_names_the_extracted_multiplexer():
     assert lane.netlist_source(extracted) == "schematic, mux4 extracted"
     assert lane.netlist_source(drawn_elsewhere) == "schematic"
     assert lane.netlist_source("") == "schematic"
+
+
+def test_model_found_file_holds_codes_offsets_eye_and_step_files(tmp_path):
+    import json
+    from types import SimpleNamespace
+
+    eye = SimpleNamespace(centre=1.2345e-9, jitter=2e-12, noise=1e-3, target=1e-12)
+    offsets = np.array([[1.5, -0.5], [-2.0, 2.5], [0.5, -1.5], [-1.0, 0.5]]) * 1e-12
+    records = {tap: {"file": f"clock/{tap}_step.raw", "step_time_ns": 3.25} for tap in ("main", "post", "pre")}
+    found = {"training": SimpleNamespace(pre=1, post=31, eye=eye), "calibration": {"loop": {"code": 30}},
+             "offsets": offsets, "step_records": records}
+    lane.write_found(tmp_path / "model_found.json", found, "ss_105C_1v71", "schematic, mux4 extracted")
+
+    written = json.loads((tmp_path / "model_found.json").read_text())
+    assert (written["corner"], written["netlist"]) == ("ss_105C_1v71", "schematic, mux4 extracted")
+    assert (written["trim_code"], written["pre_code"], written["post_code"]) == (30, 1, 31)
+    assert written["edge_offsets_ps"]["rising"] == pytest.approx([1.5, -2.0, 0.5, -1.0])
+    assert written["edge_offsets_ps"]["falling"] == pytest.approx([-0.5, 2.5, -1.5, 0.5])
+    assert written["eye"] == pytest.approx({"centre_ps": 1234.5, "jitter_ps_rms": 2.0, "noise_mv_rms": 1.0,
+                                            "target_rate": 1e-12})
+    assert written["steps"]["pre"] == {"file": "clock/pre_step.raw", "step_time_ns": 3.25}

@@ -75,6 +75,21 @@ PLANTED = {
                            "bits[n - 27] ^ bits[n - 31]", 1),
     "PRBS7 seed not all ones": ("rtl/prbs_gen.sv", "first7('1)", "first7(7'h7e)", 2),
     "run_d left out of reset": ("rtl/bringup_seq.sv", "      run_d        <= 1'b0;\n", "", 1),
+    "scan curve stored in reverse": ("rtl/skew_cal.sv", "if (trim == 6'(k))",
+                                     "if (trim == 6'(63 - k))", 1),
+    "0101 scan stores the inverted decision": ("rtl/skew_cal.sv", "curve[k] <= cmp_out;",
+                                               "curve[k] <= cmp_out ^ source[SOURCE_0101];", 1),
+    "override in force during a scan": ("rtl/bringup_seq.sv", "if (cal_scanning) begin",
+                                        "if (cal_scanning && !override) begin", 1),
+    "data source kept during a scan": ("rtl/bringup_seq.sv",
+                                       "if (cal_scan_start)\n            data_on <= 1'b0;",
+                                       "if (1'b0)\n            data_on <= 1'b0;", 1),
+    "scan taken during calibration": ("rtl/bringup_seq.sv", "scan_request && done && run_d",
+                                      "scan_request && run_d", 1),
+    "scan taken after a bias time-out": ("rtl/bringup_seq.sv", "scan_request && done && run_d",
+                                         "scan_request && done", 1),
+    "scan time-out not flagged": ("rtl/bringup_seq.sv", "scan_timeout <= cal_abort;",
+                                  "scan_timeout <= 1'b0;", 1),
 }
 
 

@@ -126,7 +126,7 @@ On a fresh machine, from the project's root:
 
 ```
 make setup lane-tt     # installs the Python packages, builds, runs the lane at tt, writes doc/eye_far_end_tt.png
-make -j8 test          # builds and runs the tests, one test file a job
+make -j8 test          # builds and runs the tests, spread over eight cores by pytest-xdist
 ```
 
 `make flow` runs the logic through the stock OpenROAD flow into build/flow (doc/flow.rst), and
