@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -219,8 +218,9 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
     # W2-W1 by up to 1 ps.
     max_step = MAX_STEP if pattern == "alternating" else STEP_RUN_MAX_STEP
     # With the default 100 Newton steps the operating point falls back to gmin stepping, which
-    # takes two thirds of the op time; 400 lets it converge directly.
-    lines.append(".option klu itl1=400")
+    # takes two thirds of the op time; 400 lets it converge directly at tt and ss. At ff it
+    # never does, and source stepping gets there in a third of gmin stepping's time.
+    lines.append(".option klu itl1=400 gminsteps=0")
     lines.append(".save " + " ".join(saved))
     lines.append(".control")
     lines.append("set num_threads=1")
@@ -232,15 +232,24 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
     return change, stop
 
 
+def ngspice_with_cpu(folder, deck_name, handle):
+    """Run ngspice on one deck; exit code and the CPU seconds of that process alone.
+
+    The benches run some decks side by side, so the CPU time is read from the process's own
+    rusage rather than from the difference of the children's totals.
+    """
+    process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run_ngspice(folder, deck, log):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        returncode, cpu = ngspice_with_cpu(folder, deck.name, handle)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ClockPathError(f"ngspice exited with {result.returncode}; see {log}")
+    if returncode != 0:
+        raise ClockPathError(f"ngspice exited with {returncode}; see {log}")
     for pattern in ("Error", "error:", "Timestep too small", "simulation(s) aborted", "Unable to open"):
         if pattern in text:
             raise ClockPathError(f"ngspice reported '{pattern}'; see {log}")

@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -307,13 +308,11 @@ def deck_with_cells(env, deck_text):
 def run_deck(folder, name, text, cpu):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    started = children_cpu()
     with open(folder / f"{name}.log", "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    cpu(name, children_cpu() - started)
+        returncode, seconds = clockpath.ngspice_with_cpu(folder, f"{name}.sp", handle)
+    cpu(name, seconds)
     log = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^(Error|error:)", log, re.MULTILINE):
+    if returncode != 0 or re.search(r"^(Error|error:)", log, re.MULTILINE):
         raise BenchError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
     return log
 
@@ -431,11 +430,16 @@ def skew(env, cpu):
 
     folder = Path(env["SIGNOFF_DIR"])
     quad = env["quad_ps"]
-    shift = trim_shape(env, folder / "trim", cpu)
+
+    # The trim deck and the code-32 run do not depend on each other, so they run side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trim_job = pool.submit(trim_shape, env, folder / "trim", cpu)
+        before_job = pool.submit(clock_run, env, folder / "clock", "alternating_32", cpu, pattern="alternating",
+                                 trim=TRIM_MID, quad_ps=quad)
+        shift, before = trim_job.result(), before_job.result()
     print(f"trim: {1e12 * (shift[TRIM_MID] - shift[0]):.2f} ps early, "
           f"{1e12 * (shift[-1] - shift[TRIM_MID]):.2f} ps late of CK90 shift")
 
-    before = clock_run(env, folder / "clock", "alternating_32", cpu, pattern="alternating", trim=TRIM_MID, quad_ps=quad)
     # the null lies on the side the code-32 run points to: W2-W1 falls as the code rises
     far_code = 63 if before["w2_w1_ps"] > 0 else 0
     far = clock_run(env, folder / "clock", f"alternating_{far_code}", cpu, pattern="alternating", trim=far_code,
@@ -486,9 +490,12 @@ def tap_steps(env, trim, cpu):
 
     folder = Path(env["SIGNOFF_DIR"]) / "clock"
     steps, records = {}, {}
-    for tap in ("main", "post", "pre"):
-        result = clock_run(env, folder, f"{tap}_step", cpu, pattern=f"{tap}_step", trim=trim, quad_ps=0.0,
-                           tail=STEP_RECORD)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = {tap: pool.submit(clock_run, env, folder, f"{tap}_step", cpu, pattern=f"{tap}_step", trim=trim,
+                                 quad_ps=0.0, tail=STEP_RECORD)
+                for tap in ("main", "post", "pre")}
+        runs = {tap: job.result() for tap, job in jobs.items()}
+    for tap, result in runs.items():
         records[tap] = {"file": f"{folder.name}/{tap}_step.raw", "step_time_ns": 1e9 * result["step_time"]}
         figures = result["figures"]
         print(f"{tap} step: {figures['pad_step_mv']:.1f} mV at the pad, {figures['far_step_mv']:.1f} mV at the "
@@ -636,10 +643,11 @@ def write_deck(env, run_dir, codes, stop_time, top, meters):
 
     saved = (saved_vectors() + [node for bus, width in CODE_PORTS for node in code_nodes(bus, width)]
              + [meter.current() for meter in meters])
-    # 400 Newton steps let the operating point converge directly, where the default 100 falls
-    # back to gmin stepping and spends 30 s. The latches settle in other states, which the
-    # bring-up overwrites before the first half-word.
-    lines.append(".option klu itl1=400")
+    # 400 Newton steps let the operating point converge directly at tt and ss, where the default
+    # 100 falls back to gmin stepping and spends 30 s. At ff source stepping is quicker than gmin
+    # stepping. The latches settle in other states, which the bring-up overwrites before the
+    # first half-word.
+    lines.append(".option klu itl1=400 gminsteps=0")
     lines.append(".save " + " ".join(saved))
     lines.append(".control")
     lines.append("set num_threads=1")

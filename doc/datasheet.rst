@@ -176,12 +176,23 @@ and the other blocks' schematics. Driver, trim and dcd figures are from schemati
      - dcd
 
 The detector's offset is 0.90 mV rms over 20 mismatch samples at tt (dcd_offset bench). The
-logic bench runs 30 cases with no failure, and no output of spindle_logic is unknown after
+logic bench runs 34 cases with no failure, and no output of spindle_logic is unknown after
 reset (logic bench, Icarus). The drawn multiplexer alone gives W2-W1 of -0.08 ps at every
 corner (mux4 bench, extracted). The logic through the stock OpenROAD flow (flow bench,
 doc/flow.rst) routes with no violation and meets setup and hold at both corners (slow: setup
 +0.178 ns, hold +0.264 ns; fast: setup +0.880 ns, hold +0.134 ns), and the half-word
 reaches the lane 0.936 ns after the CKLD pin at the slow corner.
+
+A long run of 10^6 bits of PRBS31 on the link model, at the codes that the model bench found,
+gave no error at tt, ss or ff, with the closest sample 66.0, 54.7 and 64.7 mV from the
+threshold (``make prbs31``, doc/prbs31_long_run.rst). The count bounds the error rate below
+3e-6 at 95 % confidence and proves no lower rate. The Gaussian estimate there, with 2 ps rms
+random jitter and 1 mV rms noise, is a model figure and leaves out everything the model does
+not hold.
+
+A margin scan reads the detector's comparator at every trim code on 1010 or 0101 (SCAN
+register, doc/logic.rst), so a part can report its own skew curve. It runs only after the
+bring-up, takes 78 us at the reset settle and interrupts the data while it runs.
 
 Energy by block
 ---------------

@@ -350,9 +350,20 @@ again, one deck at a time:
 4. ngspice's operating point. With the default 100 Newton steps, the clock-path deck's
    operating point fell back to gmin stepping and took 2345 iterations, a third of the run.
    The lane's took 36 s. With ``itl1=400`` both converge directly (133 and 377 iterations).
-   The clock-path figures come out identical, W2-W1 and every branch offset. The lane's
-   latches settle in other states, which the bring-up overwrites, and its eye at tt moved
-   from 155.16 to 154.88 mV. Kept.
+   The clock-path figures come out identical, W2-W1 and every branch offset. At ff the
+   direct solution never converges, even with 3000 steps, and ``gminsteps=0`` sends it to
+   source stepping, which takes 4 s in place of gmin stepping's 16 s (45 s in the lane) with
+   the same W2-W1. Kept.
+
+   The lane's latches settle in other states, which the bring-up overwrites, and its eye at
+   tt moved from 155.16 to 154.88 mV. At ss it moved from 129.0 to 138.2 mV and 0.791 to
+   0.809 UI, with the latency 0.05 UI later. Step limits of 10 and 5 ps on the new start gave
+   138.5 and 138.8 mV, so the step limit is not the cause. Before the divider is released the
+   multiplexers cycle through whatever the serialiser latches powered up with, the pad
+   carries that four-bit pattern for 24 ns, and the channel's long tail carries it into the
+   first measured bits. The model's eye at ss is 143.4 mV, 3.7 % from the new figure and 10 %
+   from the old one. The lane's eye therefore depends by a few percent on the power-up state
+   at ss, which a longer bring-up would reduce at the cost of CPU time.
 5. The r1, r2 and r4 decks had no step limit, so ngspice took the 2 ps print step as its
    limit (22,000 points for r1). A 10 ps limit with KLU took r1 from 862 to 165 s, r2 from
    86 to 40 s and r4 from 24 to 7 s, and moved every figure by 0.3 ps or less. Kept.
@@ -372,7 +383,13 @@ again, one deck at a time:
     track from the word pins, and detailed routing spent 4.5 minutes on its last 15
     violations. 42 % moved the stripe inside and the flow's wall time fell from 1117 to 583 s
     on the same netlist, but the margin scan's extra cells brought the stripe back. A 4 um
-    margin between core and die holds for any cell area and is kept (doc/flow.rst).
+    margin between core and die holds for any cell area and is kept (doc/flow.rst). A
+    placement density of 0.45 in place of 0.55 left 1620 violations after the first pass but
+    cleared them in five passes in place of seven, 1603 CPU s in place of 1931. Kept. A core
+    at 35 % utilization took 2326 CPU s and needed the stubborn-tile pass. Not kept.
+11. The model bench runs its independent decks side by side: the trim deck with the code-32
+    clock-path run, and the three tap-step runs together. Every deck is still one ngspice
+    process on one thread, and its CPU time is read from its own rusage. Kept.
 
 Logic setup at the slow corner, then hold
 -----------------------------------------

@@ -56,7 +56,8 @@ stubborn-tile pass took over three minutes to clear them. A core that fits exact
 the stripe 7.5 um inside on that netlist, but the margin scan added about 770 cells, which
 brought a stripe back to within 3 um of the edge, and the router again needed its stubborn-tile
 pass. The floorplan now keeps 4 um between core and die (``CORE_MARGIN``), which holds the
-pins clear of the last stripe whatever the cell area.
+pins clear of the last stripe whatever the cell area. A placement density of 0.45 spreads the
+cells a little more, and the router then clears its violations in five passes in place of seven.
 
 Pin access runs once before global routing and again in detailed routing, at about 250 CPU s
 each (a third time after the diode). The count of 163 unique instances understates the work.
@@ -81,4 +82,6 @@ Settings                                wall (s)    CPU (s)    routing passes
 42 %, four threads                      583         1540       clean after the fourth
 42 %, four threads, margin scan         stopped                stubborn-tile pass
 40 %, 4 um margin, margin scan          820         1931       clean after the sixth
+as above, placement density 0.45        710         1603       clean after the fourth
+35 %, 4 um margin, density 0.45         888         2326       stubborn-tile pass
 ======================================  ==========  =========  ==========================

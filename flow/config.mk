@@ -33,7 +33,7 @@ export ADDER_MAP_FILE :=
 # pins clear of the last stripe whatever the cell area.
 export CORE_UTILIZATION = 40
 export CORE_MARGIN      = 4
-export PLACE_DENSITY    = 0.55
+export PLACE_DENSITY    = 0.45
 export IO_CONSTRAINTS   = $(PROJECT_ROOT)/flow/io.tcl
 
 # Port buffers
