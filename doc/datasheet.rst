@@ -85,23 +85,23 @@ and the other blocks' schematics. Driver, trim and dcd figures are from schemati
      - 0
      - lane
    * - far-end eye height (mV)
-     - 155.2
-     - 129.0
-     - 147.9
+     - 154.4
+     - 138.2
+     - 147.3
      - lane
    * - far-end eye width (UI)
-     - 0.843
-     - 0.791
+     - 0.845
+     - 0.809
      - 0.854
      - lane
    * - latency, CKLD edge to the first bit at the pad (UI)
-     - 17.38
-     - 17.64
+     - 17.37
+     - 17.69
      - 17.14
      - lane
    * - energy, lane supply (pJ/bit)
      - 13.38
-     - 11.84
+     - 11.85
      - 14.40
      - lane
    * - FFE codes trained on the model, pre / post
@@ -180,8 +180,8 @@ logic bench runs 34 cases with no failure, and no output of spindle_logic is unk
 reset (logic bench, Icarus). The drawn multiplexer alone gives W2-W1 of -0.08 ps at every
 corner (mux4 bench, extracted). The logic through the stock OpenROAD flow (flow bench,
 doc/flow.rst) routes with no violation and meets setup and hold at both corners (slow: setup
-+0.178 ns, hold +0.264 ns; fast: setup +0.880 ns, hold +0.134 ns), and the half-word
-reaches the lane 0.936 ns after the CKLD pin at the slow corner.
++0.132 ns, hold +0.126 ns; fast: setup +0.871 ns, hold +0.103 ns), and the half-word
+reaches the lane 0.980 ns after the CKLD pin at the slow corner.
 
 A long run of 10^6 bits of PRBS31 on the link model, at the codes that the model bench found,
 gave no error at tt, ss or ff, with the closest sample 66.0, 54.7 and 64.7 mV from the

@@ -109,7 +109,7 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
      - The flow must constrain hw[15:0] to arrive within 1.2 ns of the CKLD pin with
        propagated clocks, and the lane's output register must be clocked through the routed
        insertion delay.
-     - ``flow`` bench (row hw_arrival, at most 1.2 ns): 0.936 ns at the slow corner and 0.320 ns at the fast one. The output
+     - ``flow`` bench (row hw_arrival, at most 1.2 ns): 0.980 ns at the slow corner and 0.329 ns at the fast one. The output
        register is clocked from the CKLD pin's net, as outreg is in the lane, so the lane's
        handoff margins need no insertion delay added.
    * - C3
@@ -162,7 +162,8 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
      - The lane's cost was profiled and cut; every bench prints its CPU seconds.
      - Lane bench: clock edges written to 12 digits, KLU, a 10 ps step limit and xtrtol 7 cut a
        65.5 ns lane from 1252 to 1503 CPU s to 275 to 345 CPU s, with the eye height 0.30 % lower.
-       The lane prints lane_cpu_s_per_bit; the sign-off report gives the totals (README).
+       The lane prints lane_cpu_s_per_bit. With the later cuts (doc/failures.rst, CI time),
+       ``.ci/run`` on a clean clone took 25.0 minutes.
    * - R14
      - The clock path and the drawn multiplexer could each use the whole 6 ps residual.
      - serious

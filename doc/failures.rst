@@ -391,6 +391,12 @@ again, one deck at a time:
     clock-path run, and the three tap-step runs together. Every deck is still one ngspice
     process on one thread, and its CPU time is read from its own rusage. Kept.
 
+With these, ``.ci/run`` on a clean clone took 25.0 minutes of wall time (1499 s: build, tests
+and the multiplexer's sign-off 2.7 minutes, the specification's runs 16.8, the faults 5.4),
+and 144 CPU minutes for the whole run. The longest runs were the lane at ff (662 s) and the
+flow (635 s). Reckoned the other way, about 125 sign-off CPU minutes over eight (15.6), plus
+the longest run (11), plus build and tests (2.7), it comes to about 29 minutes.
+
 Logic setup at the slow corner, then hold
 -----------------------------------------
 

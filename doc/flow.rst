@@ -28,16 +28,16 @@ Results
 =========================================  ==========  ==========
 Figure (flow bench)                        slow        fast
 =========================================  ==========  ==========
-setup slack (ns)                           +0.193      +0.885
-hold slack (ns)                            +0.263      +0.124
-latest arrival of hw and run (ns)          0.927       0.315
+setup slack (ns)                           +0.132      +0.871
+hold slack (ns)                            +0.126      +0.103
+latest arrival of hw and run (ns)          0.980       0.329
 clock insertion, output register (ns)      0.001       0.001
-clock insertion, other flops, latest (ns)  1.180       0.493
+clock insertion, other flops, latest (ns)  1.137       0.478
 =========================================  ==========  ==========
 
-The routed block has 2910 cells and no detailed-route violation, and every flow row is met. The
-flow took 583 s of wall time and 1540 CPU s on four threads. These figures come from a run of
-``flow/run_flow.sh`` on this machine, not from a sign-off run of CI.
+The routed block has 3691 cells, the margin scan included, and no detailed-route violation,
+and every flow row is met. The flow took 635 s of wall time and 1275 CPU s on four threads
+(sign-off run of CI).
 
 The logic's wait counters, watchdog and calibration arithmetic were first written as 12-bit
 adds and compares in one cycle, which take about 7 ns at ss_100C_1v60 (setup slack -3.58 ns).

@@ -61,15 +61,15 @@ estimates with 2 ps rms random jitter and 1 mV rms noise.
 | row (limit) | tt | ss | ff | run |
 |---|---|---|---|---|
 | PRBS7 bit errors (0 over at least 127 bits) | 0 of 128 | 0 of 128 | 0 of 128 | lane bench, mux4 extracted |
-| far-end eye height (at least 50 mV) | 155.2 mV | 129.0 mV | 147.9 mV | lane bench, mux4 extracted |
-| far-end eye width (at least 0.45 UI) | 0.843 UI | 0.791 UI | 0.854 UI | lane bench, mux4 extracted |
-| latency (at most 24 UI, stretch 18 UI) | 17.38 UI | 17.64 UI | 17.14 UI | lane bench, mux4 extracted |
+| far-end eye height (at least 50 mV) | 154.4 mV | 138.2 mV | 147.3 mV | lane bench, mux4 extracted |
+| far-end eye width (at least 0.45 UI) | 0.845 UI | 0.809 UI | 0.854 UI | lane bench, mux4 extracted |
+| latency (at most 24 UI, stretch 18 UI) | 17.37 UI | 17.69 UI | 17.14 UI | lane bench, mux4 extracted |
 | energy (at most 45 pJ/bit at tt) | 13.4 pJ/bit | 11.8 pJ/bit | 14.4 pJ/bit | lane bench, mux4 extracted |
 | FFE codes trained on the model (pre, post) | 1, 31 | 1, 31 | 1, 31 | model bench, mux4 extracted |
 | trim code loaded by the calibration, quad -15 / 0 / +15 ps | 44 / 31 / 19 | 43 / 31 / 20 | 47 / 31 / 16 | skew bench, logic on the model's table |
 | statistical eye width at 1e-12 (at least 0.15 UI) | 0.714 UI | 0.688 UI | 0.723 UI | model bench (estimate, 2 ps rms jitter, 1 mV rms noise) |
-| model against transistors, eye height (at most 20 %) | 4.7 % | 11.1 % | 4.1 % | lane bench with the model |
-| model against transistors, eye width (at most 20 %) | 1.6 % | 7.3 % | 1.1 % | lane bench with the model |
+| model against transistors, eye height (at most 20 %) | 5.3 % | 3.7 % | 4.5 % | lane bench with the model |
+| model against transistors, eye width (at most 20 %) | 1.4 % | 4.8 % | 1.0 % | lane bench with the model |
 | W2-W1 of the drawn mux4 alone (at most +-3 ps) | -0.08 ps | -0.07 ps | -0.08 ps | mux4 bench, extracted |
 | W2-W1 before calibration, quad 0 (project row, +-6 ps) | -0.46 ps | -0.61 ps | -0.21 ps | skew bench, mux4 extracted |
 | W2-W1 before calibration, quad -15 / +15 ps | 35.2 / -36.1 ps | 36.0 / -37.0 ps | 34.3 / -34.7 ps | skew bench, mux4 extracted |
@@ -87,9 +87,9 @@ estimates with 2 ps rms random jitter and 1 mV rms noise.
 | detector time constant (project row, 50 to 150 ns) | 102 ns | 122 ns | 83 ns | dcd bench, schematic |
 | logic bench failures (34 cases) and unknown bits after reset (0) | 0 and 0 | | | logic bench (Icarus, model tables) |
 | flow: route violations (0) | 0 | | | flow bench (stock OpenROAD flow) |
-| flow: setup / hold slack, slow corner (at least 0 ns) | +0.178 / +0.264 ns | | | flow bench, ss_100C_1v60, 5 % derate |
-| flow: setup / hold slack, fast corner (at least 0 ns) | +0.880 / +0.134 ns | | | flow bench, ff_n40C_1v95, 5 % derate |
-| half-word arrival after the CKLD pin (project row, at most 1.2 ns) | 0.936 / 0.320 ns | | | flow bench, slow / fast corner |
+| flow: setup / hold slack, slow corner (at least 0 ns) | +0.132 / +0.126 ns | | | flow bench, ss_100C_1v60, 5 % derate |
+| flow: setup / hold slack, fast corner (at least 0 ns) | +0.871 / +0.103 ns | | | flow bench, ff_n40C_1v95, 5 % derate |
+| half-word arrival after the CKLD pin (project row, at most 1.2 ns) | 0.980 / 0.329 ns | | | flow bench, slow / fast corner |
 | channel SDD21 at 2 GHz (-14.0 +- 0.2 dB) | -14.00 dB (model), -14.01 dB (netlist) | | | tests/test_channel.py |
 
 The specification judges the far-end eye and the latency at the slow corner on the extracted
@@ -112,9 +112,15 @@ their mean rounds to it.
 
 The drawn multiplexer's outputs carry 26 fF where the schematic estimated 5 fF, which slows
 its output by 24 to 30 ps. At ss the far-end eye fell from 156 mV and 0.845 UI on the schematic
-multiplexer to 129 mV and 0.791 UI, and the model's agreement there from 0.04 % to 11.1 % in
-height. At every corner the weakest bits at the far end are isolated ones after a run of zeros
-(lane bench).
+multiplexer to 138 mV and 0.809 UI. At every corner the weakest bits at the far end are
+isolated ones after a run of zeros (lane bench). The lane's eye at ss also depends by a few
+percent on the serialiser latches' power-up states, because the pad carries their pattern
+until the divider is released and the channel's tail reaches the first measured bits: an
+earlier operating point gave 129 mV at ss (doc/failures.rst).
+
+The output register is clocked from the CKLD pin's net in the routed logic, as outreg is in
+the lane, so its routed insertion is 0.001 ns at both corners (flow bench) and the lane needs
+no added clock delay for it.
 
 ![far-end eye at tt](doc/eye_far_end_tt.png)
 
