@@ -830,7 +830,7 @@ def eye_plot(path, t, vdiff, t0, ui, count, corner, source="schematic"):
         axes.plot(offsets / ui, 1e3 * np.interp(times, t, vdiff), color="tab:blue", lw=0.6, antialiased=False)
     axes.set_xlabel("time from eye centre (UI)")
     axes.set_ylabel("differential voltage (mV)")
-    axes.set_title(f"far end, {count} bits of PRBS7, lane bench, {corner}, {source}", fontsize=10)
+    axes.set_title(f"far end, {count} bits of PRBS7\nlane bench, {corner}, {source}", fontsize=10)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
