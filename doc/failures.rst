@@ -391,11 +391,13 @@ again, one deck at a time:
     clock-path run, and the three tap-step runs together. Every deck is still one ngspice
     process on one thread, and its CPU time is read from its own rusage. Kept.
 
-With these, ``.ci/run`` on a clean clone took 25.0 minutes of wall time (1499 s: build, tests
-and the multiplexer's sign-off 2.7 minutes, the specification's runs 16.8, the faults 5.4),
-and 144 CPU minutes for the whole run. The longest runs were the lane at ff (662 s) and the
-flow (635 s). Reckoned the other way, about 125 sign-off CPU minutes over eight (15.6), plus
-the longest run (11), plus build and tests (2.7), it comes to about 29 minutes.
+With these, ``.ci/run`` on a clean clone took 26.8 minutes of wall time (1605 s: build, tests
+and the multiplexer's sign-off 2.9 minutes, the specification's runs 18.2, the faults 5.6),
+and 156 CPU minutes for the whole run. The longest runs were the lane at ff (758 s) and the
+flow (744 s). Reckoned the other way, about 136 sign-off CPU minutes over eight (17.0), plus
+the longest run (12.6), plus build and tests (2.9), it comes to about 32 minutes. An earlier
+run of the same benches took 25.0 minutes (1499 s), with the lane at ff and the flow at 662
+and 635 s, so the wall time moves by a minute or two with how the runs share the cores.
 
 Logic setup at the slow corner, then hold
 -----------------------------------------

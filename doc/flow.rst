@@ -36,7 +36,7 @@ clock insertion, other flops, latest (ns)  1.137       0.478
 =========================================  ==========  ==========
 
 The routed block has 3691 cells, the margin scan included, and no detailed-route violation,
-and every flow row is met. The flow took 635 s of wall time and 1275 CPU s on four threads
+and every flow row is met. The flow took 739 s of wall time and 1537 CPU s on four threads
 (sign-off run of CI).
 
 The logic's wait counters, watchdog and calibration arithmetic were first written as 12-bit
