@@ -702,14 +702,11 @@ def saved_vectors():
 def run_ngspice(run_dir, deck):
     """Run a deck in run_dir and return the CPU seconds it took."""
     log = run_dir / (Path(deck).stem + ".log")
-    started = children_cpu()
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    seconds = children_cpu() - started
+        returncode, seconds = clockpath.ngspice_with_cpu(run_dir, deck, handle)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
+    if returncode != 0:
+        raise BenchError(f"ngspice exited with {returncode}; see {log}")
     # d_cosim fails quietly: a missing .vvp, a refused plusarg or a stalled port leaves the logic
     # at zero and ngspice exits 0
     for pattern in ("Error", "error:", "Timestep too small", "simulation(s) aborted",

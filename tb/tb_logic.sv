@@ -892,6 +892,16 @@ module tb_logic;
     end_case();
   endtask
 
+  // Skip-cal bring-up into PRBS7 with the scan table's settle and watchdog
+  task automatic bring_up_for_scan(input logic [31:0] codes, input bit override);
+    int cycles;
+    write_reg(ADDR_CODES, codes);
+    write_reg(ADDR_SETTLE, settle_word(8, detector_settle));
+    write_reg(ADDR_CAL, cal_word(2, 20, watchdog));
+    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b1, MODE_PRBS7, override));
+    wait_done(100, cycles);
+  endtask
+
   // Override, FFE and PRBS7 are all in force when the scan starts, and a second start mid-scan
   // must not restart it
   task automatic case_scan_in_data();
@@ -900,11 +910,7 @@ module tb_logic;
     int          cycles;
     begin_case("margin scan in data mode with override");
     prepare_scan();
-    write_reg(ADDR_CODES, codes_word(5, 9, 11, 50));
-    write_reg(ADDR_SETTLE, settle_word(8, detector_settle));
-    write_reg(ADDR_CAL, cal_word(2, 20, watchdog));
-    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b1, MODE_PRBS7, 1'b1));
-    wait_done(100, cycles);
+    bring_up_for_scan(codes_word(5, 9, 11, 50), 1'b1);
     check_stream(1'b0, 8, "PRBS7 before the scan");
     check(pre == 5 && post == 9 && trim90 == 11 && trim270 == 50, "override codes not in force");
 
@@ -933,11 +939,7 @@ module tb_logic;
     int          cycles;
     begin_case("watchdog during a scan");
     prepare_scan();
-    write_reg(ADDR_CODES, codes_word(2, 6, 30, 34));
-    write_reg(ADDR_SETTLE, settle_word(8, detector_settle));
-    write_reg(ADDR_CAL, cal_word(2, 20, watchdog));
-    write_reg(ADDR_CONTROL, control_word(1'b1, 1'b1, MODE_PRBS7, 1'b0));
-    wait_done(100, cycles);
+    bring_up_for_scan(codes_word(2, 6, 30, 34), 1'b0);
 
     start_scan(1'b0);
     for (cycles = 0; scan_pulses < 5 && cycles < 20 * detector_settle; cycles++)
