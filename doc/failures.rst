@@ -395,9 +395,12 @@ With these, ``.ci/run`` on a clean clone took 26.8 minutes of wall time (1605 s:
 and the multiplexer's sign-off 2.9 minutes, the specification's runs 18.2, the faults 5.6),
 and 156 CPU minutes for the whole run. The longest runs were the lane at ff (758 s) and the
 flow (744 s). Reckoned the other way, about 136 sign-off CPU minutes over eight (17.0), plus
-the longest run (12.6), plus build and tests (2.9), it comes to about 32 minutes. An earlier
-run of the same benches took 25.0 minutes (1499 s), with the lane at ff and the flow at 662
-and 635 s, so the wall time moves by a minute or two with how the runs share the cores.
+the longest run (12.6), plus build and tests (2.9), it comes to about 32 minutes. Two other
+runs of the same benches, with the same figures, took 25.0 minutes (1499 s, 144 CPU minutes)
+and 28.8 minutes (1728 s, 167 CPU minutes), so the wall time moves by a few minutes with how
+the runs share the cores. The 30-minute aim holds on the measured wall time in all three runs
+and only just, while the reckoning above lands between 29 and 34 minutes, so it is not met
+with margin. The lane at ff and the flow finish last in every run.
 
 Logic setup at the slow corner, then hold
 -----------------------------------------
