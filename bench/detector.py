@@ -2,12 +2,14 @@
 """Command bench of the duty-cycle detector dcd_detect (run by signoff at each corner and sample)."""
 
 import argparse
+import collections
 import math
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -260,6 +262,18 @@ def control(lines):
     return [".control", "set num_threads=1", *lines, ".endc", ".end"]
 
 
+# CPU seconds of the ngspice processes run in each folder, each read from its own rusage, so
+# that runs of other decks side by side in the same process are not counted in.
+_CPU_SECONDS = collections.defaultdict(float)
+_CPU_LOCK = threading.Lock()
+
+
+def cpu_seconds(run_dir):
+    """CPU seconds of all ngspice runs in run_dir so far."""
+    with _CPU_LOCK:
+        return _CPU_SECONDS[str(Path(run_dir).resolve())]
+
+
 def run_ngspice(run_dir, name, lines, outputs=()):
     run_dir = Path(run_dir)
     for output in outputs:
@@ -268,11 +282,15 @@ def run_ngspice(run_dir, name, lines, outputs=()):
     deck.write_text("\n".join(lines) + "\n")
     log = run_dir / f"{name}.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    with _CPU_LOCK:
+        _CPU_SECONDS[str(run_dir.resolve())] += usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
+    if returncode != 0:
+        raise BenchError(f"ngspice exited with {returncode}; see {log}")
     for line in text.splitlines():
         if any(pattern in line.lower() for pattern in LOG_ERRORS):
             raise BenchError(f"ngspice reported '{line.strip()}'; see {log}")

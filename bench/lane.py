@@ -19,6 +19,7 @@ sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(ROOT / "model"))
 import clockpath  # noqa: E402
 import detector  # noqa: E402
+import shared_runs  # noqa: E402
 import measure  # noqa: E402
 
 UI = 250e-12
@@ -45,6 +46,7 @@ DETECTOR_HALF_SWING = detector.PAD_AMPLITUDE
 # A far-end step keeps moving for many ns through the channel's skin loss, so the model
 # needs this much pad record after each tap step.
 STEP_RECORD = 12.5e-9
+TAPS = ("main", "post", "pre")
 
 
 class BenchError(RuntimeError):
@@ -90,11 +92,6 @@ class CpuLog:
 
     def total(self):
         return sum(seconds for _, seconds in self.steps)
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # Netlist census: the IP holds kit devices and wire loads only
@@ -305,26 +302,50 @@ def deck_with_cells(env, deck_text):
     return "\n".join([title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", body])
 
 
-def run_deck(folder, name, text, cpu):
+def run_deck(folder, name, text):
+    """ngspice on one deck in folder: its log and the CPU seconds of that process."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as handle:
         returncode, seconds = clockpath.ngspice_with_cpu(folder, f"{name}.sp", handle)
-    cpu(name, seconds)
     log = (folder / f"{name}.log").read_text(errors="replace")
     if returncode != 0 or re.search(r"^(Error|error:)", log, re.MULTILINE):
         raise BenchError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
-    return log
+    return log, seconds
+
+
+def shared(env, cpu, what, unit, arguments, files, compute):
+    """compute() -> (result, CPU seconds), run once in the sign-off run (bench/shared_runs.py).
+
+    A run kept from another bench of the same sign-off run costs this one no CPU, and the log
+    says where it ran."""
+    if "store" not in env:
+        try:
+            env["store"] = shared_runs.Store(env)
+        except (shared_runs.SharedRunError, OSError) as error:
+            raise BenchError(f"shared runs: {error}") from None
+    try:
+        (result, seconds), source = env["store"].run(unit, arguments, files, compute)
+    except shared_runs.SharedRunError as error:
+        raise BenchError(f"shared runs: {error}") from None
+    if source is None:
+        cpu(what, seconds)
+    else:
+        cpu(f"{what}, kept from {source.relative_to(env['store'].folder.parent)}", 0.0)
+    return result
 
 
 def trim_shape(env, folder, cpu):
     """Clock shift of every trim code (s), from the trim deck run at this corner and sample."""
-    delays = folder / "trim_delay.txt"
-    delays.unlink(missing_ok=True)
-    log = run_deck(folder, "trim", deck_with_cells(env, (BENCH / "trim.sp").read_text()), cpu)
-    if "early_ps =" not in log:
-        raise BenchError(f"the trim deck printed no figures; see {folder / 'trim.log'}")
-    return read_trim_delays(delays)
+    def compute():
+        delays = folder / "trim_delay.txt"
+        delays.unlink(missing_ok=True)
+        log, seconds = run_deck(folder, "trim", deck_with_cells(env, (BENCH / "trim.sp").read_text()))
+        if "early_ps =" not in log:
+            raise BenchError(f"the trim deck printed no figures; see {folder / 'trim.log'}")
+        return read_trim_delays(delays), seconds
+
+    return shared(env, cpu, "trim", "trim deck", {}, (folder.name, "*"), compute)
 
 
 def read_trim_delays(path):
@@ -349,12 +370,15 @@ def read_trim_delays(path):
 
 
 def clock_run(env, folder, tag, cpu, **options):
-    try:
-        result = clockpath.run(folder, tag, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vdd"], **options)
-    except clockpath.ClockPathError as error:
-        raise BenchError(f"clock path run {tag}: {error}") from None
-    cpu(f"clock path {tag}", result["cpu_seconds"])
-    return result
+    def compute():
+        try:
+            result = clockpath.run(folder, tag, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vdd"], **options)
+        except clockpath.ClockPathError as error:
+            raise BenchError(f"clock path run {tag}: {error}") from None
+        return result, result["cpu_seconds"]
+
+    return shared(env, cpu, f"clock path {tag}", "clock path", {"tag": tag, **options}, (folder.name, f"{tag}.*"),
+                  compute)
 
 
 def half_swing(t, pad, change, window=1.5e-9):
@@ -373,14 +397,16 @@ def half_swing(t, pad, change, window=1.5e-9):
 
 
 def detector_run(env, folder, cpu):
-    folder.mkdir(parents=True, exist_ok=True)
-    started = children_cpu()
-    try:
-        figures = detector.detector_figures({**env, "temp": detector_temperature(env)}, folder)
-    except (detector.BenchError, ValueError) as error:
-        raise BenchError(f"detector run: {error}") from None
-    cpu("dcd_detect offset, settling and noise", children_cpu() - started)
-    return figures
+    def compute():
+        folder.mkdir(parents=True, exist_ok=True)
+        started = detector.cpu_seconds(folder)
+        try:
+            figures = detector.detector_figures({**env, "temp": detector_temperature(env)}, folder)
+        except (detector.BenchError, ValueError) as error:
+            raise BenchError(f"detector run: {error}") from None
+        return figures, detector.cpu_seconds(folder) - started
+
+    return shared(env, cpu, "dcd_detect offset, settling and noise", "detector", {}, (folder.name, "*"), compute)
 
 
 def detector_temperature(env):
@@ -424,27 +450,31 @@ def offsets_in_seconds(result):
         raise BenchError(f"the alternating run has no edge offset {error}") from None
 
 
-def skew(env, cpu):
-    """Calibration on the model of this corner, quadrature case and sample, then W2-W1 on transistors."""
+def skew(env, cpu, steps=False):
+    """Calibration on the model of this corner, quadrature case and sample, then W2-W1 on transistors.
+
+    With steps, the pad step of each tap at the calibrated code is run beside the last
+    alternating run, and returned under "step_runs".
+    """
     import tables
 
     folder = Path(env["SIGNOFF_DIR"])
     quad = env["quad_ps"]
 
-    # The trim deck and the code-32 run do not depend on each other, so they run side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # The trim deck, the code-32 run and the detector do not depend on each other, so they run
+    # side by side; the run at the far code starts as soon as the code-32 run has ended.
+    with ThreadPoolExecutor(max_workers=3) as pool:
         trim_job = pool.submit(trim_shape, env, folder / "trim", cpu)
-        before_job = pool.submit(clock_run, env, folder / "clock", "alternating_32", cpu, pattern="alternating",
-                                 trim=TRIM_MID, quad_ps=quad)
-        shift, before = trim_job.result(), before_job.result()
+        detector_job = pool.submit(detector_run, env, folder / "detector", cpu)
+        before = clock_run(env, folder / "clock", "alternating_32", cpu, pattern="alternating", trim=TRIM_MID,
+                           quad_ps=quad)
+        # the null lies on the side the code-32 run points to: W2-W1 falls as the code rises
+        far_code = 63 if before["w2_w1_ps"] > 0 else 0
+        far = clock_run(env, folder / "clock", f"alternating_{far_code}", cpu, pattern="alternating",
+                        trim=far_code, quad_ps=quad)
+        shift, figures = trim_job.result(), detector_job.result()
     print(f"trim: {1e12 * (shift[TRIM_MID] - shift[0]):.2f} ps early, "
           f"{1e12 * (shift[-1] - shift[TRIM_MID]):.2f} ps late of CK90 shift")
-
-    # the null lies on the side the code-32 run points to: W2-W1 falls as the code rises
-    far_code = 63 if before["w2_w1_ps"] > 0 else 0
-    far = clock_run(env, folder / "clock", f"alternating_{far_code}", cpu, pattern="alternating", trim=far_code,
-                    quad_ps=quad)
-    figures = detector_run(env, folder / "detector", cpu)
 
     swing = half_swing(before["t"], before["pad"], before["step_time"])
     gain = figures["gain_mv_per_ps"] * swing / DETECTOR_HALF_SWING
@@ -469,9 +499,18 @@ def skew(env, cpu):
           f"time-out {loop['timeout']}, {loop['decisions']} decisions")
     if loop["timeout"] or loop["flag"]:
         print("skew_cal ended in the safe state, trim at mid code")
-    after = clock_run(env, folder / "clock", f"alternating_{loop['code']}", cpu, pattern="alternating",
-                      trim=loop["code"], quad_ps=quad)
-    return {"before": before, "after": after, "loop": loop, "detector": figures, "gain": gain, "slope": slope}
+
+    # The run at the loaded code and the tap steps at that code do not depend on each other
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        after_job = pool.submit(clock_run, env, folder / "clock", f"alternating_{loop['code']}", cpu,
+                                pattern="alternating", trim=loop["code"], quad_ps=quad)
+        step_jobs = {tap: pool.submit(clock_run, env, folder / "clock", f"{tap}_step", cpu, pattern=f"{tap}_step",
+                                      trim=loop["code"], quad_ps=0.0, tail=STEP_RECORD)
+                     for tap in (TAPS if steps else ())}
+        after = after_job.result()
+        step_runs = {tap: job.result() for tap, job in step_jobs.items()}
+    return {"before": before, "after": after, "loop": loop, "detector": figures, "gain": gain, "slope": slope,
+            "step_runs": step_runs}
 
 
 def print_skew(calibration):
@@ -484,18 +523,13 @@ def print_skew(calibration):
     print(f"cal_flag = {loop['flag']}")
 
 
-def tap_steps(env, trim, cpu):
-    """Pad step of each tap at full code, at the calibrated trim code."""
+def tap_steps(folder, runs):
+    """Pad step of each tap at full code, from the step runs at the calibrated trim code."""
     import link
 
-    folder = Path(env["SIGNOFF_DIR"]) / "clock"
     steps, records = {}, {}
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {tap: pool.submit(clock_run, env, folder, f"{tap}_step", cpu, pattern=f"{tap}_step", trim=trim,
-                                 quad_ps=0.0, tail=STEP_RECORD)
-                for tap in ("main", "post", "pre")}
-        runs = {tap: job.result() for tap, job in jobs.items()}
-    for tap, result in runs.items():
+    for tap in TAPS:
+        result = runs[tap]
         records[tap] = {"file": f"{folder.name}/{tap}_step.raw", "step_time_ns": 1e9 * result["step_time"]}
         figures = result["figures"]
         print(f"{tap} step: {figures['pad_step_mv']:.1f} mV at the pad, {figures['far_step_mv']:.1f} mV at the "
@@ -516,15 +550,19 @@ def model(env, cpu, bench="model"):
     import stateye
     import training
 
-    calibration = skew(env, cpu)
-    code = calibration["loop"]["code"]
+    calibration = skew(env, cpu, steps=True)
     offsets = link.edge_offsets(offsets_in_seconds(calibration["after"]))
-    steps, records = tap_steps(env, code, cpu)
+    steps, records = tap_steps(Path(env["SIGNOFF_DIR"]) / "clock", calibration["step_runs"])
 
-    started = resource.getrusage(resource.RUSAGE_SELF)
-    result = training.train(stateye.StatisticalEye(steps, offsets))
-    finished = resource.getrusage(resource.RUSAGE_SELF)
-    cpu("model training", finished.ru_utime - started.ru_utime)
+    def train():
+        started = resource.getrusage(resource.RUSAGE_SELF)
+        trained = training.train(stateye.StatisticalEye(steps, offsets))
+        finished = resource.getrusage(resource.RUSAGE_SELF)
+        return trained, finished.ru_utime - started.ru_utime
+
+    # the steps and offsets come from runs whose inputs the code and quadrature error fix
+    result = shared(env, cpu, "model training", "training", {"trim": int(calibration["loop"]["code"]),
+                                                             "quad_ps": env["quad_ps"]}, None, train)
     for step in result.trace:
         if step.kept:
             print(f"training: sweep {step.sweep} {step.tap}: pre {step.pre}, post {step.post}, "
