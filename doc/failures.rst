@@ -402,6 +402,35 @@ the runs share the cores. The 30-minute aim holds on the measured wall time in a
 and only just, while the reckoning above lands between 29 and 34 minutes, so it is not met
 with margin. The lane at ff and the flow finish last in every run.
 
+The sign-off queues its runs in the order of the specification's rows, so the 19 skew runs
+(three quadrature cases at each corner, and five mismatch samples at -15 and +15 ps at tt) come
+before the model, lane and flow runs, and the lane runs started about five minutes in. Two more
+cuts went to the three benches that calibrate before they measure:
+
+12. The calibration's independent decks side by side: the trim deck, the detector and the
+    code-32 run together, the far-code run as soon as the code-32 run has ended, and at the end
+    the run at the loaded code together with the three tap steps. The decks are the same, and
+    so is every figure. The detector's CPU time is now read from each ngspice process's own
+    rusage, since the children's totals would count the runs beside it. Kept.
+13. Runs kept within a sign-off run (``bench/shared_runs.py``, doc/lane.rst). At quadrature error
+    0 the skew, model and lane benches ran the same calibration decks at each corner, three
+    times over, and the trim deck and the detector were run again for each quadrature case,
+    although neither depends on it. Each such run is now done once and kept under a hash of all
+    that decides it, and a bench that needs it copies its files and takes its result. The first
+    try hashed the cell netlist whole, and its first line is a comment that names the bench, so
+    only runs of the same bench were shared (``signoff run signoff/spindle_tx.toml`` in the
+    working tree: 990 s, 106.5 CPU minutes, the lane at ff 517 s). With comments left out of
+    the hash: 648 s of wall time and 65.6 CPU minutes (3935 s), the specification's runs 518 s
+    and the faults 129 s. The lane runs started 160 to 179 s in, and the longest runs were the
+    flow (332 s) and the lane at ff (318 s). Every value in the run's values.csv is the same, to
+    the last digit printed, as in the first try's run, and every figure in the README's table
+    is unchanged. Kept.
+
+Reckoned as before from that run: 65.6 sign-off CPU minutes for spindle_tx and 0.9 for mux4
+(20 s of wall time), over eight, is 8.3 minutes; the longest run 5.5; ``make -j8 all`` on a
+fresh clone a few seconds and ``make -j8 test`` (452 tests) 66 s. That comes to about 15
+minutes, against 29 to 34 before these two cuts.
+
 Logic setup at the slow corner, then hold
 -----------------------------------------
 
