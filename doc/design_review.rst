@@ -163,7 +163,8 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
      - Lane bench: clock edges written to 12 digits, KLU, a 10 ps step limit and xtrtol 7 cut a
        65.5 ns lane from 1252 to 1503 CPU s to 275 to 345 CPU s, with the eye height 0.30 % lower.
        The lane prints lane_cpu_s_per_bit. With the later cuts (doc/failures.rst, CI time),
-       ``.ci/run`` on a clean clone took 25.0, 26.8 and 28.8 minutes in three runs.
+       ``.ci/run`` on a clean clone took 25.0, 26.8 and 28.8 minutes in three runs, and 11.6
+       minutes (68.0 CPU minutes) once the calibration runs were shared within a sign-off run.
    * - R14
      - The clock path and the drawn multiplexer could each use the whole 6 ps residual.
      - serious

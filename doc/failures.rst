@@ -431,6 +431,13 @@ Reckoned as before from that run: 65.6 sign-off CPU minutes for spindle_tx and 0
 fresh clone a few seconds and ``make -j8 test`` (452 tests) 66 s. That comes to about 15
 minutes, against 29 to 34 before these two cuts.
 
+``.ci/run`` on a clean clone with an empty HOME then took 11.6 minutes of wall time (696 s)
+and 68.0 CPU minutes for the whole run (``time``, user and system), of which the 452 tests
+take about 8. Both sign-off runs ended SIGNOFF PASS with the same values. The specification's
+runs took 485 s and the faults 125 s; the longest runs were the flow (324 s) and the lane at ff
+(272 s). Reckoned: about 60 sign-off CPU minutes over eight (7.5), plus the longest run (5.4),
+plus build and tests (1.1), is about 14 minutes.
+
 Logic setup at the slow corner, then hold
 -----------------------------------------
 

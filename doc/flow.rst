@@ -36,8 +36,9 @@ clock insertion, other flops, latest (ns)  1.137       0.478
 =========================================  ==========  ==========
 
 The routed block has 3691 cells, the margin scan included, and no detailed-route violation,
-and every flow row is met. The flow took 739 s of wall time and 1537 CPU s on four threads
-(sign-off run of CI).
+and every flow row is met. The flow took 321 s of wall time and 712 CPU s on four threads
+(sign-off run of CI on a clean clone; 739 s and 1537 CPU s in an earlier one, when more ngspice
+runs shared the cores with it).
 
 The logic's wait counters, watchdog and calibration arithmetic were first written as 12-bit
 adds and compares in one cycle, which take about 7 ns at ss_100C_1v60 (setup slack -3.58 ns).
@@ -84,4 +85,12 @@ Settings                                wall (s)    CPU (s)    routing passes
 40 %, 4 um margin, margin scan          820         1931       clean after the sixth
 as above, placement density 0.45        710         1603       clean after the fourth
 35 %, 4 um margin, density 0.45         888         2326       stubborn-tile pass
+chosen settings, machine idle           334         800        clean after the fourth
+chosen settings, six busy loops beside  480         954        clean after the fourth
 ======================================  ==========  =========  ==========================
+
+The last two rows are on the same netlist, with the same figures. The CPU time grows with the
+load on the machine, so the CPU times in the table compare only runs under like loads. A run
+with ``OMP_WAIT_POLICY=PASSIVE``, to keep the router's waiting threads from spinning, gave the
+same figures, but the skew bench ran beside it and its times (733 s, 1063 CPU s) compare with
+no other row; it was not kept.

@@ -76,14 +76,14 @@ Each multiplexer branch conducts while both of its phases are high (the mux-side
 ``ckm0`` to ``ckm270``). The opening device sits at the top of the stack and the closing one at
 the bottom.
 
-=======  ===============  =======  =====================  ==========================
-Branch   Gated by         Width    Stack (top over bottom)  Main, pre and post lanes
-=======  ===============  =======  =====================  ==========================
-B0       CK270 and CK0    W1       CK0 over CK270          r1_0, r1_1, r2_3
-B1       CK0 and CK90     W2       CK90 over CK0           r1_1, r1_2, r1_0
-B2       CK90 and CK180   W1       CK180 over CK90         r2_2, r2_3_early, r2_1
-B3       CK180 and CK270  W2       CK270 over CK180        r2_3, l90_0, r2_2
-=======  ===============  =======  =====================  ==========================
+=======  ===============  =======  =======================  ==========================
+Branch   Gated by         Width    Stack (top over bottom)    Main, pre and post lanes
+=======  ===============  =======  =======================  ==========================
+B0       CK270 and CK0    W1       CK0 over CK270            r1_0, r1_1, r2_3
+B1       CK0 and CK90     W2       CK90 over CK0             r1_1, r1_2, r1_0
+B2       CK90 and CK180   W1       CK180 over CK90           r2_2, r2_3_early, r2_1
+B3       CK180 and CK270  W2       CK270 over CK180          r2_3, l90_0, r2_2
+=======  ===============  =======  =======================  ==========================
 
 r1_k are the rank-1 flops on CK180. r2_1, r2_2 and r2_3_early are on CK0, r2_3 is on CK90, and
 l90_0 is the latch on lane 0 that closes on CK90 falling. Bits 1 and 3 for the B2 window were
