@@ -2,8 +2,11 @@
 
 PYTHON ?= python3
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
+# Each schematic gets its own temporary folder: xschem makes a download folder there under a
+# random name at start-up, and runs started together under make -j collided on it in /tmp.
+XSCHEM_TMP = build/xschem_tmp/$(basename $(notdir $<))
 XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
-	--tcl 'set top_is_subckt 1; set undo_type memory'
+	--tcl 'set top_is_subckt 1; set undo_type memory; set XSCHEM_TMP_DIR $(CURDIR)/$(XSCHEM_TMP)'
 
 LEAF_CELLS := clkbuf div2 ser16to8 ser8to4 retimer mux4 driver pad_esd bias outreg
 LEAF_CELLS += clkquad
@@ -21,20 +24,20 @@ setup:
 netlist: $(LEAF_NETLISTS) build/netlist/tx_lane.spice
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym | $(XSCHEM_HOME)/.xschem
-	@mkdir -p build/netlist
+	@mkdir -p build/netlist $(XSCHEM_TMP)
 	$(XSCHEM) -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # The top keeps only its own subcircuit: the cells come from signoff's netlist.
 build/netlist/tx_lane.spice: xschem/tx_lane.sch $(LEAF_CELLS:%=xschem/%.sym) | $(XSCHEM_HOME)/.xschem
-	@mkdir -p build/netlist build/netlist/top
+	@mkdir -p build/netlist build/netlist/top $(XSCHEM_TMP)
 	$(XSCHEM) -o build/netlist/top $<
 	awk '/^\.subckt tx_lane /{keep=1} keep{print} keep && /^\.ends/{exit}' build/netlist/top/tx_lane.spice > $@
 	@grep -q '^\.ends' $@ || { echo "tx_lane netlist has no .ends"; exit 1; }
 
 # clkquad keeps only its own subcircuit too: signoff supplies clkbuf.
 build/netlist/clkquad.spice: xschem/clkquad.sch xschem/clkquad.sym xschem/clkbuf.sym | $(XSCHEM_HOME)/.xschem
-	@mkdir -p build/netlist build/netlist/top
+	@mkdir -p build/netlist build/netlist/top $(XSCHEM_TMP)
 	$(XSCHEM) -o build/netlist/top $<
 	awk '/^\.subckt clkquad /{keep=1} keep{print} keep && /^\.ends/{exit}' build/netlist/top/clkquad.spice > $@
 	@grep -q '^\.ends' $@ || { echo "clkquad netlist has no .ends"; exit 1; }

@@ -76,9 +76,11 @@ def build(folder, with_logic=True):
         if compiled.returncode != 0:
             raise CosimError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
 
+    # xschem's temporary folder in the test's own folder, as the Makefile gives each schematic
+    (folder / "xschem_tmp").mkdir(parents=True, exist_ok=True)
     netlisted = subprocess.run(
         ["xschem", "-n", "-s", "-q", "-x", "--rcfile", "xschem/xschemrc",
-         "--tcl", "set top_is_subckt 1; set undo_type memory",
+         "--tcl", f"set top_is_subckt 1; set undo_type memory; set XSCHEM_TMP_DIR {folder / 'xschem_tmp'}",
          "-o", str(folder / "build/netlist"), "xschem/outreg.sch"],
         cwd=ROOT, env={**os.environ, "HOME": str(home)}, capture_output=True, text=True)
     if netlisted.returncode != 0 or not (folder / "build/netlist/outreg.spice").exists():
