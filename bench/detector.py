@@ -7,7 +7,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -15,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import clockpath  # noqa: E402
 import measure  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -282,12 +282,9 @@ def run_ngspice(run_dir, name, lines, outputs=()):
     deck.write_text("\n".join(lines) + "\n")
     log = run_dir / f"{name}.log"
     with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    returncode = os.waitstatus_to_exitcode(status)
+        returncode, seconds = clockpath.ngspice_with_cpu(run_dir, deck.name, handle)
     with _CPU_LOCK:
-        _CPU_SECONDS[str(run_dir.resolve())] += usage.ru_utime + usage.ru_stime
+        _CPU_SECONDS[str(run_dir.resolve())] += seconds
     text = log.read_text(errors="replace")
     if returncode != 0:
         raise BenchError(f"ngspice exited with {returncode}; see {log}")

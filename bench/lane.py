@@ -319,11 +319,7 @@ def shared(env, cpu, what, unit, arguments, files, compute):
 
     A run kept from another bench of the same sign-off run costs this one no CPU, and the log
     says where it ran."""
-    if "store" not in env:
-        try:
-            env["store"] = shared_runs.Store(env)
-        except (shared_runs.SharedRunError, OSError) as error:
-            raise BenchError(f"shared runs: {error}") from None
+    open_store(env)
     try:
         (result, seconds), source = env["store"].run(unit, arguments, files, compute)
     except shared_runs.SharedRunError as error:
@@ -333,6 +329,16 @@ def shared(env, cpu, what, unit, arguments, files, compute):
     else:
         cpu(f"{what}, kept from {source.relative_to(env['store'].folder.parent)}", 0.0)
     return result
+
+
+def open_store(env):
+    """The sign-off run's store of shared runs, opened once for the bench (skew opens it before
+    its threads start, so that they do not each hash the sources)."""
+    if "store" not in env:
+        try:
+            env["store"] = shared_runs.Store(env)
+        except (shared_runs.SharedRunError, OSError) as error:
+            raise BenchError(f"shared runs: {error}") from None
 
 
 def trim_shape(env, folder, cpu):
@@ -460,6 +466,7 @@ def skew(env, cpu, steps=False):
 
     folder = Path(env["SIGNOFF_DIR"])
     quad = env["quad_ps"]
+    open_store(env)
 
     # The trim deck, the code-32 run and the detector do not depend on each other, so they run
     # side by side; the run at the far code starts as soon as the code-32 run has ended.

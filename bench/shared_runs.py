@@ -55,12 +55,12 @@ def header_digest(text):
 
 
 def sources_digest(root=ROOT):
-    files = sorted({path for pattern in SOURCES for path in Path(root).glob(pattern)})
-    missing = [pattern for pattern in SOURCES if not any(Path(root).glob(pattern))]
+    found = {pattern: sorted(Path(root).glob(pattern)) for pattern in SOURCES}
+    missing = [pattern for pattern, paths in found.items() if not paths]
     if missing:
         raise SharedRunError("no file matches " + ", ".join(missing))
     whole = hashlib.sha256()
-    for path in files:
+    for path in sorted({path for paths in found.values() for path in paths}):
         whole.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
     return whole.hexdigest()
 

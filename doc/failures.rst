@@ -433,10 +433,23 @@ minutes, against 29 to 34 before these two cuts.
 
 ``.ci/run`` on a clean clone with an empty HOME then took 11.6 minutes of wall time (696 s)
 and 68.0 CPU minutes for the whole run (``time``, user and system), of which the 452 tests
-take about 8. Both sign-off runs ended SIGNOFF PASS with the same values. The specification's
+take about 8. Both sign-off runs ended SIGNOFF PASS, with every value the same as in the
+working-tree run above. The specification's
 runs took 485 s and the faults 125 s; the longest runs were the flow (324 s) and the lane at ff
 (272 s). Reckoned: about 60 sign-off CPU minutes over eight (7.5), plus the longest run (5.4),
 plus build and tests (1.1), is about 14 minutes.
+
+xschem under make -j
+--------------------
+
+Two clean-clone runs of ``.ci/run`` printed ``create_tmpdir(): failed to create
+/tmp/xschem_web_...`` while ``make -j8 all`` netlisted the schematics. At start-up xschem makes a
+download folder under a random name in its temporary folder, /tmp by default, and runs started
+together picked the same name. The netlists were unaffected (the same as in the working tree
+apart from their path comments), but a start-up step that fails is not left to chance: the
+Makefile now gives each schematic its own ``XSCHEM_TMP_DIR`` under build/xschem_tmp, and the
+one test that netlists a schematic its own. Three ``make -j8 netlist`` runs before the change
+printed the line 3, 5 and 5 times; two after it, and the next ``.ci/run``, printed it none.
 
 Logic setup at the slow corner, then hold
 -----------------------------------------

@@ -118,8 +118,8 @@ quadrature error, so within one sign-off run each such run is done once and kept
 (``bench/shared_runs.py``). A run is kept under a hash of all that decides it: signoff's header
 for the run (models, corner, temperature, supply, mismatch switch and seed; its comments and its
 ``quad_ps`` line left out, since the decks take the quadrature error as an argument), the cell
-netlist (schematic, extracted or patched), the run's arguments, and the bench sources, channel
-netlist and lane top. A bench that needs a kept run copies its files into its own folder and
+netlist (schematic, extracted or patched; its comments, which name the bench, left out), the
+run's arguments, and the bench sources, channel netlist and lane top. A bench that needs a kept run copies its files into its own folder and
 logs where it ran, with no CPU time of its own; one that finds the run in progress in another
 bench waits for it. The store is in the sign-off run's own folder, which signoff empties before
 every run, so nothing passes from one sign-off run to the next. Within a run the independent
