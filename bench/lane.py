@@ -19,7 +19,6 @@ sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(ROOT / "model"))
 import clockpath  # noqa: E402
 import detector  # noqa: E402
-import shared_runs  # noqa: E402
 import measure  # noqa: E402
 
 UI = 250e-12
@@ -314,44 +313,15 @@ def run_deck(folder, name, text):
     return log, seconds
 
 
-def shared(env, cpu, what, unit, arguments, files, compute):
-    """compute() -> (result, CPU seconds), run once in the sign-off run (bench/shared_runs.py).
-
-    A run kept from another bench of the same sign-off run costs this one no CPU, and the log
-    says where it ran."""
-    open_store(env)
-    try:
-        (result, seconds), source = env["store"].run(unit, arguments, files, compute)
-    except shared_runs.SharedRunError as error:
-        raise BenchError(f"shared runs: {error}") from None
-    if source is None:
-        cpu(what, seconds)
-    else:
-        cpu(f"{what}, kept from {source.relative_to(env['store'].folder.parent)}", 0.0)
-    return result
-
-
-def open_store(env):
-    """The sign-off run's store of shared runs, opened once for the bench (skew opens it before
-    its threads start, so that they do not each hash the sources)."""
-    if "store" not in env:
-        try:
-            env["store"] = shared_runs.Store(env)
-        except (shared_runs.SharedRunError, OSError) as error:
-            raise BenchError(f"shared runs: {error}") from None
-
-
 def trim_shape(env, folder, cpu):
     """Clock shift of every trim code (s), from the trim deck run at this corner and sample."""
-    def compute():
-        delays = folder / "trim_delay.txt"
-        delays.unlink(missing_ok=True)
-        log, seconds = run_deck(folder, "trim", deck_with_cells(env, (BENCH / "trim.sp").read_text()))
-        if "early_ps =" not in log:
-            raise BenchError(f"the trim deck printed no figures; see {folder / 'trim.log'}")
-        return read_trim_delays(delays), seconds
-
-    return shared(env, cpu, "trim", "trim deck", {}, (folder.name, "*"), compute)
+    delays = folder / "trim_delay.txt"
+    delays.unlink(missing_ok=True)
+    log, seconds = run_deck(folder, "trim", deck_with_cells(env, (BENCH / "trim.sp").read_text()))
+    cpu("trim", seconds)
+    if "early_ps =" not in log:
+        raise BenchError(f"the trim deck printed no figures; see {folder / 'trim.log'}")
+    return read_trim_delays(delays)
 
 
 def read_trim_delays(path):
@@ -376,15 +346,12 @@ def read_trim_delays(path):
 
 
 def clock_run(env, folder, tag, cpu, **options):
-    def compute():
-        try:
-            result = clockpath.run(folder, tag, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vdd"], **options)
-        except clockpath.ClockPathError as error:
-            raise BenchError(f"clock path run {tag}: {error}") from None
-        return result, result["cpu_seconds"]
-
-    return shared(env, cpu, f"clock path {tag}", "clock path", {"tag": tag, **options}, (folder.name, f"{tag}.*"),
-                  compute)
+    try:
+        result = clockpath.run(folder, tag, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vdd"], **options)
+    except clockpath.ClockPathError as error:
+        raise BenchError(f"clock path run {tag}: {error}") from None
+    cpu(f"clock path {tag}", result["cpu_seconds"])
+    return result
 
 
 def half_swing(t, pad, change, window=1.5e-9):
@@ -403,16 +370,14 @@ def half_swing(t, pad, change, window=1.5e-9):
 
 
 def detector_run(env, folder, cpu):
-    def compute():
-        folder.mkdir(parents=True, exist_ok=True)
-        started = detector.cpu_seconds(folder)
-        try:
-            figures = detector.detector_figures({**env, "temp": detector_temperature(env)}, folder)
-        except (detector.BenchError, ValueError) as error:
-            raise BenchError(f"detector run: {error}") from None
-        return figures, detector.cpu_seconds(folder) - started
-
-    return shared(env, cpu, "dcd_detect offset, settling and noise", "detector", {}, (folder.name, "*"), compute)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = detector.cpu_seconds(folder)
+    try:
+        figures = detector.detector_figures({**env, "temp": detector_temperature(env)}, folder)
+    except (detector.BenchError, ValueError) as error:
+        raise BenchError(f"detector run: {error}") from None
+    cpu("dcd_detect offset, settling and noise", detector.cpu_seconds(folder) - started)
+    return figures
 
 
 def detector_temperature(env):
@@ -466,7 +431,6 @@ def skew(env, cpu, steps=False):
 
     folder = Path(env["SIGNOFF_DIR"])
     quad = env["quad_ps"]
-    open_store(env)
 
     # The trim deck, the code-32 run and the detector do not depend on each other, so they run
     # side by side; the run at the far code starts as soon as the code-32 run has ended.
@@ -567,9 +531,8 @@ def model(env, cpu, bench="model"):
         finished = resource.getrusage(resource.RUSAGE_SELF)
         return trained, finished.ru_utime - started.ru_utime
 
-    # the steps and offsets come from runs whose inputs the code and quadrature error fix
-    result = shared(env, cpu, "model training", "training", {"trim": int(calibration["loop"]["code"]),
-                                                             "quad_ps": env["quad_ps"]}, None, train)
+    result, seconds = train()
+    cpu("model training", seconds)
     for step in result.trace:
         if step.kept:
             print(f"training: sweep {step.sweep} {step.tap}: pre {step.pre}, post {step.post}, "

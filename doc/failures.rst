@@ -412,19 +412,11 @@ cuts went to the three benches that calibrate before they measure:
     the run at the loaded code together with the three tap steps. The decks are the same, and
     so is every figure. The detector's CPU time is now read from each ngspice process's own
     rusage, since the children's totals would count the runs beside it. Kept.
-13. Runs kept within a sign-off run (``bench/shared_runs.py``, doc/lane.rst). At quadrature error
-    0 the skew, model and lane benches ran the same calibration decks at each corner, three
-    times over, and the trim deck and the detector were run again for each quadrature case,
-    although neither depends on it. Each such run is now done once and kept under a hash of all
-    that decides it, and a bench that needs it copies its files and takes its result. The first
-    try hashed the cell netlist whole, and its first line is a comment that names the bench, so
-    only runs of the same bench were shared (``signoff run signoff/spindle_tx.toml`` in the
-    working tree: 990 s, 106.5 CPU minutes, the lane at ff 517 s). With comments left out of
-    the hash: 648 s of wall time and 65.6 CPU minutes (3935 s), the specification's runs 518 s
-    and the faults 129 s. The lane runs started 160 to 179 s in, and the longest runs were the
-    flow (332 s) and the lane at ff (318 s). Every value in the run's values.csv is the same, to
-    the last digit printed, as in the first try's run, and every figure in the README's table
-    is unchanged. Kept.
+13. Runs kept within a sign-off run and shared by the skew, model and lane benches under a
+    hash of all that decided them (65.6 CPU minutes against 106.5). Removed again: a bench must
+    compute every figure it reports from its own runs, and the ff statistical eye of the model
+    bench had come from the lane bench's process. The CPU is now cut in the decks instead
+    (doc/lane.rst).
 
 Reckoned as before from that run: 65.6 sign-off CPU minutes for spindle_tx and 0.9 for mux4
 (20 s of wall time), over eight, is 8.3 minutes; the longest run 5.5; ``make -j8 all`` on a

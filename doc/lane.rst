@@ -112,19 +112,12 @@ The lane bench
 --------------
 
 ``bench/lane.py`` is one script for three signoff command benches, and each computes what it
-needs at its corner (and quadrature case and mismatch sample). At quadrature error 0 the three
-benches run the same calibration decks, and the trim deck and the detector never depend on the
-quadrature error, so within one sign-off run each such run is done once and kept
-(``bench/shared_runs.py``). A run is kept under a hash of all that decides it: signoff's header
-for the run (models, corner, temperature, supply, mismatch switch and seed; its comments and its
-``quad_ps`` line left out, since the decks take the quadrature error as an argument), the cell
-netlist (schematic, extracted or patched; its comments, which name the bench, left out), the
-run's arguments, and the bench sources, channel netlist and lane top. A bench that needs a kept run copies its files into its own folder and
-logs where it ran, with no CPU time of its own; one that finds the run in progress in another
-bench waits for it. The store is in the sign-off run's own folder, which signoff empties before
-every run, so nothing passes from one sign-off run to the next. Within a run the independent
-decks run side by side: the trim deck, the detector and the code-32 run (then the far-code run),
-and later the run at the loaded code with the three tap steps.
+needs at its corner (and quadrature case and mismatch sample) in its own run folder. Nothing
+passes from one bench, point or sample to another: the skew, model and lane benches each run
+their own trim deck, detector and clock-path decks, and each bench's log lists the runs it made
+with their CPU seconds. Within a bench the independent decks run side by side on threads: the
+trim deck, the detector and the code-32 run (then the far-code run), and later the run at the
+loaded code with the three tap steps.
 
 ``skew`` calibrates the clock path on the model and measures it on transistors. It runs the trim
 deck (``bench/trim.sp``) for the CK90 shift of all 64 codes, and two short runs of the clock
