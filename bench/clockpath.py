@@ -28,9 +28,11 @@ START_UP = 3e-9
 PART = 2e-9
 STEP_TAIL = 4e-9
 
-# Bench clock edge to the switch gates, 0.18 to 0.28 ns over corners. Lanes change half a
-# period away from their window, so this only needs to be right within about 100 ps.
-CLOCK_INSERTION = 0.2e-9
+# Bench clock edge to the retimer's clocks, 0.13 ns at tt, and from the lane source's midpoint
+# to the lane's mid-supply crossing through its inverter, 55 ps at tt. The lanes have 375 ps
+# each side, so these only need to be right within about 100 ps.
+CLOCK_INSERTION = 0.13e-9
+LANE_DRIVER_DELAY = 55e-12
 
 # End of an alternating run: the last grid point's crossing comes at most this long after its
 # bench CK0 edge.
@@ -40,11 +42,14 @@ PAD_LATENCY = 0.6e-9
 ANCHOR_AFTER = 90e-12
 
 PATTERNS = ("alternating", "main_step", "post_step", "pre_step")
+
+# each lane stable this long around the retimer's samples
+LANE_MARGIN = 100e-12
 TAPS = ("main", "pre", "post")
 PHASES = (0, 90, 180, 270)
 
 # nets that the deck shares with tx_lane, whose wire loads it copies
-LANE_NETS = re.compile(r"^(lane\[\d\]|(main|pre|post)_[pn]\[\d\]|mux_(main|pre|post)_[pn]|pad[pn])$")
+LANE_NETS = re.compile(r"^(ck500b?|s250|lane\[\d\]|(main|pre|post)_[pn]\[\d\]|mux_(main|pre|post)_[pn]|pad[pn])$")
 
 
 class ClockPathError(RuntimeError):
@@ -52,25 +57,35 @@ class ClockPathError(RuntimeError):
 
 
 def lane_bits(pattern):
-    """Bits of each tap's lanes before and after the change, lane k first."""
-    static = ([0] * 4, [0] * 4)
+    """Bits of the four lanes before and after the change, lane k first.
+
+    The retimer takes its main, pre and post lanes from the same four lanes, so the step runs
+    move all three taps together and differ only in the tap codes.
+    """
     if pattern == "alternating":
-        return {"main": ([1, 0, 1, 0], [0, 1, 0, 1]), "pre": static, "post": static}
-    stepping = pattern.split("_")[0]
-    return {tap: (([0] * 4, [1] * 4) if tap == stepping else static) for tap in TAPS}
+        return [1, 0, 1, 0], [0, 1, 0, 1]
+    return [0] * 4, [1] * 4
 
 
 def timeline(pattern, tail=STEP_TAIL):
-    """Bench CK0 edge at which the lanes change (the step time) and the end of the run."""
+    """Bench CK0 edge at which B0 opens with the first new bit (the step time) and the end of the run."""
     change = FIRST_EDGE + START_UP + (PART if pattern == "alternating" else 0.0)
     if pattern == "alternating":
         return change, change + PART + PAD_LATENCY + UI
     return change, change + tail
 
 
-def lane_change_time(change, lane):
-    """Lane k moves 375 ps before its branch window opens at the switches, in the middle of the closed time."""
-    return change + lane * UI - 1.5 * UI + CLOCK_INSERTION
+def lane_change_time(change):
+    """The lanes move with the CK500 edge 1.25 ns before B0 opens, as ser8to4 moves them.
+
+    The change is placed midway between the CK180 edge that takes the old nibble into rank 1
+    and the CK90 edge that takes lane 0 of the new nibble as the pre bit of B3, the tightest
+    of the retimer's samples.
+    """
+    return change - PERIOD - UI / 2 + CLOCK_INSERTION
+def step_time(tap, change):
+    """Each tap's own lane change: pre carries bit n+1 one UI before main, post bit n-1 one UI after."""
+    return change + {"main": 0.0, "pre": -UI, "post": UI}[tap]
 
 
 def pwl(points):
@@ -115,6 +130,13 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
              f".include {netlist}",
              f".include {channel}",
              "",
+             ".subckt bench_inverter in out vdd vss",
+             "xn out in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 "
+             "nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0",
+             "xp out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 "
+             "nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0",
+             ".ends",
+             "",
              "* supplies",
              f"vvdd vdd 0 {vdd}",
              f"vvbench vbench 0 {vdd}",
@@ -128,12 +150,15 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
                      f"{EDGE_0_100:.6e} {high:.6e} {PERIOD:.6e})")
         lines.append(f"rck{phase} ck{phase}_src ck{phase} 50")
 
-    # CKLD falls with a CK0 edge at FIRST_EDGE, so div2 takes the release there and runs from 2 ns
-    lines.append(f"vckld ckld_src 0 pulse({vdd} 0 {FIRST_EDGE - EDGE_0_100 / 2:.6e} {EDGE_0_100:.6e} "
+    # CKLD falls with a CK0 edge at FIRST_EDGE, so div2 takes the release there and runs from 2 ns.
+    # The inverters turn the sources over.
+    lines.append(f"vckld ckld_src 0 pulse(0 {vdd} {FIRST_EDGE - EDGE_0_100 / 2:.6e} {EDGE_0_100:.6e} "
                  f"{EDGE_0_100:.6e} {2 * PERIOD - EDGE_0_100:.6e} {4 * PERIOD:.6e})")
-    lines.append("rckld ckld_src ckld 50")
-    lines.append(f"vrun run_src 0 {vdd}")
-    lines.append("rrun run_src run 50")
+    lines.append("rckld ckld_src ckld_in 50")
+    lines.append("xckld ckld_in ckld vdd 0 bench_inverter")
+    lines.append("vrun run_src 0 0")
+    lines.append("rrun run_src run_in 50")
+    lines.append("xrun run_in run vdd 0 bench_inverter")
     lines.append("iiref vbench iref_src 100u")
     lines.append("riref iref_src iref 50")
     lines.append(f"ven en 0 {vdd}")
@@ -146,46 +171,27 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
     trim_bus = " ".join(f"trim[{bit}]" for bit in range(5, -1, -1))
     lines.append("")
 
-    lines.append("* clock level, divider and retimer as in the lane, retimer lanes static")
+    lines.append("* clock level, divider and retimer as in the lane")
     lines.append(f"xclk ck0 ck90 ck180 ck270 {trim_bus} {trim_bus} ckm0 ckm90 ckm180 ckm270 "
                  "ck0i ck90i ck180i ck270i vdd 0 clkquad")
+    # ser16to8 and ser8to4 are left out because the lanes come from bench drivers, so div2's
+    # outputs carry only the lane's wire on them.
     lines.append("xdiv2 ck180i ck270i ckld run ck500 ck500b s250 vdd 0 div2")
-    lines.append("* ser16to8, ser8to4 and wire on the divider outputs")
-    lines.append("cck500 ck500 0 80f")
-    lines.append("cck500b ck500b 0 30f")
-    lines.append("cs250 s250 0 40f")
-    for lane in range(4):
-        lines.append(f"rlane{lane} 0 lane[{lane}] 50")
-    outputs = " ".join(f"rt_{tap}_{side}[{lane}]" for tap in TAPS for side in "pn" for lane in range(3, -1, -1))
+    outputs = " ".join(f"{tap}_{side}[{lane}]" for tap in TAPS for side in "pn" for lane in range(3, -1, -1))
     lines.append(f"xretimer lane[3] lane[2] lane[1] lane[0] ck0i ck90i ck180i ck270i {outputs} vdd 0 retimer")
-    lines.append("* a mux4 data pair and wire on every retimer output")
-    for tap in TAPS:
-        for side in "pn":
-            for lane in range(4):
-                lines.append(f"crt_{tap}_{side}{lane} rt_{tap}_{side}[{lane}] 0 25f")
     lines.append("")
 
-    lines.append("* multiplexer data from CMOS inverters (the retimer's output stage), driven by the bench")
-    bits = lane_bits(pattern)
-    for tap in TAPS:
-        before, after = bits[tap]
-        for lane in range(4):
-            for side in "pn":
-                # the inverter's input carries the complement of its output
-                points = [(0.0, (1 - before[lane] if side == "p" else before[lane]) * vdd)]
-                if pattern == "alternating" and tap == "main" and lane == 3:
-                    # B3 conducts at the operating point. Both sides of its pair start on, so the
-                    # pad and the channel start at zero and hold no static level into the 1010.
-                    points = [(0.0, 0.0)] + [(lane_change_time(FIRST_EDGE, 3), points[0][1])]
-                points.append((lane_change_time(change, lane), (1 - after[lane] if side == "p" else after[lane]) * vdd))
-                name = f"{tap}_{side}{lane}"
-                lines.append(f"vd_{name} d_{name}_src 0 pwl({pwl(points)})")
-                lines.append(f"rd_{name} d_{name}_src d_{name} 50")
-                node = f"{tap}_{side}[{lane}]"
-                lines.append(f"xdn_{name} {node} d_{name} 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 "
-                             "ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0")
-                lines.append(f"xdp_{name} {node} d_{name} vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.5 nf=1 "
-                             "ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.083 nrs=0.083 sa=0 sb=0 sd=0")
+    lines.append("* lanes from CMOS inverters, in place of ser8to4")
+    before, after = lane_bits(pattern)
+    moved = lane_change_time(change) - LANE_DRIVER_DELAY
+    for lane in range(4):
+        # the inverter's input carries the complement of the lane
+        points = [(0.0, (1 - before[lane]) * vdd), (moved, (1 - after[lane]) * vdd)]
+        lines.append(f"vd_lane{lane} d_lane{lane}_src 0 pwl({pwl(points)})")
+        lines.append(f"rd_lane{lane} d_lane{lane}_src d_lane{lane} 50")
+        lines.append(f"xd_lane{lane} d_lane{lane} lane[{lane}] vdd 0 bench_inverter")
+    # ngspice's write reads lane[0] as an index into a vector, so lane 0 is saved through a probe
+    lines.append("elane0 lane0_probe 0 lane[0] 0 1")
     lines.append("")
 
     lines.append("* multiplexers, bias, driver and pads")
@@ -210,7 +216,7 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
     lines.append("rterm farp farn 100")
     lines.append("")
 
-    saved = ["padp", "padn", "farp", "farn", "ck500"] + [f"ckm{phase}" for phase in PHASES]
+    saved = ["padp", "padn", "farp", "farn", "ck500", "lane0_probe"] + [f"ckm{phase}" for phase in PHASES]
     saved += [f"ck{phase}i" for phase in PHASES]
     # A 10 ps limit moves W2-W1 by 0.05 ps against 2 ps at tt and takes a quarter of the time.
     # The step runs take a 20 ps limit, which moves their pad steps by 0.02 % and keeps the
@@ -307,6 +313,72 @@ def b0_crossing(t, pad, ckm0, vdd, start):
     return float(crossing[0])
 
 
+def lane_margins(t, lane, ck90i, ck180i, vdd, moved):
+    """Time from the CK180 edge that takes the old nibble to lane 0's change, and on to the CK90 edge.
+
+    Lane 0's change must fall between the two, where the retimer samples nothing.
+    """
+    changes = measure.crossings(t, lane, vdd / 2)
+    changes = changes[np.abs(changes - moved) < UI]
+    if changes.size != 1:
+        raise ValueError(f"lane 0 crosses mid-supply {changes.size} times near its change, where once is expected")
+    change = float(changes[0])
+    samples = measure.crossings(t, ck180i, vdd / 2, rising=True)
+    samples = samples[samples < change]
+    pre = measure.crossings(t, ck90i, vdd / 2, rising=True)
+    pre = pre[pre > change]
+    if samples.size == 0 or pre.size == 0:
+        raise ValueError("no CK180 edge before lane 0's change or no CK90 edge after it")
+    return change - float(samples[-1]), float(pre[0]) - change
+
+
+def write_raw(path, columns):
+    """A binary raw file in ngspice's layout, time first, as measure.read_raw reads it."""
+    names = list(columns)
+    table = np.column_stack([np.asarray(columns[name], dtype="<f8") for name in names])
+    header = ["Title: spindle-tx tap step", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    header += [f"\t{number}\t{name}\t{'time' if name == 'time' else 'voltage'}" for number, name in enumerate(names)]
+    Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode("ascii") + table.tobytes())
+
+
+def tap_step(main, other, tap):
+    """A pre or post tap's step: its run less the main-tap run, timed from the tap's own lane change.
+
+    Both runs step the same lanes, so the difference holds the tap alone.
+    """
+    if tap not in ("pre", "post"):
+        raise ClockPathError(f"no tap step by difference for {tap!r}")
+    if main["pattern"] != "main_step" or other["pattern"] != f"{tap}_step":
+        raise ClockPathError(f"the {tap} step needs the main_step and {tap}_step runs, got {main['pattern']} "
+                             f"and {other['pattern']}")
+    if main["step_time"] != other["step_time"] or main["trim"] != other["trim"]:
+        raise ClockPathError(f"the main_step and {tap}_step runs do not step at the same time and trim code")
+    end = min(main["t"][-1], other["t"][-1])
+    t = np.arange(0.0, end, STEP)
+    pad = np.interp(t, other["t"], other["pad"]) - np.interp(t, main["t"], main["pad"])
+    far = np.interp(t, other["t"], other["far"]) - np.interp(t, main["t"], main["far"])
+    change = step_time(tap, main["step_time"])
+    raw = f"{tap}_tap.raw"
+    write_raw(Path(other["folder"]) / raw, {"time": t, "v(padp)": pad / 2, "v(padn)": -pad / 2,
+                                            "v(farp)": far / 2, "v(farn)": -far / 2})
+    result = {**other, "t": t, "pad": pad, "far": far, "step_time": change, "raw": raw, "figures": {}}
+    try:
+        result["figures"].update(step_figures(t, pad, far, change))
+    except ValueError as error:
+        raise ClockPathError(f"{tap} step: {error}") from None
+    result["figures"]["cpu_s"] = other["cpu_seconds"]
+    return result
+
+
+def step_figures(t, pad, far, change):
+    low, high, crossing = single_step(t, pad, change, "pad")
+    figures = {"pad_step_mv": 1e3 * (high - low), "pad_delay_ps": 1e12 * (crossing - change)}
+    low, high, _ = single_step(t, far, change, "far end")
+    figures["far_step_mv"] = 1e3 * (high - low)
+    return figures
+
+
 def run(folder, tag, header, netlist, vdd, pattern="alternating", trim=32, quad_ps=0.0, pre=None, post=None,
         tail=STEP_TAIL):
     """Write and run one deck in folder; files are named after tag. Returns figures and waveforms."""
@@ -336,33 +408,40 @@ def run(folder, tag, header, netlist, vdd, pattern="alternating", trim=32, quad_
     far = signal(data, "farp", raw) - signal(data, "farn", raw)
     start = FIRST_EDGE + START_UP
     check_divider(t, signal(data, "ck500", raw), vdd, start, t[-1])
+    try:
+        hold, setup = lane_margins(t, signal(data, "lane0_probe", raw), signal(data, "ck90i", raw),
+                                   signal(data, "ck180i", raw), vdd, lane_change_time(change))
+    except ValueError as error:
+        raise ClockPathError(f"lane timing: {error}") from None
+    if min(hold, setup) < LANE_MARGIN:
+        raise ClockPathError(f"lane 0 changes {1e12 * hold:.0f} ps after CK180 and {1e12 * setup:.0f} ps before "
+                             f"CK90 at the retimer, inside the {1e12 * LANE_MARGIN:.0f} ps it needs")
 
     result = {"pattern": pattern, "trim": trim, "quad_ps": quad_ps, "pre": pre, "post": post,
-              "cpu_seconds": cpu, "t": t, "pad": pad, "far": far, "step_time": change, "figures": {}}
+              "folder": str(folder), "raw": raw, "cpu_seconds": cpu, "t": t, "pad": pad, "far": far, "step_time": change, "figures": {}}
     try:
         if pattern == "alternating":
             # The channel holds any static level for many ns, and a few mV of it shift the
-            # crossings by a ps. The balanced start keeps the drift small, and the crossings are
-            # taken about the pad's mid level to remove the rest. 1010 fills grid points 0 to 7
-            # and 0101 points 9 to 16. Point 8 has two zeros in a row, and the lane changes around
-            # it and the ISI after it move a few crossings by 1 to 13 ps, so we read points 0 to 6
-            # and 12 to 16.
+            # crossings by a ps. The lanes carry 1010 from time zero to keep the drift small, and
+            # the crossings are taken about the pad's mid level to remove the rest. 1010 fills
+            # grid points 0 to 7 and 0101 points 9 to 16. Point 8 has two zeros in a row. The
+            # retimer's outputs move while B2 and B3 of the last 1010 nibble and B1 to B3 of the
+            # first 0101 nibble conduct, and the kick and the ISI move points 6 to 11 by 2 to 8 ps
+            # at tt, so we read points 0 to 5 and 12 to 16.
             grid = b0_crossing(t, pad, signal(data, "ckm0", raw), vdd, start)
             level = measure.mid_level(t, pad, grid, UI, [0, 1, 3])
-            skew = measure.alternating_skew(t, pad - level, grid, UI, [(0, 7), (12, 5)])
+            skew = measure.alternating_skew(t, pad - level, grid, UI, [(0, 6), (12, 5)])
             result["w2_w1_ps"] = 1e12 * skew["w2_w1"]
             result["offsets_ps"] = {key: 1e12 * value for key, value in skew["offsets"].items()}
             result["figures"]["w2_w1_ps"] = result["w2_w1_ps"]
             for (branch, way), value in result["offsets_ps"].items():
                 result["figures"][f"offset_b{branch}_{way}_ps"] = value
         else:
-            low, high, crossing = single_step(t, pad, change, "pad")
-            result["figures"]["pad_step_mv"] = 1e3 * (high - low)
-            result["figures"]["pad_delay_ps"] = 1e12 * (crossing - change)
-            low, high, _ = single_step(t, far, change, "far end")
-            result["figures"]["far_step_mv"] = 1e3 * (high - low)
+            result["figures"].update(step_figures(t, pad, far, change))
     except ValueError as error:
         raise ClockPathError(f"{pattern} measurement failed: {error}") from None
+    result["figures"]["lane_hold_ps"] = 1e12 * hold
+    result["figures"]["lane_setup_ps"] = 1e12 * setup
     result["figures"]["cpu_s"] = cpu
     return result
 
@@ -382,8 +461,12 @@ def main():
     try:
         if missing:
             raise ClockPathError("not run by signoff: missing " + ", ".join(missing))
-        result = run(os.environ["SIGNOFF_DIR"], args.tag, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                     float(os.environ["SIGNOFF_VDD"]), args.pattern, args.trim, args.quad_ps, args.pre, args.post)
+        where = (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                 float(os.environ["SIGNOFF_VDD"]))
+        result = run(where[0], args.tag, *where[1:], args.pattern, args.trim, args.quad_ps, args.pre, args.post)
+        if args.pattern in ("pre_step", "post_step"):
+            main_run = run(where[0], f"{args.tag}_main", *where[1:], "main_step", args.trim, args.quad_ps)
+            result = tap_step(main_run, result, args.pattern.split("_")[0])
     except ClockPathError as error:
         print(f"clockpath.py: {error}", file=sys.stderr)
         return 2

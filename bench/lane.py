@@ -424,8 +424,8 @@ def offsets_in_seconds(result):
 def skew(env, cpu, steps=False):
     """Calibration on the model of this corner, quadrature case and sample, then W2-W1 on transistors.
 
-    With steps, the pad step of each tap at the calibrated code is run beside the last
-    alternating run, and returned under "step_runs".
+    With steps, the lane step at the calibrated code is run with each tap's code at full scale
+    beside the last alternating run, and each tap's own step is returned under "step_runs".
     """
     import tables
 
@@ -480,6 +480,13 @@ def skew(env, cpu, steps=False):
                      for tap in (TAPS if steps else ())}
         after = after_job.result()
         step_runs = {tap: job.result() for tap, job in step_jobs.items()}
+
+    # The taps share their lanes, so the pre and post steps come from their runs less the main run
+    try:
+        step_runs.update({tap: clockpath.tap_step(step_runs["main"], step_runs[tap], tap)
+                          for tap in ("pre", "post") if tap in step_runs})
+    except clockpath.ClockPathError as error:
+        raise BenchError(f"tap steps: {error}") from None
     return {"before": before, "after": after, "loop": loop, "detector": figures, "gain": gain, "slope": slope,
             "step_runs": step_runs}
 
@@ -495,16 +502,16 @@ def print_skew(calibration):
 
 
 def tap_steps(folder, runs):
-    """Pad step of each tap at full code, from the step runs at the calibrated trim code."""
+    """Pad step of each tap at full code at the calibrated trim code, each from its own lane change."""
     import link
 
     steps, records = {}, {}
     for tap in TAPS:
         result = runs[tap]
-        records[tap] = {"file": f"{folder.name}/{tap}_step.raw", "step_time_ns": 1e9 * result["step_time"]}
+        records[tap] = {"file": f"{folder.name}/{result['raw']}", "step_time_ns": 1e9 * result["step_time"]}
         figures = result["figures"]
         print(f"{tap} step: {figures['pad_step_mv']:.1f} mV at the pad, {figures['far_step_mv']:.1f} mV at the "
-              f"far end, pad crossing {figures['pad_delay_ps']:.1f} ps after the lane change")
+              f"far end, pad crossing {figures['pad_delay_ps']:.1f} ps after its lane change")
         steps[tap] = link.PadStep(result["t"], result["pad"], result["step_time"])
         error = link.far_end_error(result["t"], result["pad"], result["t"], result["far"])
         print(f"{tap} step: model far end from the pad against the run's far end, {100 * error:.2f} % of the swing")

@@ -121,8 +121,13 @@ loaded code with the three tap steps.
 
 ``skew`` calibrates the clock path on the model and measures it on transistors. It runs the trim
 deck (``bench/trim.sp``) for the CK90 shift of all 64 codes, and two short runs of the clock
-path to the pad (``bench/clockpath.py``: clkquad, div2 and the retimer as loads, three mux4,
-bias, driver, pads, channel and far-end load) on 1010 then 0101, at code 32 and at code 0 or 63.
+path to the pad (``bench/clockpath.py``: clkquad, div2, the retimer driving three mux4, bias,
+driver, pads, channel and far-end load) on 1010 then 0101, at code 32 and at code 0 or 63. The
+retimer's four lanes come from CMOS inverters, which move them midway between the CK180 edge
+that takes the old nibble and the CK90 edge that takes lane 0 as the pre bit of B3, about where
+ser8to4 moves them, and the deck fails if either margin falls below 100 ps. The lanes carry
+1010 from time zero, so the channel holds no static level. div2's outputs carry only their wire,
+because ser16to8 and ser8to4 are not placed.
 W2-W1 is the mean width of the B1 and B3 bits less that of the B0 and B2 bits, averaged over the
 1010 and 0101 parts. The model's table is W2-W1 at code 32 plus a slope times the trim's shift,
 the slope taken from the two runs. dcd_detect gives the detector's offset, settling time and
@@ -130,9 +135,12 @@ noise (``bench/detector.py``), and the gain follows from the run's pad swing. Th
 skew_cal then runs in Icarus on that table (``tb/skew_loop.sv``), and a last clock-path run at
 the code it loaded gives ``after_ps``. ``before_ps`` is the code-32 run.
 
-``model`` runs the skew steps at quad 0, then one step of each tap at the code found (main with
-FFE off, post at code 31, pre at code 15), each with 12.5 ns of pad record after the step because
-the far end settles slowly through the channel's skin loss. The far-end step of each tap is
+``model`` runs the skew steps at quad 0, then three runs at the code found in which the lanes
+step from 0000 to 1111, with FFE off, with post at code 31 and with pre at code 15, each with
+12.5 ns of pad record after the step because the far end settles slowly through the channel's
+skin loss. The retimer takes all three taps from the same lanes, so no tap can be stepped alone.
+The main step is the first run, and the post and pre steps are the second and third runs less
+the first, timed from their own lane changes one UI after and one UI before the main tap's. The far-end step of each tap is
 computed from its pad step through the channel's ABCD, and the edge offsets of the four branches
 come from the last 1010/0101 run. Training then picks the FFE codes that maximise the
 statistical eye width at 1e-12 (an estimate with 2 ps rms random jitter and 1 mV rms noise).

@@ -35,8 +35,8 @@ def pulse(text, name):
     return [float(value) for value in values]
 
 
-def data_source(text, tap, side, lane):
-    values = re.search(rf"^vd_{tap}_{side}{lane} \S+ 0 pwl\(([^)]*)\)", text, re.M)[1].split()
+def lane_source(text, lane):
+    values = re.search(rf"^vd_lane{lane} \S+ 0 pwl\(([^)]*)\)", text, re.M)[1].split()
     values = [float(value) for value in values]
     return values[0::2], values[1::2]
 
@@ -57,54 +57,76 @@ def test_clocks_start_inside_b3_and_quadrature_moves_ck90_and_ck270(tmp_path, qu
     assert re.search(r"^rck90 ck90_src ck90 50$", text, re.M)
 
 
-@pytest.mark.parametrize("insertion", [0.15 * NS, 0.2 * NS, 0.3 * NS])
 @pytest.mark.parametrize("pattern", clockpath.PATTERNS)
-def test_each_lane_changes_only_while_its_window_is_closed(tmp_path, pattern, insertion):
+def test_lanes_change_midway_between_the_retimer_samples(tmp_path, pattern):
     text = deck_text(tmp_path, pattern)
     change, _ = clockpath.timeline(pattern)
-    for tap in clockpath.TAPS:
-        for lane in range(4):
-            times, levels = data_source(text, tap, "p", lane)
-            opens = change + lane * clockpath.UI + insertion + NS * np.arange(-6, 3)
-            closes = opens + clockpath.UI
-            for edge in range(1, len(times), 2):
-                if levels[edge] == levels[edge + 1]:
-                    continue
-                middle = (times[edge] + times[edge + 1]) / 2
-                assert np.min(np.abs(opens - middle)) > 0.25 * NS
-                assert np.min(np.abs(closes - middle)) > 0.25 * NS
+    for lane in range(4):
+        times, levels = lane_source(text, lane)
+        assert len(times) == 3 and levels[1] != levels[2]
+        moved = (times[1] + times[2]) / 2 + clockpath.LANE_DRIVER_DELAY
+        # rank 1 takes the old nibble on CK180 1.5 ns before B0 opens, and the pre bit of B3 is
+        # taken from lane 0 on CK90 0.75 ns before it
+        ck180 = change - 1.5 * NS + clockpath.CLOCK_INSERTION
+        ck90 = change - 0.75 * NS + clockpath.CLOCK_INSERTION
+        assert moved - ck180 == pytest.approx(375 * PS, abs=0.1 * PS)
+        assert ck90 - moved == pytest.approx(375 * PS, abs=0.1 * PS)
 
 
-def lane_levels(text, tap):
-    """Bits carried by each lane before and after the change, from the p-side sources."""
+def lane_levels(text):
+    """Bits carried by each lane before and after the change, from the inverters' inputs."""
     before, after = [], []
     for lane in range(4):
-        _, levels = data_source(text, tap, "p", lane)
-        _, complement = data_source(text, tap, "n", lane)
-        assert [VDD - level for level in levels[-3:]] == pytest.approx(complement[-3:])
-        # the inverter puts out the complement of its input
-        before.append(int(levels[-3] < VDD / 2))
+        _, levels = lane_source(text, lane)
+        before.append(int(levels[0] < VDD / 2))
         after.append(int(levels[-1] < VDD / 2))
     return before, after
 
 
 def test_patterns_drive_the_planned_lanes(tmp_path):
-    alternating = deck_text(tmp_path, "alternating")
-    assert lane_levels(alternating, "main") == ([1, 0, 1, 0], [0, 1, 0, 1])
-    assert lane_levels(alternating, "pre") == lane_levels(alternating, "post") == ([0] * 4, [0] * 4)
+    # 1010 from time zero, so the channel holds no static level before the 0101
+    assert lane_levels(deck_text(tmp_path, "alternating")) == ([1, 0, 1, 0], [0, 1, 0, 1])
+    for pattern in ("main_step", "post_step", "pre_step"):
+        assert lane_levels(deck_text(tmp_path, pattern)) == ([0] * 4, [1] * 4)
 
-    # B3 conducts at the operating point with both sides of its pair on, so the pad starts at zero
-    times, p_side = data_source(alternating, "main", "p", 3)
-    _, n_side = data_source(alternating, "main", "n", 3)
-    assert p_side[0] == n_side[0] == 0
-    assert (times[1] + times[2]) / 2 == pytest.approx(clockpath.lane_change_time(clockpath.FIRST_EDGE, 3), abs=1 * PS)
-    assert data_source(alternating, "main", "p", 0)[1][0] == 0
 
-    for pattern, tap in (("main_step", "main"), ("post_step", "post"), ("pre_step", "pre")):
-        text = deck_text(tmp_path, pattern)
-        for other in clockpath.TAPS:
-            expected = ([0] * 4, [1] * 4) if other == tap else ([0] * 4, [0] * 4)
-            assert lane_levels(text, other) == expected, (pattern, other)
+def test_the_retimer_drives_the_multiplexers(tmp_path):
+    text = deck_text(tmp_path, "main_step")
+    retimer = re.search(r"^xretimer (.*) retimer$", text, re.M)[1].split()
+    assert retimer[:8] == ["lane[3]", "lane[2]", "lane[1]", "lane[0]", "ck0i", "ck90i", "ck180i", "ck270i"]
+    for number, tap in enumerate(clockpath.TAPS):
+        outputs = retimer[8 + 8 * number:16 + 8 * number]
+        mux = re.search(rf"^xmux_{tap} (.*) mux4$", text, re.M)[1].split()
+        assert outputs == mux[:8] == [f"{tap}_{side}[{lane}]" for side in "pn" for lane in range(3, -1, -1)]
+    for lane in range(4):
+        assert re.search(rf"^xd_lane{lane} d_lane{lane} lane\[{lane}\] vdd 0 bench_inverter$", text, re.M)
+        assert re.search(rf"^rd_lane{lane} d_lane{lane}_src d_lane{lane} 50$", text, re.M)
+
+    # no source and no capacitor on a block's pins, wire copies aside
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "vc" and not words[0].startswith(("c_cw", "cfar")):
+            assert not any(re.match(r"(main|pre|post)_[pn]\[|lane\[|ck500|s250|run$|ckld$", node)
+                           for node in words[1:3]), line
+    assert re.search(r"^xckld ckld_in ckld vdd 0 bench_inverter$", text, re.M)
+    assert re.search(r"^xrun run_in run vdd 0 bench_inverter$", text, re.M)
+    assert "xdiv2 ck180i ck270i ckld run ck500 ck500b s250 vdd 0 div2" in text
+
+
+def test_run_and_ckld_release_the_divider_on_a_ck0_edge(tmp_path):
+    text = deck_text(tmp_path, "alternating")
+    # the inverter turns both over: run high, CKLD falling with the CK0 edge at FIRST_EDGE
+    assert re.search(r"^vrun run_src 0 0$", text, re.M)
+    start, top, delay, rise, _, width, period = pulse(text, "ckld")
+    assert (start, top) == (0, VDD)
+    assert delay + rise / 2 == pytest.approx(clockpath.FIRST_EDGE)
+    assert period == pytest.approx(4 * NS) and width + rise == pytest.approx(2 * NS)
+
+
+def test_step_times_of_the_taps():
+    assert clockpath.step_time("main", 3.25 * NS) == pytest.approx(3.25 * NS)
+    assert clockpath.step_time("pre", 3.25 * NS) == pytest.approx(3.0 * NS)
+    assert clockpath.step_time("post", 3.25 * NS) == pytest.approx(3.5 * NS)
 
 
 def bus_levels(text, bus, width):
@@ -140,7 +162,7 @@ def test_tap_codes_default_to_full_scale_for_their_step():
 
 
 def test_lane_wire_loads_are_copied_for_shared_nets_only():
-    assert clockpath.wire_loads(TOP) == ["c_cw16 lane[0] 0 5f", "c_cw20 main_p[0] 0 8f",
+    assert clockpath.wire_loads(TOP) == ["c_cw5 ck500 0 15f", "c_cw16 lane[0] 0 5f", "c_cw20 main_p[0] 0 8f",
                                          "c_cw28 mux_main_p 0 15f", "c_cw50 padp 0 20f"]
 
 
@@ -212,3 +234,90 @@ def test_b0_crossing_needs_one_crossing_after_the_clock():
         clockpath.b0_crossing(t, np.full_like(t, 0.3), ckm0, 1.8, start)
     with pytest.raises(ValueError, match="CK0 never rises"):
         clockpath.b0_crossing(t, pad, np.zeros_like(t), 1.8, start)
+
+
+# lane timing at the retimer
+
+def clock(t, first):
+    return np.where(((t - first) % NS) < 0.5 * NS, VDD, 0.0)
+
+
+def lane_case(moved):
+    t = np.arange(0, 6 * NS, 1 * PS)
+    lane = np.where(t > moved, VDD, 0.0)
+    return t, lane, clock(t, 0.45 * NS), clock(t, 0.7 * NS)
+
+
+def test_lane_margins_from_ck180_to_the_change_and_on_to_ck90():
+    t, lane, ck90i, ck180i = lane_case(3.1 * NS)
+    hold, setup = clockpath.lane_margins(t, lane, ck90i, ck180i, VDD, 3.1 * NS)
+    assert hold == pytest.approx(400 * PS, abs=1.5 * PS)
+    assert setup == pytest.approx(350 * PS, abs=1.5 * PS)
+
+    # the clocks the other way round give other margins
+    hold, setup = clockpath.lane_margins(t, lane, ck180i, ck90i, VDD, 3.1 * NS)
+    assert (hold, setup) == pytest.approx((650 * PS, 600 * PS), abs=1.5 * PS)
+
+
+def test_lane_margins_need_one_change_and_both_clocks():
+    t, lane, ck90i, ck180i = lane_case(3.1 * NS)
+    with pytest.raises(ValueError, match="0 times"):
+        clockpath.lane_margins(t, np.zeros_like(t), ck90i, ck180i, VDD, 3.1 * NS)
+    with pytest.raises(ValueError, match="no CK180 edge"):
+        clockpath.lane_margins(t, lane, ck90i, np.zeros_like(t), VDD, 3.1 * NS)
+    glitch = lane.copy()
+    glitch[(t > 3.15 * NS) & (t < 3.2 * NS)] = 0.0
+    with pytest.raises(ValueError, match="3 times"):
+        clockpath.lane_margins(t, glitch, ck90i, ck180i, VDD, 3.1 * NS)
+
+
+# pre and post taps from the difference of two runs
+
+def ramp(t, at, size):
+    return size * np.clip((t - at) / (40 * PS), 0, 1)
+
+
+def step_run(pattern, pad, far, t, tmp_path, change=3.25 * NS):
+    return {"pattern": pattern, "trim": 32, "t": t, "pad": pad, "far": far, "step_time": change,
+            "folder": str(tmp_path), "cpu_seconds": 30.0, "figures": {}}
+
+
+@pytest.mark.parametrize("tap, size", [("post", -0.3), ("pre", -0.15)])
+def test_tap_step_is_the_difference_timed_from_its_own_lane_change(tmp_path, tap, size):
+    change = 3.25 * NS
+    t = np.arange(0, 9 * NS, 2 * PS)
+    main = 0.6 * np.clip((t - change - 300 * PS) / (40 * PS), 0, 1) - 0.3
+    # the tap's own code leaves a static level before its step
+    alone = -size / 2 + ramp(t, clockpath.step_time(tap, change) + 280 * PS, size)
+    main_run = step_run("main_step", main, 0.8 * main, t, tmp_path)
+    # an uneven time grid in the tap's run
+    uneven = np.sort(np.concatenate((t[::3], t[1::7] + 0.5 * PS)))
+    other = step_run(f"{tap}_step", np.interp(uneven, t, main + alone), np.interp(uneven, t, 0.8 * (main + alone)),
+                     uneven, tmp_path)
+
+    result = clockpath.tap_step(main_run, other, tap)
+    assert result["step_time"] == pytest.approx(clockpath.step_time(tap, change))
+    assert result["figures"]["pad_step_mv"] == pytest.approx(1e3 * size, rel=0.01)
+    assert result["figures"]["far_step_mv"] == pytest.approx(0.8e3 * size, rel=0.01)
+    assert result["figures"]["pad_delay_ps"] == pytest.approx(300, abs=2)
+
+    written = clockpath.measure.read_raw(tmp_path / result["raw"])
+    assert result["raw"] == f"{tap}_tap.raw"
+    assert np.interp(6 * NS, written["time"], written["v(padp)"] - written["v(padn)"]) == pytest.approx(size / 2, rel=0.01)
+
+
+def test_tap_step_refuses_mismatched_runs(tmp_path):
+    t = np.arange(0, 9 * NS, 2 * PS)
+    main = ramp(t, 3.5 * NS, 0.6)
+    main_run = step_run("main_step", main, main, t, tmp_path)
+    with pytest.raises(clockpath.ClockPathError, match="needs the main_step and post_step"):
+        clockpath.tap_step(main_run, step_run("pre_step", main, main, t, tmp_path), "post")
+    with pytest.raises(clockpath.ClockPathError, match="needs the main_step"):
+        clockpath.tap_step(step_run("post_step", main, main, t, tmp_path), main_run, "post")
+    with pytest.raises(clockpath.ClockPathError, match="same time"):
+        clockpath.tap_step(main_run, step_run("post_step", main, main, t, tmp_path, change=3.5 * NS), "post")
+    with pytest.raises(clockpath.ClockPathError, match="no tap step"):
+        clockpath.tap_step(main_run, main_run, "main")
+    # the same lanes with no tap code leave nothing to measure
+    with pytest.raises(clockpath.ClockPathError, match="does not step once"):
+        clockpath.tap_step(main_run, step_run("post_step", main, main, t, tmp_path), "post")
