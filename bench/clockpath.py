@@ -27,6 +27,7 @@ FIRST_EDGE = 0.25e-9
 START_UP = 3e-9
 PART = 2e-9
 STEP_TAIL = 4e-9
+RECORD_LEAD = 1.5e-9
 
 # Bench clock edge to the retimer's clocks, 0.13 ns at tt, and from the lane source's midpoint
 # to the lane's mid-supply crossing through its inverter, 55 ps at tt. The lanes have 375 ps
@@ -83,6 +84,11 @@ def lane_change_time(change):
     of the retimer's samples.
     """
     return change - PERIOD - UI / 2 + CLOCK_INSERTION
+def lanes_move(change):
+    """When the lane sources start to move: before it every tap's pad record is flat."""
+    return lane_change_time(change) - LANE_DRIVER_DELAY
+
+
 def step_time(tap, change):
     """Each tap's own lane change: pre carries bit n+1 one UI before main, post bit n-1 one UI after."""
     return change + {"main": 0.0, "pre": -UI, "post": UI}[tap]
@@ -183,7 +189,7 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
 
     lines.append("* lanes from CMOS inverters, in place of ser8to4")
     before, after = lane_bits(pattern)
-    moved = lane_change_time(change) - LANE_DRIVER_DELAY
+    moved = lanes_move(change)
     for lane in range(4):
         # the inverter's input carries the complement of the lane
         points = [(0.0, (1 - before[lane]) * vdd), (moved, (1 - after[lane]) * vdd)]
@@ -354,29 +360,45 @@ def tap_step(main, other, tap):
                              f"and {other['pattern']}")
     if main["step_time"] != other["step_time"] or main["trim"] != other["trim"]:
         raise ClockPathError(f"the main_step and {tap}_step runs do not step at the same time and trim code")
-    end = min(main["t"][-1], other["t"][-1])
-    t = np.arange(0.0, end, STEP)
-    pad = np.interp(t, other["t"], other["pad"]) - np.interp(t, main["t"], main["pad"])
-    far = np.interp(t, other["t"], other["far"]) - np.interp(t, main["t"], main["far"])
-    change = step_time(tap, main["step_time"])
-    raw = f"{tap}_tap.raw"
-    write_raw(Path(other["folder"]) / raw, {"time": t, "v(padp)": pad / 2, "v(padn)": -pad / 2,
-                                            "v(farp)": far / 2, "v(farn)": -far / 2})
-    result = {**other, "t": t, "pad": pad, "far": far, "step_time": change, "raw": raw, "figures": {}}
+    base, run = main.get("whole", main), other.get("whole", other)
+    start, end = max(base["t"][0], run["t"][0]), min(base["t"][-1], run["t"][-1])
+    t = np.arange(start, end, STEP)
+    pad = np.interp(t, run["t"], run["pad"]) - np.interp(t, base["t"], base["pad"])
+    far = np.interp(t, run["t"], run["far"]) - np.interp(t, base["t"], base["far"])
+    change = other["step_time"]
     try:
-        result["figures"].update(step_figures(t, pad, far, change))
-    except ValueError as error:
+        figures = step_figures(t, pad, far, change, tap)
+    except ClockPathError as error:
         raise ClockPathError(f"{tap} step: {error}") from None
+    whole = {"t": t, "pad": pad, "far": far}
+    t, pad, far, raw = step_record(other["folder"], tap, t, pad, far, change)
+    result = {**other, "t": t, "pad": pad, "far": far, "whole": whole, "step_time": step_time(tap, change),
+              "flat_until": lanes_move(change), "raw": raw, "figures": figures}
     result["figures"]["cpu_s"] = other["cpu_seconds"]
     return result
 
 
-def step_figures(t, pad, far, change):
-    low, high, crossing = single_step(t, pad, change, "pad")
-    figures = {"pad_step_mv": 1e3 * (high - low), "pad_delay_ps": 1e12 * (crossing - change)}
-    low, high, _ = single_step(t, far, change, "far end")
+def step_figures(t, pad, far, change, tap):
+    """Pad and far-end steps, levels taken before the lanes move, and the pad crossing after the tap's lane change.
+
+    The retimer's outputs kick the pad while the old nibble still leaves, so the level before
+    the step is taken before the lanes move rather than just before the tap's window.
+    """
+    low, high, crossing = single_step(t, pad, lanes_move(change), "pad")
+    figures = {"pad_step_mv": 1e3 * (high - low), "pad_delay_ps": 1e12 * (crossing - step_time(tap, change))}
+    low, high, _ = single_step(t, far, lanes_move(change), "far end")
     figures["far_step_mv"] = 1e3 * (high - low)
     return figures
+
+
+def step_record(folder, tap, t, pad, far, change):
+    """The tap's step from RECORD_LEAD before B0 opens, written as the model reads it."""
+    kept = t >= change - RECORD_LEAD
+    t, pad, far = t[kept], pad[kept], far[kept]
+    raw = f"{tap}_tap.raw"
+    write_raw(Path(folder) / raw, {"time": t, "v(padp)": pad / 2, "v(padn)": -pad / 2,
+                                   "v(farp)": far / 2, "v(farn)": -far / 2})
+    return t, pad, far, raw
 
 
 def run(folder, tag, header, netlist, vdd, pattern="alternating", trim=32, quad_ps=0.0, pre=None, post=None,
@@ -437,7 +459,15 @@ def run(folder, tag, header, netlist, vdd, pattern="alternating", trim=32, quad_
             for (branch, way), value in result["offsets_ps"].items():
                 result["figures"][f"offset_b{branch}_{way}_ps"] = value
         else:
-            result["figures"].update(step_figures(t, pad, far, change))
+            result["figures"].update(step_figures(t, pad, far, change, "main"))
+            if pattern == "main_step":
+                # The retimer's rank-2 flops start part-way at the operating point, so the pad starts
+                # at zero and settles by 1.5 ns. The model takes the record from there, and the
+                # whole run stays for the far-end check.
+                result["whole"] = {"t": t, "pad": pad, "far": far}
+                result["t"], result["pad"], result["far"], result["raw"] = step_record(folder, "main", t, pad, far,
+                                                                                       change)
+                result["flat_until"] = lanes_move(change)
     except ValueError as error:
         raise ClockPathError(f"{pattern} measurement failed: {error}") from None
     result["figures"]["lane_hold_ps"] = 1e12 * hold

@@ -508,12 +508,15 @@ def tap_steps(folder, runs):
     steps, records = {}, {}
     for tap in TAPS:
         result = runs[tap]
-        records[tap] = {"file": f"{folder.name}/{result['raw']}", "step_time_ns": 1e9 * result["step_time"]}
+        # The retimer's outputs kick the pad before the tap's own window, so the model takes the
+        # level from before the lanes move.
+        records[tap] = {"file": f"{folder.name}/{result['raw']}", "step_time_ns": 1e9 * result["flat_until"]}
         figures = result["figures"]
         print(f"{tap} step: {figures['pad_step_mv']:.1f} mV at the pad, {figures['far_step_mv']:.1f} mV at the "
               f"far end, pad crossing {figures['pad_delay_ps']:.1f} ps after its lane change")
-        steps[tap] = link.PadStep(result["t"], result["pad"], result["step_time"])
-        error = link.far_end_error(result["t"], result["pad"], result["t"], result["far"])
+        steps[tap] = link.PadStep(result["t"], result["pad"], result["flat_until"])
+        whole = result.get("whole", result)
+        error = link.far_end_error(whole["t"], whole["pad"], whole["t"], whole["far"])
         print(f"{tap} step: model far end from the pad against the run's far end, {100 * error:.2f} % of the swing")
     try:
         return link.far_steps(steps), records

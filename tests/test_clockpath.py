@@ -301,8 +301,12 @@ def test_tap_step_is_the_difference_timed_from_its_own_lane_change(tmp_path, tap
     assert result["figures"]["far_step_mv"] == pytest.approx(0.8e3 * size, rel=0.01)
     assert result["figures"]["pad_delay_ps"] == pytest.approx(300, abs=2)
 
+    # the model's record starts after the retimer's start-up and is flat until the lanes move
+    assert result["flat_until"] == pytest.approx(clockpath.lanes_move(change))
+    assert clockpath.lanes_move(change) == pytest.approx(change - 1.05 * NS)
     written = clockpath.measure.read_raw(tmp_path / result["raw"])
     assert result["raw"] == f"{tap}_tap.raw"
+    assert written["time"][0] == pytest.approx(change - clockpath.RECORD_LEAD, abs=2 * PS)
     assert np.interp(6 * NS, written["time"], written["v(padp)"] - written["v(padn)"]) == pytest.approx(size / 2, rel=0.01)
 
 
