@@ -140,7 +140,10 @@ step from 0000 to 1111, with FFE off, with post at code 31 and with pre at code 
 12.5 ns of pad record after the step because the far end settles slowly through the channel's
 skin loss. The retimer takes all three taps from the same lanes, so no tap can be stepped alone.
 The main step is the first run, and the post and pre steps are the second and third runs less
-the first, timed from their own lane changes one UI after and one UI before the main tap's. The far-end step of each tap is
+the first, timed from their own lane changes one UI after and one UI before the main tap's.
+Each record starts 1.5 ns before B0 opens, once the pad has settled from the retimer's start-up,
+and its level is taken from before the lanes move, because the retimer's outputs kick the pad
+while the old nibble still leaves. The far-end step of each tap is
 computed from its pad step through the channel's ABCD, and the edge offsets of the four branches
 come from the last 1010/0101 run. Training then picks the FFE codes that maximise the
 statistical eye width at 1e-12 (an estimate with 2 ps rms random jitter and 1 mV rms noise).
