@@ -77,11 +77,12 @@ def timeline(pattern, tail=STEP_TAIL):
 
 
 def lane_change_time(change):
-    """The lanes move with the CK500 edge 1.25 ns before B0 opens, as ser8to4 moves them.
+    """When the lanes cross mid-supply at the retimer, 1.125 ns before B0 opens.
 
-    The change is placed midway between the CK180 edge that takes the old nibble into rank 1
-    and the CK90 edge that takes lane 0 of the new nibble as the pre bit of B3, the tightest
-    of the retimer's samples.
+    That is midway between the CK180 edge that takes the old nibble into rank 1 and the CK90
+    edge that takes lane 0 of the new nibble as the pre bit of B3, the tightest of the
+    retimer's samples. ser8to4 moves the lanes on the CK500 edge 1.25 ns before B0 opens, and
+    with div2's delay that lands within about 30 ps of the same point at tt.
     """
     return change - PERIOD - UI / 2 + CLOCK_INSERTION
 def lanes_move(change):
