@@ -1,4 +1,6 @@
-* r1 capture: outreg, div2 and ser16to8 with 0x00FF and 0xFF00 on alternate CKLD edges
+* r1 capture: 0x00FF and 0xFF00 on alternate CKLD edges through the whole lane
+
+.include ../build/netlist/tx_lane.spice
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
@@ -17,19 +19,6 @@ rck90 ck90_src ck90_in 50
 rck180 ck180_src ck180_in 50
 rck270 ck270_src ck270_in 50
 
-* quarter-rate phases through the lane's clock level at mid code
-xclk ck0_in ck90_in ck180_in ck270_in vdd vss vss vss vss vss vdd vss vss vss vss vss
-+ ckm0 ckm90 ckm180 ckm270 ck0 ck90 ck180 ck270 vdd vss clkquad
-
-* three mux4 on the mux side, the retimer on the CMOS side
-cm0 ckm0 0 16f
-cm90 ckm90 0 16f
-cm180 ckm180 0 16f
-cm270 ckm270 0 16f
-cck0 ck0 0 36f
-cck90 ck90 0 25f
-cck180 ck180 0 45f
-
 * inverter pair in place of the logic's clock tree on CKLD
 .subckt clock_pair in out vdd vss
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,25 +28,47 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 .ends
 xckld ckld_in ckld vddl vss clock_pair
 
+* inverter pair of a dfxtp_1 output's strength in place of each of the logic's flops
+.subckt logic_pair in out vdd vss
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
 * data: 0x00FF launched on CKLD edges at multiples of 8 ns, 0xFF00 on the edges between
 vlow dlow 0 pwl(0 {vdd} 1.95n {vdd} 2.05n 0 5.95n 0 6.05n {vdd} 9.95n {vdd} 10.05n 0 r=2.05n)
 vhigh dhigh 0 pwl(0 0 1.95n 0 2.05n {vdd} 5.95n {vdd} 6.05n 0 9.95n 0 10.05n {vdd} r=2.05n)
-vrun run_d 0 pwl(0 0 9.95n 0 10.05n {vdd})
+vrun run_src 0 pwl(0 0 9.95n 0 10.05n {vdd})
+xrun run_src run_d vddl vss logic_pair
+xd15 dhigh hw_d15 vddl vss logic_pair
+xd14 dhigh hw_d14 vddl vss logic_pair
+xd13 dhigh hw_d13 vddl vss logic_pair
+xd12 dhigh hw_d12 vddl vss logic_pair
+xd11 dhigh hw_d11 vddl vss logic_pair
+xd10 dhigh hw_d10 vddl vss logic_pair
+xd9 dhigh hw_d9 vddl vss logic_pair
+xd8 dhigh hw_d8 vddl vss logic_pair
+xd7 dlow hw_d7 vddl vss logic_pair
+xd6 dlow hw_d6 vddl vss logic_pair
+xd5 dlow hw_d5 vddl vss logic_pair
+xd4 dlow hw_d4 vddl vss logic_pair
+xd3 dlow hw_d3 vddl vss logic_pair
+xd2 dlow hw_d2 vddl vss logic_pair
+xd1 dlow hw_d1 vddl vss logic_pair
+xd0 dlow hw_d0 vddl vss logic_pair
 
-xout dhigh dhigh dhigh dhigh dhigh dhigh dhigh dhigh dlow dlow dlow dlow dlow dlow dlow dlow
-+ run_d ckld hw15 hw14 hw13 hw12 hw11 hw10 hw9 hw8 hw7 hw6 hw5 hw4 hw3 hw2 hw1 hw0 run vddl vss outreg
+* bias reference and static codes: trim at mid code, taps off
+iiref vdd iref_src 100u
+riref iref_src iref 50
+ven en 0 {vdd}
+vcode1 one 0 {vdd}
 
-xdiv ck180 ck270 ckld run ck500 ck500b s250 vdd vss div2
-
-xser hw15 hw14 hw13 hw12 hw11 hw10 hw9 hw8 hw7 hw6 hw5 hw4 hw3 hw2 hw1 hw0 ck500 s250
-+ byte7 byte6 byte5 byte4 byte3 byte2 byte1 byte0 vdd vss ser16to8
-
-* next stage and its load
-xlanes byte7 byte6 byte5 byte4 byte3 byte2 byte1 byte0 ck500 ck500b lane3 lane2 lane1 lane0 vdd vss ser8to4
-clane0 lane0 0 15f
-clane1 lane1 0 15f
-clane2 lane2 0 15f
-clane3 lane3 0 15f
+* the lane, its pads into 100 ohm
+xlane hw_d15 hw_d14 hw_d13 hw_d12 hw_d11 hw_d10 hw_d9 hw_d8 hw_d7 hw_d6 hw_d5 hw_d4 hw_d3 hw_d2 hw_d1 hw_d0
++ run_d ckld ck0_in ck90_in ck180_in ck270_in iref en one vss vss vss vss vss one vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss padp padn vdd vddl vss tx_lane
+rterm padp padn 100
 
 .option klu
 .control
@@ -90,13 +101,13 @@ while word < words
   let tries = 1
   while tries < 4
     let rise = -1
-    meas tran rise when v(ck500)=$&half rise=$&tries from=$&edge
+    meas tran rise when v(xlane.ck500)=$&half rise=$&tries from=$&edge
     if rise < 0
       break
     end
     let probe = rise - 20p
     let enable = -1
-    meas tran enable find v(s250) at=$&probe
+    meas tran enable find v(xlane.s250) at=$&probe
     if enable > half
       let capture = rise
       break
@@ -114,9 +125,9 @@ while word < words
       let before = -1
       let after = -1
       let from = capture - 4n
-      meas tran before when v(hw0)=$&half cross=LAST from=$&from to=$&capture
+      meas tran before when v(xlane.hw[0])=$&half cross=LAST from=$&from to=$&capture
       let to = capture + 4n
-      meas tran after when v(hw0)=$&half cross=1 from=$&capture to=$&to
+      meas tran after when v(xlane.hw[0])=$&half cross=1 from=$&capture to=$&to
       if before > 0
         let setup_min = min(setup_min, capture - before)
       end
@@ -131,13 +142,13 @@ while word < words
   while half_byte < 2
     let from = edge + 3.25n + half_byte * 2n
     let at = -1
-    meas tran at when v(ck500)=$&half rise=1 from=$&from
+    meas tran at when v(xlane.ck500)=$&half rise=1 from=$&from
     let value = 0
     if at > 0
       let weight = 1
       foreach bit 0 1 2 3 4 5 6 7
         let level = 0
-        meas tran level find v(byte$bit) at=$&at
+        meas tran level find v(xlane.byte[$bit]) at=$&at
         if level > half
           let value = value + weight
         end
@@ -157,7 +168,7 @@ end
 * Lane 0 falls as byte B of the 16 ns half-word loads (4.75 ns nominal).
 * We report it 2 ns earlier, as the start of A0.
 let lane_edge = -1
-meas tran lane_edge when v(lane0)=$&half fall=1 from=20.25n
+meas tran lane_edge when v(xlane.lane[0])=$&half fall=1 from=20.25n
 let lane_start = lane_edge - 16n - 2n
 
 if found = words

@@ -1,12 +1,16 @@
 * r2 retimer: nibble pairs with bit 0 unlike bit 4, checked in every mux4 window
 
-* Lane edges take the corner's chain delay (A0 valid 3.4 to 4.1 ns at ss, 3.1 to 3.9 ns at ff).
-* We pick the corner from the supply, which is 1.71 V at ss and 1.89 V at ff.
+* The retimer is placed alone, fed by CMOS drivers, because the chain's lane timing would cost the
+* whole lane's transient. Lane edges take the chain's delay at the corner (A0 valid 3.4 to 4.1 ns at
+* ss, 3.1 to 3.9 ns at ff), which we pick from the supply, 1.71 V at ss and 1.89 V at ff. The
+* drivers' own delay is taken off the PWL edges.
+.param pair = 60p
 .param slow = '(1.89 - vdd) / 0.18'
-.param lo = '1.1n + 0.3n * slow'
-.param hi = '1.9n + 0.2n * slow'
+.param lo = '1.1n + 0.3n * slow - pair'
+.param hi = '1.9n + 0.2n * slow - pair'
 
 vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
 vss vss 0 0
 
 * clock sources, 50 ohm and 50 ps 20-80 % edges, through the lane's clock level at mid code
@@ -23,23 +27,37 @@ rck270 ck270_src ck270_in 50
 xclk ck0_in ck90_in ck180_in ck270_in vdd vss vss vss vss vss vdd vss vss vss vss vss
 + ckm0 ckm90 ckm180 ckm270 ck0 ck90 ck180 ck270 vdd vss clkquad
 
-* three mux4 on the mux side, div2 on CK180 and CK270
-cm0 ckm0 0 16f
-cm90 ckm90 0 16f
-cm180 ckm180 0 16f
-cm270 ckm270 0 16f
-cck180 ck180 0 5f
-cck270 ck270 0 30f
+* inverter pairs in place of the logic's clock tree and flops
+.subckt clock_pair in out vdd vss
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends
+.subckt logic_pair in out vdd vss
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* div2 on CK180 and CK270, held in its flush by run low, so its outputs stay quiet and open
+vckld ckld_src 0 pulse(0 {vdd} '4n - ramp/2' {ramp} {ramp} '2n - ramp' 4n)
+rckld ckld_src ckld_in 50
+xckld ckld_in ckld vddl vss clock_pair
+vrun run_src 0 0
+xrun run_src run vddl vss logic_pair
+xdiv ck180 ck270 ckld run ck500 ck500b s250 vdd vss div2
 
 * lanes: bytes 5A E1 3C 0F F0 96 69 C3 1E A5, low nibble first
-vlane0 lane0 0 pwl(0 0 '2n+hi-30p' 0 '2n+hi+30p' {vdd} '4n+hi-30p' {vdd}
+vlane0 lane0_src 0 pwl(0 0 '2n+hi-30p' 0 '2n+hi+30p' {vdd} '4n+hi-30p' {vdd}
 + '4n+hi+30p' 0 '6n+hi-30p' 0 '6n+hi+30p' {vdd} '8n+hi-30p' {vdd}
 + '8n+hi+30p' 0 '10n+hi-30p' 0 '10n+hi+30p' {vdd} '12n+lo-30p' {vdd}
 + '12n+lo+30p' 0 '12n+hi-30p' 0 '12n+hi+30p' {vdd} '14n+hi-30p' {vdd}
 + '14n+hi+30p' 0 '16n+lo-30p' 0 '16n+lo+30p' {vdd} '16n+hi-30p' {vdd}
 + '16n+hi+30p' 0 '18n+hi-30p' 0 '18n+hi+30p' {vdd} '20n+hi-30p' {vdd}
 + '20n+hi+30p' 0)
-vlane1 lane1 0 pwl(0 0 '2n+lo-30p' 0 '2n+lo+30p' {vdd} '2n+hi-30p' {vdd}
+vlane1 lane1_src 0 pwl(0 0 '2n+lo-30p' 0 '2n+lo+30p' {vdd} '2n+hi-30p' {vdd}
 + '2n+hi+30p' 0 '4n+hi-30p' 0 '4n+hi+30p' {vdd} '6n+lo-30p' {vdd}
 + '6n+lo+30p' 0 '6n+hi-30p' 0 '6n+hi+30p' {vdd} '8n+hi-30p' {vdd}
 + '8n+hi+30p' 0 '10n+hi-30p' 0 '10n+hi+30p' {vdd} '12n+hi-30p' {vdd}
@@ -47,7 +65,7 @@ vlane1 lane1 0 pwl(0 0 '2n+lo-30p' 0 '2n+lo+30p' {vdd} '2n+hi-30p' {vdd}
 + '16n+hi+30p' 0 '18n+lo-30p' 0 '18n+lo+30p' {vdd} '18n+hi-30p' {vdd}
 + '18n+hi+30p' 0 '20n+hi-30p' 0 '20n+hi+30p' {vdd} '22n+lo-30p' {vdd}
 + '22n+lo+30p' 0)
-vlane2 lane2 0 pwl(0 0 '2n+hi-30p' 0 '2n+hi+30p' {vdd} '4n+lo-30p' {vdd}
+vlane2 lane2_src 0 pwl(0 0 '2n+hi-30p' 0 '2n+hi+30p' {vdd} '4n+lo-30p' {vdd}
 + '4n+lo+30p' 0 '4n+hi-30p' 0 '4n+hi+30p' {vdd} '6n+hi-30p' {vdd}
 + '6n+hi+30p' 0 '8n+lo-30p' 0 '8n+lo+30p' {vdd} '8n+hi-30p' {vdd}
 + '8n+hi+30p' 0 '10n+hi-30p' 0 '10n+hi+30p' {vdd} '12n+hi-30p' {vdd}
@@ -55,7 +73,7 @@ vlane2 lane2 0 pwl(0 0 '2n+hi-30p' 0 '2n+hi+30p' {vdd} '4n+lo-30p' {vdd}
 + '16n+lo+30p' 0 '16n+hi-30p' 0 '16n+hi+30p' {vdd} '18n+hi-30p' {vdd}
 + '18n+hi+30p' 0 '20n+lo-30p' 0 '20n+lo+30p' {vdd} '20n+hi-30p' {vdd}
 + '20n+hi+30p' 0)
-vlane3 lane3 0 pwl(0 0 '2n+lo-30p' 0 '2n+lo+30p' {vdd} '2n+hi-30p' {vdd}
+vlane3 lane3_src 0 pwl(0 0 '2n+lo-30p' 0 '2n+lo+30p' {vdd} '2n+hi-30p' {vdd}
 + '2n+hi+30p' 0 '4n+hi-30p' 0 '4n+hi+30p' {vdd} '6n+hi-30p' {vdd}
 + '6n+hi+30p' 0 '8n+lo-30p' 0 '8n+lo+30p' {vdd} '8n+hi-30p' {vdd}
 + '8n+hi+30p' 0 '10n+hi-30p' 0 '10n+hi+30p' {vdd} '12n+lo-30p' {vdd}
@@ -64,36 +82,39 @@ vlane3 lane3 0 pwl(0 0 '2n+lo-30p' 0 '2n+lo+30p' {vdd} '2n+hi-30p' {vdd}
 + '18n+hi+30p' 0 '20n+hi-30p' 0 '20n+hi+30p' {vdd} '22n+lo-30p' {vdd}
 + '22n+lo+30p' 0)
 
+* lane drivers, of a ser8to4 output's strength
+.subckt lane_driver in out vdd vss
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+xlane0 lane0_src lane0 vdd vss lane_driver
+xlane1 lane1_src lane1 vdd vss lane_driver
+xlane2 lane2_src lane2 vdd vss lane_driver
+xlane3 lane3_src lane3 vdd vss lane_driver
+
 xdut lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270
 + main_p3 main_p2 main_p1 main_p0 main_n3 main_n2 main_n1 main_n0
 + pre_p3 pre_p2 pre_p1 pre_p0 pre_n3 pre_n2 pre_n1 pre_n0
 + post_p3 post_p2 post_p1 post_p0 post_n3 post_n2 post_n1 post_n0 vdd vss retimer
 
-* mux4 data pair and wire on every output
-cmain_p0 main_p0 0 25f
-cmain_p1 main_p1 0 25f
-cmain_p2 main_p2 0 25f
-cmain_p3 main_p3 0 25f
-cmain_n0 main_n0 0 25f
-cmain_n1 main_n1 0 25f
-cmain_n2 main_n2 0 25f
-cmain_n3 main_n3 0 25f
-cpre_p0 pre_p0 0 25f
-cpre_p1 pre_p1 0 25f
-cpre_p2 pre_p2 0 25f
-cpre_p3 pre_p3 0 25f
-cpre_n0 pre_n0 0 25f
-cpre_n1 pre_n1 0 25f
-cpre_n2 pre_n2 0 25f
-cpre_n3 pre_n3 0 25f
-cpost_p0 post_p0 0 25f
-cpost_p1 post_p1 0 25f
-cpost_p2 post_p2 0 25f
-cpost_p3 post_p3 0 25f
-cpost_n0 post_n0 0 25f
-cpost_n1 post_n1 0 25f
-cpost_n2 post_n2 0 25f
-cpost_n3 post_n3 0 25f
+* the three multiplexers on their bias tails, the driver and its pads into 100 ohm
+xmain main_p3 main_p2 main_p1 main_p0 main_n3 main_n2 main_n1 main_n0 ckm0 ckm90 ckm180 ckm270
++ mux_main_p mux_main_n tail_main vdd vss mux4
+xpre pre_p3 pre_p2 pre_p1 pre_p0 pre_n3 pre_n2 pre_n1 pre_n0 ckm0 ckm90 ckm180 ckm270
++ mux_pre_p mux_pre_n tail_pre vdd vss mux4
+xpost post_p3 post_p2 post_p1 post_p0 post_n3 post_n2 post_n1 post_n0 ckm0 ckm90 ckm180 ckm270
++ mux_post_p mux_post_n tail_post vdd vss mux4
+iiref vdd iref_src 100u
+riref iref_src iref 50
+ven en 0 {vdd}
+xbias iref en tail_main tail_pre tail_post ibias vdd vss bias
+xdriver mux_main_p mux_main_n mux_pre_p mux_pre_n mux_post_p mux_post_n vss vss vss vss vss vss vss vss vss
++ ibias padp padn vdd vss driver
+xpadp padp vdd vss pad_esd
+xpadn padn vdd vss pad_esd
+rterm padp padn 100
 
 .option klu
 .control
