@@ -1,9 +1,11 @@
 * r2 retimer: nibble pairs with bit 0 unlike bit 4, checked in every mux4 window
 
-* The retimer is placed alone, fed by CMOS drivers, because the chain's lane timing would cost the
-* whole lane's transient. Lane edges take the chain's delay at the corner (A0 valid 3.4 to 4.1 ns at
-* ss, 3.1 to 3.9 ns at ff), which we pick from the supply, 1.71 V at ss and 1.89 V at ff. The
-* drivers' own delay is taken off the PWL edges.
+* The retimer is placed alone, its lanes from CMOS drivers, because the chain that drives them in
+* the lane (outreg, ser16to8, ser8to4) would cost the whole lane's transient for 25 ns. Lane edges
+* take the chain's delay at the corner, picked from the supply (1.71 V at ss, 1.89 V at ff): A0 is
+* valid from 3.4 to 4.1 ns after its load edge at ss and from 3.1 to 3.9 ns at ff, and the whole-lane
+* r1 deck puts the start at 3.27 ns at tt, where this deck has 3.25 ns. The drivers' own delay of
+* about 60 ps is taken off the PWL edges.
 .param pair = 60p
 .param slow = '(1.89 - vdd) / 0.18'
 .param lo = '1.1n + 0.3n * slow - pair'

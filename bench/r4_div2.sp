@@ -30,7 +30,7 @@ vld srcld 0 pulse(0 {vdd} {4n + ckld_skew_ps*1p - tedge/2} {tedge} {tedge} {2n -
 rld srcld ckld_in 50
 xckld ckld_in ckld vddl vss clock_pair
 
-* Inverter pair of a dfxtp_1 output's strength in place of each of the logic's flops
+* inverter pair of a dfxtp_1 output's strength in place of each of the logic's flops
 .subckt logic_pair in out vdd vss
 xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -74,9 +74,9 @@ rterm padp padn 100
 .option klu
 .control
 set num_threads=1
-* A 25 ps step limit moves the lags by 1.0 and 2.0 ps against a 5 ps limit (tt, 105 C), in a
-* third of the time. The release is taken on the CKLD edge at 8 ns, which gave the same lags to
-* 0.03 ps as the edge at 12 ns and saves 4 ns of the lane.
+* A 25 ps step limit moves the lags by 1.0 and 2.0 ps against a 5 ps limit (tt, 105 C), in 75
+* against 205 CPU s. The release is taken on the CKLD edge at 8 ns, which gave the lags of the
+* edge at 12 ns to 0.03 ps and saves 4 ns of the lane.
 tran 5p 13n 0 25p
 
 * every value starts invalid, so a failed measurement cannot pass
