@@ -73,8 +73,8 @@ rterm padp padn 100
 .option klu
 .control
 set num_threads=1
-* a 10 ps step limit moves the capture time by 0.2 ps against 2 ps points, in a fifth of the time
-tran 2p 42n 0 10p
+* REFERENCE
+tran 5p 42n 0 25p
 let half = vecmax(v(vdd)) / 2
 
 * run is launched at 12 ns, so half-words from 16 ns on are checked
