@@ -73,7 +73,8 @@ rterm padp padn 100
 .option klu
 .control
 set num_threads=1
-* REFERENCE
+* A 25 ps step limit moves the capture time by 0.2 ps, the setup and hold by 2.7 ps and the lane
+* start by 4.3 ps against a 5 ps limit (tt), in 248 against 521 CPU s.
 tran 5p 42n 0 25p
 let half = vecmax(v(vdd)) / 2
 
