@@ -121,7 +121,8 @@ rterm padp padn 100
 .option klu
 .control
 set num_threads=1
-* a 10 ps step limit moves the setup and hold margins by 0.2 ps against 2 ps points, in half the time
+* A 10 ps step limit moves every figure by 0.3 ps or less against a 5 ps limit (tt), in 121
+* against 181 CPU s.
 tran 2p 25n 0 10p
 let half = vecmax(v(vdd)) / 2
 
