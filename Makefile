@@ -118,13 +118,18 @@ signoff: all
 clean:
 	rm -rf build
 
-# Skew tables of the logic bench, from the skew bench at quad 0 with no mismatch at each corner
+# Skew tables of the logic bench, from the skew bench at quad 0 with no mismatch at each corner.
+# Each is copied only if its clock path digest is that of today's netlists with mux4 extracted.
 TABLE_CORNERS := tt_25C_1v80,ss_105C_1v71,ff_n40C_1v89
+TABLES_DIR ?= tests/cases
 
 tables: all
+	signoff extract signoff/mux4.toml mux4
 	signoff sim signoff/spindle_tx.toml skew --corner $(TABLE_CORNERS) --at quad_ps=0 --samples 0 --out build/tables
+	@mkdir -p $(TABLES_DIR)
 	for corner in $(subst $(comma), ,$(TABLE_CORNERS)); do \
-	  cp build/tables/spec/skew/$${corner}_quad_ps_0.0/skew_table.csv tests/cases/skew_table_$$corner.csv || exit 1; \
+	  $(PYTHON) model/tables.py build/tables/spec/skew/$${corner}_quad_ps_0.0/skew_table.csv \
+	    $(TABLES_DIR)/skew_table_$$corner.csv --made-by "make tables" || exit 1; \
 	done
 
 comma := ,

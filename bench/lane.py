@@ -63,16 +63,22 @@ def prbs7(count):
     return np.array(bits, dtype=int)
 
 
-def environment():
+def environment(step=None):
+    """signoff's settings for this run. The skew step needs its row's quadrature error; the model
+    and lane steps calibrate with none."""
     needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         raise BenchError("not run by signoff: missing " + ", ".join(missing))
+    quad = os.environ.get("SIGNOFF_QUAD_PS", "").strip()
+    if step == "skew" and not quad:
+        raise BenchError("SIGNOFF_QUAD_PS is missing: the skew step runs at its row's quadrature error "
+                         "(quad_ps in the row's at), and takes none by default")
     env = {name: os.environ[name] for name in needed}
     env["vdd"] = float(env["SIGNOFF_VDD"])
     env["SIGNOFF_TEMP"] = os.environ.get("SIGNOFF_TEMP", "")
     try:
-        env["quad_ps"] = float(os.environ.get("SIGNOFF_QUAD_PS", "0"))
+        env["quad_ps"] = float(quad or "0")
         env["sample"] = int(os.environ.get("SIGNOFF_SEED") or 0)
     except ValueError as error:
         raise BenchError(f"bad SIGNOFF_QUAD_PS or SIGNOFF_SEED: {error}") from None
@@ -313,23 +319,73 @@ def run_deck(folder, name, text):
     return log, seconds
 
 
+# The skew bench's trim shape: code 32 and the six codes one bit away from it, stepped on the
+# trim deck, with every other code built from the bit weights
+SHAPE_CODES = [TRIM_MID] + [TRIM_MID ^ (1 << bit) for bit in range(6)]
+TRIM_BITS = 6
+
+
+def stepped_trim_deck(text, codes):
+    """The trim deck stepping codes, in the order given, where it steps 0 to 63."""
+    codes = [int(code) for code in codes]
+    if not codes or any(not 0 <= code < TRIM_CODES for code in codes):
+        raise BenchError(f"trim codes must lie in 0 to {TRIM_CODES - 1}, got {codes}")
+    params = dict(re.findall(r"^\.param (settle|change|hold|tcode) = (\S+)$", text, re.MULTILINE))
+    if len(params) != 4:
+        raise BenchError("the trim deck has no settle, change, hold and tcode parameters")
+    for bit in range(TRIM_BITS):
+        # the source drives an inverter, so it carries the bit inverted
+        levels = ["0" if code >> bit & 1 else "{vdd}" for code in codes]
+        points = [f"0 {levels[0]}"]
+        for index in range(1, len(codes)):
+            time = f"{{settle + change + {index}*hold"
+            points.append(f"{time} - tcode/2}} {levels[index - 1]} {time} + tcode/2}} {levels[index]}")
+        source = f"vbit{bit} nbit{bit} 0 pwl(" + " ".join(points) + ")"
+        text, count = re.subn(rf"^vbit{bit} nbit{bit} 0 .*$", lambda _: source, text, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"the trim deck has no single source vbit{bit}")
+    text, count = re.subn(r"^let codes = vector\(64\)$", "compose codes values " + " ".join(map(str, codes)),
+                          text, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError("the trim deck does not set its codes with 'let codes = vector(64)'")
+    return text
+
+
+def bitwise_shape(delays):
+    """Delay of all 64 codes from those of SHAPE_CODES (in that order), adding one weight per bit."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (len(SHAPE_CODES),) or not np.all(np.isfinite(delays)):
+        raise BenchError(f"the bitwise shape needs {len(SHAPE_CODES)} finite delays")
+    middle = delays[0]
+    weights = np.empty(TRIM_BITS)
+    for bit, delay in enumerate(delays[1:]):
+        # the weight of setting the bit, whichever way code 32 holds it
+        weights[bit] = delay - middle if not TRIM_MID >> bit & 1 else middle - delay
+    codes = np.arange(TRIM_CODES)
+    shape = np.full(TRIM_CODES, middle)
+    for bit in range(TRIM_BITS):
+        shape += ((codes >> bit & 1) - (TRIM_MID >> bit & 1)) * weights[bit]
+    return shape
+
+
 def trim_shape(env, folder, cpu):
-    """Clock shift of every trim code (s), from the trim deck run at this corner and sample."""
+    """Clock shift of every trim code (s) at this corner and sample, from the bitwise shape."""
     delays = folder / "trim_delay.txt"
     delays.unlink(missing_ok=True)
-    log, seconds = run_deck(folder, "trim", deck_with_cells(env, (BENCH / "trim.sp").read_text()))
-    cpu("trim", seconds)
-    if "early_ps =" not in log:
-        raise BenchError(f"the trim deck printed no figures; see {folder / 'trim.log'}")
-    return read_trim_delays(delays)
+    deck = stepped_trim_deck((BENCH / "trim.sp").read_text(), SHAPE_CODES)
+    log, seconds = run_deck(folder, "trim", deck_with_cells(env, deck))
+    cpu("trim, code 32 and its one-bit neighbours", seconds)
+    if f"delays: {len(SHAPE_CODES)} codes" not in log:
+        raise BenchError(f"the trim deck wrote no delays; see {folder / 'trim.log'}")
+    return bitwise_shape(read_trim_delays(delays, SHAPE_CODES))
 
 
-def read_trim_delays(path):
-    """The trim deck's wrdata file: code and delay (ps) on each line, codes 0 to 63 in order."""
+def read_trim_delays(path, codes=range(TRIM_CODES)):
+    """The trim deck's wrdata file: code and delay (ps) on each line, codes in the order stepped (s)."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} is missing: the trim deck wrote no delays")
-    codes, delays = [], []
+    found, delays = [], []
     for line in path.read_text().split("\n"):
         words = line.split()
         if not words:
@@ -338,10 +394,10 @@ def read_trim_delays(path):
             code, delay = (float(word) for word in words)
         except ValueError:
             raise BenchError(f"unreadable line in {path}: {line!r}") from None
-        codes.append(code)
+        found.append(code)
         delays.append(delay)
-    if codes != list(range(TRIM_CODES)) or not np.all(np.isfinite(delays)):
-        raise BenchError(f"{path} does not hold one finite delay for each code 0 to {TRIM_CODES - 1}")
+    if found != list(codes) or not np.all(np.isfinite(delays)):
+        raise BenchError(f"{path} does not hold one finite delay for each of the codes {list(codes)}")
     return np.array(delays) * 1e-12
 
 
@@ -453,11 +509,13 @@ def skew(env, cpu, steps=False):
     slope = (far["w2_w1_ps"] - before["w2_w1_ps"]) / (1e12 * (shift[far_code] - shift[TRIM_MID]))
     table = folder / "skew_table.csv"
     sample = f"mismatch sample {env['sample']}" if env["sample"] else "no mismatch"
-    run = f"bench/lane.py skew, {sample}, schematic; generated, do not edit"
+    run = f"bench/lane.py skew, {sample}; generated, do not edit"
+    netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
     try:
         tables.write_skew_table(table, w2_w1, gain * 1e-3 / 1e-12, figures["offset_mv"] * 1e-3,
                                 figures["noise_mv"] * 1e-3, figures["tau_ns"] * 1e-9, env["SIGNOFF_CORNER"],
-                                round(quad), env["sample"], run)
+                                round(quad), env["sample"], run, netlist_source(netlist_text),
+                                "bench/lane.py skew", tables.clock_path_digest(netlist_text))
     except ValueError as error:
         raise BenchError(f"skew table: {error}") from None
     print(f"table: W2-W1 {before['w2_w1_ps']:+.2f} ps at code 32, {far['w2_w1_ps']:+.2f} ps at code {far_code}, "
@@ -964,7 +1022,7 @@ def main():
     args = parser.parse_args()
     cpu = CpuLog()
     try:
-        env = environment()
+        env = environment(args.step)
         if args.step == "skew":
             print_skew(skew(env, cpu))
         elif args.step == "model":

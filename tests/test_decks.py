@@ -93,7 +93,8 @@ def at_points(bench):
 # trim
 
 TRIM_FIGURES = ("early_ps", "late_ps", "max_step_ps", "monotonic")
-TRIM_CELLS = ["clkquad", "clkbuf"]
+TRIM_LOADS = ["trim_loads", "bias", "driver", "pad_esd", "retimer_parts", "retimer", "div2"]
+TRIM_CELLS = ["clkquad", "clkbuf", *TRIM_LOADS]
 
 
 def clkbuf_delay_ps(code, jump_code, jump):
@@ -120,11 +121,26 @@ def test_trim_range_step_and_monotonicity(tmp_path, jump_code, jump):
 
 
 def test_trim_on_the_ck0_buffer_turns_both_ranges_negative(tmp_path):
-    cells = ["clkquad_trim_on_ck0", "clkbuf"]
+    # The code changes while CK0's rise is in the buffer, so that edge may still see the code
+    # before: each range is off by up to one step.
+    cells = ["clkquad_trim_on_ck0", "clkbuf", *TRIM_LOADS]
     early, late, _, monotonic = simulate(tmp_path, "trim", cells).figures(*TRIM_FIGURES)
-    assert early == pytest.approx(-3 * 32, abs=1)
-    assert late == pytest.approx(-3 * 31, abs=1)
+    assert early == pytest.approx(-3 * 32, abs=2)
+    assert late == pytest.approx(-3 * 31, abs=2)
     assert monotonic == 0
+
+
+def test_trim_deck_places_the_clock_levels_next_stages():
+    deck = (ROOT / BENCHES["trim"]["deck"]).read_text()
+    joined = re.sub(r"\n\+", " ", deck)
+    instances = {line.split()[0]: line.split() for line in joined.split("\n") if line.lower().startswith("x")}
+    assert [instances[name][-1] for name in ("xmux_main", "xmux_pre", "xmux_post")] == ["mux4"] * 3
+    for name in ("xmux_main", "xmux_pre", "xmux_post"):
+        assert instances[name][9:13] == ["ckm0", "ckm90", "ckm180", "ckm270"]
+    assert instances["xretimer"][5:9] == ["ck0i", "ck90i", "ck180i", "ck270i"]
+    assert instances["xdiv2"][1:3] == ["ck180i", "ck270i"]
+    assert not re.search(r"(?im)^c\w*\s+(ckm|ck\d+i)", deck)
+    assert {"mux4", "bias", "retimer", "div2"} <= set(BENCHES["trim"]["cell"])
 
 
 def test_trim_code_without_edges_voids_the_run(tmp_path):

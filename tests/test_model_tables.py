@@ -12,6 +12,8 @@ import tables  # noqa: E402
 
 CASES = ROOT / "tests/cases"
 PS = 1e-12
+DIGEST = "5" * 64
+STAMP = ("schematic, mux4 extracted", "make tables", DIGEST)
 SHIFT = 1.1 * PS * (np.arange(64) - 32) + 0.3 * PS
 
 
@@ -36,12 +38,14 @@ def test_table_file_text(tmp_path):
     table = tables.skew_table(SHIFT, 3.0 * PS, 63, (3.0 - 2 * 1.1 * 31) * PS)
     path = tmp_path / "table.txt"
     tables.write_skew_table(path, table, 0.6e-3 / PS, 0.15e-3, 0.1e-3, 121e-9, "tt_25C_1v80", 0, 0,
-                            "lane.py skew (schematic)")
+                            "lane.py skew (schematic)", *STAMP)
     lines = path.read_text().splitlines()
-    assert lines[:7] == ["# skew table, corner tt_25C_1v80, quad_ps 0, sample 0, from lane.py skew (schematic)",
-                         "gain_mv_per_ps 0.600", "offset_mv 0.150", "noise_mv 0.100", "tau_ns 121.0",
-                         "code w2_w1_ps", "0 73.40"]
-    assert lines[-1] == "63 -65.20" and len(lines) == 70
+    assert lines[:10] == ["# skew table, corner tt_25C_1v80, quad_ps 0, sample 0, from lane.py skew (schematic)",
+                          "# netlist: schematic, mux4 extracted", "# made by: make tables",
+                          f"# clock path digest: {DIGEST} over clkquad clkbuf mux4 driver pad_esd dcd_detect",
+                          "gain_mv_per_ps 0.600", "offset_mv 0.150", "noise_mv 0.100", "tau_ns 121.0",
+                          "code w2_w1_ps", "0 73.40"]
+    assert lines[-1] == "63 -65.20" and len(lines) == 73
     assert path.read_text() == (CASES / "model_skew_table.txt").read_text()
 
 
@@ -49,9 +53,10 @@ def test_round_trip(tmp_path):
     table = np.linspace(40, -40, 64) * PS
     path = tmp_path / "table.txt"
     tables.write_skew_table(path, table, 0.52e-3 / PS, -4.5e-3, 1.2e-3, 60e-9, "ff_n40C_1v89", -15, 3,
-                            "lane.py skew (extracted)")
+                            "lane.py skew (extracted)", "schematic", "bench/lane.py skew", "a" * 64)
     read = tables.read_skew_table(path)
     assert (read.corner, read.quad_ps, read.sample, read.run) == ("ff_n40C_1v89", -15, 3, "lane.py skew (extracted)")
+    assert (read.netlist, read.made_by, read.digest) == ("schematic", "bench/lane.py skew", "a" * 64)
     assert read.gain == pytest.approx(0.52e-3 / PS)
     assert (read.offset, read.noise, read.tau) == pytest.approx((-4.5e-3, 1.2e-3, 60e-9))
     assert read.w2_w1 == pytest.approx(table, abs=0.005 * PS)
@@ -93,10 +98,12 @@ def test_bad_anchors(arguments):
 @pytest.mark.parametrize("change", [
     {"w2_w1": np.zeros(63)}, {"corner": "tt 25C"}, {"corner": ""}, {"run": "two\nlines"},
     {"gain": -0.6e-3 / PS}, {"tau": 0.0}, {"noise": float("inf")}, {"sample": -1},
+    {"netlist": "extracted"}, {"made_by": ""}, {"digest": "5" * 63}, {"digest": "G" * 64},
 ])
 def test_bad_table_values(tmp_path, change):
     values = {"w2_w1": np.zeros(64), "gain": 0.6e-3 / PS, "offset": 0.0, "noise": 0.1e-3, "tau": 100e-9,
-              "corner": "tt_25C_1v80", "quad_ps": 0, "sample": 0, "run": "lane.py skew (schematic)"}
+              "corner": "tt_25C_1v80", "quad_ps": 0, "sample": 0, "run": "lane.py skew (schematic)",
+              "netlist": STAMP[0], "made_by": STAMP[1], "digest": DIGEST}
     values.update(change)
     with pytest.raises(ValueError):
         tables.write_skew_table(tmp_path / "table.txt", **values)
