@@ -120,7 +120,7 @@ trim deck, the detector and the code-32 run (then the far-code run), and later t
 loaded code with the three tap steps.
 
 ``skew`` calibrates the clock path on the model and measures it on transistors. It runs the trim
-deck (``bench/trim.sp``) for the CK90 shift of all 64 codes, and two short runs of the clock
+deck (``bench/trim.sp``) for the CK90 shift against code (see below), and two short runs of the clock
 path to the pad (``bench/clockpath.py``: clkquad, div2 and the retimer as loads, three mux4,
 bias, driver, pads, channel and far-end load) on 1010 then 0101, at code 32 and at code 0 or 63.
 W2-W1 is the mean width of the B1 and B3 bits less that of the B0 and B2 bits, averaged over the
@@ -129,6 +129,17 @@ the slope taken from the two runs. dcd_detect gives the detector's offset, settl
 noise (``bench/detector.py``), and the gain follows from the run's pad swing. The logic's
 skew_cal then runs in Icarus on that table (``tb/skew_loop.sv``), and a last clock-path run at
 the code it loaded gives ``after_ps``. ``before_ps`` is the code-32 run.
+
+The trim deck places the clock level's real next stages: the three multiplexers with the bias
+block and the driver behind them, the retimer on static lanes and div2 running from its load
+clock. It steps the code inside one transient from a single operating point, holding each code
+for three clock periods and measuring it in the last one, because the buffer's delay settles over
+two periods after a step. The trim bench steps all 64 codes. The skew bench steps only code 32 and
+the six codes one bit away from it (33, 34, 36, 40, 48 and 0), and builds the other codes by
+adding one weight per bit, which is exact at those seven codes. Against the 64-code run the
+built shape is off by at most:
+
+SHAPE_TABLE
 
 ``model`` runs the skew steps at quad 0, then one step of each tap at the code found (main with
 FFE off, post at code 31, pre at code 15), each with 12.5 ns of pad record after the step because

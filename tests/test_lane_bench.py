@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
 import lane  # noqa: E402
 
 
@@ -76,7 +77,95 @@ def test_environment_must_come_from_signoff(monkeypatch):
         lane.environment()
 
 
+def signoff_environment(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_QUAD_PS", raising=False)
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+
+
+def test_skew_step_needs_the_quadrature_error(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path)
+    with pytest.raises(lane.BenchError, match="SIGNOFF_QUAD_PS is missing"):
+        lane.environment("skew")
+    monkeypatch.setenv("SIGNOFF_QUAD_PS", " ")
+    with pytest.raises(lane.BenchError, match="SIGNOFF_QUAD_PS is missing"):
+        lane.environment("skew")
+    monkeypatch.setenv("SIGNOFF_QUAD_PS", "-15")
+    assert lane.environment("skew")["quad_ps"] == -15.0
+
+
+def test_model_and_lane_steps_calibrate_at_quad_zero(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path)
+    assert lane.environment("model")["quad_ps"] == 0.0
+    assert lane.environment("lane")["quad_ps"] == 0.0
+
+
+def test_skew_step_refuses_a_garbled_quadrature_error(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_QUAD_PS", "fifteen")
+    with pytest.raises(lane.BenchError, match="SIGNOFF_QUAD_PS"):
+        lane.environment("skew")
+
+
 # trim deck delays, skew loop output, pad swing
+
+def bitwise_delays(shape):
+    return [shape[code] for code in lane.SHAPE_CODES]
+
+
+def test_shape_codes_are_32_and_its_one_bit_neighbours():
+    assert lane.SHAPE_CODES == [32, 33, 34, 36, 40, 48, 0]
+
+
+def test_bitwise_shape_rebuilds_a_binary_trim():
+    weights = np.array([0.9, 2.1, 3.8, 8.3, 15.9, 33.0])
+    codes = np.arange(64)
+    shape = -30.0 + sum(weights[bit] * (codes >> bit & 1) for bit in range(6))
+    assert lane.bitwise_shape(bitwise_delays(shape)) == pytest.approx(shape)
+
+
+def test_bitwise_shape_is_exact_at_its_codes_and_misses_a_carry_error():
+    codes = np.arange(64)
+    shape = 1.0 * codes + np.where(codes >= 32, 2.0, 0.0) + np.where(codes == 31, -0.5, 0.0)
+    built = lane.bitwise_shape(bitwise_delays(shape))
+    assert built[lane.SHAPE_CODES] == pytest.approx(shape[lane.SHAPE_CODES])
+    assert built[0] == pytest.approx(0.0) and built[63] == pytest.approx(65.0)
+    assert built[31] == pytest.approx(31.0)
+
+
+@pytest.mark.parametrize("delays", [[0.0] * 6, [0.0] * 6 + [float("nan")], "seven"])
+def test_bitwise_shape_refuses_bad_delays(delays):
+    with pytest.raises((lane.BenchError, ValueError)):
+        lane.bitwise_shape(delays)
+
+
+def test_stepped_trim_deck_holds_each_code_in_turn():
+    text = lane.stepped_trim_deck((ROOT / "bench/trim.sp").read_text(), [32, 33, 0])
+    assert "compose codes values 32 33 0" in text
+    assert "vector(64)" not in text
+    levels = {}
+    for bit in (0, 5):
+        points = re.search(rf"^vbit{bit} nbit{bit} 0 pwl\((.*)\)$", text, re.MULTILINE)[1]
+        levels[bit] = re.sub(r"\{settle[^}]*\}", "T", points).split()[1::2]
+    # the sources carry the bits inverted: code 32, then 33, then 0
+    assert levels[5] == ["0", "0", "0", "0", "{vdd}"]
+    assert levels[0] == ["{vdd}", "{vdd}", "0", "0", "{vdd}"]
+    assert "{settle + change + 2*hold + tcode/2}" in text
+
+
+@pytest.mark.parametrize("codes", [[], [64], [-1, 3]])
+def test_stepped_trim_deck_refuses_codes_out_of_range(codes):
+    with pytest.raises(lane.BenchError):
+        lane.stepped_trim_deck((ROOT / "bench/trim.sp").read_text(), codes)
+
+
+def test_stepped_trim_deck_needs_the_deck_it_knows():
+    text = (ROOT / "bench/trim.sp").read_text().replace("vbit3 nbit3", "vthird nbit3")
+    with pytest.raises(lane.BenchError, match="vbit3"):
+        lane.stepped_trim_deck(text, [32, 33])
+
 
 def write_delays(path, delays, codes=None):
     codes = range(len(delays)) if codes is None else codes
@@ -90,6 +179,15 @@ def test_trim_delays_are_read_in_seconds(tmp_path):
     assert shift.shape == (64,)
     assert shift[0] == pytest.approx(-32.5e-12)
     assert shift[-1] == pytest.approx(30.25e-12)
+
+
+def test_trim_delays_of_the_shape_codes(tmp_path):
+    path = write_delays(tmp_path / "trim_delay.txt", [0.0, 1.0, 2.0, 4.0, 8.0, 16.0, -32.0], lane.SHAPE_CODES)
+    assert lane.read_trim_delays(path, lane.SHAPE_CODES)[-1] == pytest.approx(-32e-12)
+    with pytest.raises(lane.BenchError):
+        lane.read_trim_delays(path)
+    with pytest.raises(lane.BenchError):
+        lane.read_trim_delays(path, [32, 33, 34, 36, 40, 0, 48])
 
 
 @pytest.mark.parametrize("case", ["missing", "short", "swapped", "text", "nan"])

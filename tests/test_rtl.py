@@ -198,12 +198,17 @@ def garble(tmp_path, edit):
     return f"+table={path}"
 
 
+def row(lines, code):
+    # the rows follow the column header, however many comment lines the header has
+    return lines.index("code w2_w1_ps") + 1 + code
+
+
 GARBLED = {
     "63 codes": (lambda lines: lines[:-1], "63 codes, 64 needed"),
-    "extra field": (lambda lines: lines[:10] + [lines[10] + " 1.0"] + lines[11:],
+    "extra field": (lambda lines: lines[:row(lines, 4)] + [lines[row(lines, 4)] + " 1.0"] + lines[row(lines, 5):],
                     "expected a code and W2-W1"),
-    "codes out of order": (lambda lines: lines[:10] + [lines[11], lines[10]] + lines[12:],
-                           "code 5 where 4 was due"),
+    "codes out of order": (lambda lines: lines[:row(lines, 4)] + [lines[row(lines, 5)], lines[row(lines, 4)]]
+                           + lines[row(lines, 6):], "code 5 where 4 was due"),
     "no gain": (lambda lines: [line for line in lines if not line.startswith("gain")],
                 "are all needed"),
     "no header comment": (lambda lines: lines[1:], "first line must be a # line"),
