@@ -136,10 +136,8 @@ clock. It steps the code inside one transient from a single operating point, hol
 for three clock periods and measuring it in the last one, because the buffer's delay settles over
 two periods after a step. The trim bench steps all 64 codes. The skew bench steps only code 32 and
 the six codes one bit away from it (33, 34, 36, 40, 48 and 0), and builds the other codes by
-adding one weight per bit, which is exact at those seven codes. Against the 64-code run the
-built shape is off by at most:
-
-SHAPE_TABLE
+adding one weight per bit, which is exact at those seven codes and leaves out any interaction
+between bits.
 
 ``model`` runs the skew steps at quad 0, then one step of each tap at the code found (main with
 FFE off, post at code 31, pre at code 15), each with 12.5 ns of pad record after the step because
