@@ -319,88 +319,6 @@ def run_deck(folder, name, text):
     return log, seconds
 
 
-# The skew bench's trim shape: code 32 and the six codes one bit away from it, stepped on the
-# trim deck, with every other code built from the bit weights
-SHAPE_CODES = [TRIM_MID] + [TRIM_MID ^ (1 << bit) for bit in range(6)]
-TRIM_BITS = 6
-
-
-def stepped_trim_deck(text, codes):
-    """The trim deck stepping codes, in the order given, where it steps 0 to 63."""
-    codes = [int(code) for code in codes]
-    if not codes or any(not 0 <= code < TRIM_CODES for code in codes):
-        raise BenchError(f"trim codes must lie in 0 to {TRIM_CODES - 1}, got {codes}")
-    params = dict(re.findall(r"^\.param (settle|change|hold|tcode) = (\S+)$", text, re.MULTILINE))
-    if len(params) != 4:
-        raise BenchError("the trim deck has no settle, change, hold and tcode parameters")
-    for bit in range(TRIM_BITS):
-        # the source drives an inverter, so it carries the bit inverted
-        levels = ["0" if code >> bit & 1 else "{vdd}" for code in codes]
-        points = [f"0 {levels[0]}"]
-        for index in range(1, len(codes)):
-            time = f"{{settle + change + {index}*hold"
-            points.append(f"{time} - tcode/2}} {levels[index - 1]} {time} + tcode/2}} {levels[index]}")
-        source = f"vbit{bit} nbit{bit} 0 pwl(" + " ".join(points) + ")"
-        text, count = re.subn(rf"^vbit{bit} nbit{bit} 0 .*$", lambda _: source, text, flags=re.MULTILINE)
-        if count != 1:
-            raise BenchError(f"the trim deck has no single source vbit{bit}")
-    text, count = re.subn(r"^let codes = vector\(64\)$", "compose codes values " + " ".join(map(str, codes)),
-                          text, flags=re.MULTILINE)
-    if count != 1:
-        raise BenchError("the trim deck does not set its codes with 'let codes = vector(64)'")
-    return text
-
-
-def bitwise_shape(delays):
-    """Delay of all 64 codes from those of SHAPE_CODES (in that order), adding one weight per bit."""
-    delays = np.asarray(delays, dtype=float)
-    if delays.shape != (len(SHAPE_CODES),) or not np.all(np.isfinite(delays)):
-        raise BenchError(f"the bitwise shape needs {len(SHAPE_CODES)} finite delays")
-    middle = delays[0]
-    weights = np.empty(TRIM_BITS)
-    for bit, delay in enumerate(delays[1:]):
-        # the weight of setting the bit, whichever way code 32 holds it
-        weights[bit] = delay - middle if not TRIM_MID >> bit & 1 else middle - delay
-    codes = np.arange(TRIM_CODES)
-    shape = np.full(TRIM_CODES, middle)
-    for bit in range(TRIM_BITS):
-        shape += ((codes >> bit & 1) - (TRIM_MID >> bit & 1)) * weights[bit]
-    return shape
-
-
-def trim_shape(env, folder, cpu):
-    """Clock shift of every trim code (s) at this corner and sample, from the bitwise shape."""
-    delays = folder / "trim_delay.txt"
-    delays.unlink(missing_ok=True)
-    deck = stepped_trim_deck((BENCH / "trim.sp").read_text(), SHAPE_CODES)
-    log, seconds = run_deck(folder, "trim", deck_with_cells(env, deck))
-    cpu("trim, code 32 and its one-bit neighbours", seconds)
-    if f"delays: {len(SHAPE_CODES)} codes" not in log:
-        raise BenchError(f"the trim deck wrote no delays; see {folder / 'trim.log'}")
-    return bitwise_shape(read_trim_delays(delays, SHAPE_CODES))
-
-
-def read_trim_delays(path, codes=range(TRIM_CODES)):
-    """The trim deck's wrdata file: code and delay (ps) on each line, codes in the order stepped (s)."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing: the trim deck wrote no delays")
-    found, delays = [], []
-    for line in path.read_text().split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            code, delay = (float(word) for word in words)
-        except ValueError:
-            raise BenchError(f"unreadable line in {path}: {line!r}") from None
-        found.append(code)
-        delays.append(delay)
-    if found != list(codes) or not np.all(np.isfinite(delays)):
-        raise BenchError(f"{path} does not hold one finite delay for each of the codes {list(codes)}")
-    return np.array(delays) * 1e-12
-
-
 def clock_run(env, folder, tag, cpu, **options):
     try:
         result = clockpath.run(folder, tag, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["vdd"], **options)
@@ -488,10 +406,9 @@ def skew(env, cpu, steps=False):
     folder = Path(env["SIGNOFF_DIR"])
     quad = env["quad_ps"]
 
-    # The trim deck, the code-32 run and the detector do not depend on each other, so they run
-    # side by side; the run at the far code starts as soon as the code-32 run has ended.
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        trim_job = pool.submit(trim_shape, env, folder / "trim", cpu)
+    # The detector and the code-32 run do not depend on each other, so they run side by side; the
+    # run at the far code starts as soon as the code-32 run has ended.
+    with ThreadPoolExecutor(max_workers=2) as pool:
         detector_job = pool.submit(detector_run, env, folder / "detector", cpu)
         before = clock_run(env, folder / "clock", "alternating_32", cpu, pattern="alternating", trim=TRIM_MID,
                            quad_ps=quad)
@@ -499,14 +416,15 @@ def skew(env, cpu, steps=False):
         far_code = 63 if before["w2_w1_ps"] > 0 else 0
         far = clock_run(env, folder / "clock", f"alternating_{far_code}", cpu, pattern="alternating",
                         trim=far_code, quad_ps=quad)
-        shift, figures = trim_job.result(), detector_job.result()
-    print(f"trim: {1e12 * (shift[TRIM_MID] - shift[0]):.2f} ps early, "
-          f"{1e12 * (shift[-1] - shift[TRIM_MID]):.2f} ps late of CK90 shift")
+        figures = detector_job.result()
 
     swing = half_swing(before["t"], before["pad"], before["step_time"])
     gain = figures["gain_mv_per_ps"] * swing / DETECTOR_HALF_SWING
-    w2_w1 = tables.skew_table(shift, 1e-12 * before["w2_w1_ps"], far_code, 1e-12 * far["w2_w1_ps"])
-    slope = (far["w2_w1_ps"] - before["w2_w1_ps"]) / (1e12 * (shift[far_code] - shift[TRIM_MID]))
+    # The trim is linear to a fraction of a ps between code 32 and either end (trim bench, inl_ps),
+    # and every code the search visits after code 32 lies on the null's side, so W2-W1 is taken
+    # along the line through the two runs.
+    w2_w1 = tables.linear_skew_table(1e-12 * before["w2_w1_ps"], far_code, 1e-12 * far["w2_w1_ps"])
+    slope = (far["w2_w1_ps"] - before["w2_w1_ps"]) / (far_code - TRIM_MID)
     table = folder / "skew_table.csv"
     sample = f"mismatch sample {env['sample']}" if env["sample"] else "no mismatch"
     run = f"bench/lane.py skew, {sample}; generated, do not edit"
@@ -519,7 +437,7 @@ def skew(env, cpu, steps=False):
     except ValueError as error:
         raise BenchError(f"skew table: {error}") from None
     print(f"table: W2-W1 {before['w2_w1_ps']:+.2f} ps at code 32, {far['w2_w1_ps']:+.2f} ps at code {far_code}, "
-          f"{slope:.3f} ps per ps of clock shift; pad half swing {1e3 * swing:.1f} mV")
+          f"{slope:.3f} ps per code; pad half swing {1e3 * swing:.1f} mV")
     print(f"detector: gain {gain:.3f} mV/ps, offset {figures['offset_mv']:+.3f} mV, noise {figures['noise_mv']:.3f} mV "
           f"rms, tau {figures['tau_ns']:.1f} ns")
 

@@ -105,41 +105,14 @@ def _finite(name, value):
     return number
 
 
-def skew_slope(shift, before, far_code, far_w2_w1):
-    """Change of W2-W1 per unit of trim clock shift, from the code-32 run and one far run.
-
-    shift is the trim's clock shift d(code) (s) for all 64 codes. Moving CK90/CK270 later
-    widens W1 and narrows W2, so the slope comes out near -2.
-    """
-    shift = _shift(shift)
+def linear_skew_table(before, far_code, far_w2_w1):
+    """W2-W1 (s) for codes 0 to 63 on the line through code 32 and the far code."""
     if far_code not in (0, CODES - 1):
         raise ValueError(f"the far anchor must be at code 0 or {CODES - 1}, got {far_code!r}")
     before = _finite("W2-W1 at code 32", before)
     far_w2_w1 = _finite(f"W2-W1 at code {far_code}", far_w2_w1)
-    moved = shift[far_code] - shift[MID_CODE]
-    if abs(moved) < 0.1 * PS:
-        raise ValueError(f"the trim moves the clock {moved / PS:.3f} ps from code 32 to code {far_code}, "
-                         "too little for a slope")
-    return (far_w2_w1 - before) / moved
-
-
-def _shift(shift):
-    try:
-        shift = np.asarray(shift, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"trim shift is not numeric: {error}") from None
-    if shift.shape != (CODES,):
-        raise ValueError(f"trim shift needs {CODES} codes, got shape {shift.shape}")
-    if not np.all(np.isfinite(shift)):
-        raise ValueError("trim shift contains NaN or infinite values")
-    return shift
-
-
-def skew_table(shift, before, far_code, far_w2_w1):
-    """W2-W1 (s) for codes 0 to 63: before + k (d(code) - d(32))."""
-    shift = _shift(shift)
-    k = skew_slope(shift, before, far_code, far_w2_w1)
-    return float(before) + k * (shift - shift[MID_CODE])
+    codes = np.arange(CODES, dtype=float)
+    return before + (far_w2_w1 - before) * (codes - MID_CODE) / (far_code - MID_CODE)
 
 
 def write_skew_table(path, w2_w1, gain, offset, noise, tau, corner, quad_ps, sample, run, netlist, made_by,

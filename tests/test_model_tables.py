@@ -14,28 +14,28 @@ CASES = ROOT / "tests/cases"
 PS = 1e-12
 DIGEST = "5" * 64
 STAMP = ("schematic, mux4 extracted", "make tables", DIGEST)
-SHIFT = 1.1 * PS * (np.arange(64) - 32) + 0.3 * PS
 
 
 @pytest.mark.parametrize("far_code", [0, 63])
-def test_slope_from_the_anchors(far_code):
+def test_line_through_the_anchors(far_code):
     before = 3.0 * PS
-    far = before - 2 * (SHIFT[far_code] - SHIFT[32])
-    assert tables.skew_slope(SHIFT, before, far_code, far) == pytest.approx(-2.0)
-    table = tables.skew_table(SHIFT, before, far_code, far)
+    far = before - 2.2 * PS * (far_code - 32)
+    table = tables.linear_skew_table(before, far_code, far)
+    assert table.shape == (64,)
     assert table[32] == pytest.approx(before)
-    assert table[0] == pytest.approx(before + 2 * 1.1 * PS * 32)
-    assert table[63] == pytest.approx(before - 2 * 1.1 * PS * 31)
+    assert table[0] == pytest.approx(before + 2.2 * PS * 32)
+    assert table[63] == pytest.approx(before - 2.2 * PS * 31)
+    assert table[40] == pytest.approx(before - 2.2 * PS * 8)
 
 
-def test_slope_keeps_a_wrong_sign():
+def test_line_keeps_a_wrong_sign():
     # a trim on the wrong phase moves W2-W1 the other way, and the table must show it
-    table = tables.skew_table(SHIFT, 0.0, 63, 2 * (SHIFT[63] - SHIFT[32]))
+    table = tables.linear_skew_table(0.0, 63, 60 * PS)
     assert table[63] > table[32] > table[0]
 
 
 def test_table_file_text(tmp_path):
-    table = tables.skew_table(SHIFT, 3.0 * PS, 63, (3.0 - 2 * 1.1 * 31) * PS)
+    table = tables.linear_skew_table(3.0 * PS, 63, (3.0 - 2 * 1.1 * 31) * PS)
     path = tmp_path / "table.txt"
     tables.write_skew_table(path, table, 0.6e-3 / PS, 0.15e-3, 0.1e-3, 121e-9, "tt_25C_1v80", 0, 0,
                             "lane.py skew (schematic)", *STAMP)
@@ -84,15 +84,15 @@ def test_missing_table(tmp_path):
 
 
 @pytest.mark.parametrize("arguments", [
-    (SHIFT, 0.0, 40, 1e-12),
-    (SHIFT[:63], 0.0, 63, 1e-12),
-    (np.where(np.arange(64) == 5, np.nan, SHIFT), 0.0, 63, 1e-12),
-    (np.zeros(64), 0.0, 63, 1e-12),
-    (SHIFT, "before", 63, 1e-12),
+    (0.0, 40, 1e-12),
+    (0.0, 32, 1e-12),
+    (float("nan"), 63, 1e-12),
+    (0.0, 0, float("inf")),
+    ("before", 63, 1e-12),
 ])
 def test_bad_anchors(arguments):
     with pytest.raises(ValueError):
-        tables.skew_table(*arguments)
+        tables.linear_skew_table(*arguments)
 
 
 @pytest.mark.parametrize("change", [
