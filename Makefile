@@ -13,9 +13,9 @@ LEAF_CELLS += clkquad
 LEAF_CELLS += dcd_detect
 LEAF_NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist rtl channel layout test lane-tt signoff setup clean tables crossed energy
+.PHONY: all netlist rtl channel layout extract test lane-tt signoff setup clean tables crossed energy
 
-all: netlist rtl channel layout
+all: netlist rtl channel layout extract
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -56,6 +56,14 @@ build/layout/mux4.gds: layout/mux4.tcl
 	@rm -f $@
 	$(MAGIC) layout/mux4.tcl < /dev/null > build/layout/mux4.log 2>&1
 	@test -s $@ || { echo "magic wrote no layout; see build/layout/mux4.log"; exit 1; }
+
+# The skew tables' digest reads mux4 as the lane benches simulate it: extracted
+extract: build/extracted/mux4.spice
+
+build/extracted/mux4.spice: build/layout/mux4.gds signoff/mux4.toml
+	@rm -f $@
+	signoff extract signoff/mux4.toml mux4
+	@test -s $@ || { echo "signoff extract wrote no build/extracted/mux4.spice"; exit 1; }
 
 # Logic for the lane's co-simulation (d_cosim loads the .vvp through ngspice's ivlng shim)
 LOGIC_SRC := $(shell cat rtl/spindle_logic.f)
@@ -124,7 +132,6 @@ TABLE_CORNERS := tt_25C_1v80,ss_105C_1v71,ff_n40C_1v89
 TABLES_DIR ?= tests/cases
 
 tables: all
-	signoff extract signoff/mux4.toml mux4
 	signoff sim signoff/spindle_tx.toml skew --corner $(TABLE_CORNERS) --at quad_ps=0 --samples 0 --out build/tables
 	@mkdir -p $(TABLES_DIR)
 	for corner in $(subst $(comma), ,$(TABLE_CORNERS)); do \
