@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 250e-12
@@ -233,26 +233,14 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
 
 
 def ngspice_with_cpu(folder, deck_name, handle):
-    """Run ngspice on one deck; exit code and the CPU seconds of that process alone.
-
-    The benches run some decks side by side, so the CPU time is read from the process's own
-    rusage rather than from the difference of the children's totals.
-    """
-    process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
+    return spice.ngspice_with_cpu(folder, deck_name, handle)
 
 
-def run_ngspice(folder, deck, log):
-    with open(log, "w") as handle:
-        returncode, cpu = ngspice_with_cpu(folder, deck.name, handle)
-    text = log.read_text(errors="replace")
-    if returncode != 0:
-        raise ClockPathError(f"ngspice exited with {returncode}; see {log}")
-    for pattern in ("Error", "error:", "Timestep too small", "simulation(s) aborted", "Unable to open"):
-        if pattern in text:
-            raise ClockPathError(f"ngspice reported '{pattern}'; see {log}")
+def run_ngspice(folder, deck, outputs=()):
+    try:
+        _, cpu = spice.run(folder, Path(deck).name, outputs=outputs)
+    except spice.SpiceError as error:
+        raise ClockPathError(str(error)) from None
     return cpu
 
 
@@ -323,9 +311,8 @@ def run(folder, tag, header, netlist, vdd, pattern="alternating", trim=32, quad_
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{tag}.sp"
     raw = f"{tag}.raw"
-    (folder / raw).unlink(missing_ok=True)
     change, _ = write_deck(deck, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, post, top.read_text(), tail)
-    cpu = run_ngspice(folder, deck, folder / f"{tag}.log")
+    cpu = run_ngspice(folder, deck, [raw])
 
     try:
         data = measure.read_raw(folder / raw)

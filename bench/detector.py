@@ -14,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import clockpath  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -276,24 +276,12 @@ def cpu_seconds(run_dir):
 
 def run_ngspice(run_dir, name, lines, outputs=()):
     run_dir = Path(run_dir)
-    for output in outputs:
-        (run_dir / output).unlink(missing_ok=True)
-    deck = run_dir / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log = run_dir / f"{name}.log"
-    with open(log, "w") as handle:
-        returncode, seconds = clockpath.ngspice_with_cpu(run_dir, deck.name, handle)
+    try:
+        text, seconds = spice.run(run_dir, f"{name}.sp", "\n".join(lines) + "\n", outputs, LOG_ERRORS)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
     with _CPU_LOCK:
         _CPU_SECONDS[str(run_dir.resolve())] += seconds
-    text = log.read_text(errors="replace")
-    if returncode != 0:
-        raise BenchError(f"ngspice exited with {returncode}; see {log}")
-    for line in text.splitlines():
-        if any(pattern in line.lower() for pattern in LOG_ERRORS):
-            raise BenchError(f"ngspice reported '{line.strip()}'; see {log}")
-    for output in outputs:
-        if not (run_dir / output).is_file():
-            raise BenchError(f"ngspice wrote no {output}; see {log}")
     return text
 
 

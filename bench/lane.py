@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import clockpath  # noqa: E402
 import detector  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 UI = 250e-12
 CKLD_PERIOD = 4e-9
@@ -301,16 +302,12 @@ def deck_with_cells(env, deck_text):
     return "\n".join([title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", body])
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, outputs=()):
     """ngspice on one deck in folder: its log and the CPU seconds of that process."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as handle:
-        returncode, seconds = clockpath.ngspice_with_cpu(folder, f"{name}.sp", handle)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    if returncode != 0 or re.search(r"^(Error|error:)", log, re.MULTILINE):
-        raise BenchError(f"ngspice failed on {name}.sp; see {folder / (name + '.log')}")
-    return log, seconds
+    try:
+        return spice.run(folder, f"{name}.sp", text, outputs)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def trim_shape(env, folder, cpu):
@@ -580,6 +577,12 @@ def print_model(found):
 # Lane deck
 
 CODE_PORTS = (("pre", 4), ("post", 5), ("trim90", 6), ("trim270", 6))
+SETUP = "lane_setup.spice"
+
+# A 20 ps step limit moves the eye by 0.3 % and the latency by 0.01 UI against 10 ps, with
+# 40 % fewer points.
+TRAN_STEP = 5e-12
+MAX_STEP = 20e-12
 
 
 def code_nodes(bus, width):
@@ -587,145 +590,40 @@ def code_nodes(bus, width):
     return [f"{bus}_{bit}" for bit in range(width - 1, -1, -1)]
 
 
-def write_deck(env, run_dir, codes, stop_time, top, meters):
-    """The lane deck, on top (the metered copy of tx_lane), saving every ammeter's current."""
-    vdd = env["vdd"]
+def write_setup(env, run_dir, codes, stop_time, top, meters):
+    """The include of the lane deck: corner, cells, the lane's top, the logic's codes, the stop time."""
     channel = ROOT / "build/channel/channel.spice"
     logic = ROOT / "build/rtl/lane_cosim.vvp"
     for path in (channel, logic):
         if not path.exists():
             raise BenchError(f"{path.relative_to(ROOT)} is missing: run make all")
+    for bus, width in CODE_PORTS:
+        if not 0 <= codes[bus] < 2 ** width:
+            raise BenchError(f"{bus} code {codes[bus]} does not fit in {width} bits")
 
-    lines = ["* spindle-tx lane: PRBS7 through pads and channel",
+    plusargs = " ".join(f'"+{bus}={codes[bus]}"' for bus, _ in CODE_PORTS)
+    lines = [f"* lane setup: {env['SIGNOFF_CORNER']}, "
+             + ", ".join(f"{bus} {codes[bus]}" for bus, _ in CODE_PORTS),
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
              f".include {top}",
              f".include {channel}",
-             "",
-             "* supplies",
-             f"vvdd vdd 0 {vdd}",
-             f"vvddl vddl 0 {vdd}",
-             f"vvbench vbench 0 {vdd}",
-             ""]
-
-    # Quarter-rate phases and the load clock through 50 ohm. Edge times are written to 12 digits:
-    # rounded to 5, edges that coincide land femtoseconds apart, and ngspice then crawls through
-    # each pair of breakpoints in sub-femtosecond steps.
-    lines.append("* clocks, 50 ohm sources, 50 ps 20-80 % edges")
-    period = 1e-9
-    for name, offset in (("ck0", 0.0), ("ck90", 0.25e-9), ("ck180", 0.5e-9), ("ck270", 0.75e-9)):
-        start = offset
-        high = period / 2 - EDGE_0_100
-        lines.append(f"v{name} {name}_src 0 pulse(0 {vdd} {start:.12e} {EDGE_0_100:.12e} "
-                     f"{EDGE_0_100:.12e} {high:.12e} {period:.12e})")
-        lines.append(f"r{name} {name}_src {name} 50")
-    start = 0.0
-    high = CKLD_PERIOD / 2 - EDGE_0_100
-    lines.append(f"vckld ckld_src 0 pulse(0 {vdd} {start:.12e} {EDGE_0_100:.12e} {EDGE_0_100:.12e} "
-                 f"{high:.12e} {CKLD_PERIOD:.12e})")
-    lines.append("rckld ckld_src ckld 50")
-    lines.append("iiref vbench iref_src 100u")
-    lines.append("riref iref_src iref 50")
-
-    # The bias takes about 40 ns to come up after bias_en, longer than the lane can afford, so
-    # the deck holds it enabled from the start and only loads the logic's bias_en.
-    lines.append(f"ven en 0 {vdd}")
-    lines.append("rbias_en bias_en 0 1meg")
-    lines.append("")
-
-    lines.append("* logic: spindle_logic in Icarus, loading the codes it was given")
-    lines += logic_lines(logic, vdd, codes)
-    lines.append("")
-
-    lines.append("* the lane, the channel and the far-end receiver")
-    ports = (" ".join(f"hw_d{bit}" for bit in range(15, -1, -1)) + " run_d ckld ck0 ck90 ck180 ck270 iref en "
-             + " ".join(code_nodes("trim90", 6) + code_nodes("trim270", 6) + code_nodes("pre", 4)
-                        + code_nodes("post", 5))
-             + " padp padn vdd vddl 0")
-    lines.append(f"xlane {ports} tx_lane")
-    lines.append("xchannel padp padn farp farn channel")
-    lines.append("cfarp farp 0 200f")
-    lines.append("cfarn farn 0 200f")
-    lines.append("rterm farp farn 100")
-    lines.append("")
-
-    saved = (saved_vectors() + [node for bus, width in CODE_PORTS for node in code_nodes(bus, width)]
-             + [meter.current() for meter in meters])
-    # 400 Newton steps let the operating point converge directly at tt and ss, where the default
-    # 100 falls back to gmin stepping and spends 30 s. At ff source stepping is quicker than gmin
-    # stepping. The latches settle in other states, which the bring-up overwrites before the
-    # first half-word.
-    lines.append(".option klu itl1=400 gminsteps=0")
-    lines.append(".save " + " ".join(saved))
-    lines.append(".control")
-    lines.append("set num_threads=1")
-    # ngspice drops trtol to 1 once XSPICE devices are present; 7 is its usual value
-    lines.append("set xtrtol=7")
-    # A 20 ps step limit moves the eye by 0.3 % and the latency by 0.01 UI against 10 ps, with
-    # 40 % fewer points.
-    lines.append(f"tran 5p {stop_time:.4e} 0 20p")
-    lines.append("write lane.raw " + " ".join(saved))
-    lines.append(".endc")
-    lines.append(".end")
-    (run_dir / "lane.sp").write_text("\n".join(lines) + "\n")
-    return saved
+             f'.model lane_logic_model d_cosim simulation="ivlng" sim_args=["{logic}" {plusargs}] delay=0.45n']
+    if meters:
+        lines.append(".save " + " ".join(meter.current() for meter in meters))
+    lines.append(f".tran {TRAN_STEP:.4e} {stop_time:.4e} 0 {MAX_STEP:.4e}")
+    (run_dir / SETUP).write_text("\n".join(lines) + "\n")
 
 
-def logic_lines(vvp, vdd, codes):
-    # d_cosim stalls on an Icarus port wider than 32 bits, so the wrapper has two output ports:
-    # {hw_d, run_d} and {bias_en, pre, post, trim90, trim270}
-    analog = ([f"hw_d{bit}" for bit in range(15, -1, -1)] + ["run_d", "bias_en"]
-              + [node for bus, width in CODE_PORTS for node in code_nodes(bus, width)])
-    digital = " ".join(f"{node}_dig" for node in analog)
-    plusargs = " ".join(f'"+{bus}={codes[bus]}"' for bus, _ in CODE_PORTS)
-    return [f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE - 0.1e-9:.4e} 0 {RESET_RELEASE + 0.1e-9:.4e} {vdd})",
-            f'.model lane_logic_model d_cosim simulation="ivlng" sim_args=["{vvp}" {plusargs}] delay=0.45n',
-            f".model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
-            f".model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} "
-            "t_rise=100p t_fall=100p",
-            "abridge_in [ckld rst_n] [ckld_dig rst_n_dig] to_logic",
-            f"alogic [ckld_dig rst_n_dig] [{digital}] lane_logic_model",
-            f"abridge_out [{digital}] [{' '.join(analog)}] from_logic"]
-
-
-
-def quoted(node):
-    return f'"{node}"' if "[" in node else node
-
-
-def saved_vectors():
-    nodes = ["ckld", "padp", "padn", "farp", "farn", "xlane.run", "xlane.ck500", "xlane.s250"]
-    nodes += [f"xlane.ck{phase}i" for phase in (0, 90, 180, 270)]
-    nodes += [f"xlane.ckm{phase}" for phase in (0, 90, 180, 270)]
-    nodes += [f"xlane.hw[{bit}]" for bit in range(16)]
-    nodes += [f"xlane.lane[{bit}]" for bit in range(4)]
-    nodes += [f"xlane.xretimer.{name}" for name in ("r1_0", "r1_1", "r1_2", "r1_3", "r2_1", "r2_2",
-                                                    "r2_3", "l90_0")]
-    for lane in ("main", "pre", "post"):
-        for bit in range(4):
-            nodes += [f"xlane.{lane}_p[{bit}]", f"xlane.{lane}_n[{bit}]"]
-    return [quoted(node) for node in nodes] + ["i(vvdd)"]
-
-
-def run_ngspice(run_dir, deck):
-    """Run a deck in run_dir and return the CPU seconds it took."""
-    log = run_dir / (Path(deck).stem + ".log")
-    with open(log, "w") as handle:
-        returncode, seconds = clockpath.ngspice_with_cpu(run_dir, deck, handle)
-    text = log.read_text(errors="replace")
-    if returncode != 0:
-        raise BenchError(f"ngspice exited with {returncode}; see {log}")
-    # d_cosim fails quietly: a missing .vvp, a refused plusarg or a stalled port leaves the logic
-    # at zero and ngspice exits 0
-    for pattern in ("Error", "error:", "Timestep too small", "simulation(s) aborted",
-                    "Unable to open", "mismatched XSPICE/co-simulator", "FATAL"):
-        if pattern in text:
-            raise BenchError(f"ngspice reported '{pattern}'; see {log}")
+def run_lane(env, run_dir, codes, stop_time, top, meters):
+    """The lane deck in run_dir on its written include; the CPU seconds it took."""
+    write_setup(env, run_dir, codes, stop_time, top, meters)
+    _, seconds = run_deck(run_dir, "lane", (BENCH / "lane.sp").read_text(), ["lane.raw"])
     return seconds
 
 
 def vector(data, node):
-    key = f"v({quoted(node)})"
+    key = f"v({node})"
     if key not in data:
         raise BenchError(f"{key} is not in the raw file")
     return data[key]
@@ -805,6 +703,51 @@ def handoff_margins(t, data, vdd, launch):
     return margins, capture
 
 
+BIAS_TAILS = {"main": "xmn9", "pre": "xmn10", "post": "xmn11"}
+SETTLE_TOLERANCE = 0.01
+SETTLE_AVERAGE = 1e-9
+FINAL_WINDOW = 4e-9
+
+
+def tail_current(data, tail):
+    key = f"i(@m.xlane.xbias.{BIAS_TAILS[tail]}.msky130_fd_pr__nfet_01v8[id])"
+    if key not in data:
+        raise BenchError(f"{key} is not in the raw file")
+    return data[key]
+
+
+def settling_time(t, value, start, tolerance=SETTLE_TOLERANCE, average=SETTLE_AVERAGE, final=FINAL_WINDOW):
+    """Time from start until value stays within tolerance of its final level (the mean of the last
+    final seconds), read on its running mean over average so that the clock's ripple drops out."""
+    t = np.asarray(t, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if t.ndim != 1 or t.shape != value.shape or t.size < 2 or not np.all(np.isfinite(value)):
+        raise BenchError("the settling waveform is empty, misshapen or not finite")
+    if not t[0] + average <= start < t[-1] - final:
+        raise BenchError(f"the settling start {start * 1e9:.3f} ns leaves no room in the run")
+
+    # running mean on a uniform grid
+    step = average / 50
+    grid = np.arange(t[0], t[-1], step)
+    level = np.interp(grid, t, value)
+    width = int(round(average / step))
+    total = np.concatenate([[0.0], np.cumsum(level)])
+    mean = (total[width:] - total[:-width]) / width
+    times = grid[width - 1:]
+
+    ending = times >= t[-1] - final
+    settled = float(np.mean(mean[ending]))
+    if settled == 0:
+        raise BenchError("the settling waveform ends at zero")
+    outside = (np.abs(mean - settled) > tolerance * abs(settled)) & (times >= start)
+    if not outside.any():
+        return 0.0
+    last = times[outside][-1]
+    if last >= t[-1] - final:
+        raise BenchError("the waveform is still moving in its final window")
+    return float(last + step - start)
+
+
 def launched_bits(t, data, vdd, launch_edges):
     """Half-words at the output register, read 1 ns after each launching edge, bit 0 first."""
     bits = []
@@ -866,8 +809,8 @@ def lane(env, cpu):
 
     launch = FIRST_DATA_EDGE * CKLD_PERIOD
     sent_count = SKIPPED_BITS + COMPARED_BITS
-    search = (launch + 4.5e-9, launch + 7e-9)
-    stop = search[1] + (sent_count + 2) * UI
+    search = (launch + 4.5e-9, launch + 6.5e-9)
+    stop = search[1] + (sent_count + 1) * UI
     print(f"deck: PRBS7 from the CKLD edge at {launch * 1e9:.0f} ns, codes from the model: pre {codes['pre']}, "
           f"post {codes['post']}, trim {trim}; transient to {stop * 1e9:.1f} ns")
     # The ammeters change the operating point's matrix, and at ss the transient then failed
@@ -879,8 +822,7 @@ def lane(env, cpu):
         top = run_dir / "tx_lane_metered.spice"
         top.write_text(metered_text)
         print("ammeters: " + ", ".join(f"{meter.source} ({meter.block}, {meter.net})" for meter in meters))
-    write_deck(env, run_dir, codes, stop, top, meters)
-    seconds = run_ngspice(run_dir, "lane.sp")
+    seconds = run_lane(env, run_dir, codes, stop, top, meters)
     cpu("lane", seconds)
     data = measure.read_raw(run_dir / "lane.raw")
     t = data["time"]
@@ -925,6 +867,12 @@ def lane(env, cpu):
         blocks, blocks_sum = block_energies(t, data, vdd, window, meters)
         check_block_sum(energy, blocks_sum)
     margins, capture = handoff_margins(t, data, vdd, launch)
+
+    # bias tails from bias_en
+    enabled = edges(t, vector(data, "bias_en"), vdd / 2, True)
+    if enabled.size != 1:
+        raise BenchError(f"bias_en rose {enabled.size} times, not once")
+    settling = {tail: settling_time(t, tail_current(data, tail), enabled[0]) for tail in BIAS_TAILS}
     capture_after_launch = capture[0] - launch_edges[0]
 
     # the model's eye of the same bits
@@ -953,6 +901,9 @@ def lane(env, cpu):
     print(f"model_eye_height_mv = {1e3 * modelled['height']:.2f}")
     print(f"model_eye_width_ui = {modelled['width_ui']:.4f}")
     print(f"capture_after_launch_ns = {1e9 * capture_after_launch:.3f}")
+    print(f"bias_en_ns = {1e9 * enabled[0]:.3f}")
+    for tail, seconds_to_settle in settling.items():
+        print(f"bias_{tail}_settle_ns = {1e9 * seconds_to_settle:.2f}")
     for name, value in margins.items():
         print(f"margin_{name}_ps = {1e12 * value:.1f}")
     print(f"lane_cpu_s_per_bit = {seconds / sent_count:.3f}")

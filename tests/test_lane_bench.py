@@ -323,3 +323,115 @@ def test_model_found_file_holds_codes_offsets_eye_and_step_files(tmp_path):
     assert written["eye"] == pytest.approx({"centre_ps": 1234.5, "jitter_ps_rms": 2.0, "noise_mv_rms": 1.0,
                                             "target_rate": 1e-12})
     assert written["steps"]["pre"] == {"file": "clock/pre_step.raw", "step_time_ns": 3.25}
+
+
+# Lane deck and its include
+
+def setup_env(tmp_path):
+    return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+            "SIGNOFF_CORNER": "ss_105C_1v71"}
+
+
+def test_the_include_holds_corner_cells_top_codes_and_stop(tmp_path):
+    if not (lane.ROOT / "build/rtl/lane_cosim.vvp").exists():
+        pytest.fail("build/rtl/lane_cosim.vvp is missing: run make all first")
+    codes = {"pre": 3, "post": 28, "trim90": 29, "trim270": 35}
+    meters = [lane.Ammeter("xclk", "vdd", "vdd"), lane.Ammeter("xoutreg", "vddl", "vddl")]
+    lane.write_setup(setup_env(tmp_path), tmp_path, codes, 82.75e-9, tmp_path / "metered.spice", meters)
+    lines = (tmp_path / lane.SETUP).read_text().splitlines()
+
+    includes = [line.split()[1] for line in lines if line.startswith(".include")]
+    assert includes == [str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"),
+                        str(tmp_path / "metered.spice"), str(lane.ROOT / "build/channel/channel.spice")]
+    logic = [line for line in lines if "d_cosim" in line]
+    assert len(logic) == 1
+    assert '"+pre=3" "+post=28" "+trim90=29" "+trim270=35"' in logic[0]
+    assert "i(v.xlane.vvdd_xclk) i(v.xlane.vvddl_xoutreg)" in " ".join(lines)
+    tran = [line.split() for line in lines if line.startswith(".tran")]
+    assert len(tran) == 1
+    assert float(tran[0][2]) == pytest.approx(82.75e-9)
+    assert float(tran[0][4]) == pytest.approx(lane.MAX_STEP)
+
+    lane.write_setup(setup_env(tmp_path), tmp_path, codes, 82.75e-9, tmp_path / "plain.spice", [])
+    assert ".save" not in (tmp_path / lane.SETUP).read_text()
+
+
+@pytest.mark.parametrize("bus, value", [("pre", 16), ("post", 32), ("trim90", 64), ("trim270", -1)])
+def test_a_code_out_of_range_fails(tmp_path, bus, value):
+    if not (lane.ROOT / "build/rtl/lane_cosim.vvp").exists():
+        pytest.fail("build/rtl/lane_cosim.vvp is missing: run make all first")
+    codes = {"pre": 1, "post": 31, "trim90": 31, "trim270": 31, bus: value}
+    with pytest.raises(lane.BenchError, match=f"{bus} code"):
+        lane.write_setup(setup_env(tmp_path), tmp_path, codes, 80e-9, tmp_path / "top.spice", [])
+
+
+def deck_lines():
+    text = (lane.BENCH / "lane.sp").read_text()
+    return [line for line, _ in lane.logical_lines(text)]
+
+
+def test_the_deck_takes_its_setup_and_drives_en_from_the_logic():
+    lines = deck_lines()
+    assert ".include lane_setup.spice" in lines
+    assert lane.SETUP == "lane_setup.spice"
+    lane_line = [line for line in lines if line.startswith("xlane ")][0].split()
+    assert lane_line[-1] == "tx_lane"
+    assert lane_line[1 + 16 + 6] == "iref" and lane_line[1 + 16 + 7] == "bias_en"
+    assert not [line for line in lines if line.split()[:1] and line.split()[0].lower() == "ven"]
+    bridge = [line for line in lines if line.startswith("abridge_out")][0]
+    outputs = bridge[bridge.rindex("[") + 1:bridge.rindex("]")].split()
+    assert "bias_en" in outputs
+    assert "en" not in outputs
+
+
+def test_the_deck_saves_what_the_bench_reads():
+    saved = " ".join(line for line in deck_lines() if line.startswith(".save"))
+    for node in ["farp", "farn", "padp", "padn", "ckld", "bias_en", "xlane.ck500", '"xlane.hw[15]"',
+                 '"xlane.post_n[3]"', "xlane.xretimer.l90_0", "trim270_0", "i(vvdd)"]:
+        assert node in saved.split()
+    for device in lane.BIAS_TAILS.values():
+        assert f"@m.xlane.xbias.{device}.msky130_fd_pr__nfet_01v8[id]" in saved.split()
+
+
+def test_the_reset_release_in_the_deck_matches_the_bench():
+    reset = [line for line in deck_lines() if line.startswith("vrst ")][0]
+    times = re.findall(r"(\d+(?:\.\d+)?)n", reset)
+    assert (float(times[0]) + float(times[1])) / 2 * 1e-9 == pytest.approx(lane.RESET_RELEASE)
+
+
+# Bias settling
+
+def test_settling_of_an_exponential():
+    t = np.linspace(0, 200e-9, 40001)
+    start, tau = 10e-9, 5e-9
+    current = np.where(t < start, 0.0, 2e-3 * (1 - np.exp(-(t - start) / tau)))
+    # 1 % of final at tau ln 100, plus half the running mean's length
+    assert lane.settling_time(t, current, start) == pytest.approx(tau * np.log(100) + 0.5e-9, abs=0.1e-9)
+    slower = np.where(t < start, 0.0, 2e-3 * (1 - np.exp(-(t - start) / (2 * tau))))
+    assert lane.settling_time(t, slower, start) == pytest.approx(2 * tau * np.log(100) + 0.5e-9, abs=0.1e-9)
+
+
+def test_settling_ignores_the_clock_ripple_and_sees_a_sign():
+    t = np.linspace(0, 100e-9, 40001)
+    start, tau = 10e-9, 4e-9
+    ripple = 0.05 * np.sin(2 * np.pi * t / 1e-9)
+    rising = np.where(t < start, 0.0, 1 - np.exp(-(t - start) / tau)) + ripple
+    falling = -rising
+    expected = tau * np.log(100) + 0.5e-9
+    assert lane.settling_time(t, rising, start) == pytest.approx(expected, abs=0.15e-9)
+    assert lane.settling_time(t, falling, start) == pytest.approx(expected, abs=0.15e-9)
+
+
+def test_settling_fails_when_still_moving_or_garbled():
+    t = np.linspace(0, 100e-9, 2001)
+    ramp = t / 100e-9
+    with pytest.raises(lane.BenchError, match="still moving"):
+        lane.settling_time(t, ramp, 10e-9)
+    with pytest.raises(lane.BenchError, match="no room"):
+        lane.settling_time(t, np.ones_like(t), 99e-9)
+    with pytest.raises(lane.BenchError, match="not finite"):
+        lane.settling_time(t, np.full_like(t, np.nan), 10e-9)
+    with pytest.raises(lane.BenchError, match="misshapen"):
+        lane.settling_time(t, np.ones(5), 10e-9)
+    with pytest.raises(lane.BenchError, match="not in the raw file"):
+        lane.tail_current({"time": t}, "main")

@@ -2,10 +2,14 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests/cases/lane_cosim.sp"
@@ -31,12 +35,6 @@ LAST_EDGE = 16
 LANE_CODES = {"pre": 3, "post": 28, "trim90": 29, "trim270": 35}
 RESET_CODES = {"pre": 0, "post": 0, "trim90": 32, "trim270": 32}
 BUS_WIDTHS = {"pre": 4, "post": 5, "trim90": 6, "trim270": 6}
-
-# d_cosim keeps going with its outputs at zero when Icarus cannot start or stops, so the log
-# decides
-LOG_FAILURES = ("Unable to open", "Cannot open", "mismatched XSPICE/co-simulator", "Error",
-                "error:", "aborted", "FATAL")
-
 
 class CosimError(RuntimeError):
     pass
@@ -88,24 +86,16 @@ def build(folder, with_logic=True):
 
 
 def run_deck(folder, deck_text=None):
-    deck = DECK
+    deck = str(DECK)
     if deck_text is not None:
-        deck = folder / "lane_cosim.sp"
-        deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (folder / "lane_cosim.log").write_text(log)
-    if result.returncode != 0:
-        raise CosimError(f"ngspice exited with {result.returncode}")
-    problems = [line.strip() for line in log.splitlines()
-                if any(pattern in line for pattern in LOG_FAILURES)]
-    if problems:
-        raise CosimError("ngspice run failed:\n" + "\n".join(problems))
+        deck = "lane_cosim.sp"
+    try:
+        spice.run(folder, deck, deck_text, ["lane_cosim.txt"], ["Cannot open"])
+    except spice.SpiceError as error:
+        log = (folder / "lane_cosim.log").read_text(errors="replace")
+        raise CosimError(f"{error}\n{log[-2000:]}") from None
 
     table = folder / "lane_cosim.txt"
-    if not table.exists():
-        raise CosimError("ngspice wrote no waveform table")
     with open(table) as handle:
         names = handle.readline().split()
     if names != columns():
