@@ -705,8 +705,12 @@ def handoff_margins(t, data, vdd, launch):
 
 BIAS_TAILS = {"main": "xmn9", "pre": "xmn10", "post": "xmn11"}
 SETTLE_TOLERANCE = 0.01
-SETTLE_AVERAGE = 1e-9
-FINAL_WINDOW = 4e-9
+SETTLE_AVERAGE = CKLD_PERIOD
+FINAL_WINDOW = CKLD_PERIOD
+
+
+class NotSettled(BenchError):
+    pass
 
 
 def tail_current(data, tail):
@@ -718,7 +722,8 @@ def tail_current(data, tail):
 
 def settling_time(t, value, start, tolerance=SETTLE_TOLERANCE, average=SETTLE_AVERAGE, final=FINAL_WINDOW):
     """Time from start until value stays within tolerance of its final level (the mean of the last
-    final seconds), read on its running mean over average so that the clock's ripple drops out."""
+    final seconds), read on its running mean over average so that the clock's and the data's
+    ripple drop out."""
     t = np.asarray(t, dtype=float)
     value = np.asarray(value, dtype=float)
     if t.ndim != 1 or t.shape != value.shape or t.size < 2 or not np.all(np.isfinite(value)):
@@ -744,7 +749,7 @@ def settling_time(t, value, start, tolerance=SETTLE_TOLERANCE, average=SETTLE_AV
         return 0.0
     last = times[outside][-1]
     if last >= t[-1] - final:
-        raise BenchError("the waveform is still moving in its final window")
+        raise NotSettled("the waveform is still moving in its final window")
     return float(last + step - start)
 
 
@@ -872,7 +877,12 @@ def lane(env, cpu):
     enabled = edges(t, vector(data, "bias_en"), vdd / 2, True)
     if enabled.size != 1:
         raise BenchError(f"bias_en rose {enabled.size} times, not once")
-    settling = {tail: settling_time(t, tail_current(data, tail), enabled[0]) for tail in BIAS_TAILS}
+    settling = {}
+    for tail in BIAS_TAILS:
+        try:
+            settling[tail] = settling_time(t, tail_current(data, tail), enabled[0])
+        except NotSettled:
+            settling[tail] = None
     capture_after_launch = capture[0] - launch_edges[0]
 
     # the model's eye of the same bits
@@ -903,7 +913,10 @@ def lane(env, cpu):
     print(f"capture_after_launch_ns = {1e9 * capture_after_launch:.3f}")
     print(f"bias_en_ns = {1e9 * enabled[0]:.3f}")
     for tail, seconds_to_settle in settling.items():
-        print(f"bias_{tail}_settle_ns = {1e9 * seconds_to_settle:.2f}")
+        if seconds_to_settle is None:
+            print(f"bias {tail} tail: not within 1 % of its final current before the run ends")
+        else:
+            print(f"bias_{tail}_settle_ns = {1e9 * seconds_to_settle:.2f}")
     for name, value in margins.items():
         print(f"margin_{name}_ps = {1e12 * value:.1f}")
     print(f"lane_cpu_s_per_bit = {seconds / sent_count:.3f}")

@@ -401,14 +401,18 @@ def test_the_reset_release_in_the_deck_matches_the_bench():
 
 # Bias settling
 
+def exponential_settling(tau, width=lane.SETTLE_AVERAGE):
+    # 1 % of final at tau ln 100, plus the lag of the running mean
+    return tau * np.log(100) + tau * np.log((np.exp(width / tau) - 1) / (width / tau))
+
+
 def test_settling_of_an_exponential():
     t = np.linspace(0, 200e-9, 40001)
     start, tau = 10e-9, 5e-9
     current = np.where(t < start, 0.0, 2e-3 * (1 - np.exp(-(t - start) / tau)))
-    # 1 % of final at tau ln 100, plus half the running mean's length
-    assert lane.settling_time(t, current, start) == pytest.approx(tau * np.log(100) + 0.5e-9, abs=0.1e-9)
+    assert lane.settling_time(t, current, start) == pytest.approx(exponential_settling(tau), abs=0.1e-9)
     slower = np.where(t < start, 0.0, 2e-3 * (1 - np.exp(-(t - start) / (2 * tau))))
-    assert lane.settling_time(t, slower, start) == pytest.approx(2 * tau * np.log(100) + 0.5e-9, abs=0.1e-9)
+    assert lane.settling_time(t, slower, start) == pytest.approx(exponential_settling(2 * tau), abs=0.1e-9)
 
 
 def test_settling_ignores_the_clock_ripple_and_sees_a_sign():
@@ -417,7 +421,7 @@ def test_settling_ignores_the_clock_ripple_and_sees_a_sign():
     ripple = 0.05 * np.sin(2 * np.pi * t / 1e-9)
     rising = np.where(t < start, 0.0, 1 - np.exp(-(t - start) / tau)) + ripple
     falling = -rising
-    expected = tau * np.log(100) + 0.5e-9
+    expected = exponential_settling(tau)
     assert lane.settling_time(t, rising, start) == pytest.approx(expected, abs=0.15e-9)
     assert lane.settling_time(t, falling, start) == pytest.approx(expected, abs=0.15e-9)
 
@@ -425,7 +429,7 @@ def test_settling_ignores_the_clock_ripple_and_sees_a_sign():
 def test_settling_fails_when_still_moving_or_garbled():
     t = np.linspace(0, 100e-9, 2001)
     ramp = t / 100e-9
-    with pytest.raises(lane.BenchError, match="still moving"):
+    with pytest.raises(lane.NotSettled, match="still moving"):
         lane.settling_time(t, ramp, 10e-9)
     with pytest.raises(lane.BenchError, match="no room"):
         lane.settling_time(t, np.ones_like(t), 99e-9)
