@@ -29,10 +29,13 @@ TRIM_MID = 32
 TRIM_CODES = 64
 
 # Lane timeline (tb/lane_cosim.sv): CKLD edge k at k x 4 ns from t = 0, reset released at 2 ns,
-# two edges of reset synchroniser, three register writes, run_d on edge 6, a zero word through
-# the chain, and the output register launches the first PRBS7 half-word on edge 10
+# two edges of reset synchroniser, three register writes with bias_en from the first, the bias
+# wait, run_d on edge 14, a zero word through the chain, and the output register launches the
+# first PRBS7 half-word on edge 18. The bias tails need about 60 ns from bias_en in the lane,
+# and each cycle of the wait moves run_d and the first half-word one edge later.
 RESET_RELEASE = 2e-9
-FIRST_DATA_EDGE = 10
+BIAS_SETTLE_CYCLES = 9
+FIRST_DATA_EDGE = 18
 SKIPPED_BITS = 16
 COMPARED_BITS = 128
 
@@ -601,7 +604,8 @@ def write_setup(env, run_dir, codes, stop_time, top, meters):
         if not 0 <= codes[bus] < 2 ** width:
             raise BenchError(f"{bus} code {codes[bus]} does not fit in {width} bits")
 
-    plusargs = " ".join(f'"+{bus}={codes[bus]}"' for bus, _ in CODE_PORTS)
+    plusargs = " ".join([f'"+{bus}={codes[bus]}"' for bus, _ in CODE_PORTS]
+                        + [f'"+bias_settle={BIAS_SETTLE_CYCLES}"'])
     lines = [f"* lane setup: {env['SIGNOFF_CORNER']}, "
              + ", ".join(f"{bus} {codes[bus]}" for bus, _ in CODE_PORTS),
              f".include {env['SIGNOFF_HEADER']}",

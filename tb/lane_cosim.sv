@@ -36,6 +36,7 @@ module lane_cosim
   int post_code;
   int trim90_code;
   int trim270_code;
+  int bias_settle;
 
   function automatic int code_argument(input string name, input int top);
     int value;
@@ -51,8 +52,13 @@ module lane_cosim
     post_code    = code_argument("post", 31);
     trim90_code  = code_argument("trim90", 63);
     trim270_code = code_argument("trim270", 63);
-    $display("lane_cosim: pre %0d, post %0d, trim90 %0d, trim270 %0d",
-             pre_code, post_code, trim90_code, trim270_code);
+    // the bias wait in CKLD cycles, one unless the deck gives the time the bias needs
+    if (!$value$plusargs("bias_settle=%d", bias_settle))
+      bias_settle = 1;
+    if (bias_settle < 1 || bias_settle > 4095)
+      $fatal(1, "lane_cosim: +bias_settle=%0d is outside 1 to 4095", bias_settle);
+    $display("lane_cosim: pre %0d, post %0d, trim90 %0d, trim270 %0d, bias settle %0d",
+             pre_code, post_code, trim90_code, trim270_code, bias_settle);
   end
 
   // Host writes, one a cycle once the logic leaves reset. CONTROL goes first so that the bias
@@ -85,7 +91,7 @@ module lane_cosim
       end
       2'd1: begin
         reg_addr  = ADDR_SETTLE;
-        reg_wdata = {8'd0, 12'd1, 12'd1};
+        reg_wdata = {8'd0, 12'd1, 12'(bias_settle)};
       end
       2'd2: begin
         reg_addr  = ADDR_CODES;

@@ -345,7 +345,7 @@ def test_the_include_holds_corner_cells_top_codes_and_stop(tmp_path):
                         str(tmp_path / "metered.spice"), str(lane.ROOT / "build/channel/channel.spice")]
     logic = [line for line in lines if "d_cosim" in line]
     assert len(logic) == 1
-    assert '"+pre=3" "+post=28" "+trim90=29" "+trim270=35"' in logic[0]
+    assert f'"+pre=3" "+post=28" "+trim90=29" "+trim270=35" "+bias_settle={lane.BIAS_SETTLE_CYCLES}"' in logic[0]
     assert "i(v.xlane.vvdd_xclk) i(v.xlane.vvddl_xoutreg)" in " ".join(lines)
     tran = [line.split() for line in lines if line.startswith(".tran")]
     assert len(tran) == 1
