@@ -603,6 +603,9 @@ def write_setup(env, run_dir, codes, stop_time, top, meters):
     for bus, width in CODE_PORTS:
         if not 0 <= codes[bus] < 2 ** width:
             raise BenchError(f"{bus} code {codes[bus]} does not fit in {width} bits")
+    # the deck's supplies and bridges take vdd from the header
+    if not re.search(r"^\.param\s+vdd\s*=", Path(env["SIGNOFF_HEADER"]).read_text(), re.MULTILINE | re.IGNORECASE):
+        raise BenchError("the signoff header sets no vdd parameter, which the lane deck uses")
 
     plusargs = " ".join([f'"+{bus}={codes[bus]}"' for bus, _ in CODE_PORTS]
                         + [f'"+bias_settle={BIAS_SETTLE_CYCLES}"'])

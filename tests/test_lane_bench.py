@@ -327,7 +327,8 @@ def test_model_found_file_holds_codes_offsets_eye_and_step_files(tmp_path):
 
 # Lane deck and its include
 
-def setup_env(tmp_path):
+def setup_env(tmp_path, header=".temp 105\n.param vdd=1.71\n"):
+    (tmp_path / "header.spice").write_text(header)
     return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
             "SIGNOFF_CORNER": "ss_105C_1v71"}
 
@@ -354,6 +355,14 @@ def test_the_include_holds_corner_cells_top_codes_and_stop(tmp_path):
 
     lane.write_setup(setup_env(tmp_path), tmp_path, codes, 82.75e-9, tmp_path / "plain.spice", [])
     assert ".save" not in (tmp_path / lane.SETUP).read_text()
+
+
+def test_a_header_without_vdd_fails(tmp_path):
+    if not (lane.ROOT / "build/rtl/lane_cosim.vvp").exists():
+        pytest.fail("build/rtl/lane_cosim.vvp is missing: run make all first")
+    codes = {"pre": 1, "post": 31, "trim90": 31, "trim270": 31}
+    with pytest.raises(lane.BenchError, match="no vdd parameter"):
+        lane.write_setup(setup_env(tmp_path, ".temp 105\n"), tmp_path, codes, 80e-9, tmp_path / "top.spice", [])
 
 
 @pytest.mark.parametrize("bus, value", [("pre", 16), ("post", 32), ("trim90", 64), ("trim270", -1)])
