@@ -583,7 +583,7 @@ CODE_PORTS = (("pre", 4), ("post", 5), ("trim90", 6), ("trim270", 6))
 SETUP = "lane_setup.spice"
 
 # A 20 ps step limit moves the eye by 0.3 % and the latency by 0.01 UI against 10 ps, with
-# 40 % fewer points.
+# 40 % fewer points. 40 ps lowered the eye height by 2.1 % against a 5 ps run at tt.
 TRAN_STEP = 5e-12
 MAX_STEP = 20e-12
 
