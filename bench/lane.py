@@ -582,8 +582,8 @@ def print_model(found):
 CODE_PORTS = (("pre", 4), ("post", 5), ("trim90", 6), ("trim270", 6))
 SETUP = "lane_setup.spice"
 
-# A 20 ps step limit moves the eye by 0.3 % and the latency by 0.01 UI against 10 ps, with
-# 40 % fewer points. 40 ps lowered the eye height by 2.1 % against a 5 ps run at tt.
+# Against a 5 ps step limit at tt, 20 ps gives an eye height 0.7 % lower, a width 0.2 % wider
+# and a latency 0.01 UI shorter. 40 ps lowered the eye height by 2.1 %.
 TRAN_STEP = 5e-12
 MAX_STEP = 20e-12
 
