@@ -267,9 +267,10 @@ def test_r2_missing_clock_voids_the_run(tmp_path):
 
 # driver
 
-DRIVER_CELLS = ["driver", "bias", "pad_esd"]
+DRIVER_CELLS = ["driver", "bias", "pad_esd", "mux4", "kit_devices"]
 DRIVER_FIGURES = ("swing_vppd", "post_max_db", "post_zero_db", "pre_max_db", "pre_zero_db", "rl_db")
 DRIVER_OFF_FIGURES = ("off_main_pct", "off_post_pct", "off_pre_pct", "off_worst_pct")
+DRIVER_MUX_FIGURES = ("main_static_se_v", "pre_static_se_v", "post_static_se_v", "main_1010_se_v")
 
 
 def return_loss_db(load, esd_res, esd_cap):
@@ -309,16 +310,39 @@ def test_driver_return_loss_worst_at_low_frequency(tmp_path):
     assert run.figures("rl_db") == [pytest.approx(loss.min(), abs=0.02)]
 
 
-def off_side_pct(full):
-    """Share of a stand-in pair's tail left on the off side with its gates 0.75 V apart."""
-    return 100 * max(0.0, 1 - 0.75 / full) / 2
+@pytest.mark.parametrize("tails", [(2e-3, 2.25e-3, 2.5e-3), (2.5e-3, 2e-3, 2.25e-3)],
+                         ids=["post_largest", "main_largest"])
+def test_driver_multiplexer_swings(tmp_path, tails):
+    muxes = ("main", "pre", "post")
+    params = [".param mux4_tau=100p " + " ".join(f"bias_tail_{mux}={tail}" for mux, tail in zip(muxes, tails))]
+    run = simulate(tmp_path, "driver", DRIVER_CELLS, params)
+    main, pre, post, main_1010 = run.figures(*DRIVER_MUX_FIGURES)
+
+    # tail x 500 ohm when settled; on 1010 an RC of 100 ps reaches tanh(UI / 2 tau) of it
+    # The stand-in's clock drivers rise and fall unequally, which skews the branch widths and takes
+    # the 1010 swing below the formula by up to 1 %.
+    static = [tail * 500 for tail in tails]
+    assert [main, pre, post] == pytest.approx(static, abs=3e-3)
+    assert main_1010 == pytest.approx(static[0] * math.tanh(125 / 100), rel=0.015)
+
+
+def test_driver_multiplexer_polarity_voids_the_run(tmp_path):
+    # A stand-in that drives out_p low on a one inverts the pad, whose ones run then starts no bit.
+    run = simulate(tmp_path, "driver", DRIVER_CELLS, [".param mux4_load=-500"])
+    assert run.voided(*DRIVER_FIGURES[:5] + DRIVER_MUX_FIGURES)
+
+
+def off_side_pct(full, swing=0.75):
+    """Share of a stand-in pair's tail left on the off side with its gates a multiplexer swing apart."""
+    return 100 * max(0.0, 1 - swing / full) / 2
 
 
 @pytest.mark.parametrize("fulls", [(0.7, 0.7, 0.7), (0.8, 0.78, 0.9), (0.9, 0.8, 0.78), (0.78, 0.9, 0.8)],
                          ids=["clean", "pre_worst", "main_worst", "post_worst"])
 def test_driver_off_side_currents(tmp_path, fulls):
     pairs = ("main", "post", "pre")
-    params = [".param " + " ".join(f"driver_{pair}_full={full}" for pair, full in zip(pairs, fulls))]
+    params = [".param " + " ".join(f"driver_{pair}_full={full}" for pair, full in zip(pairs, fulls)),
+              ".param bias_tail_main=1.5m bias_tail_pre=1.5m bias_tail_post=1.5m"]
     run = simulate(tmp_path, "driver", DRIVER_CELLS, params)
     main, post, pre, worst = run.figures(*DRIVER_OFF_FIGURES)
 
@@ -329,6 +353,16 @@ def test_driver_off_side_currents(tmp_path, fulls):
     # 20 mA main, post code 31 x 0.2 mA, pre code 15 x 0.25 mA
     tails = re.search(rf"\(main, post, pre\): ({NUMBER}) ({NUMBER}) ({NUMBER})", run.output)
     assert [float(tail) for tail in tails.groups()] == pytest.approx([20, 6.2, 3.75], rel=1e-4)
+
+
+def test_driver_off_side_follows_each_multiplexer(tmp_path):
+    # The pre multiplexer's 0.6 V leaves its pair short of full steering, the others are full.
+    params = [".param driver_main_full=0.7 driver_post_full=0.7 driver_pre_full=0.7",
+              ".param bias_tail_main=2m bias_tail_pre=1.2m bias_tail_post=2m"]
+    run = simulate(tmp_path, "driver", DRIVER_CELLS, params)
+    main, post, pre, worst = run.figures(*DRIVER_OFF_FIGURES)
+    expected = off_side_pct(0.7, swing=0.6)
+    assert [main, post, pre, worst] == pytest.approx([0, 0, expected, expected], abs=1e-3)
 
 
 def test_driver_without_post_current_voids_the_off_side_figures(tmp_path):
@@ -342,3 +376,9 @@ def test_driver_without_main_current_voids_the_run(tmp_path):
     run = simulate(tmp_path, "driver", DRIVER_CELLS, [".param driver_main=0"])
     assert run.voided(*DRIVER_FIGURES)
     assert not any(name in run.values for name in DRIVER_FIGURES[:5] + DRIVER_OFF_FIGURES)
+
+
+def test_driver_without_multiplexer_clock_voids_the_run(tmp_path):
+    # With CK0 held low, B0 and B1 never open, so no bit is measured where the deck expects it.
+    run = simulate(tmp_path, "driver", DRIVER_CELLS, drop=r"^Vck0 ck0_src 0 pulse\(.*?\)$")
+    assert run.voided(*DRIVER_FIGURES + DRIVER_MUX_FIGURES)
