@@ -108,6 +108,22 @@ t (ns)      event
 4.35        bit 0 crosses zero at the pad (measured 17.39 UI)
 ==========  ===================================================================
 
+The trim bench
+--------------
+
+``bench/trim.sp`` measures the CK90 shift of all 64 trim codes at the multiplexer side with
+clkquad's real next stages in place: the three mux4 (extracted) with the bias, driver, pads and
+100 ohm load, the retimer on static lanes and div2 running. The code steps inside one transient,
+one clock period a code in Gray order, from two-stage CMOS drivers about as strong as the logic's
+outputs through their bridge. Each code changes while CK90's buffer holds mid low, and code 48,
+the one step that switches bit 5, is held for a second period before it is measured. The shift
+is the mean of the CK90 rise and fall less those of the untrimmed CK0, and the deck reorders the
+shifts by code before it prints ``early_ps``, ``late_ps``, ``max_step_ps``, ``monotonic`` and
+``inl_ps``. The last is the largest distance of any code from the straight lines through codes 0
+and 32 and through codes 32 and 63, which is what the skew bench's straight-line table relies on.
+At codes 0, 31, 32, 33, 48 and 63 the stepped shifts agree with single-code runs from each code's
+own operating point within 0.1 ps at tt, ss and ff. A run takes about 210 to 250 CPU seconds with a 10 ps step limit.
+
 The lane bench
 --------------
 

@@ -92,19 +92,31 @@ def at_points(bench):
 
 # trim
 
-TRIM_FIGURES = ("early_ps", "late_ps", "max_step_ps", "monotonic")
+TRIM_FIGURES = ("early_ps", "late_ps", "max_step_ps", "monotonic", "inl_ps")
 TRIM_LOADS = ["trim_loads", "bias", "driver", "pad_esd", "retimer_parts", "retimer", "div2"]
 TRIM_CELLS = ["clkquad", "clkbuf", *TRIM_LOADS]
+# The deck changes the code 100 ps after the CK90 rise, once the transistor buffer's mid has
+# fallen, but the stand-in reads its code until its edge is out: its delays stay under 100 ps.
+# Its output ramps over 50 ps, so that the deck's 10 ps step limit samples the ramp.
+TRIM_STANDIN = ".param clkbuf_base=10p clkbuf_unit=1p clkbuf_ramp=0.05"
 
 
 def clkbuf_delay_ps(code, jump_code, jump):
-    return 40 + 3 * code + (jump if code >= jump_code else 0)
+    return 10 + code + (jump if code >= jump_code else 0)
+
+
+def trim_inl_ps(shift):
+    codes = np.arange(64)
+    lower = shift[0] + (shift[32] - shift[0]) * codes / 32
+    upper = shift[32] + (shift[63] - shift[32]) * (codes - 32) / 31
+    return np.abs(shift - np.where(codes < 32, lower, upper)).max()
 
 
 @pytest.mark.parametrize("jump_code, jump", [(45, -20), (20, 20)], ids=["drop_at_45", "rise_at_20"])
 def test_trim_range_step_and_monotonicity(tmp_path, jump_code, jump):
-    run = simulate(tmp_path, "trim", TRIM_CELLS, [f".param clkbuf_jump_code={jump_code} clkbuf_jump={jump}p"])
-    early, late, max_step, monotonic = run.figures(*TRIM_FIGURES)
+    run = simulate(tmp_path, "trim", TRIM_CELLS,
+                   [TRIM_STANDIN, f".param clkbuf_jump_code={jump_code} clkbuf_jump={jump}p"])
+    early, late, max_step, monotonic, inl = run.figures(*TRIM_FIGURES)
 
     delay = np.array([clkbuf_delay_ps(code, jump_code, jump) for code in range(64)])
     step = np.diff(delay)
@@ -112,21 +124,31 @@ def test_trim_range_step_and_monotonicity(tmp_path, jump_code, jump):
     assert late == pytest.approx(delay[63] - delay[32], abs=1)
     assert max_step == pytest.approx(np.abs(step).max(), abs=0.5)
     assert monotonic == (1 if step.min() > 0 else 0)
+    assert inl == pytest.approx(trim_inl_ps(delay), abs=0.5)
 
-    # CK0 sits at code 32, so each code's shift is its delay less that of code 32
+    # The steps run in Gray order, so the shifts are written back by code. CK0 sits at code 32,
+    # so each code's shift is its delay less that of code 32.
     written = np.loadtxt(tmp_path / "trim_delay.txt")
     assert written.shape == (64, 2)
     assert np.array_equal(written[:, 0], np.arange(64))
     assert written[:, 1] == pytest.approx(delay - delay[32], abs=0.5)
 
 
+def test_trim_inl_from_the_lines_through_codes_0_32_and_63(tmp_path):
+    # 10 + k ps with 20 ps more from code 20: the line from code 0 to 32 rises 52 ps, so code 19
+    # (29 ps) lies 11.875 ps under it, and codes 32 to 63 lie on their own line.
+    run = simulate(tmp_path, "trim", TRIM_CELLS, [TRIM_STANDIN, ".param clkbuf_jump_code=20 clkbuf_jump=20p"])
+    (inl,) = run.figures("inl_ps")
+    assert inl == pytest.approx(11.875, abs=0.5)
+    assert trim_inl_ps(np.array([clkbuf_delay_ps(code, 20, 20) for code in range(64)])) == pytest.approx(11.875)
+
+
 def test_trim_on_the_ck0_buffer_turns_both_ranges_negative(tmp_path):
-    # The code changes while CK0's rise is in the buffer, so that edge may still see the code
-    # before: each range is off by up to one step.
+    # CK0 takes the code and CK90 sits at code 32, so each range is CK0's with its sign turned.
     cells = ["clkquad_trim_on_ck0", "clkbuf", *TRIM_LOADS]
-    early, late, _, monotonic = simulate(tmp_path, "trim", cells).figures(*TRIM_FIGURES)
-    assert early == pytest.approx(-3 * 32, abs=2)
-    assert late == pytest.approx(-3 * 31, abs=2)
+    early, late, _, monotonic, _ = simulate(tmp_path, "trim", cells, [TRIM_STANDIN]).figures(*TRIM_FIGURES)
+    assert early == pytest.approx(-32, abs=1)
+    assert late == pytest.approx(-31, abs=1)
     assert monotonic == 0
 
 
@@ -141,10 +163,16 @@ def test_trim_deck_places_the_clock_levels_next_stages():
     assert instances["xdiv2"][1:3] == ["ck180i", "ck270i"]
     assert not re.search(r"(?im)^c\w*\s+(ckm|ck\d+i)", deck)
     assert {"mux4", "bias", "retimer", "div2"} <= set(BENCHES["trim"]["cell"])
+    # every trim pin behind a two-stage driver, no source on the clkquad pins
+    quad = instances["xquad"][5:17]
+    drivers = {instances[f"xbit{bit}"][2]: instances[f"xbit{bit}"][-1] for bit in range(6)}
+    assert set(quad) == set(drivers) == {f"trim{bit}" for bit in range(6)}
+    assert set(drivers.values()) == {"trim_driver"}
+    assert not re.search(r"(?im)^[vi]\w*\s+trim\d", deck)
 
 
 def test_trim_code_without_edges_voids_the_run(tmp_path):
-    run = simulate(tmp_path, "trim", TRIM_CELLS, [".param clkbuf_dead_code=50"])
+    run = simulate(tmp_path, "trim", TRIM_CELLS, [TRIM_STANDIN, ".param clkbuf_dead_code=50"])
     assert run.voided(*TRIM_FIGURES)
     assert not any(name in run.values for name in TRIM_FIGURES)
     assert not (tmp_path / "trim_delay.txt").exists()

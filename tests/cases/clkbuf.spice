@@ -1,5 +1,7 @@
 * clkbuf stand-in, delay set by the trim code
 .param clkbuf_base=40p clkbuf_unit=3p clkbuf_jump_code=64 clkbuf_jump=0 clkbuf_dead_code=-1
+* output ramp, in volts of the integrator (1 mV/ps)
+.param clkbuf_ramp=0.01
 
 .subckt clkbuf in out outc trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 * trim code and delay threshold
@@ -21,7 +23,7 @@ Cfall fall vss 1p
 Rfall fall vss 1g
 
 * outputs cross mid-supply when the running integrator reaches the delay
-Bout out vss V = v(alive)*v(vdd)*(v(high)*min(max((v(rise) - v(delay))/0.01 + 0.5, 0), 1)
-+ + (1 - v(high))*(1 - min(max((v(fall) - v(delay))/0.01 + 0.5, 0), 1)))
+Bout out vss V = v(alive)*v(vdd)*(v(high)*min(max((v(rise) - v(delay))/clkbuf_ramp + 0.5, 0), 1)
++ + (1 - v(high))*(1 - min(max((v(fall) - v(delay))/clkbuf_ramp + 0.5, 0), 1)))
 Boutc outc vss V = v(out)
 .ends
