@@ -122,7 +122,7 @@ shifts by code before it prints ``early_ps``, ``late_ps``, ``max_step_ps``, ``mo
 ``inl_ps``. The last is the largest distance of any code from the straight lines through codes 0
 and 32 and through codes 32 and 63, which is what the skew bench's straight-line table relies on.
 At codes 0, 31, 32, 33, 48 and 63 the stepped shifts agree with single-code runs from each code's
-own operating point within 0.1 ps at tt, ss and ff. A run takes about 210 to 250 CPU seconds with a 10 ps step limit.
+own operating point within 0.1 ps at tt, ss and ff. A run takes about 210 to 260 CPU seconds with a 10 ps step limit.
 
 The lane bench
 --------------
