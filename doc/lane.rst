@@ -130,23 +130,27 @@ The lane bench
 ``bench/lane.py`` is one script for three signoff command benches, and each computes what it
 needs at its corner (and quadrature case and mismatch sample) in its own run folder. Nothing
 passes from one bench, point or sample to another: the skew, model and lane benches each run
-their own trim deck, detector and clock-path decks, and each bench's log lists the runs it made
-with their CPU seconds. Within a bench the independent decks run side by side on threads: the
-trim deck, the detector and the code-32 run (then the far-code run), and later the run at the
-loaded code with the three tap steps.
+their own detector and clock-path decks, and each bench's log lists the runs it made with their
+CPU seconds. Within a bench the independent decks run side by side on threads: the detector and
+the code-32 run (then the far-code run), and later the run at the loaded code with the three tap
+steps. Every ngspice run of every bench goes through ``bench/spice.py``, which keeps the log,
+reads the CPU seconds of that process alone and fails the run on a non-zero exit, a missing
+output, or an error, ``Unable to open``, ``mismatched``, ``FATAL``, timestep or aborted line.
 
-``skew`` calibrates the clock path on the model and measures it on transistors. It runs the trim
-deck (``bench/trim.sp``) for the CK90 shift of all 64 codes, and two short runs of the clock
-path to the pad (``bench/clockpath.py``: clkquad, div2, the retimer driving three mux4, bias,
-driver, pads, channel and far-end load) on 1010 then 0101, at code 32 and at code 0 or 63. The
-retimer's four lanes come from CMOS inverters, which move them midway between the CK180 edge
-that takes the old nibble and the CK90 edge that takes lane 0 as the pre bit of B3, about where
-ser8to4 moves them, and the deck fails if either margin falls below 100 ps. The lanes carry
-1010 from time zero, so the channel holds no static level. div2's outputs carry only their wire,
-because ser16to8 and ser8to4 are not placed.
+``skew`` calibrates the clock path on the model and measures it on transistors. It runs the
+detector and two short runs of the clock path to the pad (``bench/clockpath.py``: clkquad,
+div2, the retimer driving three mux4, bias, driver, pads, channel and far-end load) on 1010 then
+0101, at code 32 and at code 0 or 63. The retimer's four lanes come from CMOS inverters, which
+move them midway between the CK180 edge that takes the old nibble and the CK90 edge that takes
+lane 0 as the pre bit of B3, about where ser8to4 moves them, and the deck fails if either margin
+falls below 100 ps. The lanes carry 1010 from time zero, so the channel holds no static level.
+div2's outputs carry only their wire, because ser16to8 and ser8to4 are not placed, and nothing
+there reaches the clock level's CMOS side through div2's own output inverters.
 W2-W1 is the mean width of the B1 and B3 bits less that of the B0 and B2 bits, averaged over the
-1010 and 0101 parts. The model's table is W2-W1 at code 32 plus a slope times the trim's shift,
-the slope taken from the two runs. dcd_detect gives the detector's offset, settling time and
+1010 and 0101 parts. The model's table is W2-W1 on the straight line through the code-32 and
+far-code runs. The trim is that straight to within ``inl_ps`` (trim bench), a fraction of a ps,
+and after code 32 the search only visits codes on the null's side, between those two runs.
+dcd_detect gives the detector's offset, settling time and
 noise (``bench/detector.py``), and the gain follows from the run's pad swing. The logic's
 skew_cal then runs in Icarus on that table (``tb/skew_loop.sv``), and a last clock-path run at
 the code it loaded gives ``after_ps``. ``before_ps`` is the code-32 run.
