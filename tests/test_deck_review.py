@@ -12,7 +12,7 @@ from test_decks import BENCHES, CASES, INIT, ROOT, SPARE, VDD, Run, at_points
 
 LANE = ["outreg", "clkquad", "clkbuf", "div2", "ser16to8", "ser8to4", "retimer_parts", "retimer", "mux4", "bias",
         "driver", "pad_esd"]
-BENCH_DRIVERS = ("clock_pair", "logic_pair", "lane_driver")
+BENCH_DRIVERS = ("clock_pair", "logic_pair", "lane_driver", "ck180_driver", "ck270_driver")
 
 
 def simulate(folder, bench, cells, params=(), temp=25, drivers=None):
@@ -50,7 +50,7 @@ def simulate(folder, bench, cells, params=(), temp=25, drivers=None):
 def test_review_benches_list_the_cells_their_decks_place():
     lane = {"outreg", "clkquad", "div2", "ser16to8", "ser8to4", "retimer", "mux4", "bias", "driver", "pad_esd"}
     assert set(BENCHES["r1"]["cell"]) == lane
-    assert set(BENCHES["r4"]["cell"]) == lane
+    assert set(BENCHES["r4"]["cell"]) == set(R4_CELLS)
     assert set(BENCHES["r2"]["cell"]) == {"clkquad", "div2", "retimer", "mux4", "bias", "driver", "pad_esd"}
 
 
@@ -58,7 +58,13 @@ def test_review_benches_list_the_cells_their_decks_place():
 def test_no_source_or_capacitor_on_a_block_pin(bench):
     text = (ROOT / BENCHES[bench]["deck"]).read_text()
     text = re.sub(r"(?ms)^\.control\b.*?^\.endc\b", "", text)
-    assert not re.search(r"(?im)^c\w*\s", text), "a capacitor stands in for a block"
+    capacitors = re.findall(r"(?im)^(c\w*)\s+(\S+)\s+(\S+)\s+(\S+)", text)
+    if bench == "r4":
+        # r4 may copy tx_lane's own wire loads, by name, net and value
+        lane = (ROOT / "build" / "netlist" / "tx_lane.spice").read_text()
+        wires = {tuple(field.lower() for field in wire) for wire in re.findall(r"(?m)^(CW\d+) (\S+) (\S+) (\S+)", lane)}
+        capacitors = [cap for cap in capacitors if tuple(field.lower() for field in cap) not in wires]
+    assert not capacitors, "a capacitor stands in for a block"
     sources = re.findall(r"(?im)^v\w*\s+(\S+)\s+\S+\s+(?:dc\s+)?(pwl|pulse)", text)
     assert sources, "no PWL or PULSE source found"
     driven = set(re.findall(r"(?im)^(?:x\w+|r\w+)\s+(\S+)", text))
@@ -69,8 +75,23 @@ def test_no_source_or_capacitor_on_a_block_pin(bench):
 # r4
 
 R4_FIGURES = ("ck500_lag_ns", "s250_lag_ns")
-# release taken by outreg on the CKLD edge at 8 ns, so the divider's first edges follow 11.75 ns
-R4_RELEASE = [".param outreg_run=8.3n div2_start=11.75n"]
+R4_CELLS = ["outreg", "div2", "ser16to8", "ser8to4"]
+# release taken by outreg on the CKLD edge at 4 ns, so the divider's first edges follow 7.75 ns
+R4_RELEASE = [".param outreg_run=4.3n div2_start=7.75n"]
+
+
+def test_r4_deck_places_the_divider_between_its_lane_neighbours():
+    deck = re.sub(r"\n\+", " ", (ROOT / BENCHES["r4"]["deck"]).read_text())
+    deck = re.sub(r"(?ms)^\.subckt\b.*?^\.ends\b", "", deck)
+    instances = {line.split()[-1]: line.split() for line in deck.split("\n") if line.lower().startswith("x")}
+    assert set(instances) == {*R4_CELLS, "ck180_driver", "ck270_driver", "clock_pair", "logic_pair"}
+    assert instances["div2"][1:8] == ["ck180i", "ck270i", "ckld", "run", "ck500", "ck500b", "s250"]
+    assert instances["ck180_driver"][2] == "ck180i" and instances["ck270_driver"][2] == "ck270i"
+    assert instances["outreg"][17:19] == ["run_d", "ckld"] and instances["outreg"][35] == "run"
+    assert instances["ser16to8"][1:17] == instances["outreg"][19:35]
+    assert instances["ser16to8"][17:19] == ["ck500", "s250"]
+    assert instances["ser8to4"][1:9] == instances["ser16to8"][19:27]
+    assert instances["ser8to4"][9:11] == ["ck500", "ck500b"]
 
 
 @pytest.mark.parametrize("point", at_points("r4"), ids=lambda point: "_".join(f"{k}{v}" for k, v in point.items()))
@@ -78,7 +99,7 @@ def test_r4_lags_at_every_point(tmp_path, point):
     point = {"ckld_skew_ps": 0, **point}
     temp = point.pop("temp", 25)
     params = [f".param {name}={value}" for name, value in point.items()] + R4_RELEASE
-    run = simulate(tmp_path, "r4", LANE, params, temp=temp)
+    run = simulate(tmp_path, "r4", R4_CELLS, params, temp=temp)
     ck500, s250 = run.figures(*R4_FIGURES)
     assert ck500 == pytest.approx(0.30, abs=0.005)
     assert s250 == pytest.approx(0.45, abs=0.005)
@@ -86,14 +107,14 @@ def test_r4_lags_at_every_point(tmp_path, point):
 
 def test_r4_early_edge_wraps_to_a_late_lag(tmp_path):
     params = [".param ckld_skew_ps=0", *R4_RELEASE, ".param div2_ck500_lag=-0.05n div2_s250_lag=0.2n"]
-    ck500, s250 = simulate(tmp_path, "r4", LANE, params).figures(*R4_FIGURES)
+    ck500, s250 = simulate(tmp_path, "r4", R4_CELLS, params).figures(*R4_FIGURES)
     assert ck500 == pytest.approx(1.95, abs=0.005)
     assert s250 == pytest.approx(0.20, abs=0.005)
 
 
 @pytest.mark.parametrize("div2", ["div2_stuck_s250", "div2_free_running"])
 def test_r4_missing_or_early_edge_voids_the_run(tmp_path, div2):
-    cells = [name.replace("div2", div2) for name in LANE]
+    cells = [name.replace("div2", div2) for name in R4_CELLS]
     run = simulate(tmp_path, "r4", cells, [".param ckld_skew_ps=0", *R4_RELEASE])
     assert run.voided(*R4_FIGURES)
     assert not any(name in run.values for name in R4_FIGURES)
