@@ -375,9 +375,22 @@ def step_figures(t, pad, far, change, tap):
     """
     low, high, crossing = single_step(t, pad, lanes_move(change), "pad")
     figures = {"pad_step_mv": 1e3 * (high - low), "pad_delay_ps": 1e12 * (crossing - step_time(tap, change))}
-    low, high, _ = single_step(t, far, lanes_move(change), "far end")
-    figures["far_step_mv"] = 1e3 * (high - low)
+    figures["far_step_mv"] = 1e3 * step_levels(t, far, lanes_move(change), "far end")
     return figures
+
+
+def step_levels(t, v, change, what):
+    """Level after the step less the level in the period before it, with no crossing asked for.
+
+    At ff the far end is still creeping from the retimer's start-up step when the lanes move, and
+    the retimer's kick reaches it as well, so its midpoint can be crossed twice. The model takes
+    the far end from the pad through the channel, and this figure only reports the run's own.
+    """
+    before = v[(t > change - PERIOD) & (t < change)]
+    after = v[t > t[-1] - 0.5 * PERIOD]
+    if before.size == 0 or after.size == 0 or not np.all(np.isfinite(before)) or not np.all(np.isfinite(after)):
+        raise ClockPathError(f"the {what} waveform does not cover the step")
+    return float(after.mean() - before.mean())
 
 
 def step_record(folder, tap, t, pad, far, change):

@@ -208,6 +208,18 @@ def test_single_step_levels_and_crossing():
     assert crossing == pytest.approx(3.52 * NS, abs=1 * PS)
 
 
+def test_step_levels_of_a_far_end_still_creeping():
+    t = np.linspace(0, 8 * NS, 8001)
+    # a far end that rises 0.4 V after 3.5 ns, with a kick before it that crosses the midpoint
+    v = 0.01 + 0.4 * np.clip((t - 3.5 * NS) / (300 * PS), 0, 1) + np.where((t > 3.3 * NS) & (t < 3.4 * NS), 0.3, 0.0)
+    assert clockpath.step_levels(t, v, 3.25 * NS, "far end") == pytest.approx(0.4, abs=1e-3)
+    assert clockpath.step_levels(t, -v, 3.25 * NS, "far end") == pytest.approx(-0.4, abs=1e-3)
+    with pytest.raises(clockpath.ClockPathError, match="does not cover"):
+        clockpath.step_levels(t[t > 5 * NS], v[t > 5 * NS], 3.25 * NS, "far end")
+    with pytest.raises(clockpath.ClockPathError, match="does not cover"):
+        clockpath.step_levels(t, np.where(t > 7.9 * NS, np.nan, v), 3.25 * NS, "far end")
+
+
 # B0 anchor of the alternating run
 
 def anchor_case(polarity, latency):
