@@ -611,9 +611,12 @@ module tb_logic;
     end_case();
   endtask
 
-  task automatic case_beyond_reach(input real shift_ps);
-    begin_case($sformatf("beyond reach %+0.0f ps", shift_ps));
+  // The skew lies 10 ps past the table's own end on the side asked for, whatever its reach
+  task automatic case_beyond_reach(input int direction);
+    real shift_ps;
     prepare("tt_25C_1v80");
+    shift_ps = direction > 0 ? 10.0 - detector.w2_w1_ps[63] : -10.0 - detector.w2_w1_ps[0];
+    begin_case($sformatf("beyond reach %+0.0f ps", shift_ps));
     detector.shift_ps = shift_ps;
     calibrate(8);
     check(status[0], "no done");
@@ -1005,8 +1008,8 @@ module tb_logic;
     case_offset(4.5, 22.0);
     case_offset(-4.5, 22.0);
 
-    case_beyond_reach(80.0);
-    case_beyond_reach(-80.0);
+    case_beyond_reach(1);
+    case_beyond_reach(-1);
     case_stuck(detector.STUCK_HIGH);
     case_stuck(detector.STUCK_LOW);
     case_short_wait();
