@@ -30,12 +30,13 @@ TRIM_CODES = 64
 
 # Lane timeline (tb/lane_cosim.sv): CKLD edge k at k x 4 ns from t = 0, reset released at 2 ns,
 # two edges of reset synchroniser, three register writes with bias_en from the first, the bias
-# wait, run_d on edge 14, a zero word through the chain, and the output register launches the
-# first PRBS7 half-word on edge 18. The bias tails need about 60 ns from bias_en in the lane,
-# and each cycle of the wait moves run_d and the first half-word one edge later.
+# wait, run_d on edge 6, a zero word through the chain, and the output register launches the
+# first PRBS7 half-word on edge 10. The bias kick brings the tails within 1 % in under 20 ns
+# from bias_en, inside the register writes, so the wait is its minimum of one cycle. Each
+# further cycle of wait moves run_d and the first half-word one edge later.
 RESET_RELEASE = 2e-9
-BIAS_SETTLE_CYCLES = 9
-FIRST_DATA_EDGE = 18
+BIAS_SETTLE_CYCLES = 1
+FIRST_DATA_EDGE = 10
 SKIPPED_BITS = 16
 COMPARED_BITS = 128
 

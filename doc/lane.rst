@@ -162,15 +162,19 @@ calibration with the trim and FFE codes the model bench steps found. Every outpu
 reaches the lane through a bridge, ``bias_en`` included, so the lane's bias starts when the
 logic enables it.
 
-The bias tails take about 60 ns after ``bias_en`` to come within 1 % of their current in the
-lane, most of it in the 100 uA reference charging the gates of the driver's mirrors. The deck
-therefore writes a bias wait of 9 CKLD cycles (``+bias_settle=9``). The reset is released at
-2 ns, ``bias_en`` rises after the CONTROL write at 12 ns, SETTLE and CODES follow at 16 and
-20 ns, ``run_d`` rises at 56 ns, the divider captures a zero word that flushes the chain, and the
-first PRBS7 half-word is launched at 72 ns. The bench checks the codes on the logic's pins at
-that edge and prints the time each tail takes to come within 1 % of its final current
-(``bias_main_settle_ns``, ``bias_pre_settle_ns``, ``bias_post_settle_ns``, read on a running mean
-over one CKLD period).
+The bias block kicks its two diode lines for about 9 ns after ``bias_en`` rises, and on their
+own the tails then come within 1 % of their current 15 to 19 ns after ``bias_en``, against 41 to
+51 ns with the 100 uA reference alone charging the gates of the driver's mirrors. The bias is
+therefore settled before the register writes end, and the deck writes the shortest bias wait,
+one CKLD cycle (``+bias_settle=1``). The reset is released at 2 ns, ``bias_en`` rises after the
+CONTROL write at 12 ns, SETTLE and CODES follow at 16 and 20 ns, ``run_d`` rises at 24 ns, the
+divider captures a zero word that flushes the chain, and the first PRBS7 half-word is launched
+at 40 ns. The bench checks the codes on the logic's pins at that edge and prints the time each
+tail takes to come within 1 % of its final current (``bias_main_settle_ns``,
+``bias_pre_settle_ns``, ``bias_post_settle_ns``, read on a running mean over one CKLD period).
+The FFE codes reach the driver at 32.5 ns, and ibias steps up by about 35 mV at tt as its unit
+mirrors switch on. The reference brings it back with its own time constant of about 6 ns, so the
+tail settling that the lane prints ends with that step rather than with the bias start-up.
 
 The bench first checks that outreg launched PRBS7 from the expected edge, with zeros before.
 Then it measures:

@@ -28,12 +28,12 @@ T {iref is sunk to vss while disabled so the pin stays near ground} -400 -520 0 
 C {sky130_fd_pr/nfet_01v8.sym} -400 -220 0 0 {name=MN2 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -250 0 1 {name=l9 lab=iref}
 C {devices/lab_pin.sym} -420 -220 0 0 {name=l10 lab=en}
-C {devices/lab_pin.sym} -380 -190 0 1 {name=l11 lab=ibias}
+C {devices/lab_pin.sym} -380 -190 0 1 {name=l11 lab=ibias_drain}
 C {devices/lab_pin.sym} -380 -220 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -320 0 0 {name=MP2 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -350 0 1 {name=l13 lab=iref}
 C {devices/lab_pin.sym} -420 -320 0 0 {name=l14 lab=en_n}
-C {devices/lab_pin.sym} -380 -290 0 1 {name=l15 lab=ibias}
+C {devices/lab_pin.sym} -380 -290 0 1 {name=l15 lab=ibias_drain}
 C {devices/lab_pin.sym} -380 -320 0 1 {name=l16 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -220 0 0 {name=MN3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 -250 0 1 {name=l17 lab=iref}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} -180 -350 0 1 {name=l31 lab=mirror_gate}
 C {devices/lab_pin.sym} -180 -380 0 1 {name=l32 lab=vdd}
 T {reference unit: the driver mirrors these exact dimensions} 0 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -60 0 0 {name=MN6 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 -90 0 1 {name=l33 lab=ibias}
+C {devices/lab_pin.sym} 120 -90 0 1 {name=l33 lab=ibias_drain}
 C {devices/lab_pin.sym} 80 -60 0 0 {name=l34 lab=ibias}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 120 -60 0 1 {name=l36 lab=vss}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 280 -60 0 0 {name=l38 lab=ibias}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 320 -60 0 1 {name=l40 lab=vss}
 T {pmos mirror 20/0.5, MP5 x8: 800 uA to the tail diode} 300 -380 0 0 0.2 0.2 {}
-T {MP5 and MN8 x8: eight times the current charges the gates of the 66 tail devices, and the tails settle to 1 % in 19 ns after en rather than 100 ns} 300 -410 0 0 0.2 0.2 {}
+T {MP5 and MN8 x8: eight times the current charges the gates of the 66 tail devices, and the tails settle to 1 % in about 40 ns after en rather than 120 ns} 300 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MP4 W=20 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l42 lab=mirror_gate}
@@ -76,12 +76,12 @@ C {devices/lab_pin.sym} 320 -300 0 1 {name=l44 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MP5 W=20 L=0.5 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l46 lab=mirror_gate}
-C {devices/lab_pin.sym} 520 -270 0 1 {name=l47 lab=tail_gate}
+C {devices/lab_pin.sym} 520 -270 0 1 {name=l47 lab=tail_drain}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l48 lab=vdd}
 T {tails: 2 mA each at 0.45 V, long L for output resistance} 500 -90 0 0 0.2 0.2 {}
 T {x22 rather than x20: the copy and the tails run at lower drain voltage than their diodes} 500 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN8 W=30 L=1 nf=3 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 70 0 1 {name=l49 lab=tail_gate}
+C {devices/lab_pin.sym} 520 70 0 1 {name=l49 lab=tail_drain}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l50 lab=tail_gate}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l52 lab=vss}
@@ -107,3 +107,133 @@ C {devices/lab_pin.sym} 40 370 0 1 {name=l66 lab=vss}
 C {devices/capa.sym} 200 340 0 0 {name=CW2 value=10f m=1 device="wire load"}
 C {devices/lab_pin.sym} 200 310 0 1 {name=l67 lab=tail_gate}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l68 lab=vss}
+T {start-up kick} 1400 -520 0 0 0.25 0.25 {}
+T {A 9 ns window after en in which iref's shortfall in each diode is amplified into its gate line} 1400 -490 0 0 0.2 0.2 {}
+T {delay: long channels set about 9 ns at tt, 7 at ff and 12 at ss, each longer than its corner's kick} 1400 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -380 0 0 {name=MP20 W=0.42 L=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -410 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 1380 -380 0 0 {name=l102 lab=en}
+C {devices/lab_pin.sym} 1420 -350 0 1 {name=l103 lab=delay_1_n}
+C {devices/lab_pin.sym} 1420 -380 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -260 0 0 {name=MN20 W=0.42 L=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -290 0 1 {name=l105 lab=delay_1_n}
+C {devices/lab_pin.sym} 1380 -260 0 0 {name=l106 lab=en}
+C {devices/lab_pin.sym} 1420 -230 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 1420 -260 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -380 0 0 {name=MP21 W=0.42 L=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -410 0 1 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 1580 -380 0 0 {name=l110 lab=delay_1_n}
+C {devices/lab_pin.sym} 1620 -350 0 1 {name=l111 lab=delay_2}
+C {devices/lab_pin.sym} 1620 -380 0 1 {name=l112 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -260 0 0 {name=MN21 W=0.42 L=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -290 0 1 {name=l113 lab=delay_2}
+C {devices/lab_pin.sym} 1580 -260 0 0 {name=l114 lab=delay_1_n}
+C {devices/lab_pin.sym} 1620 -230 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 1620 -260 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -380 0 0 {name=MP22 W=0.42 L=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -410 0 1 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 1780 -380 0 0 {name=l118 lab=delay_2}
+C {devices/lab_pin.sym} 1820 -350 0 1 {name=l119 lab=late_n}
+C {devices/lab_pin.sym} 1820 -380 0 1 {name=l120 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -260 0 0 {name=MN22 W=0.42 L=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -290 0 1 {name=l121 lab=late_n}
+C {devices/lab_pin.sym} 1780 -260 0 0 {name=l122 lab=delay_2}
+C {devices/lab_pin.sym} 1820 -230 0 1 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 1820 -260 0 1 {name=l124 lab=vss}
+T {kick_n is low while en is high and late_n has not yet fallen} 2000 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -380 0 0 {name=MP23 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -410 0 1 {name=l125 lab=vdd}
+C {devices/lab_pin.sym} 1980 -380 0 0 {name=l126 lab=en}
+C {devices/lab_pin.sym} 2020 -350 0 1 {name=l127 lab=kick_n}
+C {devices/lab_pin.sym} 2020 -380 0 1 {name=l128 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -380 0 0 {name=MP24 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -410 0 1 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 2180 -380 0 0 {name=l130 lab=late_n}
+C {devices/lab_pin.sym} 2220 -350 0 1 {name=l131 lab=kick_n}
+C {devices/lab_pin.sym} 2220 -380 0 1 {name=l132 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -260 0 0 {name=MN23 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -290 0 1 {name=l133 lab=kick_n}
+C {devices/lab_pin.sym} 1980 -260 0 0 {name=l134 lab=en}
+C {devices/lab_pin.sym} 2020 -230 0 1 {name=l135 lab=kick_stack}
+C {devices/lab_pin.sym} 2020 -260 0 1 {name=l136 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -160 0 0 {name=MN24 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -190 0 1 {name=l137 lab=kick_stack}
+C {devices/lab_pin.sym} 1980 -160 0 0 {name=l138 lab=late_n}
+C {devices/lab_pin.sym} 2020 -130 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 2020 -160 0 1 {name=l140 lab=vss}
+T {supply_n follows kick two gates later, so the followers lose their supply only after the gate switches have closed} 2400 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -380 0 0 {name=MP25 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -410 0 1 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 2380 -380 0 0 {name=l142 lab=kick_n}
+C {devices/lab_pin.sym} 2420 -350 0 1 {name=l143 lab=kick}
+C {devices/lab_pin.sym} 2420 -380 0 1 {name=l144 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -260 0 0 {name=MN25 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -290 0 1 {name=l145 lab=kick}
+C {devices/lab_pin.sym} 2380 -260 0 0 {name=l146 lab=kick_n}
+C {devices/lab_pin.sym} 2420 -230 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 2420 -260 0 1 {name=l148 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -380 0 0 {name=MP29 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -410 0 1 {name=l149 lab=vdd}
+C {devices/lab_pin.sym} 2580 -380 0 0 {name=l150 lab=kick}
+C {devices/lab_pin.sym} 2620 -350 0 1 {name=l151 lab=supply_n}
+C {devices/lab_pin.sym} 2620 -380 0 1 {name=l152 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -260 0 0 {name=MN29 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -290 0 1 {name=l153 lab=supply_n}
+C {devices/lab_pin.sym} 2580 -260 0 0 {name=l154 lab=kick}
+C {devices/lab_pin.sym} 2620 -230 0 1 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 2620 -260 0 1 {name=l156 lab=vss}
+T {ibias kick: the switch 2/4 joins ibias_drain to ibias outside the window and carries no DC current, so ibias is unchanged} 1400 -90 0 0 0.2 0.2 {}
+T {MN28 takes iref's shortfall from ibias_drain and MN27, six times MN28, adds six times it to ibias: 0.6 mA at most into 4 pF} 1400 -60 0 0 0.2 0.2 {}
+T {low threshold and 0.42 um units: ibias_drain sits close above ibias at the end, and its charge lifts ibias by under 1 mV} 1400 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 60 0 0 {name=MN26 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l157 lab=ibias_drain}
+C {devices/lab_pin.sym} 1380 60 0 0 {name=l158 lab=kick_n}
+C {devices/lab_pin.sym} 1420 90 0 1 {name=l159 lab=ibias}
+C {devices/lab_pin.sym} 1420 60 0 1 {name=l160 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 60 0 0 {name=MP26 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l161 lab=ibias_drain}
+C {devices/lab_pin.sym} 1580 60 0 0 {name=l162 lab=kick}
+C {devices/lab_pin.sym} 1620 90 0 1 {name=l163 lab=ibias}
+C {devices/lab_pin.sym} 1620 60 0 1 {name=l164 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 60 0 0 {name=MN28 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l165 lab=ibias_drain}
+C {devices/lab_pin.sym} 1780 60 0 0 {name=l166 lab=ibias_drain}
+C {devices/lab_pin.sym} 1820 90 0 1 {name=l167 lab=ibias}
+C {devices/lab_pin.sym} 1820 60 0 1 {name=l168 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP27 W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l169 lab=vdd}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l170 lab=supply_n}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l171 lab=ibias_kick}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l172 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 120 0 0 {name=MN27 W=0.42 L=0.15 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 90 0 1 {name=l173 lab=ibias_kick}
+C {devices/lab_pin.sym} 1980 120 0 0 {name=l174 lab=ibias_drain}
+C {devices/lab_pin.sym} 2020 150 0 1 {name=l175 lab=ibias}
+C {devices/lab_pin.sym} 2020 120 0 1 {name=l176 lab=vss}
+T {tail kick: the same on tail_gate, with MP5 as its reference; switch 4/8 for the 19 pF of tail gates} 1400 210 0 0 0.2 0.2 {}
+T {MN37 equal to MN38 doubles the charging current; a larger ratio overshoots the tails by over 1 % at ss} 1400 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 360 0 0 {name=MN36 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 330 0 1 {name=l177 lab=tail_drain}
+C {devices/lab_pin.sym} 1380 360 0 0 {name=l178 lab=kick_n}
+C {devices/lab_pin.sym} 1420 390 0 1 {name=l179 lab=tail_gate}
+C {devices/lab_pin.sym} 1420 360 0 1 {name=l180 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 360 0 0 {name=MP36 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 330 0 1 {name=l181 lab=tail_drain}
+C {devices/lab_pin.sym} 1580 360 0 0 {name=l182 lab=kick}
+C {devices/lab_pin.sym} 1620 390 0 1 {name=l183 lab=tail_gate}
+C {devices/lab_pin.sym} 1620 360 0 1 {name=l184 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 360 0 0 {name=MN38 W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 330 0 1 {name=l185 lab=tail_drain}
+C {devices/lab_pin.sym} 1780 360 0 0 {name=l186 lab=tail_drain}
+C {devices/lab_pin.sym} 1820 390 0 1 {name=l187 lab=tail_gate}
+C {devices/lab_pin.sym} 1820 360 0 1 {name=l188 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MP37 W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 270 0 1 {name=l189 lab=vdd}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l190 lab=supply_n}
+C {devices/lab_pin.sym} 2020 330 0 1 {name=l191 lab=tail_kick}
+C {devices/lab_pin.sym} 2020 300 0 1 {name=l192 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 420 0 0 {name=MN37 W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 390 0 1 {name=l193 lab=tail_kick}
+C {devices/lab_pin.sym} 1980 420 0 0 {name=l194 lab=tail_drain}
+C {devices/lab_pin.sym} 2020 450 0 1 {name=l195 lab=tail_gate}
+C {devices/lab_pin.sym} 2020 420 0 1 {name=l196 lab=vss}
