@@ -162,7 +162,7 @@ calibration with the trim and FFE codes the model bench steps found. Every outpu
 reaches the lane through a bridge, ``bias_en`` included, so the lane's bias starts when the
 logic enables it.
 
-The bias block kicks its two diode lines for about 9 ns after ``bias_en`` rises, and on their
+The bias block kicks its two diode lines for about 12 ns after ``bias_en`` rises, and on their
 own the tails then come within 1 % of their current 15 to 19 ns after ``bias_en``, against 41 to
 51 ns with the 100 uA reference alone charging the gates of the driver's mirrors. The bias is
 therefore settled before the register writes end, and the deck writes the shortest bias wait,

@@ -108,8 +108,8 @@ C {devices/capa.sym} 200 340 0 0 {name=CW2 value=10f m=1 device="wire load"}
 C {devices/lab_pin.sym} 200 310 0 1 {name=l67 lab=tail_gate}
 C {devices/lab_pin.sym} 200 370 0 1 {name=l68 lab=vss}
 T {start-up kick} 1400 -520 0 0 0.25 0.25 {}
-T {A 9 ns window after en in which iref's shortfall in each diode is amplified into its gate line} 1400 -490 0 0 0.2 0.2 {}
-T {delay: long channels set about 9 ns at tt, 7 at ff and 12 at ss, each longer than its corner's kick} 1400 -460 0 0 0.2 0.2 {}
+T {A window of about 12 ns after en in which iref's shortfall in each diode is amplified into its gate line} 1400 -490 0 0 0.2 0.2 {}
+T {delay: long channels set the window to 12 ns at tt, 8 at ff and 17 at ss, each longer than its corner's kick needs} 1400 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -380 0 0 {name=MP20 W=0.42 L=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -410 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 1380 -380 0 0 {name=l102 lab=en}
