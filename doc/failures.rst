@@ -457,3 +457,91 @@ unchanged cycle for cycle at the logic's ports. The
 second run missed setup by 0.106 ns, and the third met setup (+0.069 ns) but missed hold by
 0.156 ns at the slow corner and 0.031 ns at the fast one. After further restructuring of the
 same paths (doc/logic.rst gives the result), the fourth met every row (slow: setup +0.178 ns, hold +0.264 ns).
+
+Benches on their real neighbours
+--------------------------------
+
+Every deck now drives its blocks from the blocks that drive them in the lane, or from CMOS
+drivers through a real source impedance, and loads them with their real next stages. These
+failures were met on the way.
+
+Tap-off rows behind the multiplexers
+   With the three extracted mux4 and the bias block's tails driving the driver (driver bench),
+   post_tap_off read +0.110 dB at ss_105C_1v71 -40 C and -0.338 dB at 105 C, and pre_tap_off
+   +0.110 and +0.114 dB at tt_25C_1v80 and +0.135 dB at ss -40 C, against +-0.1 dB. Before, with
+   ideal gate drive, every figure was within 0.007 dB. Three things set the first bit of a run.
+   While the common node climbs back after its crossing dip, its capacitance adds current. The
+   same dip pulls the shared tail gate line 17 mV low through M7's drain-gate capacitance at ss
+   105 C, where the tail also leaves saturation because the main multiplexer's rising output
+   reaches only 1.48 of 1.71 V by the middle of the bit. The last bits of a run move because the
+   lanes change at mid-bit and kick the on gate, and the common node follows. Three driver
+   changes were tried, each at all six points, and none was kept:
+
+   1. A wider main pair (W = 120 um) gave the tail its headroom and brought ss 105 C to -0.002
+      dB, but lifted ss -40 C to 0.171 dB, sent pre_tap_off to -0.193 dB at ss 105 C and cut
+      the main multiplexer's 1010 swing to 0.655 V.
+   2. A 20 pF MOS capacitor on the tail gate line removed the dip and brought ss 105 C to -0.053
+      dB. The recharge overshoot then set post_tap_off at 0.22 to 0.49 dB at four points.
+   3. Pairing M7's fingers on shared drains halved the common node's junction and brought
+      pre_tap_off to 0.087 dB at tt, but left 0.109 dB at ss -40 C, and post_tap_off fell to
+      between -0.045 and -0.443 dB.
+
+   Both rows stay in signoff/pending. What remains is the multiplexer's slow rise at ss and its
+   mid-bit kicks, which belong to the multiplexer's tail and handoff (R17).
+
+Weak trim drivers in the stepped trim deck
+   The trim deck first drove each trim bit from a bench inverter of W = 1/0.5 um behind 1 kohm,
+   and bit 5 fans out to 64 switch gates, so trim5 reached 1.6 V only 850 ps after a step at
+   tt. A step from code 0 to 63 read 4.7 and 29.35 ps in its first two periods against 31.34 ps,
+   and with three periods a code the deck ran 195 ns and over 1690 CPU s, past the 30-minute
+   time-out. Fix: two-stage drivers about as strong as the logic's outputs through their bridge,
+   the code changed while CK90's buffer holds mid low, one period a code in Gray order, and a
+   second period for code 48, because bit 5's gate edge kicks mid by 0.15 V and at ss mid has not
+   recovered by the CK90 fall (0.22 ps). The run is 68 ns and about 230 CPU s, and single-code
+   runs agree within 0.08 ps. Against a 4 ps step limit, the 10 ps limit reads early_ps 0.15 ps
+   and late_ps 0.08 ps low at tt, for 0.6 times the CPU. Kept.
+
+A trim shape in every skew point
+   The skew bench first built its table from a 7-code run of the same trim deck (code 32 and its
+   one-bit neighbours, the rest by bit weights), which cost 179 to 212 CPU s a point at 25
+   points in CI. The trim's shift lies within 0.15 to 0.34 ps of the straight lines through codes
+   0, 32 and 63 (trim bench, inl_ps), so the skew bench now takes W2-W1 on the straight line
+   through its own code-32 and far-code clock-path runs and runs no trim deck.
+
+Retimer kick in the clock-path deck
+   With the retimer driving the multiplexers, rank 1's update on CK180 kicks the pad by 45 to
+   60 mV while B2 of the old nibble conducts (model bench, tt and ff). It moved the alternating
+   crossings at grid points 6 to 11 by 2 to 15 ps, so W2-W1 is now read on points 0 to 5 and 12
+   to 16. It also puts a precursor on the main tap's step, which the model now trains against:
+   the pre code moved from 1 to 6 at tt and 8 at ss, and the statistical eye width from 0.71 to
+   0.64 UI at tt. The retimer's rank-2 flops start part-way at the operating point, so the step
+   records start 1.5 ns before B0 opens. At ff the far end was still creeping from that start
+   when the lanes moved and crossed its midpoint twice, which stopped the model and lane benches.
+   The run's far-end step is now a difference of levels, and the model takes the far end from the
+   pad through the channel as before.
+
+Bias enable from the logic in the lane
+   With en driven by the logic's bias_en, the bias tails took 112 to 127 ns to come within 1 %
+   of their current. In the lane the driver was still off at the first PRBS edge at 40 ns, and the
+   latency read a noise crossing at 1.45 UI. MP5 and MN8 eight times larger brought the tails to
+   37 to 45 ns, which made the lane wait 9 CKLD cycles and cost 3.8 CPU s a bit at tt. The rest
+   was the 100 uA reference charging the 4 pF of the driver's mirror gates. For about 12 ns after
+   en, each diode of the bias block now sits behind a switch, and the reference's shortfall is
+   amplified into its gate line by a diode and follower pair. The tails settle in 15 to 19 ns
+   with under 1 % overshoot at unchanged DC (supply current 12.6697 mA before and after), and the
+   first half-word leaves at 40 ns again.
+
+Review decks on the whole lane
+   r1 and r4 first placed tx_lane whole behind inverter pairs of a logic flop's strength, which
+   cost 248 to 377 CPU s a run for r1 and 56 to 166 s for r4 (1575 s for its 18 runs). r4 now
+   places outreg, div2, ser16to8 and ser8to4, with inverter chains matched to clkquad's CMOS-side
+   edges in place of clkquad, at 35 to 58 CPU s a run. Its lags agree with the whole-lane deck
+   within 2 ps at tt and ss 105 C, read up to 7 ps higher at ss -40 C and up to 8 ps lower at ff,
+   and keep at least 44 ps of margin in either deck. With real loads the ss S250 lag rose by 13 ps
+   to 0.455 ns and the retimer's B3 pre-lane setup at ss fell from 248 to 178 ps (r2).
+
+Beyond-reach cases on today's tables
+   The logic bench's two beyond-reach cases moved the skew by a fixed +-80 ps. The tables remade
+   from today's clock path (``make tables``, mux4 extracted) reach 88 to 96 ps, so +-80 ps fell
+   inside the trim's reach and both cases failed. The cases now place the skew 10 ps past the
+   table's own end on their side (+98 and -100 ps on the tt table).
