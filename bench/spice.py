@@ -2,7 +2,9 @@
 
 import os
 import re
+import signal
 import subprocess
+import time
 from pathlib import Path
 
 # Lines of the log that fail a run. d_cosim fails quietly: a missing .vvp, a refused plusarg or
@@ -15,6 +17,15 @@ LOG_ERRORS = (
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"Error|error:"),
 )
+
+
+# d_cosim can leave ngspice waiting for ever on a co-simulator that never started (a missing
+# .vvp), so a run whose log shows one of these is ended at once rather than waited for.
+HANGING = (
+    re.compile(r"unable to open input file", re.IGNORECASE),
+    re.compile(r"mismatched XSPICE/co-simulator", re.IGNORECASE),
+)
+POLL_SECONDS = 0.2
 
 
 class SpiceError(RuntimeError):
@@ -32,9 +43,27 @@ def ngspice_with_cpu(folder, deck_name, handle):
                                    stderr=subprocess.STDOUT)
     except OSError as error:
         raise SpiceError(f"ngspice could not be started: {error}") from None
-    _, status, usage = os.wait4(process.pid, 0)
+    log = Path(handle.name) if isinstance(getattr(handle, "name", None), str) else None
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if log is not None and hanging(log):
+            process.send_signal(signal.SIGKILL)
+            _, status, usage = os.wait4(process.pid, 0)
+            break
+        time.sleep(POLL_SECONDS)
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def hanging(log):
+    """Whether the log so far shows a co-simulator that will never answer."""
+    try:
+        text = log.read_text(errors="replace")
+    except OSError:
+        return False
+    return any(pattern.search(text) for pattern in HANGING)
 
 
 def log_error(text, extra=()):
@@ -64,11 +93,12 @@ def run(folder, deck, text=None, outputs=(), extra_errors=()):
         returncode, seconds = ngspice_with_cpu(folder, deck, handle)
     text = log.read_text(errors="replace")
 
-    if returncode != 0:
-        raise SpiceError(f"ngspice exited with {returncode} on {deck}; see {log}")
+    # the log's own line says more than the exit code of a run that was ended
     line = log_error(text, extra_errors)
     if line is not None:
         raise SpiceError(f"ngspice reported '{line}' on {deck}; see {log}")
+    if returncode != 0:
+        raise SpiceError(f"ngspice exited with {returncode} on {deck}; see {log}")
     for output in outputs:
         if not (folder / output).is_file():
             raise SpiceError(f"ngspice wrote no {output} from {deck}; see {log}")

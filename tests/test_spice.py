@@ -86,6 +86,15 @@ def test_a_quiet_log_passes_and_extra_patterns_fail(tmp_path, monkeypatch):
         spice.run(tmp_path, "deck.sp", None, ["out.raw"], ["singular matrix"])
 
 
+@pytest.mark.parametrize("message", ["build/rtl/lane_cosim.vvp: Unable to open input file.",
+                                     "Warning: mismatched XSPICE/co-simulator input counts: 2/0."])
+def test_a_hung_co_simulation_is_ended_and_fails(tmp_path, monkeypatch, message):
+    # the stand-in reports the co-simulator's failure and then waits, as d_cosim can
+    stand_in(tmp_path, monkeypatch, f"echo '{message}'\nexec sleep 600")
+    with pytest.raises(spice.SpiceError, match=message.split(":")[0]):
+        spice.run(tmp_path, "lane.sp", "* lane\n")
+
+
 def test_a_non_zero_exit_fails(tmp_path, monkeypatch):
     stand_in(tmp_path, monkeypatch, "echo 'Circuit: lane'\ntouch out.raw\nexit 3")
     with pytest.raises(spice.SpiceError, match="exited with 3"):
