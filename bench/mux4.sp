@@ -12,10 +12,39 @@ vck0 ck0_src 0 pulse(0 {vdd} '0.25n - ramp/2' {ramp} {ramp} {high} 1n)
 vck90 ck90_src 0 pulse(0 {vdd} '0.5n - ramp/2' {ramp} {ramp} {high} 1n)
 vck180 ck180_src 0 pulse({vdd} 0 '0.25n - ramp/2' {ramp} {ramp} {high} 1n)
 vck270 ck270_src 0 pulse({vdd} 0 '0.5n - ramp/2' {ramp} {ramp} {high} 1n)
-rck0 ck0_src ck0 50
-rck90 ck90_src ck90 50
-rck180 ck180_src ck180 50
-rck270 ck270_src ck270 50
+rck0 ck0_src ck0_in 50
+rck90 ck90_src ck90_in 50
+rck180 ck180_src ck180_in 50
+rck270 ck270_src ck270_in 50
+
+* the clock level's multiplexer-side buffers drive the clock pins, as clkquad does in the lane
+xck0 ck0_in ck0 vdd vss clock_out
+xck90 ck90_in ck90 vdd vss clock_out
+xck180 ck180_in ck180 vdd vss clock_out
+xck270 ck270_in ck270 vdd vss clock_out
+
+* clkbuf's multiplexer-side path, trimmed to mid code as on CK0 and CK180
+.subckt clock_out in out vdd vss
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=14 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* outc inverter, whose own load is the lane's CMOS side
+xp3 outc mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=11.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xn3 outc mid vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+* trim capacitance at code 32
+xs5 mid vdd cap5 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=32 m=32
+xc5 vss cap5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=32 m=32
+cw mid vss 2f
+.ends
 
 * retimer output stage with its cross pair
 .subckt data_out in_p in_n out_p out_n vdd vss

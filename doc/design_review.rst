@@ -9,8 +9,10 @@ flow was read against the specification and the landed project (R10 to R14). Bef
 level, the detector, the logic and the model were designed, their design was read once more for
 faults between the parts (D1 to D4), and every block's shortest bench was run at the crossed
 corners (X1). The plan of the drawn multiplexer was read for faults before it was drawn (L1 to
-L5), and so was the plan of the margin scan and the PRBS31 long run (M1 to M5). The table gives each case, its severity, the fix and the
-test or run that covers it, with the result as it stands. Results name their run (bench, corner,
+L5), and so was the plan of the margin scan and the PRBS31 long run (M1 to M5). The signed-off
+lane was then read again as netlists, decks, logs and waveforms (R15 to R24), and so was the plan
+of its repairs (R25 to R29); the rows here are those that the benches now cover. The table gives
+each case, its severity, the fix and the test or run that covers it, with the result as it stands. Results name their run (bench, corner,
 schematic or model). "Not run yet" means the part that runs the case is not built.
 
 .. list-table::
