@@ -63,12 +63,21 @@ vdd, vss        supply
 Measured figures
 ----------------
 
-Each figure names the bench that made it, from one sign-off run of CI on a clean clone. Lane
-figures are at the FFE codes trained on the model and the trim code that the logic's calibration
-found on the model at the same corner, over 128 bits of PRBS7, which proves no low error rate.
-The statistical eye is a model estimate with 2 ps rms random jitter and 1 mV rms noise. Lane,
-skew and model runs simulate the drawn main-tap multiplexer's extraction (doc/mux4_layout.rst)
-and the other blocks' schematics. Driver, trim and dcd figures are from schematics.
+The figures come from two sign-off runs of CI on a clean clone (``signoff run
+signoff/spindle_tx.toml`` in ``.ci/run``, tt_25C_1v80, ss_105C_1v71 and ff_n40C_1v89):
+
+- S1, on commit 2e4a181, with every block in a bench driven by the block that drives it in the
+  lane, or by CMOS drivers through a real source impedance, and loaded by its real next stages.
+- S0, on commit 51bab98, the earlier sign-off, whose driver bench drove the driver's gates from
+  ideal sources, whose trim deck loaded the clock level with capacitors, and whose skew bench
+  fed the multiplexers from bench inverters.
+
+Lane figures are at the FFE codes trained on the model and the trim code that the logic's
+calibration found on the model at the same corner, over 128 bits of PRBS7, which proves no low
+error rate. The statistical eye is a model estimate with 2 ps rms random jitter and 1 mV rms
+noise. The drawn main-tap multiplexer is simulated as extracted (doc/mux4_layout.rst) wherever a
+bench places it, and every other block as a schematic. Every figure below is from S1 unless it
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -85,85 +94,116 @@ and the other blocks' schematics. Driver, trim and dcd figures are from schemati
      - 0
      - lane
    * - far-end eye height (mV)
-     - 154.4
-     - 138.2
-     - 147.3
+     - 135.4
+     - 144.2
+     - 145.0
      - lane
    * - far-end eye width (UI)
-     - 0.845
-     - 0.809
-     - 0.854
+     - 0.835
+     - 0.760
+     - 0.869
      - lane
    * - latency, CKLD edge to the first bit at the pad (UI)
-     - 17.37
-     - 17.69
-     - 17.14
+     - 17.41
+     - 17.71
+     - 17.15
      - lane
    * - energy, lane supply (pJ/bit)
-     - 13.38
-     - 11.85
-     - 14.40
+     - 14.13
+     - 12.56
+     - 14.85
+     - lane
+   * - model against transistors, eye height / width (%)
+     - 8.2 / 3.2
+     - 8.9 / 2.2
+     - 7.1 / 5.2
      - lane
    * - FFE codes trained on the model, pre / post
-     - 1 / 31
-     - 1 / 31
-     - 1 / 31
+     - 7 / 31
+     - 7 / 31
+     - 3 / 31
      - model
    * - statistical eye width at 1e-12, estimate (UI)
-     - 0.714
-     - 0.688
-     - 0.723
+     - 0.635
+     - 0.584
+     - 0.639
      - model
-   * - trim code loaded at quad 0
-     - 31
-     - 31
-     - 31
-     - skew
-   * - W2-W1 before calibration, quad 0 (ps)
-     - -0.46
-     - -0.61
-     - -0.21
-     - skew
-   * - W2-W1 after calibration, worst of quad -15, 0, +15 (ps)
-     - 2.26
-     - 2.60
-     - 2.01
-     - skew
-   * - near-end swing, FFE off (Vppd), at -40 and 105 C
-     - 0.562, 0.572
-     - 0.588, 0.593
-     - 0.527, 0.539
+   * - near-end swing, FFE off, at -40 and 105 C (Vppd)
+     - 0.566, 0.577
+     - 0.593, 0.599
+     - 0.531, 0.542
      - driver
-   * - post-tap de-emphasis at code 31 (dB), worst of -40 and 105 C
-     - 9.69
-     - 9.52
-     - 9.74
+   * - post-tap de-emphasis at code 31, worst of -40 and 105 C (dB)
+     - 9.56
+     - 9.10
+     - 9.65
      - driver
-   * - pre-tap de-emphasis at code 15 (dB), worst of -40 and 105 C
-     - 4.37
-     - 4.31
-     - 4.38
+   * - post-tap de-emphasis at code 0, at the corner's temperature (dB, limit +-0.1)
+     - +0.036
+     - -0.346, unmet
+     - -0.075
      - driver
-   * - return loss to 2 GHz (dB), worst of -40 and 105 C
-     - 19.2
-     - 18.1
-     - 16.8
+   * - pre-tap de-emphasis at code 15, worst of -40 and 105 C (dB)
+     - 4.64
+     - 4.36
+     - 4.48
+     - driver
+   * - pre-tap de-emphasis at code 0, at the corner's temperature (dB, limit +-0.1)
+     - +0.108, unmet
+     - +0.035
+     - +0.038
+     - driver
+   * - return loss to 2 GHz, worst of -40 and 105 C (dB)
+     - 15.1
+     - 15.1
+     - 14.4
      - driver
    * - off-side current at full codes, worst of -40 and 105 C (% of tail)
-     - 0.085
-     - 0.097
-     - 0.068
+     - 0.0002
+     - 0.0001
+     - 0.0018
+     - driver
+   * - static single-ended swing of each multiplexer, worst of the three and of -40 and 105 C
+       (V, project row at least 0.75)
+     - 0.928
+     - 0.988
+     - 0.845
+     - driver
+   * - main multiplexer's 1010 swing, worst of -40 and 105 C (V)
+     - 0.723
+     - 0.710
+     - 0.706
      - driver
    * - trim reach early / late from code 32 (ps)
-     - 32.8 / 30.9
-     - 37.1 / 34.6
-     - 27.7 / 25.7
+     - 33.1 / 31.3
+     - 37.7 / 35.2
+     - 27.8 / 26.0
      - trim
    * - largest trim step (ps)
-     - 1.04
-     - 1.18
-     - 0.88
+     - 1.06
+     - 1.26
+     - 0.91
      - trim
+   * - trim's distance from straight lines through codes 0, 32 and 63 (ps)
+     - 0.14
+     - 0.34
+     - 0.22
+     - trim
+   * - trim code loaded by the calibration, quad -15 / 0 / +15 ps
+     - 44 / 31 / 19
+     - 43 / 32 / 20
+     - 47 / 31 / 16
+     - skew
+   * - W2-W1 before calibration, quad 0 (ps, project row +-6)
+     - -0.47
+     - +0.23
+     - -0.38
+     - skew
+   * - W2-W1 after calibration, worst of quad -15, 0, +15 (ps)
+     - 2.24
+     - 2.16
+     - 1.85
+     - skew
    * - detector time constant (ns)
      - 102
      - 122
@@ -175,31 +215,98 @@ and the other blocks' schematics. Driver, trim and dcd figures are from schemati
      - 0.035
      - dcd
 
-The detector's offset is 0.90 mV rms over 20 mismatch samples at tt (dcd_offset bench). The
-logic bench runs 34 cases with no failure, and no output of spindle_logic is unknown after
-reset (logic bench, Icarus). The drawn multiplexer alone gives W2-W1 of -0.08 ps at every
-corner (mux4 bench, extracted). The logic through the stock OpenROAD flow (flow bench,
-doc/flow.rst) routes with no violation and meets setup and hold at both corners (slow: setup
-+0.132 ns, hold +0.126 ns; fast: setup +0.871 ns, hold +0.103 ns), and the half-word
-reaches the lane 0.980 ns after the CKLD pin at the slow corner.
+With mismatch (five samples at -15 and at +15 ps of quadrature error, tt) W2-W1 after
+calibration lies between -1.41 and +1.27 ps (skew bench). The detector's offset is 1.04 mV rms
+over 20 mismatch samples at tt (dcd_offset bench). The logic bench runs 34 cases with no
+failure, on skew tables that ``make tables`` made from today's clock path with mux4 extracted,
+and no output of spindle_logic is unknown after reset (logic bench, Icarus). The logic through
+the stock OpenROAD flow (flow bench, doc/flow.rst) routes with no violation and meets setup and
+hold at both corners (slow: setup +0.132 ns, hold +0.126 ns; fast: setup +0.871 ns, hold
++0.103 ns), and the half-word reaches the lane 0.980 ns after the CKLD pin at the slow corner.
+The drawn multiplexer alone gives W2-W1 of -0.12, -0.11 and -0.13 ps at tt, ss and ff
+(``signoff run signoff/mux4.toml`` in the same CI run, mux4 bench, extracted).
 
-A long run of 10^6 bits of PRBS31 on the link model, at the codes that the model bench found,
-gave no error at tt, ss or ff, with the closest sample 66.0, 54.7 and 64.7 mV from the
-threshold (``make prbs31``, doc/prbs31_long_run.rst). The count bounds the error rate below
-3e-6 at 95 % confidence and proves no lower rate. The Gaussian estimate there, with 2 ps rms
-random jitter and 1 mV rms noise, is a model figure and leaves out everything the model does
-not hold.
+The review benches hold at every corner they run: r1 captures every half-word in order 1.908
+ns (tt) and 1.875 ns (ff) after the launching CKLD edge, r2 finds no retimer lane wrong inside
+its window, and r4's CK500 and S250 come at most 0.32 and 0.456 ns after their planned edges
+(ss, 105 C), over CKLD skews of -150, 0 and +150 ps.
 
-A margin scan reads the detector's comparator at every trim code on 1010 or 0101 (SCAN
-register, doc/logic.rst), so a part can report its own skew curve. It runs only after the
-bring-up, takes 78 us at the reset settle and interrupts the data while it runs.
+Before and after the real neighbours
+------------------------------------
+
+The rows that the benches' new neighbours moved, from S0 and S1. The per-quadrature skew
+figures of S0 are not in its report, so they come from the skew bench of the same decks at
+commit ee929a7 (``signoff sim signoff/spindle_tx.toml skew`` at the three corners and
+quadrature cases, no mismatch), whose quad-0 figures equal S0's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 19 19 20
+
+   * - Figure, S0 then S1
+     - tt
+     - ss
+     - ff
+   * - near-end swing at -40 / 105 C (Vppd)
+     - 0.562 / 0.572, 0.566 / 0.577
+     - 0.588 / 0.593, 0.593 / 0.599
+     - 0.527 / 0.539, 0.531 / 0.542
+   * - post-tap de-emphasis at code 31, worst (dB)
+     - 9.69, 9.56
+     - 9.52, 9.10
+     - 9.74, 9.65
+   * - pre-tap de-emphasis at code 15, worst (dB)
+     - 4.37, 4.64
+     - 4.31, 4.36
+     - 4.38, 4.48
+   * - return loss to 2 GHz, worst (dB)
+     - 19.2, 15.1
+     - 18.1, 15.1
+     - 16.8, 14.4
+   * - off-side current, worst (% of tail)
+     - 0.085, 0.0002
+     - 0.097, 0.0001
+     - 0.068, 0.0018
+   * - trim reach early / late (ps)
+     - 32.8 / 30.9, 33.1 / 31.3
+     - 37.1 / 34.6, 37.7 / 35.2
+     - 27.7 / 25.7, 27.8 / 26.0
+   * - largest trim step (ps)
+     - 1.04, 1.06
+     - 1.18, 1.26
+     - 0.88, 0.91
+   * - W2-W1 before calibration, quad -15 / 0 / +15 (ps)
+     - 35.2 / -0.46 / -36.1, 34.9 / -0.47 / -35.3
+     - 36.0 / -0.61 / -37.0, 36.6 / +0.23 / -36.2
+     - 34.3 / -0.21 / -34.7, 33.9 / -0.38 / -34.3
+   * - W2-W1 after calibration, quad -15 / 0 / +15 (ps)
+     - 2.02 / 2.26 / 0.43, 1.78 / 2.24 / 0.52
+     - 1.57 / 2.60 / 1.09, 2.16 / 0.23 / 1.94
+     - 0.80 / 2.01 / 1.27, 0.58 / 1.85 / 1.15
+   * - trim code loaded, quad -15 / 0 / +15
+     - 44 / 31 / 19, 44 / 31 / 19
+     - 43 / 31 / 20, 43 / 32 / 20
+     - 47 / 31 / 16, 47 / 31 / 16
+
+The gate drive of the multiplexers (0.85 to 1.06 V of static swing instead of the 0.75 V the
+old deck assumed) cut the off-side current by two orders, and the multiplexers' output
+resistance in front of the driver's gates raised the capacitance that the deck reads at the pad
+at 2 GHz to 416 to 558 fF (S1, six points), which costs 3 to 4 dB of return loss. The post tap's range at ss and 105 C
+fell by 0.4 dB for the reason that the tap-off rows miss (doc/failures.rst). The trim deck's
+real loads moved its figures by under 0.6 ps.
+
+The lane's own figures moved as well: the eye at tt from 154.4 mV and 0.845 UI (S0) to 135.4 mV
+and 0.835 UI, at ss from 138.2 mV and 0.809 UI to 144.2 mV and 0.760 UI, and the model now
+trains pre 7 at tt and ss (S0: 1), because the clock-path runs that give the model its tap steps
+now carry the retimer's kick on the pad (doc/failures.rst).
 
 Energy by block
 ---------------
 
 Supply energy per bit at tt over 32 ns of PRBS7 at the trained and calibrated codes, from a 0 V
 ammeter on each block's supply pin in the lane bench's copy of tx_lane (``make energy``: lane
-bench at tt_25C_1v80 with the ammeters, mux4 extracted). The blocks on vdd add up to the lane's
+bench at tt_25C_1v80 with the ammeters, mux4 extracted, at commit 51bab98, the lane of S0; it
+was not run again on S1's lane, whose total is 14.13 pJ/bit). The blocks on vdd add up to the lane's
 total. The CML blocks draw their tails whatever the data, so the driver and the three
 multiplexers take 87 % of the energy.
 
@@ -230,24 +337,24 @@ Plots
 
 .. figure:: eye_far_end_tt.png
 
-   Far-end eye, 128 bits of PRBS7 (lane bench, tt_25C_1v80, mux4 extracted).
+   Far-end eye, 128 bits of PRBS7 (lane bench, tt_25C_1v80, mux4 extracted, sign-off run S1).
 
 .. figure:: eye_far_end_ss.png
 
-   Far-end eye, 128 bits of PRBS7 (lane bench, ss_105C_1v71, mux4 extracted).
+   Far-end eye, 128 bits of PRBS7 (lane bench, ss_105C_1v71, mux4 extracted, sign-off run S1).
 
 .. figure:: eye_far_end_ff.png
 
-   Far-end eye, 128 bits of PRBS7 (lane bench, ff_n40C_1v89, mux4 extracted).
+   Far-end eye, 128 bits of PRBS7 (lane bench, ff_n40C_1v89, mux4 extracted, sign-off run S1).
 
 .. figure:: bathtub_ss.png
 
    Bathtub at the trained codes, estimate with 2 ps rms random jitter and 1 mV rms noise
-   (model bench, ss_105C_1v71).
+   (model bench, ss_105C_1v71, sign-off run S1).
 
 .. figure:: training_ss.png
 
-   FFE training trace (model bench, ss_105C_1v71).
+   FFE training trace (model bench, ss_105C_1v71, sign-off run S1).
 
 .. figure:: mux4_layout.png
    :width: 400

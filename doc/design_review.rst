@@ -166,7 +166,8 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
        65.5 ns lane from 1252 to 1503 CPU s to 275 to 345 CPU s, with the eye height 0.30 % lower.
        The lane prints lane_cpu_s_per_bit. With the later cuts (doc/failures.rst, CI time),
        ``.ci/run`` on a clean clone took 25.0, 26.8 and 28.8 minutes in three runs, and 11.6
-       minutes (68.0 CPU minutes) once the calibration runs were shared within a sign-off run.
+       minutes (68.0 CPU minutes) once the calibration runs were shared within a sign-off run,
+       which R15 removed again.
    * - R14
      - The clock path and the drawn multiplexer could each use the whole 6 ps residual.
      - serious
@@ -305,3 +306,65 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
        one call, and the rate is printed as log10 from ``log_ndtr``.
      - tests/test_long_run.py (known answers, a Q whose rate underflows, missing and garbled
        input). ``make prbs31``: 0 errors in 10^6 bits at tt, ss and ff (doc/prbs31_long_run.rst).
+   * - R15
+     - The skew, model and lane benches kept calibration runs under a hash and copied them to
+       each other within a sign-off run (64 runs, 23.6 CPU minutes), so the ff statistical eye
+       of the model bench came from the lane bench's process.
+     - serious
+     - bench/shared_runs.py and its tests are gone. Each bench runs every deck it needs in its
+       own folder, side by side on threads within the bench, through the one runner
+       ``bench/spice.py``, and logs each run with its CPU seconds. The skew bench's table comes
+       from its own two clock-path runs, so it runs no trim deck.
+     - Sign-off run S1 (doc/datasheet.rst): every command log of the skew, model and lane
+       benches lists only runs of its own folder. CI's CPU is in doc/failures.rst, CI time.
+   * - R20
+     - The driver bench drove the driver's gates from PULSE sources at assumed levels, r1 and
+       r2 put PWL sources on IP inputs, the skew bench fed mux4 from bench inverters with the
+       retimer's outputs on 25 fF, and the lane held the bias enable with an ideal source.
+     - serious
+     - The driver deck places the three extracted mux4 on the bias block's tails, fed by copies
+       of the retimer's output stage and of clkquad's multiplexer-side buffers. r1 places the
+       whole lane and r4 div2 with outreg, ser16to8 and ser8to4, behind inverter pairs of a logic
+       flop's strength; r2 places the retimer's mux4, bias, driver and pads. The clock-path deck
+       drives the multiplexers from the real retimer. The lane drives en from the logic's bias_en,
+       and the bias block got a start-up kick so that the first half-word still leaves at 40 ns.
+     - Sign-off run S1: driver, r1, r2, r4, skew and lane rows at every corner (doc/datasheet.rst,
+       earlier figures beside today's). post_tap_off and pre_tap_off miss with the real drive and
+       stand in signoff/pending after three recorded attempts (doc/failures.rst).
+   * - R22
+     - The logic bench ran on skew tables made before the multiplexer was drawn, whose headers
+       said schematic, and the skew step fell back to no quadrature error.
+     - moderate
+     - ``make tables`` remakes the tables from today's netlists with mux4 extracted; each header
+       names its corner, netlist and make target and holds a digest of clkquad, clkbuf, mux4 as
+       extracted, driver, pad_esd and dcd_detect. The skew step refuses a missing
+       SIGNOFF_QUAD_PS.
+     - tests/test_skew_tables.py (a stale digest and a missing one fail; the committed tables
+       match today's build) and tests/test_lane_bench.py (missing or garbled quadrature error).
+       Logic bench: 34 cases, no failure, on the remade tables.
+   * - R23
+     - The README's "mux4 schematic" W2-W1 row came from no sign-off run.
+     - minor
+     - The row is gone. The README keeps a headline table and the datasheet the rest, each
+       figure once and naming its run.
+     - README and doc/datasheet.rst, figures of sign-off run S1.
+   * - R24
+     - bench/lane.py held two ngspice runners and the lane's deck as Python strings, and
+       clockpath.py and detector.py held their own runners with other error checks.
+     - style
+     - One runner (``bench/spice.py``) for every bench. The lane's deck is ``bench/lane.sp``,
+       whose codes, stop time and top come from ``lane_setup.spice``, which the bench writes. A
+       co-simulation that reports it never started ends the run at once, because d_cosim can
+       leave ngspice waiting for ever.
+     - tests/test_spice.py: a clean deck, a missing include, an unknown model, each failure
+       line, a non-zero exit, a hung co-simulation and two runs side by side each counting their
+       own CPU.
+   * - R29
+     - The trim deck loaded the clock level with capacitors fitted once to the lane.
+     - serious
+     - The trim deck places the three extracted mux4 with the bias, driver and pads, the
+       retimer and div2, and steps the code in one transient from drivers as strong as the
+       logic's outputs. It also prints inl_ps, the distance of the shift from the straight lines
+       that the skew bench's table uses.
+     - Trim bench in sign-off run S1: every trim row met at every corner (doc/datasheet.rst);
+       fault trim_on_ck0 caught at every corner.
