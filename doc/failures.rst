@@ -545,3 +545,24 @@ Beyond-reach cases on today's tables
    from today's clock path (``make tables``, mux4 extracted) reach 88 to 96 ps, so +-80 ps fell
    inside the trim's reach and both cases failed. The cases now place the skew 10 ps past the
    table's own end on their side (+98 and -100 ps on the tt table).
+
+CI time with the real neighbours
+   ``.ci/run`` on a clean clone of 2e4a181 with an empty HOME (sign-off run S1 of the datasheet)
+   took 32.0 minutes of wall time (1921 s) and 198.8 CPU minutes (``time``: user 195.7, system
+   3.1), over the 150-minute budget and over the 180-minute ceiling that a two-core machine
+   allows. The specification's runs took 1280 s, the faults 414 s and the 504 tests 168 s. The
+   command benches report their own CPU: the lane 1867 s at three corners (its transient 455 s
+   at ff), the skew bench 1726 s over 19 points, the flow 1629 s, the model bench 748 s, the
+   detector 345 s and its offset samples 159 s. The decks print no CPU of their own. Measured
+   alone while they were built, the trim deck takes about 230 s a run (six in CI with its
+   fault), r4 about 43 s (18 runs), r1 250 to 380 s (two), r2 120 to 150 s (three) and the
+   driver deck 52 to 71 s (six), about 59 CPU minutes together, against about 11 before. The
+   flow's 1629 s was twice its 739 s of the earlier sign-off: OpenROAD's idle threads spin, and
+   under CI's full load they spun against the ngspice runs.
+
+   A second run on 85f6e25 set ``OMP_WAIT_POLICY=PASSIVE`` for the flow: the same figures, 1607
+   CPU s for the flow against 1629, and 33.4 minutes (2006 s) and 204.7 CPU minutes for the whole
+   run, so it was not kept. Both runs ended SIGNOFF PASS for mux4 and SIGNOFF OPEN for
+   spindle_tx with only the two pending rows open. The CPU is still to be brought down; the
+   largest shares are the lane and skew benches, the flow and the decks that now place the lane's
+   blocks.

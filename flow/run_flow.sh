@@ -15,10 +15,7 @@ logs=$work/logs/$stage_dir
 liberty_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # Four threads leave half of CI's eight cores to the ngspice benches that run beside the flow.
-# The router's idle threads spin by default, which under CI's full load doubled the flow's CPU
-# seconds, so they wait passively; the routed result is the same.
 threads=4
-export OMP_WAIT_POLICY=PASSIVE
 
 # Stock flow from a clean start
 # The flow's make rules do not see the SDC or the hook scripts, so old results are removed.
