@@ -699,6 +699,10 @@ def edges(t, v, level, rising=None, after=0.0):
     return times[times > after]
 
 
+MUX_PINS = ("ckm0", "ckm90", "ckm180", "ckm270")
+MUX_GATES = ("ck0_buf", "ck90_buf", "ck180_buf", "ck270_buf")
+
+
 def branch_windows(t, clocks, vmid, after):
     """Open and close times of every branch window: (opening clock, closing clock) per branch."""
     pairs = {0: ("ckm0", "ckm270"), 1: ("ckm90", "ckm0"), 2: ("ckm180", "ckm90"), 3: ("ckm270", "ckm180")}
@@ -750,11 +754,15 @@ def handoff_margins(t, data, vdd, launch):
     margins["pre3_latch_setup"], margins["pre3_latch_hold"] = measure.setup_hold(
         edges(t, lanes[0], vmid, None, launch), edges(t, clocks["ck90i"], vmid, False, launch))
 
-    # retimer outputs around the mux4 branch windows, which the mux-side phases set
-    mux_clocks = {name: vector(data, f"xlane.{name}") for name in ("ckm0", "ckm90", "ckm180", "ckm270")}
-    windows = branch_windows(t, mux_clocks, vmid, launch)
-    befores, afters = [], []
+    # retimer outputs around the mux4 branch windows
+    # The switches open and close where their gates cross mid-supply, a local buffer after the
+    # clock pins, so each tap's windows are timed at its own gates. The pin windows are printed
+    # beside them.
+    pin_windows = branch_windows(t, {name: vector(data, f"xlane.{name}") for name in MUX_PINS}, vmid, launch)
+    befores, afters, pin_befores, pin_afters = [], [], [], []
     for tap in ("main", "pre", "post"):
+        gates = {pin: vector(data, f"xlane.xmux_{tap}.{gate}") for pin, gate in zip(MUX_PINS, MUX_GATES)}
+        windows = branch_windows(t, gates, vmid, launch)
         for branch in range(4):
             differential = (vector(data, f"xlane.{tap}_p[{branch}]")
                             - vector(data, f"xlane.{tap}_n[{branch}]"))
@@ -764,6 +772,10 @@ def handoff_margins(t, data, vdd, launch):
             before, after = measure.window_margins(tap_edges, *windows[branch])
             befores.append(before)
             afters.append(after)
+            before, after = measure.window_margins(tap_edges, *pin_windows[branch])
+            pin_befores.append(before)
+            pin_afters.append(after)
+    margins["window_pin_before"], margins["window_pin_after"] = min(pin_befores), min(pin_afters)
     margins["window_before"], margins["window_after"] = min(befores), min(afters)
     return margins, capture
 

@@ -67,6 +67,9 @@ rterm farp farn 100
 
 .save ckld data_take padp padn farp farn bias_en xlane.run xlane.ck500 xlane.s250
 + xlane.ck0i xlane.ck90i xlane.ck180i xlane.ck270i xlane.ckm0 xlane.ckm90 xlane.ckm180 xlane.ckm270
++ xlane.xmux_main.ck0_buf xlane.xmux_main.ck90_buf xlane.xmux_main.ck180_buf xlane.xmux_main.ck270_buf
++ xlane.xmux_pre.ck0_buf xlane.xmux_pre.ck90_buf xlane.xmux_pre.ck180_buf xlane.xmux_pre.ck270_buf
++ xlane.xmux_post.ck0_buf xlane.xmux_post.ck90_buf xlane.xmux_post.ck180_buf xlane.xmux_post.ck270_buf
 + "xlane.hw[0]" "xlane.hw[1]" "xlane.hw[2]" "xlane.hw[3]" "xlane.hw[4]" "xlane.hw[5]" "xlane.hw[6]" "xlane.hw[7]"
 + "xlane.hw[8]" "xlane.hw[9]" "xlane.hw[10]" "xlane.hw[11]" "xlane.hw[12]" "xlane.hw[13]" "xlane.hw[14]" "xlane.hw[15]"
 + "xlane.lane[0]" "xlane.lane[1]" "xlane.lane[2]" "xlane.lane[3]"
