@@ -200,7 +200,15 @@ vgate_post_n mux_post_n gate_post_n 0
 Vbias_en en 0 {vdd}
 Iref vdd iref_source 100u
 Riref iref_source iref 50
-Xbias iref en tail_main tail_pre tail_post ibias vdd 0 bias
+Xbias iref en bias_main bias_pre bias_post ibias vdd 0 bias
+
+* tail ammeters, between each bias tail and its multiplexer, so that the tail device's own drain
+* capacitance is on the far side and each reads what the multiplexer's switches carry
+Vtail_main tail_main bias_main 0
+Vtail_pre tail_pre bias_pre 0
+Vtail_post tail_post bias_post 0
+.save all @m.xbias.xmn9.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmn10.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xbias.xmn11.msky130_fd_pr__nfet_01v8[vdsat]
 
 * driver with its codes, pads and load
 * The driver's supply comes through a source of its own, for the tap tails below.
@@ -441,6 +449,49 @@ else
   end
   print off_main_pct off_post_pct off_pre_pct off_worst_pct
 end
+
+* tail headroom and handoff dip of each multiplexer, over five whole clock cycles of the FFE-off run
+* The headroom is taken against the bias tail device's own vdsat.
+setplot tran1
+let inside = (time ge 2.5n) & (time le 7.5n)
+let main_headroom = v(tail_main) - @m.xbias.xmn9.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - inside)
+let pre_headroom = v(tail_pre) - @m.xbias.xmn10.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - inside)
+let post_headroom = v(tail_post) - @m.xbias.xmn11.msky130_fd_pr__nfet_01v8[vdsat] + 10*(1 - inside)
+let main_tail_headroom_v = vecmin(main_headroom)
+let pre_tail_headroom_v = vecmin(pre_headroom)
+let post_tail_headroom_v = vecmin(post_headroom)
+meas tran main_tail_mean avg i(vtail_main) from=2.5n to=7.5n
+meas tran main_tail_least min i(vtail_main) from=2.5n to=7.5n
+meas tran pre_tail_mean avg i(vtail_pre) from=2.5n to=7.5n
+meas tran pre_tail_least min i(vtail_pre) from=2.5n to=7.5n
+meas tran post_tail_mean avg i(vtail_post) from=2.5n to=7.5n
+meas tran post_tail_least min i(vtail_post) from=2.5n to=7.5n
+if main_tail_mean <= 0 | pre_tail_mean <= 0 | post_tail_mean <= 0
+  echo error: a tail ammeter reads no current into the bias block
+  quit 1
+end
+let main_tail_dip_pct = 100*(1 - main_tail_least/main_tail_mean)
+let pre_tail_dip_pct = 100*(1 - pre_tail_least/pre_tail_mean)
+let post_tail_dip_pct = 100*(1 - post_tail_least/post_tail_mean)
+let main_common = 2*supply - v(mux_main_p) - v(mux_main_n)
+let pre_common = 2*supply - v(mux_pre_p) - v(mux_pre_n)
+let post_common = 2*supply - v(mux_post_p) - v(mux_post_n)
+meas tran main_common_mean avg main_common from=2.5n to=7.5n
+meas tran main_common_least min main_common from=2.5n to=7.5n
+meas tran pre_common_mean avg pre_common from=2.5n to=7.5n
+meas tran pre_common_least min pre_common from=2.5n to=7.5n
+meas tran post_common_mean avg post_common from=2.5n to=7.5n
+meas tran post_common_least min post_common from=2.5n to=7.5n
+let main_cm_dip_pct = 100*(1 - main_common_least/main_common_mean)
+let pre_cm_dip_pct = 100*(1 - pre_common_least/pre_common_mean)
+let post_cm_dip_pct = 100*(1 - post_common_least/post_common_mean)
+let main_tail_ma = 1e3*main_tail_mean
+let pre_tail_ma = 1e3*pre_tail_mean
+let post_tail_ma = 1e3*post_tail_mean
+echo multiplexer tails in mA (main, pre, post): $&main_tail_ma $&pre_tail_ma $&post_tail_ma
+print main_tail_headroom_v pre_tail_headroom_v post_tail_headroom_v
+print main_tail_dip_pct pre_tail_dip_pct post_tail_dip_pct
+print main_cm_dip_pct pre_cm_dip_pct post_cm_dip_pct
 .endc
 
 .end

@@ -1,4 +1,4 @@
-* mux4 block bench: 1010 on the branches, output widths, swing and clock-to-output delays
+* mux4 block bench: output widths, swings, tail headroom and handoff dip, clock delays
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -66,30 +66,45 @@ xcp2 out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.8 nf=1 ad='int((nf+1
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 
-* data: ones on B0 and B2, zeros on B1 and B3, held through 50 ohm
-vhigh level_high 0 {vdd}
-vlow level_low 0 0
-rin_p0 level_low in_p0 50
-rin_n0 level_high in_n0 50
-rin_p1 level_high in_p1 50
-rin_n1 level_low in_n1 50
-rin_p2 level_low in_p2 50
-rin_n2 level_high in_n2 50
-rin_p3 level_high in_p3 50
-rin_n3 level_low in_n3 50
+* data: 1010 for nine cycles (ones on B0 and B2), then runs of eight equal bits from 9.25 ns
+* Each lane changes half a cycle away from its own window, as the retimer's lanes do. A one is
+* in_p low and in_n high, because the output stage inverts.
+.param data_ramp = 66.7p
+vp0 lane_p0 0 pwl(0 0 {10.875n-data_ramp/2} 0 {10.875n+data_ramp/2} {vdd} {12.875n-data_ramp/2} {vdd} {12.875n+data_ramp/2} 0)
+vn0 lane_n0 0 pwl(0 {vdd} {10.875n-data_ramp/2} {vdd} {10.875n+data_ramp/2} 0 {12.875n-data_ramp/2} 0 {12.875n+data_ramp/2} {vdd})
+vp1 lane_p1 0 pwl(0 {vdd} {9.125n-data_ramp/2} {vdd} {9.125n+data_ramp/2} 0 {11.125n-data_ramp/2} 0 {11.125n+data_ramp/2} {vdd} {13.125n-data_ramp/2} {vdd} {13.125n+data_ramp/2} 0)
+vn1 lane_n1 0 pwl(0 0 {9.125n-data_ramp/2} 0 {9.125n+data_ramp/2} {vdd} {11.125n-data_ramp/2} {vdd} {11.125n+data_ramp/2} 0 {13.125n-data_ramp/2} 0 {13.125n+data_ramp/2} {vdd})
+vp2 lane_p2 0 pwl(0 0 {11.375n-data_ramp/2} 0 {11.375n+data_ramp/2} {vdd})
+vn2 lane_n2 0 pwl(0 {vdd} {11.375n-data_ramp/2} {vdd} {11.375n+data_ramp/2} 0)
+vp3 lane_p3 0 pwl(0 {vdd} {9.625n-data_ramp/2} {vdd} {9.625n+data_ramp/2} 0 {11.625n-data_ramp/2} 0 {11.625n+data_ramp/2} {vdd})
+vn3 lane_n3 0 pwl(0 0 {9.625n-data_ramp/2} 0 {9.625n+data_ramp/2} {vdd} {11.625n-data_ramp/2} {vdd} {11.625n+data_ramp/2} 0)
+rin_p0 lane_p0 in_p0 50
+rin_n0 lane_n0 in_n0 50
+rin_p1 lane_p1 in_p1 50
+rin_n1 lane_n1 in_n1 50
+rin_p2 lane_p2 in_p2 50
+rin_n2 lane_n2 in_n2 50
+rin_p3 lane_p3 in_p3 50
+rin_n3 lane_n3 in_n3 50
 xdata0 in_p0 in_n0 d_p0 d_n0 vdd vss data_out
 xdata1 in_p1 in_n1 d_p1 d_n1 vdd vss data_out
 xdata2 in_p2 in_n2 d_p2 d_n2 vdd vss data_out
 xdata3 in_p3 in_n3 d_p3 d_n3 vdd vss data_out
 
-* tail: the bias's main mirror, 22 to 1
-* 92.7 uA into the diode gives a 2.0 mA tail at tt.
-iref vdd tail_gate 92.7u
-xdiode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=30 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+* bias block, enabled through a CMOS inverter
+* The ammeter sits between the bias block's main tail and the cell, so the tail device's own drain
+* capacitance is on the far side and the ammeter reads what the switches carry. The pre and post
+* tails are held at a typical drain voltage.
+iref vdd iref_src 100u
+riref iref_src iref 50
+ven_n en_n 0 0
+xen_p en en_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xtail tail tail_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=30 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=22 m=22
-vtail itail tail 0
+xen_n en en_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+vtaps tap_drain 0 0.5
+xbias iref en tail_main tap_drain tap_drain ibias vdd vss bias
+vtail itail tail_main 0
 
 xdut d_p3 d_p2 d_p1 d_p0 d_n3 d_n2 d_n1 d_n0 ck0 ck90 ck180 ck270 out_p out_n itail vdd vss mux4
 
@@ -108,12 +123,17 @@ xload_n pad_p out_n common vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 nf=16 ad=
 rpad_p vdd pad_p 50
 rpad_n vdd pad_n 50
 
-* bench/mux4_post.py measures the four cycles after 4 ns from the waveforms written here
+* bench/mux4_figures.py measures the 1010 cycles after 4 ns and the run cycles after 9 ns
 .control
 set num_threads=1
 set filetype=binary
-tran 1p 8.7n 0 1p
-write mux4.raw v(vdd) v(ck0) v(ck90) v(ck180) v(ck270) v(out_p) v(out_n) i(vtail)
+save v(vdd) v(ck0) v(ck90) v(ck180) v(ck270) v(out_p) v(out_n) i(vtail) v(tail_main)
++ v(xdut.ck0_buf) v(xdut.ck90_buf) v(xdut.ck180_buf) v(xdut.ck270_buf)
++ @m.xbias.xmn9.msky130_fd_pr__nfet_01v8[vdsat]
+tran 1p 13.4n 0 1p
+let vdsat_main = @m.xbias.xmn9.msky130_fd_pr__nfet_01v8[vdsat]
+write mux4.raw v(vdd) v(ck0) v(ck90) v(ck180) v(ck270) v(out_p) v(out_n) i(vtail) v(tail_main)
++ v(xdut.ck0_buf) v(xdut.ck90_buf) v(xdut.ck180_buf) v(xdut.ck270_buf) vdsat_main
 .endc
 
 .end

@@ -12,6 +12,8 @@ import measure  # noqa: E402
 RAW = "mux4.raw"
 SETTLE = 4e-9
 CYCLES = 4
+# Runs of eight equal bits start at the first CK0 opening after 9 ns: two cycles of ones, two of zeros.
+RUNS_FROM = 9e-9
 UI = 250e-12
 # Clock to output takes 150 to 210 ps on the schematic (ff to ss). A delay outside 75 to 325 ps
 # puts a neighbouring bit, which crosses the other way, in the window, so it fails loudly.
@@ -19,7 +21,9 @@ LAG = 75e-12
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 # B0 and B2 carry ones after zeros, so their bits start on a rising differential crossing.
 STARTS_RISING = (True, False, True, False)
-NEEDED = ("time", "v(vdd)", "v(out_p)", "v(out_n)", "i(vtail)") + tuple(f"v({phase})" for phase in PHASES)
+VDSAT = "v(vdsat_main)"
+GATES = tuple(f"v(xdut.{phase}_buf)" for phase in PHASES)
+NEEDED = ("time", "v(vdd)", "v(out_p)", "v(out_n)", "i(vtail)", "v(tail_main)", VDSAT) + tuple(f"v({phase})" for phase in PHASES) + GATES
 
 
 def load(path):
@@ -30,7 +34,7 @@ def load(path):
     return waves
 
 
-def opening_edges(waves):
+def opening_edges(waves, settle=SETTLE):
     """Rising pin crossings of the four phases, one row for each measured cycle and one more for B0."""
     t = waves["time"]
     half = float(np.median(waves["v(vdd)"])) / 2
@@ -38,9 +42,9 @@ def opening_edges(waves):
         raise ValueError("the supply is not positive")
     edges = {phase: measure.crossings(t, waves[f"v({phase})"], half, rising=True) for phase in PHASES}
 
-    starts = edges["ck0"][edges["ck0"] >= SETTLE]
+    starts = edges["ck0"][edges["ck0"] >= settle]
     if starts.size < CYCLES + 1:
-        raise ValueError(f"only {starts.size} CK0 rising edges after {SETTLE * 1e9:g} ns, {CYCLES + 1} needed")
+        raise ValueError(f"only {starts.size} CK0 rising edges after {settle * 1e9:g} ns, {CYCLES + 1} needed")
     starts = starts[:CYCLES + 1]
 
     rows = []
@@ -81,6 +85,53 @@ def bit_starts(t, vdiff, rows):
     return np.array(starts), openings
 
 
+def cycle_mean(t, values, window):
+    return np.trapezoid(values[window], t[window]) / (t[window][-1] - t[window][0])
+
+
+def dip_pct(t, values, windows):
+    """100 (1 - min/mean) in each window of whole cycles, the deepest of them."""
+    dips = []
+    for window in windows:
+        mean = cycle_mean(t, values, window)
+        if mean <= 0:
+            raise ValueError("a dip is taken of a waveform whose mean is not positive")
+        dips.append(100 * (1 - values[window].min() / mean))
+    return max(dips)
+
+
+def gate_delays(waves, rows):
+    """Mean delay from each phase's pin to its buffered switch gate, rising and falling, at mid-supply."""
+    t = waves["time"]
+    half = float(np.median(waves["v(vdd)"])) / 2
+    first, last = rows[0][0], rows[-1][0]
+    delays = {}
+    for rising in (True, False):
+        found = []
+        for phase, gate in zip(PHASES, GATES):
+            pins = measure.crossings(t, waves[f"v({phase})"], half, rising=rising)
+            pins = pins[(pins >= first) & (pins < last)]
+            gates = measure.crossings(t, waves[gate], half, rising=rising)
+            for pin in pins:
+                after = gates[(gates > pin) & (gates < pin + UI)]
+                if after.size != 1:
+                    raise ValueError(f"{after.size} {'rising' if rising else 'falling'} {gate} crossings "
+                                     f"within one UI of the pin edge at {pin * 1e9:.3f} ns")
+                found.append(after[0] - pin)
+        delays["rise" if rising else "fall"] = float(np.mean(found))
+    return delays
+
+
+def static_swing(t, out_p, out_n, runs, delay):
+    """High minus low at the fifth bit of a run of ones and of zeros, the smaller of out_p and out_n."""
+    levels = []
+    for cycle in (1, 3):
+        middle = runs[cycle][0] + delay + UI / 2
+        levels.append((np.interp(middle, t, out_p), np.interp(middle, t, out_n)))
+    (p_ones, n_ones), (p_zeros, n_zeros) = levels
+    return min(abs(p_ones - p_zeros), abs(n_ones - n_zeros))
+
+
 def figures(waves):
     t = waves["time"]
     out_p, out_n = waves["v(out_p)"], waves["v(out_n)"]
@@ -93,13 +144,34 @@ def figures(waves):
     # steady state over the measured cycles
     window = (t >= openings[0]) & (t <= openings[-1])
     swing = min(np.ptp(out_p[window]), np.ptp(out_n[window]))
-    tail = np.trapezoid(waves["i(vtail)"][window], t[window]) / (t[window][-1] - t[window][0])
+    tail = cycle_mean(t, waves["i(vtail)"], window)
+    if tail <= 0:
+        raise ValueError("the tail ammeter reads no current into the bias block")
+
+    # run cycles
+    runs = opening_edges(waves, RUNS_FROM)
+    if runs[0][0] < openings[-1]:
+        raise ValueError("the run cycles overlap the 1010 cycles")
+    run_window = (t >= runs[0][0]) & (t <= runs[-1][0])
+    windows = (window, run_window)
+
+    either = window | run_window
+    headroom = (waves["v(tail_main)"] - waves[VDSAT])[either].min()
+    vdd = waves["v(vdd)"]
+    common = 2 * vdd - out_p - out_n
+    gates = gate_delays(waves, rows)
 
     values = {"w2_w1_ps": ((widths[1] + widths[3]) - (widths[0] + widths[2])) / 2 * 1e12}
     values["swing_se_v"] = swing
     for branch, delay in enumerate(delays):
         values[f"delay_b{branch}_ps"] = delay * 1e12
     values["tail_ma"] = tail * 1e3
+    values["tail_headroom_v"] = headroom
+    values["tail_dip_pct"] = dip_pct(t, waves["i(vtail)"], windows)
+    values["cm_dip_pct"] = dip_pct(t, common, windows)
+    values["static_swing_se_v"] = static_swing(t, out_p, out_n, runs, delays[0])
+    values["gate_rise_ps"] = gates["rise"] * 1e12
+    values["gate_fall_ps"] = gates["fall"] * 1e12
     for name, value in values.items():
         if not np.isfinite(value):
             raise ValueError(f"{name} is not finite")
