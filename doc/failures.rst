@@ -174,6 +174,28 @@ IREF headroom
    A 2/2 enable switch dropped 0.45 V through body effect, leaving 0.3 V for IREF at ss. Fix:
    a 4/8 switch.
 
+Tail current dipped at every handoff
+   With 18 um switches the tail node sat at the tail's vdsat at ss, and the current into the
+   multiplexer's itail pin fell 30 % below its mean at every corner (schematic mux4 on the
+   driver deck). Each branch dumps the charge of its pair node into the tail node as it opens,
+   and the tail node must fall back while the closing branch turns off. Wider switches alone
+   (W 30 or 36) gave the headroom but left the dip at 25 to 27 %. Fix: W 36 switches, W 20
+   pairs with less charge on their common node, and tails built from a short unit (6.5/0.35,
+   nf 2, so that each drain is shared) with about a third of the old drain capacitance.
+
+Slow closing edge at the switch gates
+   A second stage of 20/10 behind the old 3/1.5 first stage slowed both edges, so the closing
+   gate fell 43 ps later at ss and the ss dip grew to 30 %. Equal rise and fall delays went
+   the other way and left a gap at ff (47 % dip, gates crossing at 1.41 V). Fix: both stages
+   larger (6/3, then 24/14), so the rise leads the fall by 5 to 11 ps and the fall comes no
+   later than with the old buffers at every corner. The pin load doubles (9 um of gate, from
+   4.5 um).
+
+Larger tail unit for headroom
+   A 18/0.5 tail unit gave 15 mV more headroom at ss but raised the ff dip to 19.4 %, and a
+   6.5/0.35 unit with one finger raised the ss dip from 13.3 to 15.7 %. Fix: the 6.5/0.35 unit
+   with two fingers, which still leaves 0.13 V of headroom at ss.
+
 Serialiser chain and retimer
 ----------------------------
 

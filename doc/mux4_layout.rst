@@ -61,7 +61,7 @@ Figures on the mux4 bench
 The mux4 bench (``bench/mux4.sp``) drives the cell with four 1 GHz phases of equal spacing
 through 50 ohm with 50 ps edges, holds 1010 on the branches from inverters sized as the
 retimer's output stage, and loads the outputs with a pair of the driver's main-pair size.
-``bench/mux4_post.py`` finds the crossing that starts each bit within its own clock window.
+``bench/mux4_figures.py`` finds the crossing that starts each bit within its own clock window.
 
 =====================================  ==========  ==========  ==========
 Figure                                 tt          ss          ff

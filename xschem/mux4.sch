@@ -7,7 +7,7 @@ E {}
 T {local clock buffers} -1260 -800 0 0 0.25 0.25 {}
 T {first stage 6/3: twice the old pin load, so that the gate edges of the wider switches come no later than before} -1260 -770 0 0 0.2 0.2 {}
 T {second stage 24/14: the rise leads the fall by 5 to 11 ps, so each handoff makes before it breaks (crossing near 80 % of vdd)} -1260 -745 0 0 0.2 0.2 {}
-T {poly loads: 475 ohm, swing 0.85 V at tt and 0.78 V at ff on the mux4 bench} -280 -590 0 0 0.2 0.2 {}
+T {poly loads: 475 ohm, static swing 0.95 V at tt and 0.85 V at ff on the mux4 bench} -280 -590 0 0 0.2 0.2 {}
 T {branches: opening clock on top, closing clock below} 200 -560 0 0 0.25 0.25 {}
 T {switches W 36: the tail node sits 0.13 V above the tail's vdsat at ss} 200 -530 0 0 0.2 0.2 {}
 T {pairs W 20: less charge on the pair node, which a branch dumps into the tail as it opens} 200 -505 0 0 0.2 0.2 {}
