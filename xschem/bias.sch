@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 280 -60 0 0 {name=l38 lab=ibias}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 320 -60 0 1 {name=l40 lab=vss}
 T {pmos mirror 20/0.5, MP5 x8: 800 uA to the tail diode} 300 -380 0 0 0.2 0.2 {}
-T {MP5 x8 into the MN8 diode: eight times the current charges the tail gates, and the tails settle to 1 % in about 40 ns after en rather than 120 ns} 300 -410 0 0 0.2 0.2 {}
+T {MP5 x8 into the MN8 diode: eight times the current charges the tail gates (about 2 pF), and the tails settle to 1 % in 10 to 18 ns after en with no kick of their own} 300 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MP4 W=20 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l42 lab=mirror_gate}
@@ -76,12 +76,12 @@ C {devices/lab_pin.sym} 320 -300 0 1 {name=l44 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MP5 W=20 L=0.5 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l46 lab=mirror_gate}
-C {devices/lab_pin.sym} 520 -270 0 1 {name=l47 lab=tail_drain}
+C {devices/lab_pin.sym} 520 -270 0 1 {name=l47 lab=tail_gate}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l48 lab=vdd}
 T {tails from one unit (6.5/0.35, nf 2): main 44, post 33, pre 11, so 2.0, 1.5 and 0.5 mA at tt} 500 -90 0 0 0.2 0.2 {}
 T {short, narrow units keep the tail node's capacitance low, which sets the handoff dip; diode 16 rather than 17.6 because the tails sit at lower drain voltage} 500 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN8 W=6.5 L=0.35 nf=2 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 70 0 1 {name=l49 lab=tail_drain}
+C {devices/lab_pin.sym} 520 70 0 1 {name=l49 lab=tail_gate}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l50 lab=tail_gate}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l52 lab=vss}
@@ -210,30 +210,4 @@ C {devices/lab_pin.sym} 2020 90 0 1 {name=l173 lab=ibias_kick}
 C {devices/lab_pin.sym} 1980 120 0 0 {name=l174 lab=ibias_drain}
 C {devices/lab_pin.sym} 2020 150 0 1 {name=l175 lab=ibias}
 C {devices/lab_pin.sym} 2020 120 0 1 {name=l176 lab=vss}
-T {tail kick: the same on tail_gate, with MP5 as its reference; switch 4/8 for the 19 pF of tail gates} 1400 210 0 0 0.2 0.2 {}
-T {MN37 equal to MN38 doubles the charging current; a larger ratio overshoots the tails by over 1 % at ss} 1400 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 360 0 0 {name=MN36 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 330 0 1 {name=l177 lab=tail_drain}
-C {devices/lab_pin.sym} 1380 360 0 0 {name=l178 lab=kick_n}
-C {devices/lab_pin.sym} 1420 390 0 1 {name=l179 lab=tail_gate}
-C {devices/lab_pin.sym} 1420 360 0 1 {name=l180 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 360 0 0 {name=MP36 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 330 0 1 {name=l181 lab=tail_drain}
-C {devices/lab_pin.sym} 1580 360 0 0 {name=l182 lab=kick}
-C {devices/lab_pin.sym} 1620 390 0 1 {name=l183 lab=tail_gate}
-C {devices/lab_pin.sym} 1620 360 0 1 {name=l184 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 360 0 0 {name=MN38 W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 330 0 1 {name=l185 lab=tail_drain}
-C {devices/lab_pin.sym} 1780 360 0 0 {name=l186 lab=tail_drain}
-C {devices/lab_pin.sym} 1820 390 0 1 {name=l187 lab=tail_gate}
-C {devices/lab_pin.sym} 1820 360 0 1 {name=l188 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MP37 W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 270 0 1 {name=l189 lab=vdd}
-C {devices/lab_pin.sym} 1980 300 0 0 {name=l190 lab=supply_n}
-C {devices/lab_pin.sym} 2020 330 0 1 {name=l191 lab=tail_kick}
-C {devices/lab_pin.sym} 2020 300 0 1 {name=l192 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 420 0 0 {name=MN37 W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 390 0 1 {name=l193 lab=tail_kick}
-C {devices/lab_pin.sym} 1980 420 0 0 {name=l194 lab=tail_drain}
-C {devices/lab_pin.sym} 2020 450 0 1 {name=l195 lab=tail_gate}
 C {devices/lab_pin.sym} 2020 420 0 1 {name=l196 lab=vss}
