@@ -3,6 +3,11 @@
 drc off
 load mux4
 
+# Device sizes: finger width (um) and finger count, all at L 0.15
+array set width   {pair 6.0 switch 6.0 p1 3.0 n1 1.5 p2 6.0 n2 3.0}
+array set fingers {pair 4   switch 3   p1 1   n1 1   p2 2   n2 2}
+set load_length 3.0
+
 # Geometry helpers (um, snapped to the 5 nm grid)
 proc um {value} {format %.3fum [expr {round($value * 200.0) / 200.0}]}
 proc rect {layer x0 y0 x1 y1} {
@@ -12,6 +17,7 @@ proc rect {layer x0 y0 x1 y1} {
 proc hwire {layer x0 x1 y width} {rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]}
 proc vwire {layer x y0 y1 width} {rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1}
 proc square {layer x y half} {rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]}
+proc shift {xs dx} {lmap x $xs {expr {$x + $dx}}}
 
 proc via1 {x y} {
     square m1 $x $y 0.18
@@ -46,12 +52,39 @@ proc place {cell name x y} {
     identify $name
 }
 
+# The generator centres a device on its bounding box, gate contacts included,
+# so the diffusion sits off the origin, away from the gate row: 0.155 um for
+# an nfet and 0.18 um for a pfet. The gate row's centre lies 0.275 um (nfet)
+# or 0.32 um (pfet) past the diffusion edge.
+proc diffusion_edge {kind} {expr {$kind eq "p" ? 0.18 : 0.155}}
+proc gate_reach {kind} {expr {$kind eq "p" ? 0.32 : 0.275}}
+
+# Source and drain columns about the device origin, from the left. Even
+# columns take the outer ends, so they are the sources of the buffers.
+proc columns {fingers} {
+    if {$fingers == 1} {return {-0.22 0.22}}
+    set xs {}
+    for {set i 0} {$i <= $fingers} {incr i} {lappend xs [expr {($i - $fingers / 2.0) * 0.48}]}
+    return $xs
+}
+proc even {fingers} {
+    set xs {}
+    foreach {x -} [columns $fingers] {lappend xs $x}
+    return $xs
+}
+proc odd {fingers} {
+    set xs {}
+    foreach {- x} [columns $fingers] {if {$x ne ""} {lappend xs $x}}
+    return $xs
+}
+proc gate_half {fingers} {expr {($fingers - 1) * 0.24 + 0.165}}
+
 # Gate contacts in one row on one side. Below L = 0.26 um the generator
 # alternates them top and bottom, so we turn that off (min_allc 0) and fill
 # the 0.15 um gaps between its poly and li pads here. The metal grows outward
 # and, by left or right, sideways to take a via.
 proc gatebar {x y fingers side {left 0} {right 0}} {
-    set half [expr {($fingers - 1) * 0.24 + 0.165}]
+    set half [gate_half $fingers]
     set s [expr {$side eq "top" ? 1 : -1}]
     rect poly [expr {$x - $half}] [expr {$y - 0.165}] [expr {$x + $half}] [expr {$y + 0.165}]
     rect li [expr {$x - $half}] [expr {$y - 0.085}] [expr {$x + $half}] [expr {$y + 0.085}]
@@ -81,140 +114,193 @@ proc tap {kind x0 x1 y0 y1} {
 
 # Devices
 set nlvt sky130_fd_pr__nfet_01v8_lvt
-set data [device $nlvt w 6.0 nf 4 l 0.15 topc 1 botc 0 min_allc 0]
-set opening [device $nlvt w 6.0 nf 3 l 0.15 topc 0 botc 1 min_allc 0]
-set closing [device $nlvt w 6.0 nf 3 l 0.15 topc 1 botc 0 min_allc 0]
-set n1 [device sky130_fd_pr__nfet_01v8 w 1.5 nf 1 l 0.15 topc 0 botc 1]
-set p1 [device sky130_fd_pr__pfet_01v8 w 3.0 nf 1 l 0.15 topc 1 botc 0]
-set n2 [device sky130_fd_pr__nfet_01v8 w 3.0 nf 2 l 0.15 topc 0 botc 1 min_allc 0]
-set p2 [device sky130_fd_pr__pfet_01v8 w 6.0 nf 2 l 0.15 topc 1 botc 0 min_allc 0]
-set load [device sky130_fd_pr__res_high_po_2p85 w 2.85 l 3.0]
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+proc size {name} {
+    global width fingers
+    list w $width($name) nf $fingers($name) l 0.15
+}
+set data [device $nlvt {*}[size pair] topc 1 botc 0 min_allc 0]
+set opening [device $nlvt {*}[size switch] topc 0 botc 1 min_allc 0]
+set closing [device $nlvt {*}[size switch] topc 1 botc 0 min_allc 0]
+set n1 [device $nfet {*}[size n1] topc 0 botc 1 min_allc 0]
+set p1 [device $pfet {*}[size p1] topc 1 botc 0 min_allc 0]
+set n2 [device $nfet {*}[size n2] topc 0 botc 1 min_allc 0]
+set p2 [device $pfet {*}[size p2] topc 1 botc 0 min_allc 0]
+set load [device sky130_fd_pr__res_high_po_2p85 w 2.85 l $load_length]
 
-# Floorplan: four columns at 8 um pitch, rows from the bottom edge up.
-# The right-hand spines sit 1.9 um further out than the left ones, so the
-# outermost clock wires (B0's stub, B3's riser) are 3.65 um from their spine.
-set pitch 8.0
+# Column pitch: 8 um unless the data pairs need more
+set pair_offset [expr {$fingers(pair) * 0.24 + 0.64}]
+set pair_span [expr {2.0 * ($pair_offset + $fingers(pair) * 0.24 + 0.145)}]
+set pitch [expr {max(8.0, ceil(2.0 * ($pair_span + 2.4)) / 2.0)}]
+
+# Clock wires on m3 relative to each column centre: the stub to the opening
+# switch, the stub to the closing switch and the buffer's riser
+set xup -0.7
+set xdown 0.7
+set xriser 2.6
+
+# Spines sit 4.3 um from the outermost clock wires, B0's stub on the left and
+# B3's riser on the right, so both see the same coupling to vss.
 set left -3.5
 set right [expr {3 * $pitch + 3.5}]
-set vssx [list -5.0 [expr {3 * $pitch + 6.9}]]
-set vddx [list -6.5 [expr {3 * $pitch + 8.4}]]
-set edge0 -7.0
-set edge1 [expr {3 * $pitch + 8.9}]
+set vssx [list [expr {$xup - 4.3}] [expr {3 * $pitch + $xriser + 4.3}]]
+set vddx [list [expr {[lindex $vssx 0] - 1.5}] [expr {[lindex $vssx 1] + 1.5}]]
+set edge0 [expr {[lindex $vddx 0] - 0.5}]
+set edge1 [expr {[lindex $vddx 1] + 0.5}]
 set phases {ck0 ck90 ck180 ck270}
 
+# Rows from the bottom edge up. The buffers' pfets are aligned at their top
+# diffusion edge and their nfets at the bottom one, with the gate rows facing
+# each other across the well edge.
 set yntap 1.2
-set yp1 6.78
-set yp2 5.28
-set yn1 11.585
-set yn2 12.335
-set yin 9.9
-set yinner 9.0
-set yptap 14.9
-set yitail 16.1
-set ybottom 20.155
-set ychannel [expr {$ybottom + 4.05}]
-set ytop [expr {$ychannel + 5.6 + 0.15 + 0.5 + 3.40}]
-set yguard [expr {$ytop + 3.155 + 0.9}]
-set ydata [expr {$yguard + 0.9 + 3.155}]
-set yout_n [expr {$ydata + 4.2}]
-set yout_p [expr {$ydata + 5.3}]
-set yload [expr {$ydata + 9.98}]
-set yvdd [expr {$yload + 4.7}]
-set yedge [expr {$yload + 5.6}]
+set ptop [expr {$yntap + 0.9 + max($width(p1), $width(p2))}]
+set nbottom [expr {$ptop + 2.89}]
+set yinner [expr {$ptop + 0.9}]
+set yin [expr {$ptop + 1.8}]
+set ntop [expr {$nbottom + max($width(n1), $width(n2))}]
+set yptap [expr {$ntop + 0.91}]
+set yitail [expr {$yptap + 1.2}]
+
+set ybottom [expr {$yitail + 0.9 + $width(switch) / 2.0 + 0.155}]
+set yclose_gate [expr {$ybottom + $width(switch) / 2.0 + 0.12}]
+set ychannel [expr {$yclose_gate + 0.93}]
 proc track {i} {expr {$::ychannel + 0.7 * $i}}
+set ytop [expr {[track 8] + 0.65 + $width(switch) / 2.0 + 0.4}]
+set yopen_gate [expr {$ytop - $width(switch) / 2.0 - 0.12}]
+set yguard [expr {$ytop + $width(switch) / 2.0 + 1.055}]
+
+set ydata [expr {$yguard + 0.9 + $width(pair) / 2.0 + 0.155}]
+set ydata_gate [expr {$ydata + $width(pair) / 2.0 + 0.12}]
+set yout_n [expr {$ydata + $width(pair) / 2.0 + 1.2}]
+set yout_p [expr {$yout_n + 1.1}]
+set load_contact [expr {$load_length / 2.0 + 1.0}]
+set yload [expr {$yout_p + 0.9 + $load_length / 2.0 + 2.28}]
+set yvdd [expr {$yload + $load_length / 2.0 + 3.2}]
+set yedge [expr {$yvdd + 0.9}]
+
+# Strap rows inside a device, 1 um in from its finger ends
+set switch_strap [expr {$width(switch) / 2.0 - 1.0}]
+set pair_strap [expr {$width(pair) / 2.0 - 1.0}]
 
 # Branch columns, translated copies. W2-W1 sets B1 and B3 against B0 and
 # B2, and each pair holds one outer and one inner column.
 proc branch {k} {
-    global data opening closing pitch ydata ytop ybottom yout_n yout_p yitail yedge
+    global data opening closing pitch fingers pair_offset pair_strap switch_strap
+    global ydata ydata_gate ytop yopen_gate ybottom yclose_gate yout_n yout_p yitail yedge
     set cx [expr {$k * $pitch}]
-    set xp [expr {$cx - 1.6}]
-    set xn [expr {$cx + 1.6}]
+    set xp [expr {$cx - $pair_offset}]
+    set xn [expr {$cx + $pair_offset}]
+    set top [expr {$ydata + $pair_strap}]
+    set bottom [expr {$ydata - $pair_strap}]
 
-    # Data pair, drains on the two inner columns to keep the outputs light
+    # Data pair, drains on the inner columns to keep the outputs light
     place $data dp$k $xp $ydata
     place $data dn$k $xn $ydata
-    gatebar $xp [expr {$ydata + 3.12}] 4 top
-    gatebar $xn [expr {$ydata + 3.12}] 4 top
-    strap [expr {$ydata + 2.0}] [expr {$xp - 0.48}] [expr {$xp + 0.48}]
-    strap [expr {$ydata + 2.0}] [expr {$xn - 0.48}] [expr {$xn + 0.48}]
-    strap [expr {$ydata - 2.0}] {*}[lmap dx {-0.96 0 0.96} {expr {$xp + $dx}}] {*}[lmap dx {-0.96 0 0.96} {expr {$xn + $dx}}]
+    gatebar $xp $ydata_gate $fingers(pair) top
+    gatebar $xn $ydata_gate $fingers(pair) top
+    set drains [odd $fingers(pair)]
+    strap $top {*}[shift $drains $xp]
+    strap $top {*}[shift $drains $xn]
+    set sources [even $fingers(pair)]
+    strap $bottom {*}[shift $sources $xp] {*}[shift $sources $xn]
 
     # Drain risers, mirrored about the column centre
-    via2 [expr {$xp - 0.48}] [expr {$ydata + 2.0}]
-    vwire m3 [expr {$xp - 0.48}] [expr {$ydata + 2.0}] $yout_n 0.3
-    via2 [expr {$xp - 0.48}] $yout_n
-    via2 [expr {$xn + 0.48}] [expr {$ydata + 2.0}]
-    vwire m3 [expr {$xn + 0.48}] [expr {$ydata + 2.0}] $yout_p 0.3
-    via2 [expr {$xn + 0.48}] $yout_p
+    set riser_n [expr {$xp + [lindex $drains 0]}]
+    set riser_p [expr {$xn + [lindex $drains end]}]
+    via2 $riser_n $top
+    vwire m3 $riser_n $top $yout_n 0.3
+    via2 $riser_n $yout_n
+    via2 $riser_p $top
+    vwire m3 $riser_p $top $yout_p 0.3
+    via2 $riser_p $yout_p
 
     # Data inputs straight down from the top edge
     foreach x [list [expr {$xp + 0.24}] [expr {$xn - 0.24}]] {
-        stack $x [expr {$ydata + 3.2}]
-        vwire m3 $x [expr {$ydata + 3.2}] $yedge 0.3
+        stack $x [expr {$ydata_gate + 0.08}]
+        vwire m3 $x [expr {$ydata_gate + 0.08}] $yedge 0.3
     }
 
     # Opening switch under the pair, gate row facing the channel
-    vwire m2 $cx [expr {$ydata - 2.0}] [expr {$ytop + 2.0}] 0.36
+    set reach [expr {max(0.0, 0.92 - [gate_half $fingers(switch)])}]
+    vwire m2 $cx $bottom [expr {$ytop + $switch_strap}] 0.36
     place $opening top$k $cx $ytop
-    gatebar $cx [expr {$ytop - 3.12}] 3 bottom 0.28 0
-    strap [expr {$ytop + 2.0}] [expr {$cx - 0.72}] [expr {$cx + 0.24}]
-    strap [expr {$ytop - 2.0}] [expr {$cx - 0.24}] [expr {$cx + 0.72}]
+    gatebar $cx $yopen_gate $fingers(switch) bottom $reach 0
+    strap [expr {$ytop + $switch_strap}] {*}[shift [even $fingers(switch)] $cx]
+    strap [expr {$ytop - $switch_strap}] {*}[shift [odd $fingers(switch)] $cx]
 
     # Middle node across the channel on m3, between the two clock stubs
-    via2 $cx [expr {$ytop - 2.0}]
-    vwire m3 $cx [expr {$ybottom + 2.0}] [expr {$ytop - 2.0}] 0.3
-    via2 $cx [expr {$ybottom + 2.0}]
+    via2 $cx [expr {$ytop - $switch_strap}]
+    vwire m3 $cx [expr {$ybottom + $switch_strap}] [expr {$ytop - $switch_strap}] 0.3
+    via2 $cx [expr {$ybottom + $switch_strap}]
 
     # Closing switch, gate row facing the channel, short link to the tail rail
     place $closing bot$k $cx $ybottom
-    gatebar $cx [expr {$ybottom + 3.12}] 3 top 0 0.28
-    strap [expr {$ybottom + 2.0}] [expr {$cx - 0.72}] [expr {$cx + 0.24}]
-    strap [expr {$ybottom - 2.0}] [expr {$cx - 0.24}] [expr {$cx + 0.72}]
-    vwire m2 $cx $yitail [expr {$ybottom - 2.0}] 0.36
+    gatebar $cx $yclose_gate $fingers(switch) top 0 $reach
+    strap [expr {$ybottom + $switch_strap}] {*}[shift [even $fingers(switch)] $cx]
+    strap [expr {$ybottom - $switch_strap}] {*}[shift [odd $fingers(switch)] $cx]
+    vwire m2 $cx $yitail [expr {$ybottom - $switch_strap}] 0.36
 }
 
-# Local clock buffer under its own column: inverter P3/N1.5, then P12/N6
+# Local clock buffer under its own column: two inverters, the second skewed
+# or not by its own sizes
 proc buffer {k} {
-    global n1 p1 n2 p2 pitch yp1 yp2 yn1 yn2 yin yinner yntap yptap
+    global p1 n1 p2 n2 width fingers pitch ptop nbottom yin yinner yntap yptap xriser
     set cx [expr {$k * $pitch}]
-    set xa [expr {$cx - 1.5}]
     set xb [expr {$cx + 1.0}]
-    place $n1 na$k $xa $yn1
-    place $p1 pa$k $xa $yp1
-    place $n2 nb$k $xb $yn2
-    place $p2 pb$k $xb $yp2
+    set reach1 [expr {max($fingers(p1), $fingers(n1)) * 0.24 + 0.6}]
+    set reach2 [expr {max($fingers(p2), $fingers(n2)) * 0.24 + 0.6}]
+    set xa [expr {min($cx - 1.5, $xb - $reach2 - $reach1)}]
+    set yp [expr {$ptop - 0.4}]
+    set yn [expr {$nbottom + 0.3}]
+    set pgate [expr {$ptop + [gate_reach p]}]
+    set ngate [expr {$nbottom - [gate_reach n]}]
 
-    # Gates joined across the well edge
-    rect m1 [expr {$xa - 0.145}] 8.305 [expr {$xa + 0.145}] 10.83
-    gatebar $xb 10.715 2 bottom 0.7 0
-    gatebar $xb 8.42 2 top 0.7 0
-    rect m1 [expr {$xb - 0.72}] 8.305 [expr {$xb - 0.36}] 10.83
+    foreach {x p n label} [list $xa p1 n1 a $xb p2 n2 b] {
+        place [set $p] p$label$k $x [expr {$ptop - $width($p) / 2.0 + [diffusion_edge p]}]
+        place [set $n] n$label$k $x [expr {$nbottom + $width($n) / 2.0 - [diffusion_edge n]}]
 
-    # Input from the bottom edge
+        # Drains joined on m2 at the leftmost drain column
+        set pd [shift [odd $fingers($p)] $x]
+        set nd [shift [odd $fingers($n)] $x]
+        set out($label) [lindex [lsort -real [concat $pd $nd]] 0]
+        strap $yp {*}$pd
+        strap $yn {*}$nd
+        hwire m2 [expr {$out($label) - 0.18}] [expr {[lindex $pd 0] + 0.18}] $yp 0.36
+        hwire m2 [expr {$out($label) - 0.18}] [expr {[lindex $nd 0] + 0.18}] $yn 0.36
+        vwire m2 $out($label) $yp $yn 0.36
+
+        # Sources to the tap rows
+        foreach dx [even $fingers($p)] {
+            vwire m1 [expr {$x + $dx}] [expr {$yntap + 0.3}] [expr {$ptop - $width($p) + 0.1}] 0.23
+        }
+        foreach dx [even $fingers($n)] {
+            vwire m1 [expr {$x + $dx}] [expr {$nbottom + $width($n) - 0.09}] [expr {$yptap - 0.3}] 0.23
+        }
+    }
+
+    # First stage gates joined across the well edge, input from the bottom edge
+    gatebar $xa $pgate $fingers(p1) top
+    gatebar $xa $ngate $fingers(n1) bottom
+    rect m1 [expr {$xa - 0.145}] [expr {$pgate - 0.115}] [expr {$xa + 0.145}] [expr {$ngate + 0.115}]
     vwire m3 [expr {$cx - 3.0}] 0 $yin 0.3
     stack [expr {$cx - 3.0}] $yin
     hwire m1 [expr {$cx - 3.18}] $xa $yin 0.3
 
-    # First stage output
-    via1 [expr {$xa - 0.22}] 11.25
-    via1 [expr {$xa - 0.22}] 7.7
-    vwire m2 [expr {$xa - 0.22}] 7.7 11.25 0.36
-    hwire m2 [expr {$xa - 0.22}] [expr {$xb - 0.54}] $yinner 0.36
-    via1 [expr {$xb - 0.54}] $yinner
+    # Second stage gates, joined left of its drains and fed by the first stage
+    set join [expr {$out(b) - 0.54}]
+    set reach_p [expr {max(0.0, $xb - [gate_half $fingers(p2)] + 0.02 - $join + 0.18)}]
+    set reach_n [expr {max(0.0, $xb - [gate_half $fingers(n2)] + 0.02 - $join + 0.18)}]
+    gatebar $xb $pgate $fingers(p2) top $reach_p 0
+    gatebar $xb $ngate $fingers(n2) bottom $reach_n 0
+    rect m1 [expr {$join - 0.18}] [expr {$pgate - 0.115}] [expr {$join + 0.18}] [expr {$ngate + 0.115}]
+    hwire m2 $out(a) $join $yinner 0.36
+    via1 $join $yinner
 
-    # Second stage output on the middle column, to the riser
-    via1 $xb 11.3
-    via1 $xb 7.7
-    vwire m2 $xb 7.7 11.3 0.36
-    hwire m2 $xb [expr {$cx + 2.6}] $yinner 0.36
-    via2 [expr {$cx + 2.6}] $yinner
-
-    # Sources to the tap rows
-    vwire m1 [expr {$xa + 0.22}] 12.4 [expr {$yptap - 0.3}] 0.23
-    foreach dx {-0.48 0.48} {vwire m1 [expr {$xb + $dx}] 13.9 [expr {$yptap - 0.3}] 0.23}
-    vwire m1 [expr {$xa + 0.22}] [expr {$yntap + 0.3}] 5.2 0.23
-    foreach dx {-0.48 0.48} {vwire m1 [expr {$xb + $dx}] [expr {$yntap + 0.3}] 2.2 0.23}
+    # Second stage output to the riser
+    set riser [expr {$cx + $xriser}]
+    hwire m2 $out(b) $riser $yinner 0.36
+    via2 $riser $yinner
 }
 
 foreach k {0 1 2 3} {
@@ -231,20 +317,22 @@ for {set i 0} {$i <= 8} {incr i 2} {
     hwire m2 [expr {[lindex $vssx 0] - 0.5}] [expr {[lindex $vssx 1] + 0.5}] [track $i] 0.3
     foreach x $vssx {via2 $x [track $i]}
 }
+set yup [expr {$yopen_gate - 0.08}]
+set ydown [expr {$yclose_gate + 0.08}]
 foreach k {0 1 2 3} {
     set y [track [expr {2 * $k + 1}]]
-    set up [expr {$k * $pitch - 0.7}]
-    set down [expr {(($k + 1) % 4) * $pitch + 0.7}]
-    set riser [expr {$k * $pitch + 2.6}]
+    set up [expr {$k * $pitch + $xup}]
+    set down [expr {(($k + 1) % 4) * $pitch + $xdown}]
+    set riser [expr {$k * $pitch + $xriser}]
     hwire m2 $left $right $y 0.3
 
-    vwire m3 $up $y [expr {$ytop - 3.2}] 0.3
+    vwire m3 $up $y $yup 0.3
     via2 $up $y
-    stack $up [expr {$ytop - 3.2}]
+    stack $up $yup
 
-    vwire m3 $down [expr {$ybottom + 3.2}] $y 0.3
+    vwire m3 $down $ydown $y 0.3
     via2 $down $y
-    stack $down [expr {$ybottom + 3.2}]
+    stack $down $ydown
 
     # Risers all run to the top shield, so they have one length
     vwire m3 $riser $yinner [expr {[track 8] + 0.15}] 0.3
@@ -260,10 +348,10 @@ hwire m2 $edge0 $edge1 $yvdd 1.0
 # Loads between the data inputs, mirrored about the cell centre
 foreach {name x rail} [list rn [expr {0.5 * $pitch}] $yout_n rp [expr {2.5 * $pitch}] $yout_p] {
     place $load $name $x $yload
-    foreach dx {-0.8 0 0.8} {via1 [expr {$x + $dx}] [expr {$yload + 2.5}]}
-    rect m2 [expr {$x - 1.0}] [expr {$yload + 2.3}] [expr {$x + 1.0}] $yvdd
-    stack $x [expr {$yload - 2.5}]
-    vwire m3 $x $rail [expr {$yload - 2.5}] 0.3
+    foreach dx {-0.8 0 0.8} {via1 [expr {$x + $dx}] [expr {$yload + $load_contact}]}
+    rect m2 [expr {$x - 1.0}] [expr {$yload + $load_contact - 0.2}] [expr {$x + 1.0}] $yvdd
+    stack $x [expr {$yload - $load_contact}]
+    vwire m3 $x $rail [expr {$yload - $load_contact}] 0.3
     via2 $x $rail
 }
 
@@ -273,7 +361,7 @@ set tap1 [expr {$right + 1.1}]
 tap p $tap0 $tap1 [expr {$yptap - 0.3}] [expr {$yptap + 0.3}]
 tap p $tap0 $tap1 [expr {$yguard - 0.3}] [expr {$yguard + 0.3}]
 tap n $tap0 $tap1 [expr {$yntap - 0.3}] [expr {$yntap + 0.3}]
-rect nwell [expr {$tap0 - 0.2}] 0.5 [expr {$tap1 + 0.2}] 8.6
+rect nwell [expr {$tap0 - 0.2}] 0.5 [expr {$tap1 + 0.2}] [expr {$ptop + 0.5}]
 foreach y [list $yptap $yguard] {hwire m1 [expr {[lindex $vssx 0] - 0.5}] [expr {[lindex $vssx 1] + 0.5}] $y 0.6}
 hwire m1 $edge0 $edge1 $yntap 0.6
 
@@ -296,8 +384,8 @@ proc pin {name layer x y} {
 }
 foreach k {0 1 2 3} {
     set cx [expr {$k * $pitch}]
-    pin "d_p\[$k\]" m3 [expr {$cx - 1.36}] [expr {$yedge - 0.2}]
-    pin "d_n\[$k\]" m3 [expr {$cx + 1.36}] [expr {$yedge - 0.2}]
+    pin "d_p\[$k\]" m3 [expr {$cx - $pair_offset + 0.24}] [expr {$yedge - 0.2}]
+    pin "d_n\[$k\]" m3 [expr {$cx + $pair_offset - 0.24}] [expr {$yedge - 0.2}]
     pin [lindex $phases $k] m3 [expr {$cx - 3.0}] 0.2
 }
 pin out_p m2 [expr {$right - 0.3}] $yout_p
