@@ -34,8 +34,10 @@ proc stack {x y} {
     via2 $x $y
 }
 
-# One generated cell per device size, placed by its origin
-proc device {type args} {
+# One generated cell per device size, placed by its origin. The generator
+# names a cell by a short hash of its parameter values, and two of our sizes
+# can hash alike and be drawn into one cell, so each is renamed after we make it.
+proc device {name type args} {
     set parameters [sky130::${type}_defaults]
     dict set parameters guard 0
     foreach {key value} $args {dict set parameters $key $value}
@@ -44,7 +46,8 @@ proc device {type args} {
     set cell [instance list celldef scratch]
     select cell scratch
     delete
-    return $cell
+    cellname rename $cell mux4_$name
+    return mux4_$name
 }
 proc place {cell name x y} {
     box values 0 0 0 0
@@ -120,19 +123,20 @@ proc size {name} {
     global width fingers
     list w $width($name) nf $fingers($name) l 0.15
 }
-set data [device $nlvt {*}[size pair] topc 1 botc 0 min_allc 0]
-set opening [device $nlvt {*}[size switch] topc 0 botc 1 min_allc 0]
-set closing [device $nlvt {*}[size switch] topc 1 botc 0 min_allc 0]
-set n1 [device $nfet {*}[size n1] topc 0 botc 1 min_allc 0]
-set p1 [device $pfet {*}[size p1] topc 1 botc 0 min_allc 0]
-set n2 [device $nfet {*}[size n2] topc 0 botc 1 min_allc 0]
-set p2 [device $pfet {*}[size p2] topc 1 botc 0 min_allc 0]
-set load [device sky130_fd_pr__res_high_po_2p85 w 2.85 l $load_length]
+set data [device pair $nlvt {*}[size pair] topc 1 botc 0 min_allc 0]
+set opening [device opening $nlvt {*}[size switch] topc 0 botc 1 min_allc 0]
+set closing [device closing $nlvt {*}[size switch] topc 1 botc 0 min_allc 0]
+set n1 [device n1 $nfet {*}[size n1] topc 0 botc 1 min_allc 0]
+set p1 [device p1 $pfet {*}[size p1] topc 1 botc 0 min_allc 0]
+set n2 [device n2 $nfet {*}[size n2] topc 0 botc 1 min_allc 0]
+set p2 [device p2 $pfet {*}[size p2] topc 1 botc 0 min_allc 0]
+set load [device load sky130_fd_pr__res_high_po_2p85 w 2.85 l $load_length]
 
 # Column pitch: 8 um unless the data pairs need more
 set pair_offset [expr {$fingers(pair) * 0.24 + 0.64}]
 set pair_span [expr {2.0 * ($pair_offset + $fingers(pair) * 0.24 + 0.145)}]
 set pitch [expr {max(8.0, ceil(2.0 * ($pair_span + 2.4)) / 2.0)}]
+set input_offset 0.72
 
 # Clock wires on m3 relative to each column centre: the stub to the opening
 # switch, the stub to the closing switch and the buffer's riser
@@ -186,7 +190,7 @@ set pair_strap [expr {$width(pair) / 2.0 - 1.0}]
 # Branch columns, translated copies. W2-W1 sets B1 and B3 against B0 and
 # B2, and each pair holds one outer and one inner column.
 proc branch {k} {
-    global data opening closing pitch fingers pair_offset pair_strap switch_strap
+    global data opening closing pitch fingers pair_offset pair_strap switch_strap input_offset
     global ydata ydata_gate ytop yopen_gate ybottom yclose_gate yout_n yout_p yitail yedge
     set cx [expr {$k * $pitch}]
     set xp [expr {$cx - $pair_offset}]
@@ -216,7 +220,7 @@ proc branch {k} {
     via2 $riser_p $yout_p
 
     # Data inputs straight down from the top edge
-    foreach x [list [expr {$xp + 0.24}] [expr {$xn - 0.24}]] {
+    foreach x [list [expr {$riser_n + $input_offset}] [expr {$riser_p - $input_offset}]] {
         stack $x [expr {$ydata_gate + 0.08}]
         vwire m3 $x [expr {$ydata_gate + 0.08}] $yedge 0.3
     }
@@ -247,10 +251,10 @@ proc branch {k} {
 proc buffer {k} {
     global p1 n1 p2 n2 width fingers pitch ptop nbottom yin yinner yntap yptap xriser
     set cx [expr {$k * $pitch}]
-    set xb [expr {$cx + 1.0}]
+    set xa [expr {$cx - 1.5}]
     set reach1 [expr {max($fingers(p1), $fingers(n1)) * 0.24 + 0.6}]
     set reach2 [expr {max($fingers(p2), $fingers(n2)) * 0.24 + 0.6}]
-    set xa [expr {min($cx - 1.5, $xb - $reach2 - $reach1)}]
+    set xb [expr {max($cx + 1.0, $xa + $reach1 + $reach2)}]
     set yp [expr {$ptop - 0.4}]
     set yn [expr {$nbottom + 0.3}]
     set pgate [expr {$ptop + [gate_reach p]}]
@@ -384,8 +388,9 @@ proc pin {name layer x y} {
 }
 foreach k {0 1 2 3} {
     set cx [expr {$k * $pitch}]
-    pin "d_p\[$k\]" m3 [expr {$cx - $pair_offset + 0.24}] [expr {$yedge - 0.2}]
-    pin "d_n\[$k\]" m3 [expr {$cx + $pair_offset - 0.24}] [expr {$yedge - 0.2}]
+    set drains [odd $fingers(pair)]
+    pin "d_p\[$k\]" m3 [expr {$cx - $pair_offset + [lindex $drains 0] + $input_offset}] [expr {$yedge - 0.2}]
+    pin "d_n\[$k\]" m3 [expr {$cx + $pair_offset + [lindex $drains end] - $input_offset}] [expr {$yedge - 0.2}]
     pin [lindex $phases $k] m3 [expr {$cx - 3.0}] 0.2
 }
 pin out_p m2 [expr {$right - 0.3}] $yout_p
