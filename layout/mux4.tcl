@@ -4,8 +4,8 @@ drc off
 load mux4
 
 # Device sizes: finger width (um) and finger count, all at L 0.15
-array set width   {pair 6.0 switch 6.0 p1 3.0 n1 1.5 p2 6.0 n2 3.0}
-array set fingers {pair 4   switch 3   p1 1   n1 1   p2 2   n2 2}
+array set width   {pair 5.0 switch 6.0 p1 6.0 n1 3.0 p2 6.0 n2 7.0}
+array set fingers {pair 4   switch 6   p1 1   n1 1   p2 4   n2 2}
 set load_length 3.0
 
 # Geometry helpers (um, snapped to the 5 nm grid)
