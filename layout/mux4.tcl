@@ -72,12 +72,12 @@ proc columns {fingers} {
 }
 proc even {fingers} {
     set xs {}
-    foreach {x -} [columns $fingers] {lappend xs $x}
+    foreach {x skip} [columns $fingers] {lappend xs $x}
     return $xs
 }
 proc odd {fingers} {
     set xs {}
-    foreach {- x} [columns $fingers] {if {$x ne ""} {lappend xs $x}}
+    foreach {skip x} [columns $fingers] {if {$x ne ""} {lappend xs $x}}
     return $xs
 }
 proc gate_half {fingers} {expr {($fingers - 1) * 0.24 + 0.165}}
@@ -136,7 +136,6 @@ set load [device load sky130_fd_pr__res_high_po_2p85 w 2.85 l $load_length]
 set pair_offset [expr {$fingers(pair) * 0.24 + 0.64}]
 set pair_span [expr {2.0 * ($pair_offset + $fingers(pair) * 0.24 + 0.145)}]
 set pitch [expr {max(8.0, ceil(2.0 * ($pair_span + 2.4)) / 2.0)}]
-set input_offset 0.72
 
 # Clock wires on m3 relative to each column centre: the stub to the opening
 # switch, the stub to the closing switch and the buffer's riser
@@ -183,14 +182,14 @@ set yload [expr {$yout_p + 0.9 + $load_length / 2.0 + 2.28}]
 set yvdd [expr {$yload + $load_length / 2.0 + 3.2}]
 set yedge [expr {$yvdd + 0.9}]
 
-# Strap rows inside a device, 1 um in from its finger ends
+# Strap rows inside a device, about 1 um in from its finger ends
 set switch_strap [expr {$width(switch) / 2.0 - 1.0}]
 set pair_strap [expr {$width(pair) / 2.0 - 1.0}]
 
 # Branch columns, translated copies. W2-W1 sets B1 and B3 against B0 and
 # B2, and each pair holds one outer and one inner column.
 proc branch {k} {
-    global data opening closing pitch fingers pair_offset pair_strap switch_strap input_offset
+    global data opening closing pitch fingers pair_offset pair_strap switch_strap inputs
     global ydata ydata_gate ytop yopen_gate ybottom yclose_gate yout_n yout_p yitail yedge
     set cx [expr {$k * $pitch}]
     set xp [expr {$cx - $pair_offset}]
@@ -219,8 +218,9 @@ proc branch {k} {
     vwire m3 $riser_p $top $yout_p 0.3
     via2 $riser_p $yout_p
 
-    # Data inputs straight down from the top edge
-    foreach x [list [expr {$riser_n + $input_offset}] [expr {$riser_p - $input_offset}]] {
+    # Data inputs straight down from the top edge, clear of the risers
+    set inputs($k) [list [expr {$riser_n + 0.72}] [expr {$riser_p - 0.72}]]
+    foreach x $inputs($k) {
         stack $x [expr {$ydata_gate + 0.08}]
         vwire m3 $x [expr {$ydata_gate + 0.08}] $yedge 0.3
     }
@@ -246,8 +246,7 @@ proc branch {k} {
     vwire m2 $cx $yitail [expr {$ybottom - $switch_strap}] 0.36
 }
 
-# Local clock buffer under its own column: two inverters, the second skewed
-# or not by its own sizes
+# Local clock buffer under its own column, two inverters side by side
 proc buffer {k} {
     global p1 n1 p2 n2 width fingers pitch ptop nbottom yin yinner yntap yptap xriser
     set cx [expr {$k * $pitch}]
@@ -387,11 +386,9 @@ proc pin {name layer x y} {
     label $name c $layer
 }
 foreach k {0 1 2 3} {
-    set cx [expr {$k * $pitch}]
-    set drains [odd $fingers(pair)]
-    pin "d_p\[$k\]" m3 [expr {$cx - $pair_offset + [lindex $drains 0] + $input_offset}] [expr {$yedge - 0.2}]
-    pin "d_n\[$k\]" m3 [expr {$cx + $pair_offset + [lindex $drains end] - $input_offset}] [expr {$yedge - 0.2}]
-    pin [lindex $phases $k] m3 [expr {$cx - 3.0}] 0.2
+    pin "d_p\[$k\]" m3 [lindex $inputs($k) 0] [expr {$yedge - 0.2}]
+    pin "d_n\[$k\]" m3 [lindex $inputs($k) 1] [expr {$yedge - 0.2}]
+    pin [lindex $phases $k] m3 [expr {$k * $pitch - 3.0}] 0.2
 }
 pin out_p m2 [expr {$right - 0.3}] $yout_p
 pin out_n m2 [expr {$right - 0.3}] $yout_n
