@@ -91,19 +91,32 @@ xdata1 in_p1 in_n1 d_p1 d_n1 vdd vss data_out
 xdata2 in_p2 in_n2 d_p2 d_n2 vdd vss data_out
 xdata3 in_p3 in_n3 d_p3 d_n3 vdd vss data_out
 
-* bias block, enabled through a CMOS inverter
-* The ammeter sits between the bias block's main tail and the cell, so the tail device's own drain
-* capacitance is on the far side and the ammeter reads what the switches carry. The pre and post
-* tails are held at a typical drain voltage.
+* tail: the bias block's main leg, device for device (MN6 to MN11 of bias.sch)
+* A drawn block's bench holds only drawn cells, so the leg is copied here, and
+* tests/test_mux4_bench.py fails when it no longer matches the bias netlist. The ammeter sits
+* between the tail device and the cell, so the tail's own drain capacitance is on the far side
+* and the ammeter reads what the switches carry. The pre and post tails share the gate line
+* and are held at a typical drain voltage.
 iref vdd iref_src 100u
-riref iref_src iref 50
-ven_n en_n 0 0
-xen_p en en_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+riref iref_src ibias 50
+xmn6 ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xen_n en en_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmn7 mirror_gate ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmp4 mirror_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmp5 tail_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=8 m=8
+xmn8 tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=6.5 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=16 m=16
+xmn9 tail_main tail_gate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=6.5 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=44 m=44
+xmn10 tap_drain tail_gate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=6.5 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=11 m=11
+xmn11 tap_drain tail_gate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=6.5 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=33 m=33
+cw_tail_gate tail_gate vss 10f
 vtaps tap_drain 0 0.5
-xbias iref en tail_main tap_drain tap_drain ibias vdd vss bias
 vtail itail tail_main 0
 
 xdut d_p3 d_p2 d_p1 d_p0 d_n3 d_n2 d_n1 d_n0 ck0 ck90 ck180 ck270 out_p out_n itail vdd vss mux4
@@ -129,9 +142,9 @@ set num_threads=1
 set filetype=binary
 save v(vdd) v(ck0) v(ck90) v(ck180) v(ck270) v(out_p) v(out_n) i(vtail) v(tail_main)
 + v(xdut.ck0_buf) v(xdut.ck90_buf) v(xdut.ck180_buf) v(xdut.ck270_buf)
-+ @m.xbias.xmn9.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xmn9.msky130_fd_pr__nfet_01v8[vdsat]
 tran 1p 13.4n 0 1p
-let vdsat_main = @m.xbias.xmn9.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_main = @m.xmn9.msky130_fd_pr__nfet_01v8[vdsat]
 write mux4.raw v(vdd) v(ck0) v(ck90) v(ck180) v(ck270) v(out_p) v(out_n) i(vtail) v(tail_main)
 + v(xdut.ck0_buf) v(xdut.ck90_buf) v(xdut.ck180_buf) v(xdut.ck270_buf) vdsat_main
 .endc

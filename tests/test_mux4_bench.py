@@ -1,6 +1,7 @@
 """Known-answer tests of the mux4 bench's post-processing on synthetic waveforms."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -300,3 +301,37 @@ def test_tail_without_current(tmp_path):
     data = waves((160, 158, 160, 158))
     data["i(vtail)"] = -data["i(vtail)"]
     assert "no current" in failed(tmp_path, data)
+
+
+# the bench's copy of the bias block's main leg
+
+LEG = ("MN6", "MN7", "MP4", "MP5", "MN8", "MN9", "MN10", "MN11")
+
+
+def leg_devices(text, prefix):
+    joined = re.sub(r"\n\+", " ", text)
+    devices = {}
+    for line in joined.splitlines():
+        match = re.match(rf"^{prefix}(M[NP]\d+) (?:\S+ ){{4}}(\S+) L=(\S+) W=(\S+) nf=(\S+) .*?mult=(\d+)", line,
+                         re.IGNORECASE)
+        if match:
+            name, model, length, width, fingers, mult = match.groups()
+            devices[name.upper()] = (model, float(length), float(width), int(fingers), int(mult))
+    return devices
+
+
+def test_bench_tail_leg_matches_the_bias_netlist():
+    bias = ROOT / "build" / "netlist" / "bias.spice"
+    assert bias.exists(), "make netlist first"
+    block = leg_devices(bias.read_text(), "X")
+    bench = leg_devices((ROOT / "bench" / "mux4.sp").read_text(), "x")
+    for name in LEG:
+        assert name in block, f"bias.spice has no {name}"
+        assert bench.get(name) == block[name], f"bench/mux4.sp {name} {bench.get(name)} against bias {block[name]}"
+
+
+def test_leg_devices_reads_size_and_multiplier():
+    text = ("xmn9 tail_main tail_gate vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=6.5 nf=2 ad='1'\n"
+            "+ pd='2' mult=44 m=44\n")
+    assert leg_devices(text, "x") == {"MN9": ("sky130_fd_pr__nfet_01v8", 0.35, 6.5, 2, 44)}
+    assert leg_devices(text.replace("mult=44", "mult=22"), "x")["MN9"][4] == 22
