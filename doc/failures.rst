@@ -740,3 +740,17 @@ tests 278 s of wall time on eight workers. The largest shares are now the flow (
 the skew and lane benches (33 each) and the decks. Getting under 150 CPU minutes needs cuts in
 what these run, for example a smaller logic for the same modes (the three new PRBS generators and
 the held path are about 1150 cells), which was not attempted here.
+
+CI time after S2
+----------------
+
+We measured the tests and the short decks of S2 again, one piece at a time on a machine that
+other jobs were loading (load average 5 to 10), so CPU seconds below are only comparable within
+one item, where both sides ran side by side or in the same hour.
+
+1. The logic bench clocked the lane's wrapper, a second spindle_logic, for the whole run, though
+   only its timeline case reads it. Its clock now stops when that case ends. tb_logic printed
+   exactly the same lines before and after on both table sets, and took 38.3 against 49.2 CPU s
+   on tests/cases and 42.6 against 57.0 on the synthetic tables (run side by side). The bench
+   runs once in sign-off and in every planted-slip test, so test_rtl's 50 tests took 763 s of
+   summed duration against 1049 s. Kept.

@@ -74,12 +74,15 @@ module tb_logic;
       .hw  (hw)
   );
 
-  // The lane's wrapper on its own reset, for its timeline
+  // The lane's wrapper on its own reset and clock, for its timeline
+  // Its clock stops once its case has ended: a second spindle_logic clocked in reset for the rest
+  // of the bench took 30 % of the bench's time and is read by no other case.
   logic        lane_rst_n = 1'b1;
+  logic        lane_ckld_on = 1'b1;
   logic [38:0] lane_pins;
 
   lane_cosim lane (
-      .pins_in  ({ckld, lane_rst_n}),
+      .pins_in  ({ckld && lane_ckld_on, lane_rst_n}),
       .data_out (lane_pins[38:22]),
       .codes_out(lane_pins[21:0]),
       .take_out ()
@@ -516,7 +519,8 @@ module tb_logic;
     check(lane_bias_edge == 2 && lane_run_edge == 5 && lane_code_edge == 7 && lane_data_edge == 8,
           "lane_cosim timeline is not bias_en 2, run_d 5, codes 7, first half-word 8");
     check(wrong == 0, $sformatf("%0d lane_cosim half-words differ from PRBS7", wrong));
-    lane_rst_n = 1'b0;
+    lane_rst_n   = 1'b0;
+    lane_ckld_on = 1'b0;
     end_case();
   endtask
 
