@@ -754,3 +754,13 @@ one item, where both sides ran side by side or in the same hour.
    on tests/cases and 42.6 against 57.0 on the synthetic tables (run side by side). The bench
    runs once in sign-off and in every planted-slip test, so test_rtl's 50 tests took 763 s of
    summed duration against 1049 s. Kept.
+2. The lane co-simulation test deck (tests/cases/lane_cosim.sp) ran 68 ns at a 10 ps step limit,
+   7042 points and 95 s of analysis at tt. At 25 ps it takes 2978 points and 56 s. Every decoded
+   half-word, take strobe and code reads the same, outreg's edges move by 1 ps and the bridges'
+   output edges by 17.5 ps, inside the tests' windows of 0.5 to 0.9 ns. The deck runs twice in
+   make test. Kept.
+3. pytest-xdist hands out single tests, so a module fixture is set up again on every worker that
+   receives one of its tests. In S2's tests the stand-in training of test_model_training.py was
+   set up on two workers (52.7 and 49.0 s), and with two workers the lane co-simulation ran twice
+   as well. make test now uses ``--dist loadgroup``, and the tests on one costly fixture share an
+   xdist group, so each fixture is set up once (checked with four workers). Kept.

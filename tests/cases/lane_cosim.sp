@@ -29,7 +29,9 @@ xreg hw_d15 hw_d14 hw_d13 hw_d12 hw_d11 hw_d10 hw_d9 hw_d8 hw_d7 hw_d6 hw_d5 hw_
 
 .control
 set num_threads=1
-tran 5p 68n 0 10p
+* A 25 ps step limit moves outreg's edges by 1 ps and the bridges' by 17.5 ps against 10 ps, well
+* inside the tests' windows, in 56 against 95 s of analysis.
+tran 5p 68n 0 25p
 set wr_singlescale
 set wr_vecnames
 wrdata lane_cosim.txt v(ckld) v(run) v(hw0) v(hw1) v(hw2) v(hw3) v(hw4) v(hw5) v(hw6) v(hw7) v(hw8) v(hw9) v(hw10) v(hw11) v(hw12) v(hw13) v(hw14) v(hw15) v(bias_en) v(pre0) v(pre1) v(pre2) v(pre3) v(post0) v(post1) v(post2) v(post3) v(post4) v(trim90_0) v(trim90_1) v(trim90_2) v(trim90_3) v(trim90_4) v(trim90_5) v(trim270_0) v(trim270_1) v(trim270_2) v(trim270_3) v(trim270_4) v(trim270_5) v(data_take)
