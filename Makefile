@@ -111,13 +111,15 @@ build/channel/channel.spice: model/channel.py
 	@mkdir -p build/channel
 	$(PYTHON) model/channel.py --spice $@
 
-# pytest-xdist spreads the tests over the cores one test at a time; test-NAME runs one file.
+# pytest-xdist spreads the tests over the cores one test at a time, except that the tests marked
+# with one xdist_group go to one worker, which then sets up their module fixture once; test-NAME
+# runs one file.
 TEST_JOBS ?= 8
 
 test: all
 	@mkdir -p build/tests
 	@rm -rf build/tests/all
-	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(TEST_JOBS) --durations=5 --basetemp=build/tests/all tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(TEST_JOBS) --dist loadgroup --durations=5 --basetemp=build/tests/all tests
 
 test-%: all
 	@mkdir -p build/tests

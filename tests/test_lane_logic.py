@@ -145,6 +145,7 @@ def first_rise(data, column):
     return time[i - 1] + (VDD / 2 - level[i - 1]) * (time[i] - time[i - 1]) / (level[i] - level[i - 1])
 
 
+# The tests on one run share an xdist group, so that make test runs the deck once, not once a worker.
 @pytest.fixture(scope="module")
 def waveforms(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cosim")
@@ -152,6 +153,7 @@ def waveforms(tmp_path_factory):
     return run_deck(folder)
 
 
+@pytest.mark.xdist_group("lane_cosim_4g")
 def test_prbs_half_words_leave_the_flops_in_order(waveforms):
     edges = range(1, LAST_EDGE + 1)
     words = decode(waveforms, edges)
@@ -162,6 +164,7 @@ def test_prbs_half_words_leave_the_flops_in_order(waveforms):
         assert word == want, f"hw after edge {edge} is {word:04x}, expected {want:04x}"
 
 
+@pytest.mark.xdist_group("lane_cosim_4g")
 def test_launch_edges(waveforms):
     # run and hw[1] (0 in the idle word, 1 in the first PRBS7 half-word) rise one clock-to-Q
     # after their launch edges
@@ -171,6 +174,7 @@ def test_launch_edges(waveforms):
     assert 0.1e-9 < data_rise - DATA_LAUNCH_EDGE * CKLD_PERIOD < 1e-9
 
 
+@pytest.mark.xdist_group("lane_cosim_4g")
 def test_take_strobe_marks_the_edges_that_take_words(waveforms):
     # high through each cycle that ends on a take edge, read mid-cycle: every other edge from
     # the first data edge at 4 Gb/s
@@ -204,6 +208,7 @@ def test_rate_2_takes_later_and_launches_through_the_held_path(waveforms_2g):
     assert words[take_edge:] == expected[:LAST_EDGE - take_edge]
 
 
+@pytest.mark.xdist_group("lane_cosim_4g")
 def test_bias_and_codes_follow_the_bring_up(waveforms):
     bias_rise = first_rise(waveforms, 19)
     assert 0.3e-9 < bias_rise - BIAS_EDGE * CKLD_PERIOD < 0.8e-9

@@ -39,6 +39,7 @@ def trained(synthetic):
     return training.train(synthetic, noise=4e-3)
 
 
+@pytest.mark.xdist_group("synthetic_training")
 def test_ascent_finds_the_exhaustive_optimum(synthetic, trained):
     pre, post, eye = training.exhaustive(synthetic, noise=4e-3)
     assert 0 < pre < 15 and 0 < post < 31
@@ -46,6 +47,7 @@ def test_ascent_finds_the_exhaustive_optimum(synthetic, trained):
     assert trained.eye.width_ui == pytest.approx(eye.width_ui)
 
 
+@pytest.mark.xdist_group("synthetic_training")
 def test_trace_records_every_eye(trained):
     trace = trained.trace
     assert (trace[0].tap, trace[0].pre, trace[0].post, trace[0].kept) == ("start", 0, 0, True)
@@ -70,6 +72,7 @@ def test_trace_records_every_eye(trained):
     assert trained.evaluations == len(seen)
 
 
+@pytest.mark.xdist_group("synthetic_training")
 def test_kept_codes_only_improve(trained):
     kept = [step for step in trained.trace if step.kept]
     scores = [(round(step.width_ui / training.WIDTH_RESOLUTION), step.height) for step in kept]
@@ -107,12 +110,14 @@ def stand_in():
     return results
 
 
+@pytest.mark.xdist_group("stand_in_training")
 def test_normal_driver_trains_an_open_eye(stand_in):
     result = stand_in["normal"]
     assert result.post > 15
     assert result.eye.width_ui >= 0.15
 
 
+@pytest.mark.xdist_group("stand_in_training")
 def test_crossed_main_pair_turns_ffe_off_and_closes(stand_in):
     result = stand_in["crossed"]
     assert (result.pre, result.post) == (0, 0)
