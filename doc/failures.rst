@@ -764,3 +764,25 @@ one item, where both sides ran side by side or in the same hour.
    set up on two workers (52.7 and 49.0 s), and with two workers the lane co-simulation ran twice
    as well. make test now uses ``--dist loadgroup``, and the tests on one costly fixture share an
    xdist group, so each fixture is set up once (checked with four workers). Kept.
+4. The flow's detailed route repeats its violations of S2 exactly (2350, 1312, 1274, 151, 14 and
+   0, then three diodes for the antennas and a second route of 50, 58, 24 and 0). Pin access runs
+   three times, in global routing and in each detailed route, at 330 to 410 CPU s each, and a
+   profile of it showed about 45 % of its time in glibc's malloc and free. With jemalloc preloaded
+   (``LD_PRELOAD``), pin access alone on the CTS database on one thread took 246 against 371 CPU s
+   side by side, with the same access points (7150 generated, 5118 valid). The whole flow then
+   gave a bit-identical 5_2_route.odb and final DEF and every figure of the flow bench as before
+   (setup +0.0386 and +0.8754 ns, hold +0.1210 and +0.0934 ns, hw_arrival 0.9540 ns, word setup
+   +0.2982 and +2.3522 ns, word hold +0.6816 and +0.2022 ns, word arrival 1.8419 ns, no route
+   violation), in 2453 CPU s against 3259 for the unchanged flow run an hour earlier under a
+   heavier load (global placement 54 against 164 s, global routing 308 against 516 s, detailed
+   routing 1851 against 2359 s). The detailed route's passes gained less than pin access did.
+   flow/run_flow.sh preloads jemalloc where the loader knows libjemalloc.so.2, and .ci/run
+   installs libjemalloc2 when it is missing. Kept.
+5. An antenna repair with a 30 % ratio margin after global routing (a hook after the stock
+   repair), to spare the second detailed route: it added eight jumpers and a diode, the passes
+   read 2306, 1256, 1231, 239, 48, 10 and 10, and the router then spent minutes on the last 10
+   violations in its stubborn-tile pass, so the run was stopped. Not kept.
+6. r4's operating point falls back to gmin stepping and takes 11.8 of its 47.8 s of analysis at
+   tt, -40 C, skew 0. ``itl1=400`` still fell back (62.9 s of analysis) and ``gminsteps=0`` went
+   to source stepping and then the transient operating point (74.2 s), both with the same lags.
+   Not kept. The trim, r1 and r2 decks also start from gmin stepping.
