@@ -786,3 +786,9 @@ one item, where both sides ran side by side or in the same hour.
    tt, -40 C, skew 0. ``itl1=400`` still fell back (62.9 s of analysis) and ``gminsteps=0`` went
    to source stepping and then the transient operating point (74.2 s), both with the same lags.
    Not kept. The trim, r1 and r2 decks also start from gmin stepping.
+7. ngspice spends part of its time in malloc and free as well. With jemalloc preloaded, r4 at tt
+   (-40 C, skew 0) took 46.1 against 55.7 CPU s side by side with the same log to the digit, and
+   the dcd bench at tt 119.0 against 127.5 CPU s with every figure and every table it writes the
+   same to the byte. bench/spice.py, the runner of the lane, skew, model, dcd and idle benches,
+   now preloads jemalloc where the loader knows it. The decks that signoff runs itself (driver,
+   trim, r1, r2, r4) are outside the project's runner and keep glibc's malloc. Kept.

@@ -2,6 +2,7 @@
 
 import os
 import stat
+import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -123,3 +124,30 @@ def test_each_run_counts_its_own_cpu_seconds_beside_another(tmp_path, monkeypatc
         thread.join()
     assert results["busy"] > 0.1
     assert results["idle"] < 0.5 * results["busy"]
+
+
+def test_jemalloc_from_the_loader_cache(monkeypatch, tmp_path):
+    library = tmp_path / "libjemalloc.so.2"
+    library.write_text("")
+    listing = (f"\tlibjemalloc.so.2 (libc6,x86-64) => {library}\n"
+               "\tlibjemalloc.so (libc6,x86-64) => /nowhere/libjemalloc.so\n")
+    monkeypatch.setattr(spice.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, listing, ""))
+    spice.jemalloc.cache_clear()
+    try:
+        assert spice.jemalloc() == str(library)
+        assert spice.environment()["LD_PRELOAD"] == str(library)
+    finally:
+        spice.jemalloc.cache_clear()
+
+
+def test_no_jemalloc_leaves_the_environment_alone(monkeypatch):
+    def missing(*args, **kwargs):
+        raise OSError("no ldconfig")
+    monkeypatch.setattr(spice.subprocess, "run", missing)
+    spice.jemalloc.cache_clear()
+    try:
+        assert spice.jemalloc() is None
+        assert spice.environment() is None
+    finally:
+        spice.jemalloc.cache_clear()
