@@ -81,6 +81,11 @@ the access points stored by global routing, which give the same routes. We leave
 because a diode added by the antenna repair then has no access point and the second routing
 pass stops with DRT-0218.
 
+About 45 % of pin access goes to glibc's malloc and free, so flow/run_flow.sh preloads jemalloc
+when the machine has libjemalloc.so.2 (.ci/run installs libjemalloc2). Pin access on the CTS
+database then took 246 in place of 371 CPU s on one thread, and the whole flow gave the same
+routed database to the bit (doc/failures.rst, CI time after S2).
+
 The flow and the timing step run with four threads, which leaves half of CI's eight cores to
 the ngspice benches. The table gives runs of ``flow/run_flow.sh`` on this machine, the first
 three on the netlist before the margin scan (2910 to 2924 cells), the last two on the netlist
