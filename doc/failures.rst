@@ -792,3 +792,11 @@ one item, where both sides ran side by side or in the same hour.
    same to the byte. bench/spice.py, the runner of the lane, skew, model, dcd and idle benches,
    now preloads jemalloc where the loader knows it. The decks that signoff runs itself (driver,
    trim, r1, r2, r4) are outside the project's runner and keep glibc's malloc. Kept.
+
+With items 1, 2, 3 and 7, ``make test`` (633 tests, eight workers) took 1065 CPU s and 227 s of
+wall time, against 1474 CPU s for the 631 tests of S2's code on six workers earlier the same
+day. The skew bench at tt with no quadrature error, run through the new runner, printed the
+same figures as in S2 (91.8 CPU s against 100.3 in S2). From these runs we expect about 21 to 32
+CPU minutes less for the whole of ``.ci/run`` (about 8 to 11 in the flow, 7 in the tests and 6
+to 14 in the benches that use bench/spice.py). That leaves it near 211 to 222 CPU minutes, so
+**the 150-minute budget is still not met**. No whole ``.ci/run`` has been made with these items.
