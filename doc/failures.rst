@@ -762,3 +762,63 @@ tests 278 s of wall time on eight workers. The largest shares are now the flow (
 the skew and lane benches (33 each) and the decks. Getting under 150 CPU minutes needs cuts in
 what these run, for example a smaller logic for the same modes (the three new PRBS generators and
 the held path are about 1150 cells), which was not attempted here.
+
+CI time after S2
+----------------
+
+We measured the tests and the short decks of S2 again, one piece at a time on a machine that
+other jobs were loading (load average 5 to 10), so CPU seconds below are only comparable within
+one item, where both sides ran side by side or in the same hour.
+
+1. The logic bench clocked the lane's wrapper, a second spindle_logic, for the whole run, though
+   only its timeline case reads it. Its clock now stops when that case ends. tb_logic printed
+   exactly the same lines before and after on both table sets, and took 38.3 against 49.2 CPU s
+   on tests/cases and 42.6 against 57.0 on the synthetic tables (run side by side). The bench
+   runs once in sign-off and in every planted-slip test, so test_rtl's 50 tests took 763 s of
+   summed duration against 1049 s. Kept.
+2. The lane co-simulation test deck (tests/cases/lane_cosim.sp) ran 68 ns at a 10 ps step limit,
+   7042 points and 95 s of analysis at tt. At 25 ps it takes 2978 points and 56 s. Every decoded
+   half-word, take strobe and code reads the same, outreg's edges move by 1 ps and the bridges'
+   output edges by 17.5 ps, inside the tests' windows of 0.5 to 0.9 ns. The deck runs twice in
+   make test. Kept.
+3. pytest-xdist hands out single tests, so a module fixture is set up again on every worker that
+   receives one of its tests. In S2's tests the stand-in training of test_model_training.py was
+   set up on two workers (52.7 and 49.0 s), and with two workers the lane co-simulation ran twice
+   as well. make test now uses ``--dist loadgroup``, and the tests on one costly fixture share an
+   xdist group, so each fixture is set up once (checked with four workers). Kept.
+4. The flow's detailed route repeats its violations of S2 exactly (2350, 1312, 1274, 151, 14 and
+   0, then three diodes for the antennas and a second route of 50, 58, 24 and 0). Pin access runs
+   three times, in global routing and in each detailed route, at 330 to 410 CPU s each, and a
+   profile of it showed about 45 % of its time in glibc's malloc and free. With jemalloc preloaded
+   (``LD_PRELOAD``), pin access alone on the CTS database on one thread took 246 against 371 CPU s
+   side by side, with the same access points (7150 generated, 5118 valid). The whole flow then
+   gave a bit-identical 5_2_route.odb and final DEF and every figure of the flow bench as before
+   (setup +0.0386 and +0.8754 ns, hold +0.1210 and +0.0934 ns, hw_arrival 0.9540 ns, word setup
+   +0.2982 and +2.3522 ns, word hold +0.6816 and +0.2022 ns, word arrival 1.8419 ns, no route
+   violation), in 2453 CPU s against 3259 for the unchanged flow run an hour earlier under a
+   heavier load (global placement 54 against 164 s, global routing 308 against 516 s, detailed
+   routing 1851 against 2359 s). The detailed route's passes gained less than pin access did.
+   flow/run_flow.sh preloads jemalloc where the loader knows libjemalloc.so.2, and .ci/run
+   installs libjemalloc2 when it is missing. Kept.
+5. An antenna repair with a 30 % ratio margin after global routing (a hook after the stock
+   repair), to spare the second detailed route: it added eight jumpers and a diode, the passes
+   read 2306, 1256, 1231, 239, 48, 10 and 10, and the router then spent minutes on the last 10
+   violations in its stubborn-tile pass, so the run was stopped. Not kept.
+6. r4's operating point falls back to gmin stepping and takes 11.8 of its 47.8 s of analysis at
+   tt, -40 C, skew 0. ``itl1=400`` still fell back (62.9 s of analysis) and ``gminsteps=0`` went
+   to source stepping and then the transient operating point (74.2 s), both with the same lags.
+   Not kept. The trim, r1 and r2 decks also start from gmin stepping.
+7. ngspice spends part of its time in malloc and free as well. With jemalloc preloaded, r4 at tt
+   (-40 C, skew 0) took 46.1 against 55.7 CPU s side by side with the same log to the digit, and
+   the dcd bench at tt 119.0 against 127.5 CPU s with every figure and every table it writes the
+   same to the byte. bench/spice.py, the runner of the lane, skew, model, dcd and idle benches,
+   now preloads jemalloc where the loader knows it. The decks that signoff runs itself (driver,
+   trim, r1, r2, r4) are outside the project's runner and keep glibc's malloc. Kept.
+
+With items 1, 2, 3 and 7, ``make test`` (633 tests, eight workers) took 1065 CPU s and 227 s of
+wall time, against 1474 CPU s for the 631 tests of S2's code on six workers earlier the same
+day. The skew bench at tt with no quadrature error, run through the new runner, printed the
+same figures as in S2 (91.8 CPU s against 100.3 in S2). From these runs we expect about 21 to 32
+CPU minutes less for the whole of ``.ci/run`` (about 8 to 11 in the flow, 7 in the tests and 6
+to 14 in the benches that use bench/spice.py). That leaves it near 211 to 222 CPU minutes, so
+**the 150-minute budget is still not met**. No whole ``.ci/run`` has been made with these items.
