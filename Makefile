@@ -11,6 +11,7 @@ XSCHEM = HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc \
 LEAF_CELLS := clkbuf div2 ser16to8 ser8to4 retimer mux4 driver pad_esd bias outreg
 LEAF_CELLS += clkquad
 LEAF_CELLS += dcd_detect
+LEAF_CELLS += mux4_pre mux4_post
 LEAF_CELLS += flop_capture flop_output flop_retime flop_retime_half latch_pre retime_driver
 LEAF_NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
 
@@ -59,6 +60,12 @@ build/netlist/retimer.spice: xschem/retimer.sch xschem/retimer.sym xschem/flop_r
 
 $(XSCHEM_HOME)/.xschem:
 	@mkdir -p $@
+
+# Pre and post tap multiplexers, mux4 scaled to their driver pairs
+SCALED_MUX := xschem/mux4_pre.sch xschem/mux4_pre.sym xschem/mux4_post.sch xschem/mux4_post.sym
+
+$(SCALED_MUX) &: xschem/mux4.sch xschem/mux4.sym xschem/scale_mux4.py
+	$(PYTHON) xschem/scale_mux4.py
 
 # Drawn main-tap multiplexer (Magic, from the PDK's device generators)
 PDK_ROOT ?= /opt/pdk

@@ -205,7 +205,8 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
     lines.append("xbias iref en tail_main tail_pre tail_post ibias vdd 0 bias")
     for tap in TAPS:
         data = " ".join(f"{tap}_{side}[{lane}]" for side in "pn" for lane in range(3, -1, -1))
-        lines.append(f"xmux_{tap} {data} ckm0 ckm90 ckm180 ckm270 mux_{tap}_p mux_{tap}_n tail_{tap} vdd 0 mux4")
+        cell = "mux4" if tap == "main" else f"mux4_{tap}"
+        lines.append(f"xmux_{tap} {data} ckm0 ckm90 ckm180 ckm270 mux_{tap}_p mux_{tap}_n tail_{tap} vdd 0 {cell}")
     pre_bus = " ".join(f"pre[{bit}]" for bit in range(3, -1, -1))
     post_bus = " ".join(f"post[{bit}]" for bit in range(4, -1, -1))
     lines.append(f"xdriver mux_main_p mux_main_n mux_pre_p mux_pre_n mux_post_p mux_post_n {pre_bus} {post_bus} "

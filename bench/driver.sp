@@ -154,7 +154,7 @@ cw_pre_n2 pre_n2 0 8f
 cw_pre_p3 pre_p3 0 8f
 cw_pre_n3 pre_n3 0 8f
 xmux_pre pre_p3 pre_p2 pre_p1 pre_p0 pre_n3 pre_n2 pre_n1 pre_n0 ckm0 ckm90 ckm180 ckm270
-+ mux_pre_p mux_pre_n tail_pre vdd 0 mux4
++ mux_pre_p mux_pre_n tail_pre vdd 0 mux4_pre
 cw_mux_pre_p mux_pre_p 0 15f
 cw_mux_pre_n mux_pre_n 0 15f
 vgate_pre_p mux_pre_p gate_pre_p 0
@@ -190,7 +190,7 @@ cw_post_n2 post_n2 0 8f
 cw_post_p3 post_p3 0 8f
 cw_post_n3 post_n3 0 8f
 xmux_post post_p3 post_p2 post_p1 post_p0 post_n3 post_n2 post_n1 post_n0 ckm0 ckm90 ckm180 ckm270
-+ mux_post_p mux_post_n tail_post vdd 0 mux4
++ mux_post_p mux_post_n tail_post vdd 0 mux4_post
 cw_mux_post_p mux_post_p 0 15f
 cw_mux_post_n mux_post_n 0 15f
 vgate_post_p mux_post_p gate_post_p 0

@@ -57,8 +57,9 @@ RATES = {4: (FIRST_DATA_EDGE, 0), 2: (FIRST_DATA_EDGE + 2, 1)}
 CLOCK_TO_Q = 1e-9
 LATENCY_SPAN = (4, 48)
 
-LEAF_CELLS = ["clkquad", "clkbuf", "div2", "ser16to8", "ser8to4", "retimer", "mux4",
+LEAF_CELLS = ["clkquad", "clkbuf", "div2", "ser16to8", "ser8to4", "retimer", "mux4", "mux4_pre", "mux4_post",
               "driver", "pad_esd", "bias", "outreg", "dcd_detect"]
+MULTIPLEXERS = ("mux4", "mux4_pre", "mux4_post")
 
 # The detector's gain figure assumes this half swing at the pad; the skew bench rescales it
 # to the swing of its own run.
@@ -169,6 +170,9 @@ def census(netlist_text, top_text):
     for cell in LEAF_CELLS:
         if cell not in cells:
             raise BenchError(f"cell {cell} is missing from signoff's netlist")
+    for cell in MULTIPLEXERS:
+        if cells["tx_lane"].get(f"block {cell}") != 1:
+            raise BenchError(f"tx_lane places {cells['tx_lane'].get(f'block {cell}', 0)} of {cell}, where one is expected")
     return cells
 
 

@@ -105,9 +105,9 @@ xdut lane3 lane2 lane1 lane0 ck0 ck90 ck180 ck270
 xmain main_p3 main_p2 main_p1 main_p0 main_n3 main_n2 main_n1 main_n0 ckm0 ckm90 ckm180 ckm270
 + mux_main_p mux_main_n tail_main vdd vss mux4
 xpre pre_p3 pre_p2 pre_p1 pre_p0 pre_n3 pre_n2 pre_n1 pre_n0 ckm0 ckm90 ckm180 ckm270
-+ mux_pre_p mux_pre_n tail_pre vdd vss mux4
++ mux_pre_p mux_pre_n tail_pre vdd vss mux4_pre
 xpost post_p3 post_p2 post_p1 post_p0 post_n3 post_n2 post_n1 post_n0 ckm0 ckm90 ckm180 ckm270
-+ mux_post_p mux_post_n tail_post vdd vss mux4
++ mux_post_p mux_post_n tail_post vdd vss mux4_post
 iiref vdd iref_src 100u
 riref iref_src iref 50
 ven en 0 {vdd}

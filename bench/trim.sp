@@ -90,9 +90,9 @@ xbias iref en tail_main tail_pre tail_post ibias vdd vss bias
 xmux_main main_p3 main_p2 main_p1 main_p0 main_n3 main_n2 main_n1 main_n0 ckm0 ckm90 ckm180 ckm270
 + mux_main_p mux_main_n tail_main vdd vss mux4
 xmux_pre pre_p3 pre_p2 pre_p1 pre_p0 pre_n3 pre_n2 pre_n1 pre_n0 ckm0 ckm90 ckm180 ckm270
-+ mux_pre_p mux_pre_n tail_pre vdd vss mux4
++ mux_pre_p mux_pre_n tail_pre vdd vss mux4_pre
 xmux_post post_p3 post_p2 post_p1 post_p0 post_n3 post_n2 post_n1 post_n0 ckm0 ckm90 ckm180 ckm270
-+ mux_post_p mux_post_n tail_post vdd vss mux4
++ mux_post_p mux_post_n tail_post vdd vss mux4_post
 
 * tap codes of the logic bench's lane case, held as the logic holds them
 vpre3 pre3 0 0

@@ -96,7 +96,8 @@ def test_the_retimer_drives_the_multiplexers(tmp_path):
     assert retimer[:8] == ["lane[3]", "lane[2]", "lane[1]", "lane[0]", "ck0i", "ck90i", "ck180i", "ck270i"]
     for number, tap in enumerate(clockpath.TAPS):
         outputs = retimer[8 + 8 * number:16 + 8 * number]
-        mux = re.search(rf"^xmux_{tap} (.*) mux4$", text, re.M)[1].split()
+        cell = "mux4" if tap == "main" else f"mux4_{tap}"
+        mux = re.search(rf"^xmux_{tap} (.*) {cell}$", text, re.M)[1].split()
         assert outputs == mux[:8] == [f"{tap}_{side}[{lane}]" for side in "pn" for lane in range(3, -1, -1)]
     for lane in range(4):
         assert re.search(rf"^xd_lane{lane} d_lane{lane} lane\[{lane}\] vdd 0 bench_inverter$", text, re.M)

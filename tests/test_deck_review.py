@@ -48,10 +48,12 @@ def simulate(folder, bench, cells, params=(), temp=25, drivers=None):
 
 
 def test_review_benches_list_the_cells_their_decks_place():
-    lane = {"outreg", "clkquad", "div2", "ser16to8", "ser8to4", "retimer", "mux4", "bias", "driver", "pad_esd"}
+    lane = {"outreg", "clkquad", "div2", "ser16to8", "ser8to4", "retimer", "mux4", "mux4_pre", "mux4_post", "bias", "driver",
+            "pad_esd"}
     assert set(BENCHES["r1"]["cell"]) == lane
     assert set(BENCHES["r4"]["cell"]) == set(R4_CELLS)
-    assert set(BENCHES["r2"]["cell"]) == {"clkquad", "div2", "retimer", "mux4", "bias", "driver", "pad_esd"}
+    assert set(BENCHES["r2"]["cell"]) == {"clkquad", "div2", "retimer", "mux4", "mux4_pre", "mux4_post", "bias", "driver",
+                                          "pad_esd"}
 
 
 @pytest.mark.parametrize("bench", ["r1", "r2", "r4"])

@@ -156,13 +156,13 @@ def test_trim_deck_places_the_clock_levels_next_stages():
     deck = (ROOT / BENCHES["trim"]["deck"]).read_text()
     joined = re.sub(r"\n\+", " ", deck)
     instances = {line.split()[0]: line.split() for line in joined.split("\n") if line.lower().startswith("x")}
-    assert [instances[name][-1] for name in ("xmux_main", "xmux_pre", "xmux_post")] == ["mux4"] * 3
+    assert [instances[name][-1] for name in ("xmux_main", "xmux_pre", "xmux_post")] == ["mux4", "mux4_pre", "mux4_post"]
     for name in ("xmux_main", "xmux_pre", "xmux_post"):
         assert instances[name][9:13] == ["ckm0", "ckm90", "ckm180", "ckm270"]
     assert instances["xretimer"][5:9] == ["ck0i", "ck90i", "ck180i", "ck270i"]
     assert instances["xdiv2"][1:3] == ["ck180i", "ck270i"]
     assert not re.search(r"(?im)^c\w*\s+(ckm|ck\d+i)", deck)
-    assert {"mux4", "bias", "retimer", "div2"} <= set(BENCHES["trim"]["cell"])
+    assert {"mux4", "mux4_pre", "mux4_post", "bias", "retimer", "div2"} <= set(BENCHES["trim"]["cell"])
     # every trim pin behind a two-stage driver, no source on the clkquad pins
     quad = instances["xquad"][5:17]
     drivers = {instances[f"xbit{bit}"][2]: instances[f"xbit{bit}"][-1] for bit in range(6)}

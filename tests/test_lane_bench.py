@@ -25,6 +25,9 @@ def test_prbs7_has_every_run_up_to_seven():
 
 TOP = """.subckt tx_lane a b vdd vss
 xbuf a b vdd vss clkbuf
+xmux_main a b vdd vss mux4
+xmux_pre a b vdd vss mux4_pre
+xmux_post a b vdd vss mux4_post
 CW1 b vss 5f
 .ends
 """
@@ -50,7 +53,17 @@ def test_census_counts_kit_devices():
     assert cells["mux4"] == {"nfet_01v8_lvt": 1}
     assert cells["outreg"]["kit cell dfxtp_1"] == 1
     assert cells["pad_esd"]["diode_pw2nd_05v5"] == 1
-    assert cells["tx_lane"] == {"block clkbuf": 1, "wire load": 1}
+    assert cells["tx_lane"] == {"block clkbuf": 1, "block mux4": 1, "block mux4_pre": 1, "block mux4_post": 1,
+                                "wire load": 1}
+
+
+@pytest.mark.parametrize("placed", ["mux4 mux4 mux4", "mux4 mux4 mux4_post", "mux4 mux4_pre mux4_pre"])
+def test_census_wants_three_multiplexer_cells(placed):
+    main, pre, post = placed.split()
+    top = TOP.replace("vss mux4\n", f"vss {main}\n").replace("vss mux4_pre", f"vss {pre}")
+    top = top.replace("vss mux4_post", f"vss {post}")
+    with pytest.raises(lane.BenchError, match="tx_lane places"):
+        lane.census(cells_text(), top)
 
 
 @pytest.mark.parametrize("element", ["V1 a 0 1", "E1 a 0 b 0 2", "B1 a 0 v=1", "S1 a b c d sw",

@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 520 -330 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l46 lab=mirror_gate}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l47 lab=tail_drain}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l48 lab=vdd}
-T {tails: 2 mA each at 0.45 V, long L for output resistance} 500 -90 0 0 0.2 0.2 {}
+T {tails: main 2 mA, pre 0.5 mA, post 1.5 mA at 0.45 V, long L for output resistance} 500 -90 0 0 0.2 0.2 {}
 T {x22 rather than x20: the copy and the tails run at lower drain voltage than their diodes} 500 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN8 W=30 L=1 nf=3 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 70 0 1 {name=l49 lab=tail_drain}
@@ -90,12 +90,12 @@ C {devices/lab_pin.sym} 720 70 0 1 {name=l53 lab=tail_main}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l54 lab=tail_gate}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 720 100 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MN10 W=30 L=1 nf=3 mult=22 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MN10 W=15 L=1 nf=3 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l57 lab=tail_pre}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l58 lab=tail_gate}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MN11 W=30 L=1 nf=3 mult=22 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MN11 W=15 L=1 nf=3 mult=33 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 1 {name=l61 lab=tail_post}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l62 lab=tail_gate}
 C {devices/lab_pin.sym} 1120 130 0 1 {name=l63 lab=vss}

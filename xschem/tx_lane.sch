@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1150 -410 0 1 {name=l70 sig_type=std_logic lab=tail_main
 C {devices/lab_pin.sym} 1150 -390 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1150 -370 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {main tap multiplexer} 860 -550 0 0 0.3 0.3 {}
-C {mux4.sym} 1000 -50 0 0 {name=xmux_pre}
+C {mux4_pre.sym} 1000 -50 0 0 {name=xmux_pre}
 C {devices/lab_pin.sym} 850 -100 0 0 {name=l73 sig_type=std_logic lab=pre_p[3:0]}
 C {devices/lab_pin.sym} 850 -80 0 0 {name=l74 sig_type=std_logic lab=pre_n[3:0]}
 C {devices/lab_pin.sym} 850 -60 0 0 {name=l75 sig_type=std_logic lab=ckm0}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1150 -60 0 1 {name=l81 sig_type=std_logic lab=tail_pre}
 C {devices/lab_pin.sym} 1150 -40 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1150 -20 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {pre tap multiplexer} 860 -200 0 0 0.3 0.3 {}
-C {mux4.sym} 1000 300 0 0 {name=xmux_post}
+C {mux4_post.sym} 1000 300 0 0 {name=xmux_post}
 C {devices/lab_pin.sym} 850 250 0 0 {name=l84 sig_type=std_logic lab=post_p[3:0]}
 C {devices/lab_pin.sym} 850 270 0 0 {name=l85 sig_type=std_logic lab=post_n[3:0]}
 C {devices/lab_pin.sym} 850 290 0 0 {name=l86 sig_type=std_logic lab=ckm0}

@@ -16,3 +16,12 @@ Csettle settled vss {mux4_tau/1k}
 Bout_p out_p vss V = v(vdd) - i(Vtail)*mux4_load*(1 - v(settled))/2
 Bout_n out_n vss V = v(vdd) - i(Vtail)*mux4_load*(1 + v(settled))/2
 .ends
+
+* The pre and post multiplexers as the same stand-in
+.subckt mux4_pre dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 ck0 ck90 ck180 ck270 out_p out_n itail vdd vss
+xmux dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 ck0 ck90 ck180 ck270 out_p out_n itail vdd vss mux4
+.ends
+
+.subckt mux4_post dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 ck0 ck90 ck180 ck270 out_p out_n itail vdd vss
+xmux dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 ck0 ck90 ck180 ck270 out_p out_n itail vdd vss mux4
+.ends

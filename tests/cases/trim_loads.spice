@@ -20,3 +20,12 @@ rout_p out_p vdd 1k
 rout_n out_n vdd 1k
 rtail itail vss 10k
 .ends
+
+* The pre and post multiplexers as the same stand-in
+.subckt mux4_pre dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 ck0 ck90 ck180 ck270 out_p out_n itail vdd vss
+xmux dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 ck0 ck90 ck180 ck270 out_p out_n itail vdd vss mux4
+.ends
+
+.subckt mux4_post dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 ck0 ck90 ck180 ck270 out_p out_n itail vdd vss
+xmux dp3 dp2 dp1 dp0 dn3 dn2 dn1 dn0 ck0 ck90 ck180 ck270 out_p out_n itail vdd vss mux4
+.ends
