@@ -60,8 +60,8 @@ class ClockPathError(RuntimeError):
 def lane_bits(pattern):
     """Bits of the four lanes before and after the change, lane k first.
 
-    The retimer takes its main, pre and post lanes from the same four lanes, so the step runs
-    move all three taps together and differ only in the tap codes.
+    The retimer takes its main, pre and post lanes from the same four lanes, so a step run holds
+    the multiplexers of the other two taps to see its own tap alone.
     """
     if pattern == "alternating":
         return [1, 0, 1, 0], [0, 1, 0, 1]
@@ -93,6 +93,13 @@ def lanes_move(change):
 def step_time(tap, change):
     """Each tap's own lane change: pre carries bit n+1 one UI before main, post bit n-1 one UI after."""
     return change + {"main": 0.0, "pre": -UI, "post": UI}[tap]
+
+
+def held_taps(pattern):
+    """Taps whose multiplexers hold their old bits, so that a step run moves the pad by its own tap alone."""
+    if pattern == "alternating":
+        return ()
+    return tuple(tap for tap in TAPS if tap != pattern.split("_")[0])
 
 
 def pwl(points):
@@ -201,10 +208,21 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
     lines.append("elane0 lane0_probe 0 lane[0] 0 1")
     lines.append("")
 
+    held = held_taps(pattern)
+    if held:
+        lines.append("* multiplexers of the taps not under test, held at the old bits")
+        lines.append(f"vheld held_src 0 {vdd}")
+        lines.append("rheld held_src held_in 50")
+        lines.append("xheld_low held_in held_low vdd 0 bench_inverter")
+        lines.append("xheld_high held_low held_high vdd 0 bench_inverter")
+        lines.append("")
+
     lines.append("* multiplexers, bias, driver and pads")
     lines.append("xbias iref en tail_main tail_pre tail_post ibias vdd 0 bias")
     for tap in TAPS:
         data = " ".join(f"{tap}_{side}[{lane}]" for side in "pn" for lane in range(3, -1, -1))
+        if tap in held:
+            data = " ".join(("held_low" if side == "p" else "held_high") for side in "pn" for lane in range(4))
         cell = "mux4" if tap == "main" else f"mux4_{tap}"
         lines.append(f"xmux_{tap} {data} ckm0 ckm90 ckm180 ckm270 mux_{tap}_p mux_{tap}_n tail_{tap} vdd 0 {cell}")
     pre_bus = " ".join(f"pre[{bit}]" for bit in range(3, -1, -1))
@@ -338,34 +356,23 @@ def write_raw(path, columns):
     Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode("ascii") + table.tobytes())
 
 
-def tap_step(main, other, tap):
-    """A pre or post tap's step: its run less the main-tap run, timed from the tap's own lane change.
+def tap_spacing(runs):
+    """Each of the pre and post taps' pad crossings less the main tap's, in ps, each from its own lane change.
 
-    Both runs step the same lanes, so the difference holds the tap alone.
+    The runs are the three step runs at one trim code, each with only its own tap switching. In
+    the FFE a tap moves the pad at its own bit boundary, so equal delays from the lane changes
+    mean the three taps' transitions meet at the pad.
     """
-    if tap not in ("pre", "post"):
-        raise ClockPathError(f"no tap step by difference for {tap!r}")
-    if main["pattern"] != "main_step" or other["pattern"] != f"{tap}_step":
-        raise ClockPathError(f"the {tap} step needs the main_step and {tap}_step runs, got {main['pattern']} "
-                             f"and {other['pattern']}")
-    if main["step_time"] != other["step_time"] or main["trim"] != other["trim"]:
-        raise ClockPathError(f"the main_step and {tap}_step runs do not step at the same time and trim code")
-    base, run = main.get("whole", main), other.get("whole", other)
-    start, end = max(base["t"][0], run["t"][0]), min(base["t"][-1], run["t"][-1])
-    t = np.arange(start, end, STEP)
-    pad = np.interp(t, run["t"], run["pad"]) - np.interp(t, base["t"], base["pad"])
-    far = np.interp(t, run["t"], run["far"]) - np.interp(t, base["t"], base["far"])
-    change = other["step_time"]
-    try:
-        figures = step_figures(t, pad, far, change, tap)
-    except ClockPathError as error:
-        raise ClockPathError(f"{tap} step: {error}") from None
-    whole = {"t": t, "pad": pad, "far": far}
-    t, pad, far, raw = step_record(other["folder"], tap, t, pad, far, change)
-    result = {**other, "t": t, "pad": pad, "far": far, "whole": whole, "step_time": step_time(tap, change),
-              "flat_until": lanes_move(change), "raw": raw, "figures": figures}
-    result["figures"]["cpu_s"] = other["cpu_seconds"]
-    return result
+    missing = [tap for tap in TAPS if tap not in runs]
+    if missing:
+        raise ClockPathError(f"tap spacing needs the step runs of every tap, missing {', '.join(missing)}")
+    for tap in TAPS:
+        if runs[tap].get("pattern") != f"{tap}_step" or "pad_delay_ps" not in runs[tap].get("figures", {}):
+            raise ClockPathError(f"the {tap} run is not a {tap}_step run with a pad crossing")
+    if len({runs[tap]["trim"] for tap in TAPS}) != 1:
+        raise ClockPathError("the tap step runs were not made at one trim code")
+    main = runs["main"]["figures"]["pad_delay_ps"]
+    return {tap: runs[tap]["figures"]["pad_delay_ps"] - main for tap in ("pre", "post")}
 
 
 def step_figures(t, pad, far, change, tap):
@@ -461,15 +468,15 @@ def run(folder, tag, header, netlist, vdd, pattern="alternating", trim=32, quad_
             for (branch, way), value in result["offsets_ps"].items():
                 result["figures"][f"offset_b{branch}_{way}_ps"] = value
         else:
-            result["figures"].update(step_figures(t, pad, far, change, "main"))
-            if pattern == "main_step":
-                # The retimer's rank-2 flops start part-way at the operating point, so the pad starts
-                # at zero and settles by 1.5 ns. The model takes the record from there, and the
-                # whole run stays for the far-end check.
-                result["whole"] = {"t": t, "pad": pad, "far": far}
-                result["t"], result["pad"], result["far"], result["raw"] = step_record(folder, "main", t, pad, far,
-                                                                                       change)
-                result["flat_until"] = lanes_move(change)
+            tap = pattern.split("_")[0]
+            result["figures"].update(step_figures(t, pad, far, change, tap))
+            # The retimer's rank-2 flops start part-way at the operating point, so the pad starts
+            # at zero and settles by 1.5 ns. The model takes the record from there, and the
+            # whole run stays for the far-end check.
+            result["whole"] = {"t": t, "pad": pad, "far": far}
+            result["t"], result["pad"], result["far"], result["raw"] = step_record(folder, tap, t, pad, far, change)
+            result["flat_until"] = lanes_move(change)
+            result["step_time"] = step_time(tap, change)
     except ValueError as error:
         raise ClockPathError(f"{pattern} measurement failed: {error}") from None
     result["figures"]["lane_hold_ps"] = 1e12 * hold
@@ -496,9 +503,6 @@ def main():
         where = (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                  float(os.environ["SIGNOFF_VDD"]))
         result = run(where[0], args.tag, *where[1:], args.pattern, args.trim, args.quad_ps, args.pre, args.post)
-        if args.pattern in ("pre_step", "post_step"):
-            main_run = run(where[0], f"{args.tag}_main", *where[1:], "main_step", args.trim, args.quad_ps)
-            result = tap_step(main_run, result, args.pattern.split("_")[0])
     except ClockPathError as error:
         print(f"clockpath.py: {error}", file=sys.stderr)
         return 2

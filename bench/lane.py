@@ -486,12 +486,6 @@ def skew(env, cpu, steps=False):
         after = done[loop["code"]] if after_job is None else after_job.result()
         step_runs = {tap: job.result() for tap, job in step_jobs.items()}
 
-    # The taps share their lanes, so the pre and post steps come from their runs less the main run
-    try:
-        step_runs.update({tap: clockpath.tap_step(step_runs["main"], step_runs[tap], tap)
-                          for tap in ("pre", "post") if tap in step_runs})
-    except clockpath.ClockPathError as error:
-        raise BenchError(f"tap steps: {error}") from None
     return {"before": before, "after": after, "loop": loop, "detector": figures, "gain": gain, "slope": slope,
             "step_runs": step_runs}
 
@@ -524,8 +518,9 @@ def tap_steps(folder, runs):
         error = link.far_end_error(whole["t"], whole["pad"], whole["t"], whole["far"])
         print(f"{tap} step: model far end from the pad against the run's far end, {100 * error:.2f} % of the swing")
     try:
-        return link.far_steps(steps), records
-    except ValueError as error:
+        spacing = clockpath.tap_spacing(runs)
+        return link.far_steps(steps), records, spacing
+    except (ValueError, clockpath.ClockPathError) as error:
         raise BenchError(f"tap steps: {error}") from None
 
 
@@ -546,7 +541,7 @@ def model(env, cpu, bench="model", rates=(4, 2, 1)):
 
     calibration = skew(env, cpu, steps=True)
     offsets = link.edge_offsets(offsets_in_seconds(calibration["after"]))
-    steps, records = tap_steps(Path(env["SIGNOFF_DIR"]) / "clock", calibration["step_runs"])
+    steps, records, spacing = tap_steps(Path(env["SIGNOFF_DIR"]) / "clock", calibration["step_runs"])
 
     def train(gbps):
         started = resource.getrusage(resource.RUSAGE_SELF)
@@ -570,7 +565,7 @@ def model(env, cpu, bench="model", rates=(4, 2, 1)):
         plots.bathtub(folder / f"bathtub{suffix}.png", result.eye, bench, env["SIGNOFF_CORNER"])
         plots.training_trace(folder / f"training{suffix}.png", result, bench, env["SIGNOFF_CORNER"])
     return {"calibration": calibration, "steps": steps, "offsets": offsets, "training": trainings[4],
-            "rates": trainings, "step_records": records}
+            "rates": trainings, "step_records": records, "tap_spacing": spacing}
 
 
 def found_for_long_run(found, corner, netlist="schematic"):
@@ -611,6 +606,8 @@ def print_model(found):
     print(f"pre_code = {result.pre}")
     print(f"post_code = {result.post}")
     print(f"trim_code = {found['calibration']['loop']['code']}")
+    for tap in ("pre", "post"):
+        print(f"tap_spacing_{tap}_ps = {found['tap_spacing'][tap]:.2f}")
     for gbps, trained in found.get("rates", {}).items():
         if gbps != 4:
             print(f"stat_width_{gbps}g_ui = {trained.eye.width_ui:.4f}")

@@ -91,7 +91,7 @@ def test_patterns_drive_the_planned_lanes(tmp_path):
 
 
 def test_the_retimer_drives_the_multiplexers(tmp_path):
-    text = deck_text(tmp_path, "main_step")
+    text = deck_text(tmp_path, "alternating")
     retimer = re.search(r"^xretimer (.*) retimer$", text, re.M)[1].split()
     assert retimer[:8] == ["lane[3]", "lane[2]", "lane[1]", "lane[0]", "ck0i", "ck90i", "ck180i", "ck270i"]
     for number, tap in enumerate(clockpath.TAPS):
@@ -284,57 +284,68 @@ def test_lane_margins_need_one_change_and_both_clocks():
         clockpath.lane_margins(t, glitch, ck90i, ck180i, VDD, 3.1 * NS)
 
 
-# pre and post taps from the difference of two runs
+# tap steps, each from a run in which only its own tap switches
 
 def ramp(t, at, size):
-    return size * np.clip((t - at) / (40 * PS), 0, 1)
+    """A 40 ps ramp of size volts whose midpoint is at `at`."""
+    return size * np.clip((t - at) / (40 * PS) + 0.5, 0, 1)
 
 
-def step_run(pattern, pad, far, t, tmp_path, change=3.25 * NS):
-    return {"pattern": pattern, "trim": 32, "t": t, "pad": pad, "far": far, "step_time": change,
-            "folder": str(tmp_path), "cpu_seconds": 30.0, "figures": {}}
+def step_run(tap, delay_ps, size, t, tmp_path, change=3.25 * NS, trim=31):
+    """A step run whose pad crosses delay_ps after the tap's own lane change, with the held taps' level under it."""
+    pad = 0.2 + ramp(t, clockpath.step_time(tap, change) + delay_ps * PS, size)
+    figures = clockpath.step_figures(t, pad, 0.8 * pad, change, tap)
+    return {"pattern": f"{tap}_step", "trim": trim, "t": t, "pad": pad, "step_time": clockpath.step_time(tap, change),
+            "folder": str(tmp_path), "figures": figures}
 
 
-@pytest.mark.parametrize("tap, size", [("post", -0.3), ("pre", -0.15)])
-def test_tap_step_is_the_difference_timed_from_its_own_lane_change(tmp_path, tap, size):
-    change = 3.25 * NS
+@pytest.mark.parametrize("tap, size", [("main", 0.6), ("post", -0.3), ("pre", -0.15)])
+def test_step_figures_time_each_tap_from_its_own_lane_change(tmp_path, tap, size):
     t = np.arange(0, 9 * NS, 2 * PS)
-    main = 0.6 * np.clip((t - change - 300 * PS) / (40 * PS), 0, 1) - 0.3
-    # the tap's own code leaves a static level before its step
-    alone = -size / 2 + ramp(t, clockpath.step_time(tap, change) + 280 * PS, size)
-    main_run = step_run("main_step", main, 0.8 * main, t, tmp_path)
-    # an uneven time grid in the tap's run
-    uneven = np.sort(np.concatenate((t[::3], t[1::7] + 0.5 * PS)))
-    other = step_run(f"{tap}_step", np.interp(uneven, t, main + alone), np.interp(uneven, t, 0.8 * (main + alone)),
-                     uneven, tmp_path)
-
-    result = clockpath.tap_step(main_run, other, tap)
-    assert result["step_time"] == pytest.approx(clockpath.step_time(tap, change))
-    assert result["figures"]["pad_step_mv"] == pytest.approx(1e3 * size, rel=0.01)
-    assert result["figures"]["far_step_mv"] == pytest.approx(0.8e3 * size, rel=0.01)
-    assert result["figures"]["pad_delay_ps"] == pytest.approx(300, abs=2)
-
-    # the model's record starts after the retimer's start-up and is flat until the lanes move
-    assert result["flat_until"] == pytest.approx(clockpath.lanes_move(change))
-    assert clockpath.lanes_move(change) == pytest.approx(change - 1.05 * NS)
-    written = clockpath.measure.read_raw(tmp_path / result["raw"])
-    assert result["raw"] == f"{tap}_tap.raw"
-    assert written["time"][0] == pytest.approx(change - clockpath.RECORD_LEAD, abs=2 * PS)
-    assert np.interp(6 * NS, written["time"], written["v(padp)"] - written["v(padn)"]) == pytest.approx(size / 2, rel=0.01)
+    figures = step_run(tap, 300, size, t, tmp_path)["figures"]
+    assert figures["pad_delay_ps"] == pytest.approx(300, abs=0.5)
+    assert figures["pad_step_mv"] == pytest.approx(1e3 * size, rel=0.01)
+    assert figures["far_step_mv"] == pytest.approx(0.8e3 * size, rel=0.01)
 
 
-def test_tap_step_refuses_mismatched_runs(tmp_path):
+@pytest.mark.parametrize("pre_ps, post_ps", [(10, -15), (-15, 10), (0, 2.5)])
+def test_tap_spacing_is_each_crossing_less_the_main_one(tmp_path, pre_ps, post_ps):
     t = np.arange(0, 9 * NS, 2 * PS)
-    main = ramp(t, 3.5 * NS, 0.6)
-    main_run = step_run("main_step", main, main, t, tmp_path)
-    with pytest.raises(clockpath.ClockPathError, match="needs the main_step and post_step"):
-        clockpath.tap_step(main_run, step_run("pre_step", main, main, t, tmp_path), "post")
-    with pytest.raises(clockpath.ClockPathError, match="needs the main_step"):
-        clockpath.tap_step(step_run("post_step", main, main, t, tmp_path), main_run, "post")
-    with pytest.raises(clockpath.ClockPathError, match="same time"):
-        clockpath.tap_step(main_run, step_run("post_step", main, main, t, tmp_path, change=3.5 * NS), "post")
-    with pytest.raises(clockpath.ClockPathError, match="no tap step"):
-        clockpath.tap_step(main_run, main_run, "main")
-    # the same lanes with no tap code leave nothing to measure
+    runs = {"main": step_run("main", 360, 0.6, t, tmp_path), "pre": step_run("pre", 360 + pre_ps, -0.15, t, tmp_path),
+            "post": step_run("post", 360 + post_ps, -0.3, t, tmp_path)}
+    spacing = clockpath.tap_spacing(runs)
+    assert spacing["pre"] == pytest.approx(pre_ps, abs=0.5)
+    assert spacing["post"] == pytest.approx(post_ps, abs=0.5)
+
+
+def test_tap_spacing_refuses_missing_or_mismatched_runs(tmp_path):
+    t = np.arange(0, 9 * NS, 2 * PS)
+    runs = {"main": step_run("main", 360, 0.6, t, tmp_path), "pre": step_run("pre", 370, -0.15, t, tmp_path),
+            "post": step_run("post", 350, -0.3, t, tmp_path)}
+    with pytest.raises(clockpath.ClockPathError, match="missing post"):
+        clockpath.tap_spacing({tap: runs[tap] for tap in ("main", "pre")})
+    with pytest.raises(clockpath.ClockPathError, match="post run is not a post_step run"):
+        clockpath.tap_spacing({**runs, "post": {**runs["post"], "pattern": "pre_step"}})
+    with pytest.raises(clockpath.ClockPathError, match="pre run is not a pre_step run"):
+        clockpath.tap_spacing({**runs, "pre": {**runs["pre"], "figures": {}}})
+    with pytest.raises(clockpath.ClockPathError, match="one trim code"):
+        clockpath.tap_spacing({**runs, "main": {**runs["main"], "trim": 32}})
+    # a step run whose tap did not move leaves nothing to measure
     with pytest.raises(clockpath.ClockPathError, match="does not step once"):
-        clockpath.tap_step(main_run, step_run("post_step", main, main, t, tmp_path), "post")
+        clockpath.step_figures(t, np.full_like(t, 0.2), np.full_like(t, 0.2), 3.25 * NS, "post")
+
+
+@pytest.mark.parametrize("pattern", ["main_step", "pre_step", "post_step"])
+def test_step_runs_hold_the_other_taps(tmp_path, pattern):
+    text = deck_text(tmp_path, pattern)
+    moving = pattern.split("_")[0]
+    for tap in clockpath.TAPS:
+        cell = "mux4" if tap == "main" else f"mux4_{tap}"
+        data = re.search(rf"^xmux_{tap} (.*) {cell}$", text, re.M)[1].split()[:8]
+        if tap == moving:
+            assert data == [f"{tap}_{side}[{lane}]" for side in "pn" for lane in range(3, -1, -1)]
+        else:
+            assert data == ["held_low"] * 4 + ["held_high"] * 4
+    assert re.search(r"^xheld_low held_in held_low vdd 0 bench_inverter$", text, re.M)
+    assert re.search(r"^xheld_high held_low held_high vdd 0 bench_inverter$", text, re.M)
+    assert "held" not in deck_text(tmp_path, "alternating")

@@ -45,11 +45,12 @@ def test_resistance_with_heads():
         scale_mux4.length_for("res_high_po_2p85", 100)
 
 
-def test_widths_keep_the_finger_minimum():
+def test_widths_keep_the_fingers_and_the_minimum():
     assert scale_mux4.scaled_width(1.5, 1, 0.25) == (0.42, 1)
-    assert scale_mux4.scaled_width(24, 4, 0.25) == (6, 4)
-    assert scale_mux4.scaled_width(3, 2, 0.25) == (0.75, 1)
-    assert scale_mux4.scaled_width(18, 3, 0.75) == (13.5, 3)
+    assert scale_mux4.scaled_width(24, 4, 0.25) == (6, 1)
+    assert scale_mux4.scaled_width(24, 4, 0.75) == (18, 3)
+    assert scale_mux4.scaled_width(18, 3, 0.75) == (13.5, 2)
+    assert scale_mux4.scaled_width(6, 2, 0.25) == (1.5, 1)
 
 
 BASE = """.subckt mux4 a b out_p out_n vdd vss
@@ -60,7 +61,7 @@ XR1 out_p vdd vss sky130_fd_pr__res_high_po_2p85 L=3.0 mult=1 m=1
 """
 
 PRE = """.subckt mux4_pre a b out_p out_n vdd vss
-XM1 out_n a pair vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' mult=1 m=1
+XM1 out_n a pair vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' mult=1 m=1
 XMP1 b a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.75 nf=1 mult=1 m=1
 XR1 out_p vdd vss sky130_fd_pr__res_high_po_2p85 L=15.77 mult=1 m=1
 CW1 out_p vss 26f m=1
@@ -74,7 +75,7 @@ def test_known_pre_cell_passes():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("W=6 nf=4", "W=12 nf=4", "XM1 is W 12"),
+    ("W=6 nf=1", "W=12 nf=2", "XM1 is W 12"),
     ("W=0.75", "W=3", "XMP1 is W 3"),
     ("L=15.77", "L=7.5", "XR1 is"),
     ("XM1 out_n a pair", "XM1 out_p a pair", "XM1 is nfet_01v8_lvt on"),

@@ -92,9 +92,14 @@ def length_for(model, target):
 
 
 def scaled_width(width, fingers, factor):
-    """Width and finger count at factor times the width, no finger below the kit minimum."""
-    target = width * factor
-    fingers = max(1, min(fingers, math.floor(target / MIN_FINGER + 1e-9)))
+    """Width and finger count at factor times the width, the fingers as near mux4's as the width allows.
+
+    ngspice picks a SKY130 model bin from the total width but evaluates it at the finger width, so a
+    narrow finger in a wide device falls outside its bin (W 4.5 in three fingers stops the lvt model
+    with a negative Pclm at tt). Keeping mux4's finger width keeps the two in step.
+    """
+    target = max(width * factor, MIN_FINGER)
+    fingers = max(1, round(target / (width / fingers)))
     finger = max(MIN_FINGER, on_grid(target / fingers))
     return finger * fingers, fingers
 
