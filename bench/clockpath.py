@@ -44,6 +44,13 @@ ANCHOR_AFTER = 90e-12
 
 PATTERNS = ("alternating", "main_step", "post_step", "pre_step")
 
+# In a step run the multiplexer branch that closes at the tap's step takes its new bit from a
+# bench driver this long after the step time, midway between its window's close and its next
+# opening at the switches. The retimer moves the post tap's B0 lane within 10 ps of B0's closing
+# edge at the switch gates, and that lane would otherwise help the post step along by 16 ps at tt.
+HANDOFF_LANE_DELAY = 0.6e-9
+CLOSING_LANE = {"main": 3, "post": 0, "pre": 2}
+
 # each lane stable this long around the retimer's samples
 LANE_MARGIN = 100e-12
 TAPS = ("main", "pre", "post")
@@ -217,12 +224,26 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
         lines.append("xheld_high held_low held_high vdd 0 bench_inverter")
         lines.append("")
 
+        stepping = pattern.split("_")[0]
+        closing = CLOSING_LANE[stepping]
+        at = step_time(stepping, change) + HANDOFF_LANE_DELAY
+        points = [(0.0, (1 - before[closing]) * vdd), (at, (1 - after[closing]) * vdd)]
+        lines.append(f"* lane {closing} of the {stepping} multiplexer, whose branch closes at the step")
+        lines.append(f"vhandoff handoff_src 0 pwl({pwl(points)})")
+        lines.append("rhandoff handoff_src handoff_in 50")
+        lines.append("xhandoff_p handoff_in handoff_p vdd 0 bench_inverter")
+        lines.append("xhandoff_n handoff_p handoff_n vdd 0 bench_inverter")
+        lines.append("")
+
     lines.append("* multiplexers, bias, driver and pads")
     lines.append("xbias iref en tail_main tail_pre tail_post ibias vdd 0 bias")
     for tap in TAPS:
         data = " ".join(f"{tap}_{side}[{lane}]" for side in "pn" for lane in range(3, -1, -1))
         if tap in held:
             data = " ".join(("held_low" if side == "p" else "held_high") for side in "pn" for lane in range(4))
+        elif held:
+            data = " ".join(f"handoff_{side}" if lane == CLOSING_LANE[tap] else f"{tap}_{side}[{lane}]"
+                            for side in "pn" for lane in range(3, -1, -1))
         cell = "mux4" if tap == "main" else f"mux4_{tap}"
         lines.append(f"xmux_{tap} {data} ckm0 ckm90 ckm180 ckm270 mux_{tap}_p mux_{tap}_n tail_{tap} vdd 0 {cell}")
     pre_bus = " ".join(f"pre[{bit}]" for bit in range(3, -1, -1))

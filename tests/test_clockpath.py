@@ -343,9 +343,27 @@ def test_step_runs_hold_the_other_taps(tmp_path, pattern):
         cell = "mux4" if tap == "main" else f"mux4_{tap}"
         data = re.search(rf"^xmux_{tap} (.*) {cell}$", text, re.M)[1].split()[:8]
         if tap == moving:
-            assert data == [f"{tap}_{side}[{lane}]" for side in "pn" for lane in range(3, -1, -1)]
+            closing = clockpath.CLOSING_LANE[tap]
+            assert data == [f"handoff_{side}" if lane == closing else f"{tap}_{side}[{lane}]"
+                            for side in "pn" for lane in range(3, -1, -1)]
         else:
             assert data == ["held_low"] * 4 + ["held_high"] * 4
     assert re.search(r"^xheld_low held_in held_low vdd 0 bench_inverter$", text, re.M)
     assert re.search(r"^xheld_high held_low held_high vdd 0 bench_inverter$", text, re.M)
     assert "held" not in deck_text(tmp_path, "alternating")
+
+
+@pytest.mark.parametrize("pattern, lane", [("main_step", 3), ("pre_step", 2), ("post_step", 0)])
+def test_the_closing_branch_lane_changes_after_the_handoff(tmp_path, pattern, lane):
+    text = deck_text(tmp_path, pattern)
+    values = [float(value) for value in re.search(r"^vhandoff \S+ 0 pwl\(([^)]*)\)", text, re.M)[1].split()]
+    times, levels = values[0::2], values[1::2]
+    change, _ = clockpath.timeline(pattern)
+    tap = pattern.split("_")[0]
+    middle = (times[1] + times[2]) / 2
+    assert middle == pytest.approx(clockpath.step_time(tap, change) + 0.6 * NS)
+    # the inverter's input carries the complement: the lane goes from 0 to 1
+    assert (levels[0], levels[-1]) == (VDD, 0)
+    assert clockpath.CLOSING_LANE[tap] == lane
+    # one branch before the tap's own: main opens B0, post B1, pre B3
+    assert (clockpath.CLOSING_LANE[tap] + 1) % 4 == {"main": 0, "post": 1, "pre": 3}[tap]

@@ -340,6 +340,28 @@ def test_model_found_file_holds_codes_offsets_eye_and_step_files(tmp_path):
     assert written["steps"]["pre"] == {"file": "clock/pre_step.raw", "step_time_ns": 3.25}
 
 
+def model_found(spacing):
+    from types import SimpleNamespace
+
+    eye = SimpleNamespace(width_ui=0.6346, height=0.1009)
+    found = {"training": SimpleNamespace(pre=7, post=31, eye=eye), "calibration": {"loop": {"code": 31}}}
+    if spacing is not None:
+        found["tap_spacing"] = spacing
+    return found
+
+
+def test_model_figures_print_the_tap_spacing(capsys):
+    lane.print_model(model_found({"pre": -2.09, "post": 1.96}))
+    printed = capsys.readouterr().out
+    assert "tap_spacing_pre_ps = -2.09\n" in printed
+    assert "tap_spacing_post_ps = 1.96\n" in printed
+
+
+def test_model_figures_need_the_tap_spacing():
+    with pytest.raises(KeyError):
+        lane.print_model(model_found(None))
+
+
 # Lane deck and its include
 
 def setup_env(tmp_path, header=".temp 105\n.param vdd=1.71\n"):

@@ -31,7 +31,15 @@ def test_netlists_are_mux4_at_their_ratio(name):
     base = (NETLIST / "mux4.spice").read_text()
     scaled = (NETLIST / f"{name}.spice").read_text()
     assert scale_mux4.differences(base, scaled, CELLS[name]) == []
-    assert len(scale_mux4.devices(scaled)) == len(scale_mux4.devices(base)) + 2
+    added = 6 + (2 if CELLS[name].mim else 0)
+    assert len(scale_mux4.devices(scaled)) == len(scale_mux4.devices(base)) + added
+
+
+def test_post_cell_adds_a_mim_capacitor_on_each_output():
+    devices = scale_mux4.devices((NETLIST / "mux4_post.spice").read_text())
+    mim = {name: device for name, device in devices.items() if device[0] == "cap_mim_m3_1"}
+    assert sorted(device[1][0] for device in mim.values()) == ["out_n", "out_p"]
+    assert scale_mux4.mim_capacitance(CELLS["mux4_post"].mim) == pytest.approx(24, abs=0.5)
 
 
 def test_resistance_with_heads():
@@ -62,10 +70,14 @@ XR1 out_p vdd vss sky130_fd_pr__res_high_po_2p85 L=3.0 mult=1 m=1
 
 PRE = """.subckt mux4_pre a b out_p out_n vdd vss
 XM1 out_n a pair vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' mult=1 m=1
-XMP1 b a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.75 nf=1 mult=1 m=1
+XMP1 b a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 mult=1 m=1
 XR1 out_p vdd vss sky130_fd_pr__res_high_po_2p85 L=15.77 mult=1 m=1
-CW1 out_p vss 26f m=1
-CW2 out_n vss 26f m=1
+CW1 out_p vss 7f m=1
+CW2 out_n vss 7f m=1
+CW3 ck0_buf vss 3.925f m=1
+CW4 ck90_buf vss 3.925f m=1
+CW5 ck180_buf vss 3.925f m=1
+CW6 ck270_buf vss 3.925f m=1
 .ends
 """
 
@@ -76,12 +88,14 @@ def test_known_pre_cell_passes():
 
 @pytest.mark.parametrize("old, new, message", [
     ("W=6 nf=1", "W=12 nf=2", "XM1 is W 12"),
-    ("W=0.75", "W=3", "XMP1 is W 3"),
+    ("W=1.5", "W=3", "XMP1 is W 3"),
     ("L=15.77", "L=7.5", "XR1 is"),
     ("XM1 out_n a pair", "XM1 out_p a pair", "XM1 is nfet_01v8_lvt on"),
-    ("CW2 out_n vss 26f m=1\n", "", "devices beyond mux4"),
-    ("XMP1 b a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.75 nf=1 mult=1 m=1\n", "", "XMP1 is missing"),
-], ids=["pair_doubled", "buffer_unscaled", "load_halved", "drain_swapped", "wire_missing", "device_missing"])
+    ("CW2 out_n vss 7f m=1\n", "", "devices beyond mux4"),
+    ("CW6 ck270_buf vss 3.925f", "CW6 ck270_buf vss 15.7f", "devices beyond mux4"),
+    ("XMP1 b a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 mult=1 m=1\n", "", "XMP1 is missing"),
+], ids=["pair_doubled", "buffer_unscaled", "load_halved", "drain_swapped", "wire_missing", "clock_wire_unscaled",
+        "device_missing"])
 def test_changed_pre_cell_is_caught(old, new, message):
     assert old in PRE
     problems = scale_mux4.differences(BASE, PRE.replace(old, new), CELLS["mux4_pre"])

@@ -30,28 +30,36 @@ RESISTOR_WIDTH = {"res_high_po_2p85": 2.85, "res_high_po_5p73": 5.73, "res_high_
 
 DEVICE = re.compile(r"^C \{sky130_fd_pr/(?P<model>\w+)\.sym\} (?P<place>\S+ \S+ \S+ \S+) \{(?P<attrs>.*)\}$")
 NOTE = re.compile(r"^T \{(?P<text>[^}]*)\}(?P<rest>.*)$")
-QUANTITY = re.compile(r"(?P<value>\d+(?:\.\d+)?) ?(?P<unit>kohm|ohm|fF|pF|mA|uA)\b")
+QUANTITY = re.compile(r"\d(?:\.\d+)? ?(?:kohm|ohm|fF|pF|mA|uA)\b")
 FIXED = re.compile(r"\d(?:\.\d+)? ?(?:ps|V)\b")
 
 
 @dataclass(frozen=True)
 class Scaled:
-    """One scaled cell. load and buffer trim the scaled load resistance and the local clock
-    buffers' widths; wire is the estimated output wire on each of out_p and out_n in fF."""
+    """One scaled cell. wire is the estimated output wire on each output in fF, load trims the
+    scaled load resistance, buffer sizes the local clock buffers against the scaled widths, and
+    mim is the side in um of a MIM capacitor added on each output (0 for none)."""
     name: str
     tap: str
     ratio: Fraction
     wire: float
     load: float = 1.0
     buffer: float = 1.0
+    mim: float = 0.0
 
 
-# The main cell's extraction has 26 fF of its own wire on each output (Cw on out_p sums to 25.9 fF),
-# which the schematic cells lack. We give them the same estimate, since the cell's output wire runs
-# to the driver whatever its size.
+# Wire on each local clock net (ck0_buf and so on) in mux4's extraction, scaled with the cell
+CLOCK_WIRE = 15.7
+
+# The taps' pad crossings were aligned on the clock-path step runs with the driver's post pair at
+# W 60. The pre cell has the lane's 15 fF on an output that scales by 1/4, so it gets mux4's
+# resistance and must be placed with no more than 7 fF of output wire. At 1/4 its local buffers
+# reach the 0.42 um minimum and drift 9 ps against mux4's between ss and ff, so we draw them at
+# half of mux4's widths. The post cell keeps mux4's 26 fF wire estimate and takes a 29 fF MIM
+# capacitor on each output to come out as late as the main tap.
 CELLS = (
-    Scaled("mux4_pre", "pre", Fraction(1, 4), wire=26.0),
-    Scaled("mux4_post", "post", Fraction(3, 4), wire=26.0),
+    Scaled("mux4_pre", "pre", Fraction(1, 4), wire=7.0, buffer=2.0),
+    Scaled("mux4_post", "post", Fraction(3, 4), wire=26.0, mim=3.31),
 )
 
 
@@ -122,48 +130,52 @@ def scale_device(line, cell):
     return f"C {{sky130_fd_pr/{model}.sym}} {match['place']} {{{write_attributes(values, order)}}}"
 
 
-def scale_note(line, cell):
-    """A note of mux4 with its currents, resistances and capacitances scaled."""
-    match = NOTE.match(line)
-    text = match["text"]
+def keep_note(line):
+    """mux4's notes that name parts of the drawing; its notes with figures are left out, since the
+    scaled cell states its own."""
+    return not QUANTITY.search(line) and not FIXED.search(line)
 
-    def scaled(quantity):
-        value, unit = float(quantity["value"]), quantity["unit"]
-        value = value / float(cell.ratio) if unit.endswith("ohm") else value * float(cell.ratio)
-        if unit == "ohm" and value >= 1000:
-            value, unit = value / 1000, "kohm"
-        return f"{value:.3g} {unit}"
 
-    text = QUANTITY.sub(scaled, text)
-    # timing and voltage figures were measured on mux4 and are not scaled
-    if FIXED.search(text) and "mux4" not in text:
-        text += " (mux4)"
-    return f"T {{{text}}}{match['rest']}"
+def mim_capacitance(side):
+    """SKY130 MIM capacitance in fF at nominal process, 2 fF/um2 with 0.15 um of edge growth."""
+    return 2.0 * (side + 0.15) ** 2
 
 
 def wire_loads(cell, right, bottom):
-    """Estimated output wire, one capacitor on each output, off to the right of the drawing."""
-    lines = [f"T {{estimated output wire: {number(cell.wire)} fF on each output}} {right} {bottom - 60} 0 0 0.25 0.25 {{}}"]
-    for index, net in enumerate(("out_p", "out_n")):
+    """Estimated wires and the added MIM capacitors, off to the right of the drawing."""
+    clock = number(CLOCK_WIRE * float(cell.ratio))
+    lines = [f"T {{estimated wire: {number(cell.wire)} fF on each output, {clock} fF on each local clock net}} "
+             f"{right} {bottom - 60} 0 0 0.25 0.25 {{}}"]
+    loads = [("out_p", cell.wire), ("out_n", cell.wire)]
+    loads += [(f"ck{phase}_buf", CLOCK_WIRE * float(cell.ratio)) for phase in (0, 90, 180, 270)]
+    for index, (net, value) in enumerate(loads):
         x, y = right + 40 + 160 * index, bottom + 60
-        lines += [f"C {{devices/capa.sym}} {x} {y} 0 0 {{name=CW{index + 1} m=1 value={number(cell.wire)}f "
+        lines += [f"C {{devices/capa.sym}} {x} {y} 0 0 {{name=CW{index + 1} m=1 value={number(value)}f "
                   f"footprint=1206 device=\"wire load\"}}",
                   f"C {{devices/lab_pin.sym}} {x} {y - 30} 0 1 {{name=lw{2 * index + 1} lab={net}}}",
                   f"C {{devices/lab_pin.sym}} {x} {y + 30} 0 1 {{name=lw{2 * index + 2} lab=vss}}"]
+    if cell.mim:
+        lines.append(f"T {{added load: MIM {number(cell.mim)} x {number(cell.mim)} um, "
+                     f"{mim_capacitance(cell.mim):.0f} fF on each output}} {right} {bottom + 180} 0 0 0.25 0.25 {{}}")
+        for index, net in enumerate(("out_p", "out_n")):
+            x, y = right + 40 + 160 * index, bottom + 300
+            lines += [f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name=CM{index + 1} model=cap_mim_m3_1 "
+                      f"W={number(cell.mim)} L={number(cell.mim)} MF=1 spiceprefix=X}}",
+                      f"C {{devices/lab_pin.sym}} {x} {y - 30} 0 1 {{name=lm{2 * index + 1} lab={net}}}",
+                      f"C {{devices/lab_pin.sym}} {x} {y + 30} 0 1 {{name=lm{2 * index + 2} lab=vss}}"]
     return lines
 
 
 def summary(cell, resistors):
     fraction = f"{cell.ratio.numerator}/{cell.ratio.denominator}"
-    parts = [f"mux4 scaled by {fraction} for the {cell.tap} tap: tail current and every width x {fraction}, "
-             f"no finger below {MIN_FINGER} um"]
+    parts = [f"mux4 scaled by {fraction} for the {cell.tap} tap: tail current and the pair and switch widths "
+             f"x {fraction}, no finger below {MIN_FINGER} um"]
+    buffers = cell.ratio * Fraction(cell.buffer).limit_denominator(16)
+    parts.append(f"local clock buffers at {buffers.numerator}/{buffers.denominator} of mux4's widths")
     for (length, ohms) in sorted(set(resistors.values())):
         names = ", ".join(name for name, value in resistors.items() if value == (length, ohms))
-        parts.append(f"{names}: L {number(length)}, {ohms:.0f} ohm with the heads at nominal process")
-    if cell.load != 1.0:
-        parts.append(f"loads {cell.load:g} x the scaled resistance")
-    if cell.buffer != 1.0:
-        parts.append(f"local clock buffers {cell.buffer:g} x the scaled widths")
+        share = "" if cell.load == 1.0 else f", {cell.load:g} x the scaled resistance"
+        parts.append(f"{names}: L {number(length)}, {ohms:.0f} ohm with the heads at nominal process{share}")
     return parts
 
 
@@ -181,8 +193,8 @@ def scale_schematic(text, cell):
             if match["model"] in RESISTOR_WIDTH:
                 length = float(values["L"])
                 resistors[values["name"]] = (length, resistance(match["model"], length))
-        elif line.startswith("T {"):
-            line = scale_note(line, cell)
+        elif line.startswith("T {") and not keep_note(line):
+            continue
         elif line.startswith("C {devices/capa.sym}"):
             raise ScaleError(f"{SOURCE}.sch has a capacitor of its own, which the scaling does not know")
         if line.startswith(("C {", "N ")):
@@ -252,11 +264,16 @@ def differences(base, scaled, cell):
             wanted = float(params["W"]) * factor
             if width / fingers < MIN_FINGER - 1e-9 or abs(width - max(wanted, MIN_FINGER)) > GRID * fingers / 2 + 1e-9:
                 problems.append(f"{name} is W {width:g} in {fingers} fingers, for {wanted:g}")
-    wire = {name: device for name, device in scaled.items() if name not in base}
-    loads = sorted((device[0], device[1][0], device[1][1], device[2].get("value")) for device in wire.values())
-    wanted = sorted(("capacitor", net, "vss", f"{number(cell.wire)}f") for net in ("out_p", "out_n"))
-    if loads != wanted:
-        problems.append(f"devices beyond mux4's: {loads}, where the output wire estimate {wanted} is expected")
+    added = [device for name, device in scaled.items() if name not in base]
+    loads = sorted((model, *nodes, params.get("value", params.get("W"))) for model, nodes, params in added)
+    wanted = [("capacitor", net, "vss", f"{number(cell.wire)}f") for net in ("out_p", "out_n")]
+    wanted += [("capacitor", f"ck{phase}_buf", "vss", f"{number(CLOCK_WIRE * float(cell.ratio))}f")
+               for phase in (0, 90, 180, 270)]
+    if cell.mim:
+        wanted += [("cap_mim_m3_1", net, "vss", number(cell.mim)) for net in ("out_p", "out_n")]
+    if loads != sorted(wanted):
+        problems.append(f"devices beyond mux4's: {loads}, where the estimated wires and added loads "
+                        f"{sorted(wanted)} are expected")
     return problems
 
 
