@@ -740,3 +740,41 @@ tests 278 s of wall time on eight workers. The largest shares are now the flow (
 the skew and lane benches (33 each) and the decks. Getting under 150 CPU minutes needs cuts in
 what these run, for example a smaller logic for the same modes (the three new PRBS generators and
 the held path are about 1150 cells), which was not attempted here.
+
+Pre and post multiplexers
+-------------------------
+
+Narrow fingers in a wide lvt device
+   The first scaled cells kept mux4's finger counts, so the pre switches became W 4.5 in three
+   fingers, and ngspice stopped at tt with "Pclm = -0.089 is not positive" for model bin 24. ngspice
+   picks the bin from the total width but evaluates it at the finger width, which lay outside it.
+   Fix: ``xschem/scale_mux4.py`` keeps each finger as near mux4's as the scaled width allows.
+
+Tap steps by difference
+   The pre and post steps were their runs less the main-tap run. The post code moves the driver's
+   common node and with it the main tail, so the difference carried part of the main step, timed a
+   UI earlier, and the post step crossed 8 ps early at tt. Fix: in each step run the multiplexers
+   of the other taps hold the old bits, and the run's own pad is the tap's step.
+
+The post step rode on the retimer's B0 lane
+   With only the post tap switching, its step still crossed 16 to 18 ps early at tt. The retimer
+   moves the post tap's B0 lane about 9 ps after B0's closing switch gate crosses mid-supply, so in
+   a 0000 to 1111 step the closing branch turns to the new bit while it still conducts. Fix in the
+   bench: the lane of the branch that closes at the step comes from a bench inverter 0.6 ns after
+   the step time. The lane timing itself is not fixed here. In data that branch takes an unrelated
+   bit at the end of every B0 window, which is the overlap problem of the handoff review.
+
+Scaled cells with mux4's wire
+   With mux4's 26 fF of output wire on both scaled cells (driver's post pair at W 60), pre crossed
+   40 ps after the main tap and post 12 ps before it at tt. The lane's 15 fF does not scale, so the
+   pre cell's output is relatively heavy, and the extracted mux4 is slower than its schematic by
+   another 12 ps (20 ps in all against the schematic without wire). Fix: the pre cell keeps mux4's
+   resistance and no more than 7 fF of output wire, and post takes a 24 fF MIM capacitor on each
+   output. Lowering the pre load instead was not kept, because 10 % less resistance leaves the pre
+   swing at about 0.76 V at ff against the 0.75 V floor.
+
+Pre buffers at a quarter drifted with the corner
+   With the pre cell's local buffers at 1/4 of mux4, the pre tap was 10.6 ps late at ss and 2.4 ps
+   early at ff, because its opening clock moved 9 ps against mux4's between the corners. Fix: the
+   buffers are drawn at half of mux4's widths, which brings the pre tap to within 1.6 ps at every
+   corner.

@@ -4,10 +4,11 @@ The lane
 A half-word ``hw[15:0]`` leaves the logic's output register on every CKLD edge (250 MHz) and
 reaches the pad as 16 bits at 4 Gb/s, bit 0 first. ser16to8 captures it on CK500 and hands out
 two bytes, ser8to4 turns each byte into two nibbles on four 1 Gb/s lanes, and the retimer
-re-times the lanes onto the quarter-rate phases as main, pre and post lanes. Three identical
-CML 4:1 multiplexers turn the lanes into full-rate main, pre and post streams, and the driver
-sums their currents into 47 ohm poly loads at the pads, with the pre and post taps of opposite
-sign to the main tap.
+re-times the lanes onto the quarter-rate phases as main, pre and post lanes. Three CML 4:1
+multiplexers turn the lanes into full-rate main, pre and post streams, and the driver sums their
+currents into 47 ohm poly loads at the pads, with the pre and post taps of opposite sign to the
+main tap. The pre and post multiplexers are mux4 scaled to their driver pairs (see "Pre and post
+multiplexers" below).
 
 Blocks
 ------
@@ -60,6 +61,10 @@ Buses expand MSB first in the netlists (``trim[5:0]`` is ``trim[5] ... trim[0]``
      - d_p[3:0] d_n[3:0] ck0 ck90 ck180 ck270 out_p out_n itail vdd vss
      - CML 4:1 with clock-up/clock-down stacking and local clock buffers, about 475 ohm poly
        loads, 2 mA tail
+   * - mux4_pre, mux4_post
+     - as mux4
+     - mux4 at 1/4 (0.5 mA tail, 1.94 kohm loads) and 3/4 (1.5 mA, 646 ohm), generated from
+       mux4 by ``xschem/scale_mux4.py``
    * - driver
      - main_p main_n pre_p pre_n post_p post_n pre[3:0] post[4:0] ibias padp padn vdd vss
      - lvt pairs into 47 ohm poly loads. Main 12 mA, post 0 to 6.2 mA and pre 0 to 3 mA in
@@ -178,6 +183,61 @@ printed digit at tt, ss and ff (early_ps 33.09, 37.66 and 27.84, late_ps 31.34, 
 max_step_ps 1.06, 1.26 and 0.91). ``make tables`` moved the committed skew tables by at most
 0.04 ps a code at tt and ff and 0.40 ps at ss.
 
+Pre and post multiplexers
+-------------------------
+
+The driver's pairs are W 80 (main), W 60 (post) and W 20 (pre), so the pre and post
+multiplexers are mux4 scaled by 1/4 and 3/4: tail current, every width and the inverse of the
+load resistance together. The swing and, to first order, every time constant inside the cell stay
+those of mux4. ``xschem/scale_mux4.py`` writes ``mux4_pre`` and ``mux4_post`` from
+``mux4.sch``, so a change to mux4 reaches them by rerunning it (``make`` does so when mux4.sch
+changes). The loads are res_high_po_2p85 with their heads counted: L 15.77 gives 1942 ohm and
+L 4.42 gives 646 ohm, against 485 ohm for mux4's L 3 (tt model, 25 C). ``tests/test_scaled_mux.py``
+checks both netlists against mux4's device by device at their ratio.
+
+Scaling alone does not line the taps up, because some capacitance does not scale. The lane's
+15 fF on each multiplexer output and the driver's own gate wire are the same for every tap, and
+mux4 is simulated as extracted with 26 fF of its own output wire and 15.7 fF on each local
+clock net. The scaled cells are schematics, so they carry estimated wires: the clock nets get
+mux4's extracted figure times the ratio, and the outputs are set as follows.
+
+==========  =====================================  ============================================
+Cell        Output                                 Local clock buffers
+==========  =====================================  ============================================
+mux4_pre    7 fF wire at most, mux4's resistance   1/2 of mux4's widths
+mux4_post   26 fF wire and a 24 fF MIM capacitor   3/4 of mux4's widths
+==========  =====================================  ============================================
+
+The pre cell must be placed next to the driver's pre pair: each extra fF on its output delays the
+pre tap by about 1.3 ps at tt. Its buffers are drawn at half of mux4 rather than a quarter,
+because at a quarter the first stage's NMOS sits at the 0.42 um minimum and the buffers drift
+9 ps against mux4's between ss and ff.
+
+The tap spacing is each tap's pad crossing less the main tap's, each timed from its own lane
+change, in step runs where only the tap under test switches. The model bench prints it as
+``tap_spacing_pre_ps`` and ``tap_spacing_post_ps``, and the project's rows hold each within
++-3 ps at every corner. In a step run the lane of the branch that closes at the tap's step comes
+from a bench inverter 0.6 ns after the step time, midway between that branch's close and its next
+opening. We do this because the retimer moves the post tap's B0 lane about 9 ps after B0's
+closing switch gate crosses mid-supply at tt. In a 0000 to 1111 step that late lane happens to
+carry the new bit and pulls the post step 16 to 18 ps early, while in data it carries an unrelated
+bit, so it is a data-dependent error of the retimer and the multiplexer's handoff, not a tap
+delay.
+
+Tap spacing from ``bench/clockpath.py`` step runs (schematic, mux4 extracted, trim 31, 32 and
+31), with the driver's post pair at W 60 and 9.3 mA full scale:
+
+=============  ===========  ==========  ===========
+Corner         main (ps)    pre (ps)    post (ps)
+=============  ===========  ==========  ===========
+tt_25C_1v80    371.5        -2.1        -0.2
+ss_105C_1v71   452.8        +1.6        +1.1
+ff_n40C_1v89   303.8        -0.5        -0.9
+=============  ===========  ==========  ===========
+
+The main column is the main tap's pad crossing after its lane change, and the other two are
+spacings. With the post pair at W 40 the post tap crosses 10.7 ps early at tt.
+
 Known start
 -----------
 
@@ -250,7 +310,7 @@ The trim bench
 --------------
 
 ``bench/trim.sp`` measures the CK90 shift of all 64 trim codes at the multiplexer side with
-clkquad's real next stages in place: the three mux4 (extracted) with the bias, driver, pads and
+clkquad's real next stages in place: mux4 (extracted), mux4_pre and mux4_post with the bias, driver, pads and
 100 ohm load, the retimer on static lanes and div2 running. The code steps inside one transient,
 one clock period a code in Gray order, from two-stage CMOS drivers about as strong as the logic's
 outputs through their bridge. Each code changes while CK90's buffer holds mid low, and code 48,
@@ -277,7 +337,7 @@ output, or an error, ``Unable to open``, ``mismatched``, ``FATAL``, timestep or 
 
 ``skew`` calibrates the clock path on the model and measures it on transistors. It runs the
 detector and two short runs of the clock path to the pad (``bench/clockpath.py``: clkquad,
-div2, the retimer driving three mux4, bias, driver, pads, channel and far-end load) on 1010 then
+div2, the retimer driving the three multiplexers, bias, driver, pads, channel and far-end load) on 1010 then
 0101, at code 32 and at code 0 or 63. The retimer's four lanes come from CMOS inverters, which
 move them midway between the CK180 edge that takes the old nibble and the CK90 edge that takes
 lane 0 as the pre bit of B3, about where ser8to4 moves them, and the deck fails if either margin
@@ -296,10 +356,10 @@ the code it loaded gives ``after_ps``. ``before_ps`` is the code-32 run.
 ``model`` runs the skew steps at quad 0, then three runs at the code found in which the lanes
 step from 0000 to 1111, with FFE off, with post at code 31 and with pre at code 15, each with
 12.5 ns of pad record after the step because the far end settles slowly through the channel's
-skin loss. The retimer takes all three taps from the same lanes, so no tap can be stepped alone.
-The main step is the first run, and the post and pre steps are the second and third runs less
-the first, timed from their own lane changes one UI after and one UI before the main tap's.
-Each record starts 1.5 ns before B0 opens, once the pad has settled from the retimer's start-up,
+skin loss. The retimer takes all three taps from the same lanes, so in each run the multiplexers
+of the other two taps hold the old bits from bench inverters, and only the tap under test moves
+the pad. Each step is timed from its own lane change, one UI after the main tap's for post and
+one UI before for pre. Each record starts 1.5 ns before B0 opens, once the pad has settled from the retimer's start-up,
 and its level is taken from before the lanes move, because the retimer's outputs kick the pad
 while the old nibble still leaves. The far-end step of each tap is
 computed from its pad step through the channel's ABCD, and the edge offsets of the four branches

@@ -39,7 +39,7 @@ class SkewTable:
 
 # Clock-path digest: the netlists a table was made from
 
-DIGEST_CELLS = ("clkquad", "clkbuf", "mux4", "driver", "pad_esd", "dcd_detect")
+DIGEST_CELLS = ("clkquad", "clkbuf", "mux4", "mux4_pre", "mux4_post", "driver", "pad_esd", "dcd_detect")
 ROOT = Path(__file__).resolve().parents[1]
 
 

@@ -42,7 +42,7 @@ def test_table_file_text(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[:10] == ["# skew table, corner tt_25C_1v80, quad_ps 0, sample 0, from lane.py skew (schematic)",
                           "# netlist: schematic, mux4 extracted", "# made by: make tables",
-                          f"# clock path digest: {DIGEST} over clkquad clkbuf mux4 driver pad_esd dcd_detect",
+                          f"# clock path digest: {DIGEST} over clkquad clkbuf mux4 mux4_pre mux4_post driver pad_esd dcd_detect",
                           "gain_mv_per_ps 0.600", "offset_mv 0.150", "noise_mv 0.100", "tau_ns 121.0",
                           "code w2_w1_ps", "0 73.40"]
     assert lines[-1] == "63 -65.20" and len(lines) == 73
