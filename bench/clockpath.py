@@ -47,7 +47,7 @@ PATTERNS = ("alternating", "main_step", "post_step", "pre_step")
 # In a step run the multiplexer branch that closes at the tap's step takes its new bit from a
 # bench driver this long after the step time, midway between its window's close and its next
 # opening at the switches. The retimer moves the post tap's B0 lane within 10 ps of B0's closing
-# edge at the switch gates, and that lane would otherwise help the post step along by 16 ps at tt.
+# edge at the switch gates, and that lane would otherwise pull the post step 16 to 18 ps early at tt.
 HANDOFF_LANE_DELAY = 0.6e-9
 CLOSING_LANE = {"main": 3, "post": 0, "pre": 2}
 

@@ -171,8 +171,9 @@ def census(netlist_text, top_text):
         if cell not in cells:
             raise BenchError(f"cell {cell} is missing from signoff's netlist")
     for cell in MULTIPLEXERS:
-        if cells["tx_lane"].get(f"block {cell}") != 1:
-            raise BenchError(f"tx_lane places {cells['tx_lane'].get(f'block {cell}', 0)} of {cell}, where one is expected")
+        placed = cells["tx_lane"].get(f"block {cell}", 0)
+        if placed != 1:
+            raise BenchError(f"tx_lane places {placed} of {cell}, where one is expected")
     return cells
 
 

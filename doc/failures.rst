@@ -770,11 +770,11 @@ Scaled cells with mux4's wire
    pre cell's output is relatively heavy, and the extracted mux4 is slower than its schematic by
    another 12 ps (20 ps in all against the schematic without wire). Fix: the pre cell keeps mux4's
    resistance and no more than 7 fF of output wire, and post takes a 24 fF MIM capacitor on each
-   output. Lowering the pre load instead was not kept, because 10 % less resistance leaves the pre
-   swing at about 0.76 V at ff against the 0.75 V floor.
+   output. Lowering the pre load instead was not kept, because 10 % less resistance would leave the
+   pre swing near 0.76 V at ff (mux4's 0.845 V less 10 %) against the 0.75 V floor.
 
 Pre buffers at a quarter drifted with the corner
    With the pre cell's local buffers at 1/4 of mux4, the pre tap was 10.6 ps late at ss and 2.4 ps
    early at ff, because its opening clock moved 9 ps against mux4's between the corners. Fix: the
-   buffers are drawn at half of mux4's widths, which brings the pre tap to within 1.6 ps at every
-   corner.
+   buffers are drawn at half of mux4's widths, which brings the pre tap to within 2.1 ps of the
+   main tap at every corner.

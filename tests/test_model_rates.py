@@ -20,7 +20,8 @@ def trained(pre, post, width_ui, repeat, height=0.1):
 @pytest.fixture
 def found():
     rates = {4: trained(3, 24, 0.71, 1), 2: trained(9, 30, 0.86, 2, 0.08), 1: trained(15, 31, 0.93, 4, 0.06)}
-    return {"training": rates[4], "rates": rates, "calibration": {"loop": {"code": 33}}}
+    return {"training": rates[4], "rates": rates, "calibration": {"loop": {"code": 33}},
+            "tap_spacing": {"pre": 1.25, "post": -0.5}}
 
 
 def test_codes_at_each_rate(found):
@@ -48,6 +49,7 @@ def test_printed_figures_keep_their_names_and_add_the_rates(found, capsys):
     figures = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
     assert figures == {
         "stat_width_ui": "0.7100", "stat_height_mv": "100.00", "pre_code": "3", "post_code": "24", "trim_code": "33",
+        "tap_spacing_pre_ps": "1.25", "tap_spacing_post_ps": "-0.50",
         "stat_width_2g_ui": "0.8600", "stat_width_2g_ps": "430.0", "stat_height_2g_mv": "80.00",
         "pre_code_2g": "9", "post_code_2g": "30",
         "stat_width_1g_ui": "0.9300", "stat_width_1g_ps": "930.0", "stat_height_1g_mv": "60.00",
