@@ -770,8 +770,8 @@ Scaled cells with mux4's wire
    pre cell's output is relatively heavy, and the extracted mux4 is slower than its schematic by
    another 12 ps (20 ps in all against the schematic without wire). Fix: the pre cell keeps mux4's
    resistance and no more than 7 fF of output wire, and post takes a 24 fF MIM capacitor on each
-   output. Lowering the pre load instead was not kept, because 10 % less resistance would leave the
-   pre swing near 0.76 V at ff (mux4's 0.845 V less 10 %) against the 0.75 V floor.
+   output. Lowering the pre load instead was not kept, because the pre swing in the driver bench is
+   already only 0.770 V at ff_n40C_1v89 with mux4's resistance, against the 0.75 V floor.
 
 Pre buffers at a quarter drifted with the corner
    With the pre cell's local buffers at 1/4 of mux4, the pre tap was 10.6 ps late at ss and 2.4 ps

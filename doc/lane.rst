@@ -238,6 +238,22 @@ ff_n40C_1v89   303.8        -0.5        -0.9
 The main column is the main tap's pad crossing after its lane change, and the other two are
 spacings. With the post pair at W 40 the post tap crosses 10.7 ps early at tt.
 
+The scaled cells keep mux4's swing at their operating point (within 2 %, set by the bias tails),
+but in the driver bench's runs of equal bits they come out lower, because the handoffs ripple
+their outputs more than mux4's. The lowest figures are at -40 C (driver bench, this branch's
+driver with the post pair at W 40):
+
+=============  ==========  =========  ==========
+Corner         main (V)    pre (V)    post (V)
+=============  ==========  =========  ==========
+tt_25C_1v80    0.926       0.844      0.853
+ss_105C_1v71   0.986       0.907      0.903
+ff_n40C_1v89   0.844       0.770      0.782
+=============  ==========  =========  ==========
+
+Every figure meets the 0.75 V floor of mux_pre_static_swing and mux_post_static_swing, with
+20 mV to spare for pre at ff, so the pre load cannot be lowered to speed the pre tap up.
+
 Known start
 -----------
 
