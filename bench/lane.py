@@ -57,8 +57,9 @@ RATES = {4: (FIRST_DATA_EDGE, 0), 2: (FIRST_DATA_EDGE + 2, 1)}
 CLOCK_TO_Q = 1e-9
 LATENCY_SPAN = (4, 48)
 
-LEAF_CELLS = ["clkquad", "clkbuf", "div2", "ser16to8", "ser8to4", "retimer", "mux4",
+LEAF_CELLS = ["clkquad", "clkbuf", "div2", "ser16to8", "ser8to4", "retimer", "mux4", "mux4_pre", "mux4_post",
               "driver", "pad_esd", "bias", "outreg", "dcd_detect"]
+MULTIPLEXERS = ("mux4", "mux4_pre", "mux4_post")
 
 # The detector's gain figure assumes this half swing at the pad; the skew bench rescales it
 # to the swing of its own run.
@@ -169,6 +170,10 @@ def census(netlist_text, top_text):
     for cell in LEAF_CELLS:
         if cell not in cells:
             raise BenchError(f"cell {cell} is missing from signoff's netlist")
+    for cell in MULTIPLEXERS:
+        placed = cells["tx_lane"].get(f"block {cell}", 0)
+        if placed != 1:
+            raise BenchError(f"tx_lane places {placed} of {cell}, where one is expected")
     return cells
 
 
@@ -482,12 +487,6 @@ def skew(env, cpu, steps=False):
         after = done[loop["code"]] if after_job is None else after_job.result()
         step_runs = {tap: job.result() for tap, job in step_jobs.items()}
 
-    # The taps share their lanes, so the pre and post steps come from their runs less the main run
-    try:
-        step_runs.update({tap: clockpath.tap_step(step_runs["main"], step_runs[tap], tap)
-                          for tap in ("pre", "post") if tap in step_runs})
-    except clockpath.ClockPathError as error:
-        raise BenchError(f"tap steps: {error}") from None
     return {"before": before, "after": after, "loop": loop, "detector": figures, "gain": gain, "slope": slope,
             "step_runs": step_runs}
 
@@ -520,8 +519,9 @@ def tap_steps(folder, runs):
         error = link.far_end_error(whole["t"], whole["pad"], whole["t"], whole["far"])
         print(f"{tap} step: model far end from the pad against the run's far end, {100 * error:.2f} % of the swing")
     try:
-        return link.far_steps(steps), records
-    except ValueError as error:
+        spacing = clockpath.tap_spacing(runs)
+        return link.far_steps(steps), records, spacing
+    except (ValueError, clockpath.ClockPathError) as error:
         raise BenchError(f"tap steps: {error}") from None
 
 
@@ -542,7 +542,7 @@ def model(env, cpu, bench="model", rates=(4, 2, 1)):
 
     calibration = skew(env, cpu, steps=True)
     offsets = link.edge_offsets(offsets_in_seconds(calibration["after"]))
-    steps, records = tap_steps(Path(env["SIGNOFF_DIR"]) / "clock", calibration["step_runs"])
+    steps, records, spacing = tap_steps(Path(env["SIGNOFF_DIR"]) / "clock", calibration["step_runs"])
 
     def train(gbps):
         started = resource.getrusage(resource.RUSAGE_SELF)
@@ -566,7 +566,7 @@ def model(env, cpu, bench="model", rates=(4, 2, 1)):
         plots.bathtub(folder / f"bathtub{suffix}.png", result.eye, bench, env["SIGNOFF_CORNER"])
         plots.training_trace(folder / f"training{suffix}.png", result, bench, env["SIGNOFF_CORNER"])
     return {"calibration": calibration, "steps": steps, "offsets": offsets, "training": trainings[4],
-            "rates": trainings, "step_records": records}
+            "rates": trainings, "step_records": records, "tap_spacing": spacing}
 
 
 def found_for_long_run(found, corner, netlist="schematic"):
@@ -607,6 +607,8 @@ def print_model(found):
     print(f"pre_code = {result.pre}")
     print(f"post_code = {result.post}")
     print(f"trim_code = {found['calibration']['loop']['code']}")
+    for tap in ("pre", "post"):
+        print(f"tap_spacing_{tap}_ps = {found['tap_spacing'][tap]:.2f}")
     for gbps, trained in found.get("rates", {}).items():
         if gbps != 4:
             print(f"stat_width_{gbps}g_ui = {trained.eye.width_ui:.4f}")

@@ -25,6 +25,9 @@ def test_prbs7_has_every_run_up_to_seven():
 
 TOP = """.subckt tx_lane a b vdd vss
 xbuf a b vdd vss clkbuf
+xmux_main a b vdd vss mux4
+xmux_pre a b vdd vss mux4_pre
+xmux_post a b vdd vss mux4_post
 CW1 b vss 5f
 .ends
 """
@@ -50,7 +53,17 @@ def test_census_counts_kit_devices():
     assert cells["mux4"] == {"nfet_01v8_lvt": 1}
     assert cells["outreg"]["kit cell dfxtp_1"] == 1
     assert cells["pad_esd"]["diode_pw2nd_05v5"] == 1
-    assert cells["tx_lane"] == {"block clkbuf": 1, "wire load": 1}
+    assert cells["tx_lane"] == {"block clkbuf": 1, "block mux4": 1, "block mux4_pre": 1, "block mux4_post": 1,
+                                "wire load": 1}
+
+
+@pytest.mark.parametrize("placed", ["mux4 mux4 mux4", "mux4 mux4 mux4_post", "mux4 mux4_pre mux4_pre"])
+def test_census_wants_three_multiplexer_cells(placed):
+    main, pre, post = placed.split()
+    top = TOP.replace("vss mux4\n", f"vss {main}\n").replace("vss mux4_pre", f"vss {pre}")
+    top = top.replace("vss mux4_post", f"vss {post}")
+    with pytest.raises(lane.BenchError, match="tx_lane places"):
+        lane.census(cells_text(), top)
 
 
 @pytest.mark.parametrize("element", ["V1 a 0 1", "E1 a 0 b 0 2", "B1 a 0 v=1", "S1 a b c d sw",
@@ -325,6 +338,28 @@ def test_model_found_file_holds_codes_offsets_eye_and_step_files(tmp_path):
     assert written["eye"] == pytest.approx({"centre_ps": 1234.5, "jitter_ps_rms": 2.0, "noise_mv_rms": 1.0,
                                             "target_rate": 1e-12})
     assert written["steps"]["pre"] == {"file": "clock/pre_step.raw", "step_time_ns": 3.25}
+
+
+def model_found(spacing):
+    from types import SimpleNamespace
+
+    eye = SimpleNamespace(width_ui=0.6346, height=0.1009)
+    found = {"training": SimpleNamespace(pre=7, post=31, eye=eye), "calibration": {"loop": {"code": 31}}}
+    if spacing is not None:
+        found["tap_spacing"] = spacing
+    return found
+
+
+def test_model_figures_print_the_tap_spacing(capsys):
+    lane.print_model(model_found({"pre": -2.09, "post": 1.96}))
+    printed = capsys.readouterr().out
+    assert "tap_spacing_pre_ps = -2.09\n" in printed
+    assert "tap_spacing_post_ps = 1.96\n" in printed
+
+
+def test_model_figures_need_the_tap_spacing():
+    with pytest.raises(KeyError):
+        lane.print_model(model_found(None))
 
 
 # Lane deck and its include
