@@ -7,13 +7,17 @@ spindle-tx driver behind its multiplexers: near-end swing, tap de-emphasis, retu
 .csparam ui={ui}
 .csparam supply={vdd}
 
-* nominal tails at full codes
+* nominal tails at full codes and at mid-scale codes (post 16, pre 8)
 .param main_nominal=12m
-.param post_nominal=6.2m
+.param post_nominal=9.3m
 .param pre_nominal=3m
+.param post_mid_nominal=4.8m
+.param pre_mid_nominal=1.6m
 .csparam main_nominal={main_nominal}
 .csparam post_nominal={post_nominal}
 .csparam pre_nominal={pre_nominal}
+.csparam post_mid_nominal={post_mid_nominal}
+.csparam pre_mid_nominal={pre_mid_nominal}
 
 Vsupply vdd 0 {vdd}
 
@@ -204,11 +208,14 @@ Xbias iref en tail_main tail_pre tail_post ibias vdd 0 bias
 
 * driver with its codes, pads and load
 * The driver's supply comes through a source of its own, for the tap tails below.
+* The bits below each MSB sit one source further down, which takes them off for the mid-scale codes.
 Vpre_code pre_code 0 0
 Vpost_code post_code 0 0
+Vpre_low pre_code pre_low 0
+Vpost_low post_code post_low 0
 Vsupply_driver vdd vdd_driver 0
-Xdriver gate_main_p gate_main_n gate_pre_p gate_pre_n gate_post_p gate_post_n pre_code pre_code pre_code pre_code
-+ post_code post_code post_code post_code post_code ibias padp padn vdd_driver 0 driver
+Xdriver gate_main_p gate_main_n gate_pre_p gate_pre_n gate_post_p gate_post_n pre_code pre_low pre_low pre_low
++ post_code post_low post_low post_low post_low ibias padp padn vdd_driver 0 driver
 Xesd_p padp vdd 0 pad_esd
 Xesd_n padn vdd 0 pad_esd
 Rterm padp padn 100
@@ -405,6 +412,28 @@ alter vpre_code = 0
 op
 set pre_idle = $curplot
 
+* tails at mid-scale codes
+* The unit drains sit higher here than at full codes, so the tails run at a different point of
+* their output curve.
+alter vpre_code = supply
+alter vpost_low = supply
+alter vpre_low = supply
+alter idraw_n dc = 0
+op
+set mid = $curplot
+alter vpost_code = 0
+alter vpost_low = 0
+alter idraw_n dc = post_mid_nominal
+op
+set post_mid_idle = $curplot
+alter vpost_code = supply
+alter vpost_low = supply
+alter vpre_code = 0
+alter vpre_low = 0
+alter idraw_n dc = pre_mid_nominal
+op
+set pre_mid_idle = $curplot
+
 let z_pp = ({$steered}.v(padp) - {$drawn_p}.v(padp))/100u
 let z_np = ({$steered}.v(padn) - {$drawn_p}.v(padn))/100u
 let z_pn = ({$steered}.v(padp) - {$drawn_n}.v(padp))/100u
@@ -420,6 +449,41 @@ let main_ma = 1e3*main_tail
 let post_ma = 1e3*post_tail
 let pre_ma = 1e3*pre_tail
 echo tails at full codes in mA (main, post, pre): $&main_ma $&post_ma $&pre_ma
+let post_mid_tail = {$mid}.i(vsupply_driver) - {$post_mid_idle}.i(vsupply_driver) + post_mid_nominal
+let pre_mid_tail = {$mid}.i(vsupply_driver) - {$pre_mid_idle}.i(vsupply_driver) + pre_mid_nominal
+let main_mid_tail = {$mid}.i(vsupply_driver) - post_mid_tail - pre_mid_tail
+let main_mid_ma = 1e3*main_mid_tail
+let post_mid_ma = 1e3*post_mid_tail
+let pre_mid_ma = 1e3*pre_mid_tail
+echo tails at mid-scale codes (post 16, pre 8) in mA (main, post, pre): $&main_mid_ma $&post_mid_ma $&pre_mid_ma
+
+* tail errors against nominal
+let main_tail_err_pct = 100*(main_tail/main_nominal - 1)
+let post_tail_err_pct = 100*(post_tail/post_nominal - 1)
+let pre_tail_err_pct = 100*(pre_tail/pre_nominal - 1)
+let main_mid_tail_err_pct = 100*(main_mid_tail/main_nominal - 1)
+let post_mid_tail_err_pct = 100*(post_mid_tail/post_mid_nominal - 1)
+let pre_mid_tail_err_pct = 100*(pre_mid_tail/pre_mid_nominal - 1)
+let tail_err_worst_pct = abs(main_tail_err_pct)
+if abs(post_tail_err_pct) > tail_err_worst_pct
+  let tail_err_worst_pct = abs(post_tail_err_pct)
+end
+if abs(pre_tail_err_pct) > tail_err_worst_pct
+  let tail_err_worst_pct = abs(pre_tail_err_pct)
+end
+if abs(main_mid_tail_err_pct) > tail_err_worst_pct
+  let tail_err_worst_pct = abs(main_mid_tail_err_pct)
+end
+if abs(post_mid_tail_err_pct) > tail_err_worst_pct
+  let tail_err_worst_pct = abs(post_mid_tail_err_pct)
+end
+if abs(pre_mid_tail_err_pct) > tail_err_worst_pct
+  let tail_err_worst_pct = abs(pre_mid_tail_err_pct)
+end
+print main_tail_err_pct post_tail_err_pct pre_tail_err_pct
+print main_mid_tail_err_pct post_mid_tail_err_pct pre_mid_tail_err_pct
+print tail_err_worst_pct
+
 let main_off_ua = 1e6*main_off
 let post_off_ua = 1e6*post_off
 let pre_off_ua = 1e6*pre_off

@@ -562,11 +562,22 @@ def model(env, cpu, bench="model", rates=(4, 2, 1)):
                 print(f"training{at_rate}: sweep {step.sweep} {step.tap}: pre {step.pre}, post {step.post}, "
                       f"{step.width_ui:.3f} UI, {1e3 * step.height:.1f} mV")
         print(result.eye.summary())
+        for line in range_flags(result, at_rate):
+            print(line)
         suffix = "" if gbps == 4 else f"_{gbps}g"
         plots.bathtub(folder / f"bathtub{suffix}.png", result.eye, bench, env["SIGNOFF_CORNER"])
         plots.training_trace(folder / f"training{suffix}.png", result, bench, env["SIGNOFF_CORNER"])
     return {"calibration": calibration, "steps": steps, "offsets": offsets, "training": trainings[4],
             "rates": trainings, "step_records": records}
+
+
+def range_flags(result, at_rate=""):
+    """A flag line for each trained code at an end of its range, naming the end."""
+    lines = []
+    for tap, code, end in result.range_ends():
+        lowest, highest = result.ranges[tap]
+        lines.append(f"training{at_rate}: flag: {tap} code {code} is the {end} of its range ({lowest} to {highest})")
+    return lines
 
 
 def found_for_long_run(found, corner, netlist="schematic"):
@@ -601,11 +612,14 @@ def rate_codes(found, gbps):
 
 
 def print_model(found):
+    import link
+
     result = found["training"]
     print(f"stat_width_ui = {result.eye.width_ui:.4f}")
     print(f"stat_height_mv = {1e3 * result.eye.height:.2f}")
     print(f"pre_code = {result.pre}")
     print(f"post_code = {result.post}")
+    print(f"post_fraction = {result.post / link.FULL_CODE['post']:.4f}")
     print(f"trim_code = {found['calibration']['loop']['code']}")
     for gbps, trained in found.get("rates", {}).items():
         if gbps != 4:

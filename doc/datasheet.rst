@@ -40,7 +40,7 @@ en              in      bias enable, high to run (the logic's bias_en)
 trim90[5:0]     in      CK90 buffer delay code, 0 earliest, 32 nominal, 63 latest
 trim270[5:0]    in      CK270 buffer delay code, as trim90
 pre[3:0]        in      pre-tap current, 0.2 mA a step (0 to 3 mA)
-post[4:0]       in      post-tap current, 0.2 mA a step (0 to 6.2 mA)
+post[4:0]       in      post-tap current, 0.3 mA a step (0 to 9.3 mA)
 padp, padn      out     differential output, 47 ohm to vdd on each side
 vdd             supply  lane supply
 vddl            supply  supply of the logic's output register

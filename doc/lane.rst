@@ -62,15 +62,16 @@ Buses expand MSB first in the netlists (``trim[5:0]`` is ``trim[5] ... trim[0]``
        loads, 2 mA tail
    * - driver
      - main_p main_n pre_p pre_n post_p post_n pre[3:0] post[4:0] ibias padp padn vdd vss
-     - lvt pairs into 47 ohm poly loads. Main 12 mA, post 0 to 6.2 mA and pre 0 to 3 mA in
-       0.2 mA steps, mirrored from ibias.
+     - lvt pairs into 47 ohm poly loads. Main 12 mA, post 0 to 9.3 mA in 0.3 mA steps and pre
+       0 to 3 mA in 0.2 mA steps, mirrored from ibias. Post pair W 60, as dense as main.
    * - pad_esd
      - pad vdd vss
      - the kit's ESD diodes and a MIM capacitor, 200 fF at the pad (tt)
    * - bias
      - iref en tail_main tail_pre tail_post ibias vdd vss
-     - IREF into the reference device (nfet 4/0.5, whose gate is ibias) and three long-L
-       tails for the multiplexers
+     - IREF into the reference device (nfet 10/0.625, whose gate is ibias) through a replica
+       of the driver's pairs, which holds its drain near the driver's common node, and three
+       long-L tails for the multiplexers
 
 Branch windows and lanes
 ------------------------

@@ -30,10 +30,24 @@ class Training:
     eye: stateye.Eye
     trace: list = field(default_factory=list)
     evaluations: int = 0
+    ranges: dict = field(default_factory=dict)
 
     def summary(self):
         return (f"trained codes pre {self.pre}, post {self.post} after {self.evaluations} eyes; "
                 + self.eye.summary())
+
+    def range_ends(self):
+        """Trained codes at an end of the range tried: (tap, code, "lowest" or "highest")."""
+        ends = []
+        for tap, code in (("pre", self.pre), ("post", self.post)):
+            if tap not in self.ranges:
+                raise ValueError(f"the training holds no {tap} range")
+            lowest, highest = self.ranges[tap]
+            if code == lowest:
+                ends.append((tap, code, "lowest"))
+            if code == highest:
+                ends.append((tap, code, "highest"))
+        return ends
 
 
 def score(eye):
@@ -93,7 +107,8 @@ def train(model, pre_codes=range(16), post_codes=range(32), **eye_options):
         if not moved:
             break
 
-    return Training(pre=current[0], post=current[1], eye=cache[current], trace=trace, evaluations=len(cache))
+    return Training(pre=current[0], post=current[1], eye=cache[current], trace=trace, evaluations=len(cache),
+                    ranges={"pre": (min(pre_codes), max(pre_codes)), "post": (min(post_codes), max(post_codes))})
 
 
 def exhaustive(model, pre_codes=range(16), post_codes=range(32), **eye_options):

@@ -184,6 +184,8 @@ DRIVER_CELLS = ["driver", "bias", "pad_esd", "mux4", "kit_devices"]
 DRIVER_FIGURES = ("swing_vppd", "post_max_db", "post_zero_db", "pre_max_db", "pre_zero_db", "rl_db")
 DRIVER_OFF_FIGURES = ("off_main_pct", "off_post_pct", "off_pre_pct", "off_worst_pct")
 DRIVER_MUX_FIGURES = ("main_static_se_v", "pre_static_se_v", "post_static_se_v", "main_1010_se_v")
+DRIVER_TAIL_FIGURES = ("main_tail_err_pct", "post_tail_err_pct", "pre_tail_err_pct", "main_mid_tail_err_pct",
+                       "post_mid_tail_err_pct", "pre_mid_tail_err_pct", "tail_err_worst_pct")
 
 
 def return_loss_db(load, esd_res, esd_cap):
@@ -283,6 +285,31 @@ def test_driver_without_post_current_voids_the_off_side_figures(tmp_path):
     assert run.voided(*DRIVER_OFF_FIGURES)
     assert not any(name in run.values for name in DRIVER_OFF_FIGURES)
     assert any("almost no tail current" in problem for problem in run.problems)
+    # the missing tail is a whole tail short, which no limit lets through
+    assert run.values["post_tail_err_pct"] == pytest.approx(-100, abs=1e-3)
+    assert run.values["tail_err_worst_pct"] == pytest.approx(100, abs=1e-3)
+
+
+def tail_errors(main, post_unit, pre_unit, post_msb, pre_msb):
+    """Tail errors in percent at full and mid-scale codes against 12 mA, 31 x 0.3 mA and 15 x 0.2 mA."""
+    full = [main / 12e-3, post_unit * (post_msb + 15) / 9.3e-3, pre_unit * (pre_msb + 7) / 3e-3]
+    mid = [main / 12e-3, post_unit * post_msb / 4.8e-3, pre_unit * pre_msb / 1.6e-3]
+    return [100 * (ratio - 1) for ratio in full + mid]
+
+
+@pytest.mark.parametrize("tails", [(12e-3, 0.3e-3, 0.2e-3, 16.8, 8), (11.4e-3, 0.3e-3, 0.206e-3, 16, 8),
+                                   (12.12e-3, 0.3e-3, 0.21e-3, 16, 7.6), (12.36e-3, 0.285e-3, 0.2e-3, 16, 8)],
+                         ids=["post_mid_worst", "main_worst", "pre_full_worst", "post_low_main_high"])
+def test_driver_tail_errors_at_full_and_mid_scale_codes(tmp_path, tails):
+    main, post_unit, pre_unit, post_msb, pre_msb = tails
+    params = [f".param driver_main={main} driver_post_unit={post_unit} driver_pre_unit={pre_unit}",
+              f".param driver_post_msb={post_msb} driver_pre_msb={pre_msb}"]
+    run = simulate(tmp_path, "driver", DRIVER_CELLS, params)
+    *errors, worst = run.figures(*DRIVER_TAIL_FIGURES)
+
+    expected = tail_errors(*tails)
+    assert errors == pytest.approx(expected, abs=2e-3)
+    assert worst == pytest.approx(max(abs(error) for error in expected), abs=2e-3)
 
 
 def test_driver_without_main_current_voids_the_run(tmp_path):

@@ -95,6 +95,26 @@ def test_ties_are_the_same_time_at_every_rate(repeat):
     assert training.score(wider) > training.score(taller)
 
 
+# codes at the ends of their ranges
+
+def test_codes_inside_their_ranges_are_not_flagged(trained):
+    assert trained.ranges == {"pre": (0, 15), "post": (0, 31)}
+    assert trained.range_ends() == []
+
+
+def test_codes_held_at_a_range_end_are_flagged_with_the_end(synthetic, trained):
+    # The best codes lie outside the cut ranges, so pre stops at its lowest and post at its highest.
+    pre_codes, post_codes = range(trained.pre + 2, 16), range(trained.post - 1)
+    cut = training.train(synthetic, pre_codes=pre_codes, post_codes=post_codes, noise=4e-3)
+    assert cut.range_ends() == [("pre", trained.pre + 2, "lowest"), ("post", trained.post - 2, "highest")]
+
+
+def test_a_training_without_its_ranges_cannot_be_flagged(trained):
+    bare = training.Training(pre=trained.pre, post=trained.post, eye=trained.eye)
+    with pytest.raises(ValueError, match="no pre range"):
+        bare.range_ends()
+
+
 # the crossed main pair on stand-in responses at 14 dB
 
 @pytest.fixture(scope="module")
@@ -116,6 +136,7 @@ def test_normal_driver_trains_an_open_eye(stand_in):
 def test_crossed_main_pair_turns_ffe_off_and_closes(stand_in):
     result = stand_in["crossed"]
     assert (result.pre, result.post) == (0, 0)
+    assert result.range_ends() == [("pre", 0, "lowest"), ("post", 0, "lowest")]
     assert result.eye.width_ui < 0.15
     assert max(step.width_ui for step in result.trace) < 0.15
 

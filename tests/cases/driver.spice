@@ -1,6 +1,7 @@
 * driver stand-in, tap currents steered into resistive loads
 .param driver_main=20m driver_pre_unit=0.25m driver_post_unit=0.2m driver_load=50
 .param driver_main_full=0.8 driver_pre_full=0.8 driver_post_full=0.8
+.param driver_pre_msb=8 driver_post_msb=16
 
 .subckt driver main_p main_n pre_p pre_n post_p post_n pre3 pre2 pre1 pre0
 + post4 post3 post2 post1 post0 ibias padp padn vdd vss
@@ -8,10 +9,10 @@ Rloadp vdd padp {driver_load}
 Rloadn vdd padn {driver_load}
 Rbias ibias vss 10k
 
-* tap codes and currents
-Bpre ipre vss V = driver_pre_unit*(8*(v(pre3) > v(vdd)/2) + 4*(v(pre2) > v(vdd)/2)
+* tap codes and currents, with the MSB's weight apart so that mid-scale can differ from full code
+Bpre ipre vss V = driver_pre_unit*(driver_pre_msb*(v(pre3) > v(vdd)/2) + 4*(v(pre2) > v(vdd)/2)
 + + 2*(v(pre1) > v(vdd)/2) + (v(pre0) > v(vdd)/2))
-Bpost ipost vss V = driver_post_unit*(16*(v(post4) > v(vdd)/2) + 8*(v(post3) > v(vdd)/2)
+Bpost ipost vss V = driver_post_unit*(driver_post_msb*(v(post4) > v(vdd)/2) + 8*(v(post3) > v(vdd)/2)
 + + 4*(v(post2) > v(vdd)/2) + 2*(v(post1) > v(vdd)/2) + (v(post0) > v(vdd)/2))
 
 * data as -1 to 1, full at driver_*_full differential
