@@ -740,3 +740,52 @@ tests 278 s of wall time on eight workers. The largest shares are now the flow (
 the skew and lane benches (33 each) and the decks. Getting under 150 CPU minutes needs cuts in
 what these run, for example a smaller logic for the same modes (the three new PRBS generators and
 the held path are about 1150 cells), which was not attempted here.
+
+Driver tails and the post range
+-------------------------------
+
+The driver's tails are units of the bias block's reference device, and at full codes they fell
+short of nominal by up to 5.5 % (main), 7.9 % (post) and 7.6 % (pre) at ss_105C_1v71, and by
+1.0 to 2.3 % at ff (driver bench, S2). These failures were met on the way to the reference leg that is kept.
+
+Tails at a lower drain voltage than their reference
+   The reference diode MN6 sat at ibias (0.97 V at ss), while the tails' drain is the driver's
+   common node, vdd less the on pair's Vgs (0.45 V at ss, 0.83 V at ff), and the tap units sit
+   one code switch lower. At L 0.5 that difference cost 1 to 2 % per 100 mV. Fix: MN6's drain
+   is held by MR6, an lvt device with its gate at vdd like an on pair device, so the reference
+   drain follows the common node over corners. MR6 is narrower than the pairs' density (W 0.8
+   at 100 uA), which puts its source in the middle of the tails' drain range at ss. At ff MR6
+   runs out of headroom under ibias and sits low, and the tails there read 1 to 2 % high.
+
+Code-dependent drain voltage
+   At ss the post units' drain moves from about 0.33 V at post 31 to 0.53 V at post 16, because
+   the post pair's Vgs falls with its current, and a unit of L 0.5 and W 4 close to its knee moves
+   6 to 7 % over that range. Fix: units of W 10 and L 0.625 (W/L 16, 2.5 times the landed unit's
+   area), whose knee is lower. The deck now checks mid-scale codes (post 16, pre 8) as well as
+   full codes. The start-up kick's follower MN27 went from 6 to 10 units for the larger gate
+   line. In a run of the bias block and the driver alone at full codes, the driver's supply
+   current comes within 1 % of 24.3 mA 13 to 16 ns after en (tt 25 C, ss 105 C, ff -40 C).
+
+A replica at the pairs' density held the reference too low
+   With MR6 at W 0.67 (the pairs' 150 uA/um) and a copy of the code switch, MN6's drain sat at
+   0.30 V at ss and the tails ran 6 % high, which pulled the common node further down. Fix: the
+   narrower replica without a switch copy.
+
+Units and reference of different finger counts
+   Units of two fingers against a reference of one read 4.0 to 7.6 % off at tt, because the
+   models are binned by finger width. Fix: MN6, MN7 and every unit have nf = 2.
+
+Return loss with the wider post range
+   With 24.3 mA on one unterminated pad at full codes, padn sits near 0.9 V at ff and the on
+   pairs run in triode, so the common nodes' capacitance shows at the pad. With code switches of
+   W 4 (two fingers) the deck read 11.80 dB at ff_n40C_1v89 and 105 C, and 12.12 dB at tt and
+   -40 C, against 12 dB. Fix: lvt switches of W 2, whose smaller channel keeps the unit drains a
+   little lower at ss (tails 2.5 % at worst) and gives 12.21 dB at ff -40 C, the lowest point.
+
+Tap-off rows with the wider post range (not fixed)
+   post_tap_off, already open, moved from -0.346, +0.036 and -0.075 dB (ss, tt and ff in S2) to
+   +0.203, +0.475 and +0.216 dB, and pre_tap_off from +0.035, +0.108 and +0.038 dB to +0.094,
+   +0.181 and +0.072 dB (driver bench on this design). At ss and -40 C, which is not a point of
+   the row, post code 0 reads +0.718 dB. The likely cause is the extra capacitance of the larger
+   main tail and post pair on the common nodes, which adds current to the first bit of a run (see
+   the tap-off rows above), but this was not tested. Both rows stay in signoff/pending.
