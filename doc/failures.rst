@@ -746,7 +746,8 @@ Driver tails and the post range
 
 The driver's tails are units of the bias block's reference device, and at full codes they fell
 short of nominal by up to 5.5 % (main), 7.9 % (post) and 7.6 % (pre) at ss_105C_1v71, and by
-1.0 to 2.3 % at ff (driver bench, S2). These failures were met on the way to the reference leg that is kept.
+1.0 to 2.3 % at ff (driver bench, S2). These failures were met on the way to the reference leg
+that is kept.
 
 Tails at a lower drain voltage than their reference
    The reference diode MN6 sat at ibias (0.97 V at ss), while the tails' drain is the driver's
@@ -779,8 +780,9 @@ Return loss with the wider post range
    With 24.3 mA on one unterminated pad at full codes, padn sits near 0.9 V at ff and the on
    pairs run in triode, so the common nodes' capacitance shows at the pad. With code switches of
    W 4 (two fingers) the deck read 11.80 dB at ff_n40C_1v89 and 105 C, and 12.12 dB at tt and
-   -40 C, against 12 dB. Fix: lvt switches of W 2, whose smaller channel keeps the unit drains a
-   little lower at ss (tails 2.5 % at worst) and gives 12.21 dB at ff -40 C, the lowest point.
+   -40 C, against 12 dB. Fix: lvt code switches of W 2, with less channel capacitance. Their
+   larger drop lowers the post units' drain at ss, where the tails now read 2.5 % at worst, and
+   the lowest return loss is 12.21 dB at ff and -40 C.
 
 Tap-off rows with the wider post range (not fixed)
    post_tap_off, already open, moved from -0.346, +0.036 and -0.075 dB (ss, tt and ff in S2) to

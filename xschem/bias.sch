@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} -180 -350 0 1 {name=l31 lab=mirror_gate}
 C {devices/lab_pin.sym} -180 -380 0 1 {name=l32 lab=vdd}
 T {reference unit: the driver mirrors these exact dimensions} 0 -420 0 0 0.2 0.2 {}
 T {MR6 holds MN6's drain near the driver's common node, so the reference sees the drain voltage of the tails it sets} 0 -390 0 0 0.2 0.2 {}
-T {lvt at the pairs' gate level: W 0.9 puts its source mid-way in the tails' drain range at ss, and at ff it runs out of headroom under ibias and sits up to 0.13 V low} 0 -360 0 0 0.2 0.2 {}
+T {MR6 is lvt with its gate at vdd, like an on pair device, and narrower than the pairs' density so that MN6's drain sits mid-way in the tails' drain range at ss. At ff it runs out of headroom under ibias and holds the drain 0.1 to 0.2 V below the common node, and the tails read 1 to 2 % high} 0 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -60 0 0 {name=MN6 W=10 L=0.625 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -90 0 1 {name=l33 lab=reference_drain}
 C {devices/lab_pin.sym} 80 -60 0 0 {name=l34 lab=ibias}
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 2580 -260 0 0 {name=l154 lab=kick}
 C {devices/lab_pin.sym} 2620 -230 0 1 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 2620 -260 0 1 {name=l156 lab=vss}
 T {ibias kick: the switch 2/4 joins ibias_drain to ibias outside the window and carries no DC current, so ibias is unchanged} 1400 -90 0 0 0.2 0.2 {}
-T {MN28 takes iref's shortfall from ibias_drain and MN27, ten times MN28, adds ten times it to ibias: 1 mA at most into the 10 pF of unit gates} 1400 -60 0 0 0.2 0.2 {}
+T {MN28 takes iref's shortfall from ibias_drain and MN27, ten times MN28, adds ten times it to ibias: 1 mA at most into about 10 pF of unit gates} 1400 -60 0 0 0.2 0.2 {}
 T {low threshold and 0.42 um units: ibias_drain sits close above ibias at the end, and its charge lifts ibias by under 1 mV} 1400 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 60 0 0 {name=MN26 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l157 lab=ibias_drain}
