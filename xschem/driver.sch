@@ -12,6 +12,7 @@ T {pre: drains crossed, subtracts from main} 1600 -440 0 0 0.2 0.2 {}
 T {main tail: 120 units of the bias reference, 12 mA} 0 0 0 0 0.3 0.3 {}
 T {series code switches: lvt, 2 um per unit, kept small because their capacitance on the common nodes costs return loss} 600 -180 0 0 0.3 0.3 {}
 T {tap tails: binary groups, 0.3 mA per post code step and 0.2 mA per pre code step} 600 0 0 0 0.3 0.3 {}
+T {units W 10 L 0.625, two fingers like the reference: W/L 16 keeps their knee under the post units' drain at ss and full code} 600 30 0 0 0.2 0.2 {}
 T {estimated wire loads} 2500 -480 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=main_p}
 C {devices/ipin.sym} -400 -560 0 0 {name=p2 lab=main_n}
