@@ -91,7 +91,7 @@ xdata1 in_p1 in_n1 d_p1 d_n1 vdd vss data_out
 xdata2 in_p2 in_n2 d_p2 d_n2 vdd vss data_out
 xdata3 in_p3 in_n3 d_p3 d_n3 vdd vss data_out
 
-* tail: the bias block's main leg, device for device (MN6 to MN11 of bias.sch)
+* tail: the bias block's main leg, device for device (MR6 and MN6 to MN11 of bias.sch)
 * A drawn block's bench holds only drawn cells, so the leg is copied here, and
 * tests/test_mux4_bench.py fails when it no longer matches the bias netlist. The ammeter sits
 * between the tail device and the cell, so the tail's own drain capacitance is on the far side
@@ -99,9 +99,11 @@ xdata3 in_p3 in_n3 d_p3 d_n3 vdd vss data_out
 * and are held at a typical drain voltage.
 iref vdd iref_src 100u
 riref iref_src ibias 50
-xmn6 ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmr6 ibias vdd reference_drain vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xmn7 mirror_gate ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmn6 reference_drain ibias vss vss sky130_fd_pr__nfet_01v8 L=0.625 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+xmn7 mirror_gate ibias vss vss sky130_fd_pr__nfet_01v8 L=0.625 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xmp4 mirror_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

@@ -305,14 +305,14 @@ def test_tail_without_current(tmp_path):
 
 # the bench's copy of the bias block's main leg
 
-LEG = ("MN6", "MN7", "MP4", "MP5", "MN8", "MN9", "MN10", "MN11")
+LEG = ("MR6", "MN6", "MN7", "MP4", "MP5", "MN8", "MN9", "MN10", "MN11")
 
 
 def leg_devices(text, prefix):
     joined = re.sub(r"\n\+", " ", text)
     devices = {}
     for line in joined.splitlines():
-        match = re.match(rf"^{prefix}(M[NP]\d+) (?:\S+ ){{4}}(\S+) L=(\S+) W=(\S+) nf=(\S+) .*?mult=(\d+)", line,
+        match = re.match(rf"^{prefix}(M[NPR]\d+) (?:\S+ ){{4}}(\S+) L=(\S+) W=(\S+) nf=(\S+) .*?mult=(\d+)", line,
                          re.IGNORECASE)
         if match:
             name, model, length, width, fingers, mult = match.groups()
