@@ -216,11 +216,13 @@ Vtail_post tail_post bias_post 0
 
 * driver with its codes, pads and load
 * The driver's supply comes through a source of its own, for the tap tails below.
-* The bits below each MSB sit one source further down, which takes them off for the mid-scale codes.
+* The bits below each MSB have a source of their own, which takes them off for the mid-scale codes.
+* A zero-volt source in series with the MSB's, as first drawn, stopped the transient at its first
+* step under ngspice's HSPICE-compatible mode, which signoff sets.
 Vpre_code pre_code 0 0
 Vpost_code post_code 0 0
-Vpre_low pre_code pre_low 0
-Vpost_low post_code post_low 0
+Vpre_low pre_low 0 0
+Vpost_low post_low 0 0
 Vsupply_driver vdd vdd_driver 0
 Xdriver gate_main_p gate_main_n gate_pre_p gate_pre_n gate_post_p gate_post_n pre_code pre_low pre_low pre_low
 + post_code post_low post_low post_low post_low ibias padp padn vdd_driver 0 driver
@@ -329,6 +331,7 @@ print main_1010_se_v
 * The post tap lifts the first bit of a run and the pre tap the last one, so bits 4 and 12 or 11 and 19
 * are set against the middle of the runs (bits 8 and 16).
 alter vpost_code = supply
+alter vpost_low = supply
 tran 0.5p 5.8n 0 8p
 let post = v(padp) - v(padn)
 meas tran post_04 find post at=$time_04
@@ -340,7 +343,9 @@ print post_max_db
 
 * pre code 15
 alter vpost_code = 0
+alter vpost_low = 0
 alter vpre_code = supply
+alter vpre_low = supply
 tran 0.5p 5.8n 0 8p
 let pre = v(padp) - v(padn)
 meas tran pre_08 find pre at=$time_08
@@ -353,6 +358,7 @@ print pre_max_db
 * return loss at full codes, multiplexers static, no termination
 * The test source is a differential current, so the measured impedance is the driver's own.
 alter vpost_code = supply
+alter vpost_low = supply
 alter rterm = 1e12
 ac dec 50 10meg 2g
 let zdiff = v(padp) - v(padn)
@@ -411,12 +417,15 @@ alter vgate_pre_p = 0
 
 * tap tails
 alter vpost_code = 0
+alter vpost_low = 0
 alter idraw_n dc = post_nominal
 op
 set post_idle = $curplot
 alter vpost_code = supply
+alter vpost_low = supply
 alter idraw_n dc = pre_nominal
 alter vpre_code = 0
+alter vpre_low = 0
 op
 set pre_idle = $curplot
 
@@ -424,20 +433,17 @@ set pre_idle = $curplot
 * The unit drains sit higher here than at full codes, so the tails run at a different point of
 * their output curve.
 alter vpre_code = supply
-alter vpost_low = supply
-alter vpre_low = supply
+alter vpost_low = 0
+alter vpre_low = 0
 alter idraw_n dc = 0
 op
 set mid = $curplot
 alter vpost_code = 0
-alter vpost_low = 0
 alter idraw_n dc = post_mid_nominal
 op
 set post_mid_idle = $curplot
 alter vpost_code = supply
-alter vpost_low = supply
 alter vpre_code = 0
-alter vpre_low = 0
 alter idraw_n dc = pre_mid_nominal
 op
 set pre_mid_idle = $curplot

@@ -56,8 +56,8 @@ CLOCK_WIRE = 15.7
 # half of mux4's widths. The post cell keeps mux4's 26 fF wire estimate and takes a 24 fF MIM
 # capacitor on each output to come out as late as the main tap.
 CELLS = (
-    Scaled("mux4_pre", "pre", Fraction(1, 4), wire=7.0, buffer=2.0),
-    Scaled("mux4_post", "post", Fraction(3, 4), wire=26.0, mim=3.31),
+    Scaled("mux4_pre", "pre", Fraction(1, 4), wire=7.0, load=1.05, buffer=2.0),
+    Scaled("mux4_post", "post", Fraction(3, 4), wire=26.0, mim=2.85),
 )
 
 
