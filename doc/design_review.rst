@@ -13,7 +13,9 @@ L5), and so was the plan of the margin scan and the PRBS31 long run (M1 to M5). 
 lane was then read again as netlists, decks, logs and waveforms (R15 to R24), and so was the plan
 of its repairs (R25 to R29); the rows here are those that the benches now cover. The design of
 the word's path to the pad, the serialiser's known start, the flop cells and the logic's modes
-was read for faults between the parts before it was built (W1 to W5). The table gives
+was read for faults between the parts before it was built (W1 to W5), and so was the design of
+the multiplexer's tail and handoff, the scaled tap multiplexers and the driver's tails (A1 to
+A5). The table gives
 each case, its severity, the fix and the test or run that covers it, with the result as it stands. Results name their run (bench, corner,
 schematic or model). "Not run yet" means the part that runs the case is not built.
 
@@ -474,3 +476,89 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
        that the skew bench's table uses.
      - Trim bench in sign-off run S1: every trim row met at every corner (doc/datasheet.rst);
        fault trim_on_ck0 caught at every corner.
+   * - R17
+     - The multiplexer's tail left saturation at ss and the current through the switches dipped
+       at every handoff.
+     - serious
+     - W 36 switches, W 20 pairs and larger local buffers whose rising edge leads the falling one;
+       tails from a short unit (6.5/0.35, nf 2) with a third of the old drain capacitance and a
+       diode ratio 3 % under nominal; no capacitance added on the tail. mux4 redrawn at the new
+       sizes.
+     - mux4 configuration: DRC, LVS and mux4_width_mismatch on the extraction, rows
+       mux4_tail_headroom (at least 0.1 V), mux4_tail_dip (ammeter at the itail pin, at most 20 %)
+       and mux4_static_swing (at least 0.75 V) at every corner; driver deck rows on the bias
+       block's own three tails. Results in doc/datasheet.rst (sign-off run S3). The driver deck's
+       dip at ff on the extraction is open (doc/failures.rst, handoff dip of the extracted
+       multiplexer).
+   * - R18
+     - The FFE's post tap ended at its range, partly because the driver's tails ran up to 7.9 %
+       under nominal at ss.
+     - serious
+     - The reference device sits under a replica of an on pair device (MR6), so its drain follows
+       the driver's common node; units and reference at 10/0.625; lvt code switches. Post LSB
+       0.3 mA (9.3 mA full scale) with a W 60 pair. Training flags a code at a range end.
+     - Driver deck row driver_tail_error (at most 3 % at full and mid-scale codes, every corner,
+       -40 and 105 C). Model bench row trained_post_fraction (at most 0.85) and the flag lines.
+       post_tap_range, pre_tap_range, return_loss and driver_off_side stay met.
+       driver_main_crossed remade and caught.
+   * - R19
+     - The three taps reached the pad up to 20 ps apart.
+     - moderate
+     - mux4_pre and mux4_post, generated from mux4 at 1/4 and 3/4 of its tail and widths with
+       their loads scaled, aligned by their load resistance, an added MIM load on post and the
+       pre cell's local buffers.
+     - Model bench rows tap_spacing_pre and tap_spacing_post (at most 3 ps), tap steps in which
+       only the tap under test switches.
+   * - R27
+     - The multiplexer's new rows would have measured a copy of its tail behind an ammeter that a
+       tail capacitance could hide.
+     - serious
+     - No capacitance on the tail inside the cell. The mux4 bench copies the bias block's main leg
+       device for device (a drawn block's bench may hold only drawn cells) and a test fails when
+       the copy differs from the bias netlist. The driver deck prints headroom and dip on the bias
+       block's own tails, each behind an ammeter at its multiplexer's itail pin, and the output
+       common mode beside it.
+     - mux4 bench and driver deck rows at every corner (see R17).
+   * - R28
+     - One parameterised multiplexer could not scale the taps.
+     - serious
+     - Two cells of their own, with no parameters, written by xschem/scale_mux4.py from mux4.sch.
+     - tests/test_scaled_mux.py (device by device at the ratio); the lane's census fails unless
+       tx_lane places exactly one each of mux4, mux4_pre and mux4_post.
+   * - A1
+     - A slower closing edge for a gapless handoff would let the lanes change while the closing
+       branch still conducts: the lanes changed only 12 ps (ss) and 4 ps (ff) after the closing
+       gate crossed mid-supply.
+     - serious
+     - The closing edge is no later than before at any corner. The lane times its windows at each
+       multiplexer's own gates and prints the pin margins beside them. A retimer delay that gave
+       at least 112 ps on both sides was built and not kept (latency, r2 reference).
+     - mux4 bench stretch rows mux4_gate_rise and mux4_gate_fall; lane margins
+       margin_window_before_ps and margin_window_after_ps at the gates. The 100 ps of the
+       architecture's budget is not met at the gates (doc/failures.rst).
+   * - A2
+     - A reference held at ibias less an lvt device's Vgs cannot follow the driver's common node
+       (0.45 to 0.83 V over corners).
+     - serious
+     - The reference drain is set by a replica of an on pair device with its gate at vdd.
+     - driver_tail_error at every corner and both temperature ends (see R18).
+   * - A3
+     - The output common mode reads about half of the real dip, because the outputs' RC filters it.
+     - serious
+     - The rows gate on the ammeter at each multiplexer's itail pin. The common-mode dip is
+       printed beside it.
+     - mux4_tail_dip, mux_main_tail_dip, mux_pre_tail_dip, mux_post_tail_dip; mux4_cm_dip as a
+       stretch row.
+   * - A4
+     - With the wider post range the driver's common node moves with the post code, so a tail
+       matched only at full code leaves the trained code off.
+     - moderate
+     - Tail errors printed at full and at mid-scale codes, and the row takes the worst.
+     - driver_tail_error (see R18).
+   * - A5
+     - Scaling alone could not align the taps within 3 ps with a fixed output wire, and the post
+       step by difference carried part of the main step.
+     - moderate
+     - The pre cell keeps no more than 7 fF of output wire and takes its own buffer ratio, post
+       takes a MIM load, and each tap step switches only the tap under test.
+     - tap_spacing_pre and tap_spacing_post (see R19).

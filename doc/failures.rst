@@ -196,6 +196,61 @@ Larger tail unit for headroom
    6.5/0.35 unit with one finger raised the ss dip from 13.3 to 15.7 %. Fix: the 6.5/0.35 unit
    with two fingers, which still leaves 0.13 V of headroom at ss.
 
+The drawn multiplexer's bench on the bias block
+   The mux4 bench first placed the bias block itself as a schematic cell of the mux4
+   configuration. signoff refuses every row of a drawn block's bench that simulates a cell with no
+   layout ("bias has no layout yet; met on the schematic"), so the configuration could not sign
+   off. Fix: the bench copies the bias block's main leg device for device (MR6 and MN6 to MN11),
+   and tests/test_mux4_bench.py fails when the copy no longer matches the bias netlist. The driver
+   deck still places the bias block itself and prints the same figures on its three tails.
+
+Tail kick spiked the smaller tail gates
+   With the tail units at 6.5/0.35 the tail gate line carries about 2 pF instead of 19 pF, and the
+   tail kick's switch dumped its charge on it as the window closed: the tails overshot by 12, 18
+   and 22 % (ss, tt, ff) for a few ns after en (bias block alone, tail drains held at 0.35 V).
+   Halving the switch left 5 to 16 %. Fix: the tail kick is gone. The MN8 diode alone settles
+   the tails to 1 % in 10 to 18 ns, and what overshoot is left (3 to 10 %) comes through the
+   mirror from the ibias line.
+
+Driver deck stopped under the HSPICE-compatible mode
+   The driver deck's mid-scale codes first came from a zero-volt source in series with each
+   MSB's source. Run by hand the deck passed, but signoff starts ngspice with ngbehavior=hsa, and
+   there the first transient stopped at 5 fs ("trouble with node vpost_low#branch") at six of
+   nine points. Fix: each group of low bits has a source of its own to ground.
+
+Handoff dip of the extracted multiplexer in the driver deck (not fixed)
+   In the driver deck the current at the main multiplexer's itail pin dips 25.9 % at
+   ff_n40C_1v89 (pre 20.0 %), against 20 %, while the mux4 bench on the same extraction reads
+   18.8 %. Three attempts:
+
+   1. The sizing above (switches, pairs, tail unit, buffers), which brought the schematic cell
+      to 13 % at ff.
+   2. A higher clock crossing at ff, on the schematic cell in the ff driver deck: a second stage
+      of 32/14 gave 15.5 %, 36/12 gave 18.8 % and a first-stage NMOS of 4 um with 32/14 gave
+      24.2 %, all worse than the 13.4 % of the drawn sizes, and each pushed the closing edge later.
+   3. The same deck with the schematic cell in place of the extraction: 13.4 % against 26.0 %.
+      The extraction puts 6.0 fF between the itail rail and each branch's middle node and 0.87 fF
+      to each buffered clock. A middle node moves about 1 V within some 20 ps as its closing switch
+      turns off, which is about 0.3 mA through 6 fF, and the ammeter reads it with the switches'
+      current.
+
+   What is left lies in the drawing of the tail rail under the middle nodes. The rows
+   mux_main_tail_dip and mux_pre_tail_dip stay open in signoff/pending.
+
+Lanes changed while the closing switch still conducted (not fixed)
+   The lane bench timed the branch windows at mux4's clock pins, where the lanes changed 171.9
+   (ss) and 107.4 ps (ff) after each window closed. The switches close a local buffer later
+   (158 to 161 ps at ss and 103 ps at ff with the old buffers, 133 and 82 ps with the new), so at
+   the switch gates the worst lane changed within a few ps of its window closing. The lane now
+   prints the margins at each multiplexer's own gates beside the pin ones. A retime_driver with
+   an inverter, a 4 um xhigh poly resistor and a second inverter ahead of its output stage moved
+   every lane about 190 (ss) and 119 ps (ff) later and gave at least 112 ps on both sides of every
+   window at the gates (copies of the r2 deck, old mux4 buffers). It was not kept: it adds about
+   0.5 to 0.75 UI of latency, which takes ss over the 18 UI stretch, the r2 bench's B3 pre-lane
+   row (windows from the retimer's own clocks) missed at ss with 2 errors, and at tt ngspice's
+   operating point stopped on the resistor's body model ("out of range for ^"). A delay that
+   tracks the local buffer without a resistor, and an r2 reference at the gates, are still to do.
+
 Serialiser chain and retimer
 ----------------------------
 
@@ -859,6 +914,7 @@ Pre buffers at a quarter drifted with the corner
    early at ff, because its opening clock moved 9 ps against mux4's between the corners. Fix: the
    buffers are drawn at half of mux4's widths, which brings the pre tap to within 2.1 ps of the
    main tap at every corner.
+
 Driver tails and the post range
 -------------------------------
 
