@@ -254,7 +254,7 @@ def differences(base, scaled, cell):
             problems.append(f"{name} is {other} on {other_nodes}, mux4 has {model} on {nodes}")
         elif model in RESISTOR_WIDTH:
             ratio = resistance(model, float(params["L"])) / resistance(model, float(other_params["L"]))
-            if abs(ratio / float(cell.ratio) / cell.load - 1) > 0.002:
+            if abs(ratio / float(cell.ratio) * cell.load - 1) > 0.002:
                 problems.append(f"{name} is {1 / ratio:.4f} x mux4's resistance")
         elif "fet" in model:
             factor = float(cell.ratio) * (1.0 if model.endswith("_lvt") else cell.buffer)
