@@ -71,7 +71,9 @@ XR1 out_p vdd vss sky130_fd_pr__res_high_po_2p85 L=3.0 mult=1 m=1
 PRE = """.subckt mux4_pre a b out_p out_n vdd vss
 XM1 out_n a pair vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' mult=1 m=1
 XMP1 b a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.25 nf=1 mult=1 m=1
-XR1 out_p vdd vss sky130_fd_pr__res_high_po_2p85 L=17.64 mult=1 m=1
+XR1 out_p vdd vss sky130_fd_pr__res_high_po_2p85 L=15.77 mult=1 m=1
+XCM1 out_p vss sky130_fd_pr__cap_mim_m3_1 W=1.35 L=1.35 MF=1 m=1
+XCM2 out_n vss sky130_fd_pr__cap_mim_m3_1 W=1.35 L=1.35 MF=1 m=1
 CW1 out_p vss 7f m=1
 CW2 out_n vss 7f m=1
 CW3 ck0_buf vss 3.925f m=1
@@ -89,7 +91,7 @@ def test_known_pre_cell_passes():
 @pytest.mark.parametrize("old, new, message", [
     ("W=6 nf=1", "W=12 nf=2", "XM1 is W 12"),
     ("W=2.25", "W=3", "XMP1 is W 3"),
-    ("L=17.64", "L=7.5", "XR1 is"),
+    ("L=15.77", "L=7.5", "XR1 is"),
     ("XM1 out_n a pair", "XM1 out_p a pair", "XM1 is nfet_01v8_lvt on"),
     ("CW2 out_n vss 7f m=1\n", "", "devices beyond mux4"),
     ("CW6 ck270_buf vss 3.925f", "CW6 ck270_buf vss 15.7f", "devices beyond mux4"),

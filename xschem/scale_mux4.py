@@ -51,13 +51,14 @@ CLOCK_WIRE = 15.7
 
 # The taps' pad crossings are aligned on the model bench's tap steps with the driver's post pair at
 # W 60 and the resized mux4. The pre cell has the lane's 15 fF on an output that scales by 1/4, so
-# it must be placed with no more than 7 fF of output wire, and its load is 11 % above the scaled
-# value to bring it as late as the main tap. Its local buffers are drawn at 3/4 of mux4's widths:
-# at 1/2 and at full width the pre tap moved 6.4 and 6.2 ps against the main tap between corners,
-# at 3/4 only 3.6 ps. The post cell keeps mux4's 26 fF wire estimate and takes an 18 fF MIM
-# capacitor on each output.
+# it must be placed with no more than 7 fF of output wire. Its local buffers are drawn at 3/4 of
+# mux4's widths: at 1/2 and at full width the pre tap moved 6.4 and 6.2 ps against the main tap
+# between corners, at 3/4 only 3.6 ps, and a 4.5 fF MIM capacitor on each output brings it as
+# late as the main tap. A higher load resistance did the same at tt but cost the pre tail its
+# headroom at ss. The post cell keeps mux4's 26 fF wire estimate and takes an 18 fF MIM capacitor
+# on each output.
 CELLS = (
-    Scaled("mux4_pre", "pre", Fraction(1, 4), wire=7.0, load=1.11, buffer=3.0),
+    Scaled("mux4_pre", "pre", Fraction(1, 4), wire=7.0, buffer=3.0, mim=1.35),
     Scaled("mux4_post", "post", Fraction(3, 4), wire=26.0, mim=2.85),
 )
 
