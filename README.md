@@ -4,7 +4,7 @@ spindle-tx is a 4 Gb/s NRZ current-mode transmitter slice on SKY130 at 1.8 V, th
 accelerator-to-accelerator port of an inference card. A 32-bit word at 125 MHz is cut into
 half-words by the logic, serialised by a CMOS flop chain to four 1 Gb/s lanes, retimed on four
 quarter-rate phases and multiplexed to full rate by three CML 4:1 multiplexers (pre, main and
-post taps), whose currents are summed in a resistively loaded driver at a differential pad. It
+post taps, the pre and post cells scaled to their driver pairs), whose currents are summed in a resistively loaded driver at a differential pad. It
 drives a board trace and short twinax with 14 dB of loss at 2 GHz.
 
 What sets the design apart is the quarter-rate 4:1 multiplexer with clock-up/clock-down
@@ -25,7 +25,7 @@ CK90 and CK270 buffers.
  CK0..CK270 -->[clkquad: clkbuf x4, trim on CK90/CK270]                       v                   ^     |
                  | ckm0..270 (mux side)   | ck0i..270i (CMOS side)                                |     |
  CKLD -------->[div2: CK500, S250, staged release]                                         [dcd_detect]
-   hw -->[ser16to8]-->[ser8to4]-->[retimer: main, pre, post lanes]-->[mux4 x3, drawn]-->[driver]-->[pad_esd x2]--> channel --> 100 ohm
+   hw -->[ser16to8]-->[ser8to4]-->[retimer: main, pre, post lanes]-->[mux4 drawn, mux4_pre, mux4_post]-->[driver]-->[pad_esd x2]--> channel --> 100 ohm
                                                                          ^           ^
                                                         [bias: IREF mirrors, mux tails, driver reference]
 ```
