@@ -481,8 +481,8 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
        at every handoff.
      - serious
      - W 36 switches, W 20 pairs and larger local buffers whose rising edge leads the falling one;
-       tails from a short unit (6.5/0.35, nf 2) with a third of the old drain capacitance and a
-       diode ratio 3 % under nominal; no capacitance added on the tail. mux4 redrawn at the new
+       tails from a short unit (6.5/0.35, nf 2) with a third of the old drain capacitance, the
+       post tail one unit short; no capacitance added on the tail. mux4 redrawn at the new
        sizes.
      - mux4 configuration: DRC, LVS and mux4_width_mismatch on the extraction, rows
        mux4_tail_headroom (at least 0.1 V), mux4_tail_dip (ammeter at the itail pin, at most 20 %)

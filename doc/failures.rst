@@ -237,6 +237,20 @@ Handoff dip of the extracted multiplexer in the driver deck (not fixed)
    What is left lies in the drawing of the tail rail under the middle nodes. The rows
    mux_main_tail_dip and mux_pre_tail_dip stay open in signoff/pending.
 
+Handoff dip of the scaled multiplexers (not fixed)
+   The scaled cells' dip at ff follows the same settings that align their taps at the pad, and no
+   setting tried met both (driver deck at ff_n40C_1v89, model bench for the spacing):
+
+   1. Pre buffers at 1/2 of mux4's widths and a 5 % higher load: pre dip 20.05 %, but the pre tap
+      5.7 ps late at ss.
+   2. Pre buffers at 3/4 with a 4.5 fF MIM on each output: spacing within 2 ps at every corner,
+      pre dip 29.0 % at ff and 21.5 % at tt. At full width the pre tap drifted 6.2 ps between
+      corners.
+   3. Post with a 24 fF MIM on each output: dip 19.2 %, then 18 fF to realign on the resized
+      mux4: 23.5 %.
+
+   The rows mux_pre_tail_dip and mux_post_tail_dip stay open in signoff/pending.
+
 Lanes changed while the closing switch still conducted (not fixed)
    The lane bench timed the branch windows at mux4's clock pins, where the lanes changed 171.9
    (ss) and 107.4 ps (ff) after each window closed. The switches close a local buffer later

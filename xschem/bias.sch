@@ -85,9 +85,9 @@ C {devices/lab_pin.sym} 520 -330 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l46 lab=mirror_gate}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l47 lab=tail_gate}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l48 lab=vdd}
-T {tails from one unit (6.5/0.35, nf 2): main 44, post 33, pre 11, so 2.0, 1.5 and 0.5 mA at tt} 500 -90 0 0 0.2 0.2 {}
-T {short, narrow units keep the tail node's capacitance low, which sets the handoff dip; diode 17 against the 17.6 of the ratio, so the tails run about 3 % under nominal at tt and keep 0.1 V of headroom at ss} 500 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN8 W=6.5 L=0.35 nf=2 mult=17 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tails from one unit (6.5/0.35, nf 2): main 44, post 32, pre 11, so 2.0, 1.45 and 0.5 mA at tt; post one unit short for 0.1 V of headroom at ss} 500 -90 0 0 0.2 0.2 {}
+T {short, narrow units keep the tail node's capacitance low, which sets the handoff dip; diode 16 rather than 17.6 because the tails sit at lower drain voltage} 500 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MN8 W=6.5 L=0.35 nf=2 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 70 0 1 {name=l49 lab=tail_gate}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l50 lab=tail_gate}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l51 lab=vss}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 920 70 0 1 {name=l57 lab=tail_pre}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l58 lab=tail_gate}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MN11 W=6.5 L=0.35 nf=2 mult=33 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MN11 W=6.5 L=0.35 nf=2 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 1 {name=l61 lab=tail_post}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l62 lab=tail_gate}
 C {devices/lab_pin.sym} 1120 130 0 1 {name=l63 lab=vss}
