@@ -272,8 +272,10 @@ def write_deck(path, raw, header, netlist, vdd, pattern, trim, quad_ps, pre, pos
     max_step = MAX_STEP if pattern == "alternating" else STEP_RUN_MAX_STEP
     # With the default 100 Newton steps the operating point falls back to gmin stepping, which
     # takes two thirds of the op time; 400 lets it converge directly at tt and ss. At ff it
-    # never does, and source stepping gets there in a third of gmin stepping's time.
-    lines.append(".option klu itl1=400 gminsteps=0")
+    # never does. Source stepping alone got there in a third of gmin stepping's time until the
+    # tails moved to short units; then it failed at ff, and ngspice's transient op started the
+    # pre step from a state whose far end drifted by 40 % of the step. So gmin stepping is kept.
+    lines.append(".option klu itl1=400")
     lines.append(".save " + " ".join(saved))
     lines.append(".control")
     lines.append("set num_threads=1")

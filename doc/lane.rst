@@ -202,17 +202,18 @@ mux4 is simulated as extracted with 26 fF of its own output wire and 15.7 fF on 
 clock net. The scaled cells are schematics, so they carry estimated wires: the clock nets get
 mux4's extracted figure times the ratio, and the outputs are set as follows.
 
-==========  =====================================  ============================================
-Cell        Output                                 Local clock buffers
-==========  =====================================  ============================================
-mux4_pre    7 fF wire at most, mux4's resistance   1/2 of mux4's widths
-mux4_post   26 fF wire and a 24 fF MIM capacitor   3/4 of mux4's widths
-==========  =====================================  ============================================
+===========  ==============================================  ======================
+Cell         Output                                          Local clock buffers
+===========  ==============================================  ======================
+mux4_pre     7 fF wire at most and a 4.5 fF MIM capacitor    3/4 of mux4's widths
+mux4_post    26 fF wire and an 18 fF MIM capacitor           3/4 of mux4's widths
+===========  ==============================================  ======================
 
 The pre cell must be placed next to the driver's pre pair: each extra fF on its output delays the
-pre tap by about 1.3 ps at tt. Its buffers are drawn at half of mux4 rather than a quarter,
-because at a quarter the first stage's NMOS sits at the 0.42 um minimum and the buffers drift
-9 ps against mux4's between ss and ff.
+pre tap by about 1.3 ps at tt. Its buffers are drawn at 3/4 of mux4's widths rather than 1/4,
+because the pre tap's delay against the main tap's then moves least between corners (3.6 ps,
+against 6.4 ps at 1/2 and 6.2 ps at full width, model bench). A higher load resistance would
+delay it as well, but it takes the pre tail's headroom at ss below 0.1 V.
 
 The tap spacing is each tap's pad crossing less the main tap's, each timed from its own lane
 change, in step runs where only the tap under test switches. The model bench prints it as
