@@ -651,11 +651,12 @@ def code_nodes(bus, width):
 
 # Operating point of the lane transient. Direct Newton with 400 steps converges at tt and ss,
 # where the default 100 falls back to gmin stepping and spends 30 s; at ff it never converges.
-# There source stepping alone failed once the tails moved to short units, and ngspice's
-# transient op then started the lane in a state whose pad missed the pattern, so gmin stepping
-# comes first. The second method is ngspice's default sequence, which reaches gmin stepping at
-# tt and ss; the lane's start check runs both and compares the eyes.
-OP_METHODS = {"direct": ".option klu itl1=400", "gmin": ".option klu"}
+# Since the tails moved to short units and the driver's reference to a replica, every stepping
+# method failed there as well, and ngspice's transient op started the lane in a state whose pad
+# missed the pattern. A 10 Gohm shunt on every node (0.2 nA at 1.8 V) lets dynamic gmin stepping
+# converge. The second method is ngspice's default sequence, which reaches gmin stepping at tt
+# and ss; the lane's start check runs both and compares the eyes.
+OP_METHODS = {"direct": ".option klu itl1=400 rshunt=1e10", "gmin": ".option klu rshunt=1e10"}
 OP_NOTES = (re.compile(r"gmin stepping", re.IGNORECASE), re.compile(r"source stepping", re.IGNORECASE))
 
 

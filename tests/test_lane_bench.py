@@ -404,8 +404,8 @@ def test_the_include_carries_the_rate_and_the_operating_point_method(tmp_path):
     lane.write_setup(setup_env(tmp_path), tmp_path, codes, 80e-9, tmp_path / "top.spice", [], "gmin", 2)
     lines = (tmp_path / lane.SETUP).read_text().splitlines()
     assert '"+rate=2"' in [line for line in lines if "d_cosim" in line][0]
-    assert [line for line in lines if line.startswith(".option")] == [".option klu"]
-    assert lane.OP_METHODS["direct"] == ".option klu itl1=400"
+    assert [line for line in lines if line.startswith(".option")] == [".option klu rshunt=1e10"]
+    assert lane.OP_METHODS["direct"] == ".option klu itl1=400 rshunt=1e10"
     with pytest.raises(lane.BenchError, match="operating-point method"):
         lane.write_setup(setup_env(tmp_path), tmp_path, codes, 80e-9, tmp_path / "top.spice", [], "newton")
     with pytest.raises(lane.BenchError, match="not 3"):
