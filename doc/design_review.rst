@@ -487,7 +487,7 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
      - mux4 configuration: DRC, LVS and mux4_width_mismatch on the extraction, rows
        mux4_tail_headroom (at least 0.1 V), mux4_tail_dip (ammeter at the itail pin, at most 20 %)
        and mux4_static_swing (at least 0.75 V) at every corner; driver deck rows on the bias
-       block's own three tails. Results in doc/datasheet.rst (sign-off run S3). The driver deck's
+       block's own three tails. Results in doc/datasheet.rst (sign-off run S4). The driver deck's
        dip at ff on the extraction is open (doc/failures.rst, handoff dip of the extracted
        multiplexer).
    * - R18

@@ -237,6 +237,28 @@ Handoff dip of the extracted multiplexer in the driver deck (not fixed)
    What is left lies in the drawing of the tail rail under the middle nodes. The rows
    mux_main_tail_dip and mux_pre_tail_dip stay open in signoff/pending.
 
+Lane start at ff with the new bias
+   In sign-off run S3 the lane at ff_n40C_1v89 stopped with "the pad does not carry the
+   pattern: 16 of 80 bits differ", and the pre tap's step at ff drifted so that the model's far
+   end missed the run's by 40 % of the swing (tap spacing -4.06 ps). Both decks' operating points
+   had failed every stepping method, and ngspice's transient op started them from a state that
+   had not settled. With the bias disabled at the start, the operating point needs more than
+   Newton's steps. Fix: the clock-path decks keep gmin stepping ahead of source stepping, and the
+   lane puts a 10 Gohm shunt on every node (0.2 nA at 1.8 V), with which dynamic gmin stepping
+   converges. The pre step at ff then gives -0.98 ps of spacing and a far-end match of 0.14 %.
+
+Far-end eye at ss below the word-path figure
+   At ss the lane's far-end eye is 140.6 mV and 0.772 UI (S3), against 150.0 mV and 0.786 UI in S2.
+   The trained codes changed from pre 7 and post 31 of 0.2 mA steps to pre 0 and post 21 of
+   0.3 mA steps, and the model now expects a more open eye (126.0 mV at 1e-12 against 107.8 mV in
+   S2), so the model's height is 13.4 % above the transistors' against 6.8 % in S2. The tap steps
+   that the model trains on are now taken with the closing branch's lane held away from the
+   handoff, which keeps the retimer's late lane change out of them, while the transistor lane
+   still carries it: at the switch gates the worst lane changes 3.7 ps after its window closes
+   at ss (lane bench), so part of the next bit leaks into the end of every B0 window of the post
+   tap. This is the fault that a later retimer launch would repair (lanes changed while the
+   closing switch still conducted, below). The tt eye rose from 141.0 to 174.1 mV.
+
 Handoff dip of the scaled multiplexers (not fixed)
    The scaled cells' dip at ff follows the same settings that align their taps at the pad, and no
    setting tried met both (driver deck at ff_n40C_1v89, model bench for the spacing):
@@ -891,6 +913,20 @@ same figures as in S2 (91.8 CPU s against 100.3 in S2). From these runs we expec
 CPU minutes less for the whole of ``.ci/run`` (about 8 to 11 in the flow, 7 in the tests and 6
 to 14 in the benches that use bench/spice.py). That leaves it near 211 to 222 CPU minutes, so
 **the 150-minute budget is still not met**. No whole ``.ci/run`` has been made with these items.
+CI time after the analog margins
+--------------------------------
+
+Sign-off run S4 (``.ci/run`` on a clean clone of 7965cb6, empty HOME) took 1916 s of wall time and
+181.1 CPU minutes (``time``: user 176.9, system 4.2), against 2684 s and 243.0 CPU minutes in S2.
+**The 150-minute budget is still not met.** The command benches' own CPU in S4, from their logs:
+flow 2187 s (2583 in S2, most of the saving from jemalloc), lane 1485 s (1966), skew 1087 s
+(1983), model 658 s (833), dcd and dcd_offset 501 s (364 with fewer samples logged). The decks
+(driver, trim, r1, r2, r4) do not log their CPU. The command benches run ngspice with jemalloc
+through bench/spice.py, which was not measured apart from the other changes of this run. The
+tests took 124 s of wall time on eight workers. What is left is above all the flow's detailed
+route, the decks and the faults (414 s of wall time, most of it the model bench that
+driver_main_crossed reruns at every corner).
+
 Pre and post multiplexers
 -------------------------
 

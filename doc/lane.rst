@@ -226,19 +226,19 @@ carry the new bit and pulls the post step 16 to 18 ps early, while in data it ca
 bit, so it is a data-dependent error of the retimer and the multiplexer's handoff, not a tap
 delay.
 
-Tap spacing from ``bench/clockpath.py`` step runs (schematic, mux4 extracted, trim 31, 32 and
-31), with the driver's post pair at W 60 and 9.3 mA full scale:
+Tap spacing from the model bench in sign-off run S4 (schematic, mux4 extracted), with the
+driver's post pair at W 60 and 9.3 mA full scale, in ps:
 
 =============  ===========  ==========  ===========
-Corner         main (ps)    pre (ps)    post (ps)
+Corner         main         pre         post
 =============  ===========  ==========  ===========
-tt_25C_1v80    371.5        -2.1        -0.2
-ss_105C_1v71   452.8        +1.6        +1.1
-ff_n40C_1v89   303.8        -0.5        -0.9
+tt_25C_1v80    370.2        -2.42       +1.05
+ss_105C_1v71   452.4        +1.68       +0.93
+ff_n40C_1v89   301.4        -0.98       -1.82
 =============  ===========  ==========  ===========
 
 The main column is the main tap's pad crossing after its lane change, and the other two are
-spacings. With the post pair at W 40 the post tap crosses 10.7 ps early at tt.
+spacings. With the post pair at W 40 the post tap crossed 10.7 ps early at tt.
 
 The scaled cells keep mux4's swing at their operating point (within 2 %, set by the bias tails),
 but in the driver bench's runs of equal bits they come out lower, because the handoffs ripple
@@ -650,8 +650,22 @@ retimer outputs before their window opens   291        291       190        180 
 retimer outputs after their window closes   131        134       170        172       105        107
 ==========================================  =========  ========  =========  ========  =========  ========
 
-The tightest margins are at ff, where the fast flops give the least hold: 97 ps on the B3
-pre-lane latch and 105 ps after a window closes.
+The tightest margins are still at ff, where the fast flops give the least hold: 98 ps on the B3
+pre-lane latch and 107 ps after a window closes. The flops keep their sizes and their clock loads,
+and the margins move by at most 10 ps against S1 (190 to 180 ps before a window opens, ss). The
+lane bench at ac571de without the reset, run at ss for this comparison, gives 184.0 ps before a
+window opens, 254.2 ps of rank-1 setup and 518.1 ps of pre-lane setup. The reset itself therefore
+moves these by 3.4 to 3.6 ps (the bits ahead of the data now start from 1010), and the rest came
+with the changes between S1 (2e4a181) and ac571de. The same pair of ss runs moves the eye height
+from 144.2 to 146.8 mV. Every other row of the lane holds at each corner: no bit errors, latency
+17.42, 17.71 and 17.16 UI, eye height 138.1, 146.8 and 147.3 mV (tt, ss, ff).
+
+The lane now also times the branch windows at each multiplexer's own switch gates, a local
+buffer after the pins, since that is where the switches open and close. In sign-off run S4 the
+worst lane changes 109.0, 145.0 and 86.6 ps after its window closes at the pins (tt, ss, ff),
+but only -2.7, 3.8 and 2.2 ps after it at the gates: the post tap's B0 lane changes while the
+closing switch still conducts. doc/failures.rst gives the fix that was tried and why it was not
+kept.
 
 The model at 2 and 1 Gb/s
 -------------------------
@@ -713,13 +727,3 @@ width first, so the training ends at the top of both ranges at every corner. An 
 over a longer scan), and every training here took 78 eyes, so the two lower rates add 25 to
 31 CPU s to a model run. The lane bench calls the same ``model()``, which trains at all three
 rates unless it is given fewer (``rates=(4, 2)``, for example).
-=======
-The tightest margins are still at ff, where the fast flops give the least hold: 98 ps on the B3
-pre-lane latch and 107 ps after a window closes. The flops keep their sizes and their clock loads,
-and the margins move by at most 10 ps against S1 (190 to 180 ps before a window opens, ss). The
-lane bench at ac571de without the reset, run at ss for this comparison, gives 184.0 ps before a
-window opens, 254.2 ps of rank-1 setup and 518.1 ps of pre-lane setup. The reset itself therefore
-moves these by 3.4 to 3.6 ps (the bits ahead of the data now start from 1010), and the rest came
-with the changes between S1 (2e4a181) and ac571de. The same pair of ss runs moves the eye height
-from 144.2 to 146.8 mV. Every other row of the lane holds at each corner: no bit errors, latency
-17.42, 17.71 and 17.16 UI, eye height 138.1, 146.8 and 147.3 mV (tt, ss, ff).

@@ -95,28 +95,34 @@ Figures on the mux4 bench
 -------------------------
 
 The mux4 bench (``bench/mux4.sp``) drives the cell with four 1 GHz phases of equal spacing
-through 50 ohm with 50 ps edges, holds 1010 on the branches from inverters sized as the
-retimer's output stage, and loads the outputs with a pair of the driver's main-pair size.
-``bench/mux4_figures.py`` finds the crossing that starts each bit within its own clock window.
-The figures come from ``signoff sim signoff/mux4.toml mux4`` at each corner, on the schematic
-(``--schematic``) and on the extraction.
+through 50 ohm with 50 ps edges, holds 1010 on the branches and then runs of eight equal bits
+from inverters sized as the retimer's output stage, and loads the outputs with a pair of the
+driver's main-pair size. The tail is a copy of the bias block's main leg, device for device,
+with an ammeter between the tail device and the itail pin. ``bench/mux4_figures.py`` finds the
+crossing that starts each bit within its own clock window. The extracted figures are from
+sign-off run S4 (``signoff run signoff/mux4.toml`` in CI), the schematic ones from ``signoff sim
+signoff/mux4.toml mux4 --schematic`` before the tail leg was copied into the bench.
 
 =====================================  ==========  ==========  ==========
 Figure                                 tt          ss          ff
 =====================================  ==========  ==========  ==========
 W2-W1, schematic (ps)                  -0.0011     -0.0026     -0.0005
-W2-W1, extracted (ps)                  -0.213      -0.218      -0.180
+W2-W1, extracted (ps)                  -0.230      -0.233      -0.195
 W2-W1, extracted, fault (ps)           -4.62       -6.37       -3.25
 clock to output, schematic (ps)        189.8       227.4       153.6
 clock to output, extracted (ps)        209.4       251.2       168.8
-single-ended swing, schematic (V)      0.801       0.828       0.746
-single-ended swing, extracted (V)      0.743       0.739       0.715
+tail headroom over vdsat (V)           0.372       0.109       0.616
+dip at the itail pin (%)               13.1        14.1        17.7
+dip of the output common mode (%)      14.0        16.2        11.6
+static single-ended swing (V)          0.969       1.069       0.869
+clock pin to gate, rise / fall (ps)    96 / 108    125 / 134   76 / 82
 =====================================  ==========  ==========  ==========
 
-The schematic column is the cell without wire loads. Clock-to-output delays are those of B0,
-and the four branches agree within 0.22 ps. The swing is that of the alternating pattern at
-4 Gb/s, which the loaded outputs do not let settle. The static swing, which sets the driver's
-off-side current, is the tail current times the load.
+The schematic rows are the cell without wire loads. Clock-to-output delays are those of B0,
+and the four branches agree within 0.22 ps. The static swing is taken in the middle of runs of
+eight equal bits, and it sets the driver's off-side current. The rows mux4_tail_headroom (at
+least 0.1 V), mux4_tail_dip (at most 20 %) and mux4_static_swing (at least 0.75 V) hold at every
+corner. The common-mode dip reads less than the ammeter's because the outputs' RC smooths it.
 
 The row mux4_width_mismatch (W2-W1 within +-3 ps) holds on the extraction at every corner.
 The fault ``mux_clock_wire`` (``tests/faults/mux_clock_wire.patch``) takes ck90's stub to B1's
