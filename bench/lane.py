@@ -501,6 +501,18 @@ def print_skew(calibration):
     print(f"cal_flag = {loop['flag']}")
 
 
+# The model's far end from a step run's pad record agrees with the run's own far end within
+# 0.1 to 0.3 % of the swing. A run that started from an unsettled operating point drifted by 40 %
+# at ff once, which no other figure of the bench caught, so a gap over 2 % stops the bench.
+FAR_END_TOLERANCE = 0.02
+
+
+def check_far_end(tap, error):
+    if not np.isfinite(error) or error > FAR_END_TOLERANCE:
+        raise BenchError(f"tap steps: the {tap} step's far end misses the model's from its pad by "
+                         f"{100 * error:.2f} % of the swing (at most {100 * FAR_END_TOLERANCE:.0f} %)")
+
+
 def tap_steps(folder, runs):
     """Pad step of each tap at full code at the calibrated trim code, each from its own lane change."""
     import link
@@ -518,6 +530,7 @@ def tap_steps(folder, runs):
         whole = result.get("whole", result)
         error = link.far_end_error(whole["t"], whole["pad"], whole["t"], whole["far"])
         print(f"{tap} step: model far end from the pad against the run's far end, {100 * error:.2f} % of the swing")
+        check_far_end(tap, error)
     try:
         spacing = clockpath.tap_spacing(runs)
         return link.far_steps(steps), records, spacing

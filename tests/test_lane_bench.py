@@ -662,3 +662,14 @@ def test_start_check_needs_two_different_methods():
         lane.start_figures(start_results(), {**START_RUNS, "gmin": (600.0, [])})
     with pytest.raises(lane.BenchError, match="direct run"):
         lane.start_figures(start_results(), {**START_RUNS, "lane": START_RUNS["gmin"]})
+
+
+def test_far_end_gap_of_a_step_run_stops_the_bench():
+    lane.check_far_end("main", 0.0019)
+    lane.check_far_end("pre", 0.019)
+    with pytest.raises(lane.BenchError, match="pre step's far end misses the model's from its pad by 40.23 %"):
+        lane.check_far_end("pre", 0.4023)
+    with pytest.raises(lane.BenchError, match="post step"):
+        lane.check_far_end("post", 0.021)
+    with pytest.raises(lane.BenchError):
+        lane.check_far_end("main", float("nan"))
