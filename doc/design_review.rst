@@ -500,7 +500,8 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
      - Driver deck row driver_tail_error (at most 3 % at full and mid-scale codes, every corner,
        -40 and 105 C). Model bench row trained_post_fraction (at most 0.85) and the flag lines.
        post_tap_range, pre_tap_range, return_loss and driver_off_side stay met.
-       driver_main_crossed remade and caught.
+       driver_main_crossed remade and caught. Sign-off run S4: tail error at most 2.52 % (ss,
+       105 C), trained post 21 of 31 (0.677) at every corner, return loss at least 12.15 dB (ff).
    * - R19
      - The three taps reached the pad up to 20 ps apart.
      - moderate
@@ -508,7 +509,8 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
        their loads scaled, aligned by their load resistance, an added MIM load on post and the
        pre cell's local buffers.
      - Model bench rows tap_spacing_pre and tap_spacing_post (at most 3 ps), tap steps in which
-       only the tap under test switches.
+       only the tap under test switches. S4: pre -2.42, +1.68, -0.98 ps and post +1.05, +0.93,
+       -1.82 ps (tt, ss, ff); energy at tt 13.60 pJ/bit against 14.23 in S2.
    * - R27
      - The multiplexer's new rows would have measured a copy of its tail behind an ammeter that a
        tail capacitance could hide.
@@ -518,13 +520,15 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
        the copy differs from the bias netlist. The driver deck prints headroom and dip on the bias
        block's own tails, each behind an ammeter at its multiplexer's itail pin, and the output
        common mode beside it.
-     - mux4 bench and driver deck rows at every corner (see R17).
+     - mux4 bench and driver deck rows at every corner (see R17). S4: headroom met on every
+       tail; the driver deck's dip open at ff on all three tails (signoff/pending).
    * - R28
      - One parameterised multiplexer could not scale the taps.
      - serious
      - Two cells of their own, with no parameters, written by xschem/scale_mux4.py from mux4.sch.
      - tests/test_scaled_mux.py (device by device at the ratio); the lane's census fails unless
-       tx_lane places exactly one each of mux4, mux4_pre and mux4_post.
+       tx_lane places exactly one each of mux4, mux4_pre and mux4_post. Both pass in S4's tests
+       and lane bench.
    * - A1
      - A slower closing edge for a gapless handoff would let the lanes change while the closing
        branch still conducts: the lanes changed only 12 ps (ss) and 4 ps (ff) after the closing
@@ -535,30 +539,31 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
        at least 112 ps on both sides was built and not kept (latency, r2 reference).
      - mux4 bench stretch rows mux4_gate_rise and mux4_gate_fall; lane margins
        margin_window_before_ps and margin_window_after_ps at the gates. The 100 ps of the
-       architecture's budget is not met at the gates (doc/failures.rst).
+       architecture's budget is not met at the gates: S4 after-margins -2.7, 3.8 and 2.2 ps (tt,
+       ss, ff) (doc/failures.rst).
    * - A2
      - A reference held at ibias less an lvt device's Vgs cannot follow the driver's common node
        (0.45 to 0.83 V over corners).
      - serious
      - The reference drain is set by a replica of an on pair device with its gate at vdd.
-     - driver_tail_error at every corner and both temperature ends (see R18).
+     - driver_tail_error at every corner and both temperature ends (see R18). S4: at most 2.52 %.
    * - A3
      - The output common mode reads about half of the real dip, because the outputs' RC filters it.
      - serious
      - The rows gate on the ammeter at each multiplexer's itail pin. The common-mode dip is
        printed beside it.
      - mux4_tail_dip, mux_main_tail_dip, mux_pre_tail_dip, mux_post_tail_dip; mux4_cm_dip as a
-       stretch row.
+       stretch row. S4: mux4 bench at most 17.7 %; driver deck open at ff (24.8, 27.0, 21.3 %).
    * - A4
      - With the wider post range the driver's common node moves with the post code, so a tail
        matched only at full code leaves the trained code off.
      - moderate
      - Tail errors printed at full and at mid-scale codes, and the row takes the worst.
-     - driver_tail_error (see R18).
+     - driver_tail_error (see R18), at full and mid-scale codes in S4.
    * - A5
      - Scaling alone could not align the taps within 3 ps with a fixed output wire, and the post
        step by difference carried part of the main step.
      - moderate
      - The pre cell keeps no more than 7 fF of output wire and takes its own buffer ratio, post
        takes a MIM load, and each tap step switches only the tap under test.
-     - tap_spacing_pre and tap_spacing_post (see R19).
+     - tap_spacing_pre and tap_spacing_post (see R19), met in S4.
