@@ -1,4 +1,4 @@
-* CK90 trim range, step and linearity of clkquad at the multiplexer side, on the clock level's next stages
+* CK90 and CK270 trim range, step and linearity of clkquad at the multiplexer side, on the clock level's next stages
 
 .param tedge = 83.3p
 .param settle = 2n
@@ -28,58 +28,63 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad='int((nf+1)/2) * 
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 .ends
 
-* two-stage trim driver, about as strong as the logic's outputs through their 100 ps bridge
-.subckt trim_driver in out vdd vss
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
-+ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-.ends
-
-* Trim code, the same on trim90 and trim270, one clock period per code in Gray order from one
-* operating point. Bit k drives 2^k switch gates in each trimmed buffer. Bench inverters of a
-* logic output's size slewed bit 5 over more than a nanosecond (1.6 V after 850 ps at tt), so the
-* shift settled over two periods, and the drivers above take their place. The code
-* changes while CK90's buffer holds mid low, after the CK90 rise and before the CK90 fall, because
-* a switch that closes while mid is high leaves its capacitor short of charge at the next rise.
-* Step n holds code n xor n/2, from first + n holds in the first half (bit 5 low) and from
-* second + n - 32 holds in the second. Code 48 holds for two periods and is measured in the
-* second, because bit 5's edge kicks mid and at ss mid has not come back by the next CK90 fall
-* (0.22 ps low in the first period). Bits 0 to 3 repeat in the second half, so each is two pulse
-* trains in series.
-* Check against single-code runs, each from its own operating point with the code held: codes 0,
-* 31, 32, 33, 48 and 63 read within 0.1 ps of them at tt, ss and ff (at most 0.078 ps off, at
-* code 33 at tt, where the stepped run reads 0.975 ps against 1.053 ps).
+* Trim code, the same on trim90 and trim270, in Gray order from one operating point. Step n
+* holds code n xor n/2. The steps come in eight blocks of eight, and the first step of each block,
+* where bit 3, 4 or 5 changes, holds for two clock periods and is measured in the second, because
+* at ss the new switch gates are still settling when mid rises in the first period. The others hold one period each, so block j
+* spans 9 periods and step 8j + i is measured from first + 9j + i + 1 periods.
+* Each buffer's code changes while its mid is low, because a switch that closes while mid is high
+* leaves its capacitor short of charge at the next edge. trim90 changes after the CK90 rise, and
+* trim270 half a period later, after the CK270 rise.
 .param first = {settle + change}
-.param second = {settle + change + 33*hold}
-vbit0 nbit0 sbit0 pulse(0 {vdd} {first + hold - tcode/2} {tcode} {tcode} {2*hold - tcode} {4*hold} 8)
-vbit1 nbit1 sbit1 pulse(0 {vdd} {first + 2*hold - tcode/2} {tcode} {tcode} {4*hold - tcode} {8*hold} 4)
-vbit2 nbit2 sbit2 pulse(0 {vdd} {first + 4*hold - tcode/2} {tcode} {tcode} {8*hold - tcode} {16*hold} 2)
-vbit3 nbit3 sbit3 pulse(0 {vdd} {first + 8*hold - tcode/2} {tcode} {tcode} {16*hold - tcode} {32*hold} 1)
-vrepeat0 sbit0 0 pulse(0 {vdd} {second + hold - tcode/2} {tcode} {tcode} {2*hold - tcode} {4*hold} 8)
-vrepeat1 sbit1 0 pulse(0 {vdd} {second + 2*hold - tcode/2} {tcode} {tcode} {4*hold - tcode} {8*hold} 4)
-vrepeat2 sbit2 0 pulse(0 {vdd} {second + 4*hold - tcode/2} {tcode} {tcode} {8*hold - tcode} {16*hold} 2)
-vrepeat3 sbit3 0 pulse(0 {vdd} {second + 8*hold - tcode/2} {tcode} {tcode} {16*hold - tcode} {32*hold} 1)
-vbit4 nbit4 0 pulse(0 {vdd} {first + 16*hold - tcode/2} {tcode} {tcode} {second - first - tcode} {128*hold} 1)
-vbit5 nbit5 0 pulse(0 {vdd} {first + 32*hold - tcode/2} {tcode} {tcode} {64*hold} {128*hold} 1)
-rbit0 nbit0 gbit0 1k
-rbit1 nbit1 gbit1 1k
-rbit2 nbit2 gbit2 1k
-rbit3 nbit3 gbit3 1k
-rbit4 nbit4 gbit4 1k
-rbit5 nbit5 gbit5 1k
-xbit0 gbit0 trim0 vdd vss trim_driver
-xbit1 gbit1 trim1 vdd vss trim_driver
-xbit2 gbit2 trim2 vdd vss trim_driver
-xbit3 gbit3 trim3 vdd vss trim_driver
-xbit4 gbit4 trim4 vdd vss trim_driver
-xbit5 gbit5 trim5 vdd vss trim_driver
+.subckt code_steps b5 b4 b3 b2 b1 b0 vss lag=0
+vbit0 n0 s0 pulse(0 {vdd} {first + lag + 2*hold - tcode/2} {tcode} {tcode} {2*hold - tcode} {9*hold})
+vbit0b s0 vss pulse(0 {vdd} {first + lag + 6*hold - tcode/2} {tcode} {tcode} {2*hold - tcode} {9*hold})
+vbit1 n1 vss pulse(0 {vdd} {first + lag + 3*hold - tcode/2} {tcode} {tcode} {4*hold - tcode} {9*hold})
+vbit2 n2 vss pulse(0 {vdd} {first + lag + 5*hold - tcode/2} {tcode} {tcode} {9*hold - tcode} {18*hold})
+vbit3 n3 vss pulse(0 {vdd} {first + lag + 9*hold - tcode/2} {tcode} {tcode} {18*hold - tcode} {36*hold})
+vbit4 n4 vss pulse(0 {vdd} {first + lag + 18*hold - tcode/2} {tcode} {tcode} {36*hold - tcode} {72*hold})
+vbit5 n5 vss pulse(0 {vdd} {first + lag + 36*hold - tcode/2} {tcode} {tcode} {72*hold} {144*hold})
+rbit0 n0 b0 1k
+rbit1 n1 b1 1k
+rbit2 n2 b2 1k
+rbit3 n3 b3 1k
+rbit4 n4 b4 1k
+rbit5 n5 b5 1k
+.ends
+xcode90 code90_5 code90_4 code90_3 code90_2 code90_1 code90_0 vss code_steps lag=0
+xcode270 code270_5 code270_4 code270_3 code270_2 code270_1 code270_0 vss code_steps lag={hold/2}
 
-xquad in0 in90 in180 in270 trim5 trim4 trim3 trim2 trim1 trim0 trim5 trim4 trim3 trim2 trim1 trim0
+* Each trim90 and trim270 bit is driven as the routed logic drives it: the sky130_fd_sc_hd__buf_4
+* that the flow puts on every output port of the logic, and the 10 fF of wire that the flow's
+* constraints give the lane codes. signoff supplies the kit cell.
+xport90_0 code90_0 vss vss vdd vdd trim90_0 sky130_fd_sc_hd__buf_4
+cwire90_0 trim90_0 vss 10f
+xport90_1 code90_1 vss vss vdd vdd trim90_1 sky130_fd_sc_hd__buf_4
+cwire90_1 trim90_1 vss 10f
+xport90_2 code90_2 vss vss vdd vdd trim90_2 sky130_fd_sc_hd__buf_4
+cwire90_2 trim90_2 vss 10f
+xport90_3 code90_3 vss vss vdd vdd trim90_3 sky130_fd_sc_hd__buf_4
+cwire90_3 trim90_3 vss 10f
+xport90_4 code90_4 vss vss vdd vdd trim90_4 sky130_fd_sc_hd__buf_4
+cwire90_4 trim90_4 vss 10f
+xport90_5 code90_5 vss vss vdd vdd trim90_5 sky130_fd_sc_hd__buf_4
+cwire90_5 trim90_5 vss 10f
+xport270_0 code270_0 vss vss vdd vdd trim270_0 sky130_fd_sc_hd__buf_4
+cwire270_0 trim270_0 vss 10f
+xport270_1 code270_1 vss vss vdd vdd trim270_1 sky130_fd_sc_hd__buf_4
+cwire270_1 trim270_1 vss 10f
+xport270_2 code270_2 vss vss vdd vdd trim270_2 sky130_fd_sc_hd__buf_4
+cwire270_2 trim270_2 vss 10f
+xport270_3 code270_3 vss vss vdd vdd trim270_3 sky130_fd_sc_hd__buf_4
+cwire270_3 trim270_3 vss 10f
+xport270_4 code270_4 vss vss vdd vdd trim270_4 sky130_fd_sc_hd__buf_4
+cwire270_4 trim270_4 vss 10f
+xport270_5 code270_5 vss vss vdd vdd trim270_5 sky130_fd_sc_hd__buf_4
+cwire270_5 trim270_5 vss 10f
+
+xquad in0 in90 in180 in270 trim90_5 trim90_4 trim90_3 trim90_2 trim90_1 trim90_0
++ trim270_5 trim270_4 trim270_3 trim270_2 trim270_1 trim270_0
 + ckm0 ckm90 ckm180 ckm270 ck0i ck90i ck180i ck270i vdd vss clkquad
 
 * multiplexer side: the three multiplexers, their tails and the driver, wired as in tx_lane
@@ -135,7 +140,7 @@ xdiv2 ck180i ck270i ckld run ck500 ck500b s250 rst rst_n vdd vss div2
 set num_threads=1
 let codes = vector(64)
 let count = length(codes)
-let stop = (2 + 0.6 + count + 1.3)*1n
+let stop = (2 + 0.6 + 72 + 1.8)*1n
 * A 4 ps step limit costs 1.7 times the CPU time of this 10 ps one (225 s at tt), which reads
 * early_ps 0.15 ps and late_ps 0.08 ps low against it (codes 0, 32 and 63 held at tt).
 tran 10p $&stop 0 10p
@@ -146,16 +151,16 @@ meas tran half avg v(vdd) from=0 to=0.2n
 let half = half/2
 
 * CK0 fall, CK90 fall, CK0 rise and CK90 rise of each step, in order and inside it, or the step
-* fails. The times are those of first, second and hold above. The CK90 rise may come after the
-* next change, which moves the trim pins only once mid has fallen.
-let delay = vector(count)
+* fails, and the same for CK180 and CK270 from half a period later. The times are those of first
+* and hold above. The CK90 rise may come after the next change of trim90, which moves the
+* switch gates only once mid has fallen, and likewise the CK270 rise.
+let delay90 = vector(count)
+let delay270 = vector(count)
 let failed = 0
 let index = 0
 while index < count
-  let start = (2 + 0.6 + index)*1n
-  if index > 31
-    let start = start + 1n
-  end
+  let block = floor(index/8)
+  let start = (2 + 0.6 + index + block + 1)*1n
   let fall0 = -1
   let fall90 = -1
   let rise0 = -1
@@ -164,9 +169,20 @@ while index < count
   meas tran fall90 when v(ckm90)=$&half fall=1 td=$&fall0
   meas tran rise0 when v(ckm0)=$&half rise=1 td=$&fall90
   meas tran rise90 when v(ckm90)=$&half rise=1 td=$&rise0
+  let late_start = start + 0.5n
+  let fall180 = -1
+  let fall270 = -1
+  let rise180 = -1
+  let rise270 = -1
+  meas tran fall180 when v(ckm180)=$&half fall=1 td=$&late_start
+  meas tran fall270 when v(ckm270)=$&half fall=1 td=$&fall180
+  meas tran rise180 when v(ckm180)=$&half rise=1 td=$&fall270
+  meas tran rise270 when v(ckm270)=$&half rise=1 td=$&rise180
   let missing = 1
   if half > 0 and fall0 > start and fall90 > fall0 and rise0 > fall90 and rise90 > rise0 and rise90 < start + 1.25n
-    let missing = 0
+    if fall180 > late_start and fall270 > fall180 and rise180 > fall270 and rise270 > rise180 and rise270 < late_start + 1.25n
+      let missing = 0
+    end
   end
   if missing > 0
     echo "error: no edges in order in step $&index of the code sequence"
@@ -184,50 +200,105 @@ while index < count
     let lower = floor(lower/2)
     let weight = 2*weight
   end
-  let delay[code] = (rise90 - rise0 + fall90 - fall0)/2*1e12 - 250
+  let delay90[code] = (rise90 - rise0 + fall90 - fall0)/2*1e12 - 250
+  let delay270[code] = (rise270 - rise180 + fall270 - fall180)/2*1e12 - 250
   let index = index + 1
 end
 
 setplot new
 let codes = {$sim}.codes
-let delay = {$sim}.delay
+let delay90 = {$sim}.delay90
+let delay270 = {$sim}.delay270
 let count = {$sim}.count
 let failed = {$sim}.failed
 setscale codes
 
 if failed = 0
   * shift by code in ps, for the log
-  wrdata trim_delay.txt delay
+  wrdata trim_delay.txt delay90 delay270
   echo "delays: $&count codes"
   if count = 64
-    let step = delay[1,63] - delay[0,62]
-    let early_ps = delay[32] - delay[0]
-    let late_ps = delay[63] - delay[32]
-    let max_step_ps = maximum(abs(step))
-    let monotonic = 0
-    if minimum(step) > 0
-      let monotonic = 1
-    end
-    * distance from the lines through codes 0 and 32 and through codes 32 and 63
-    let inl_ps = 0
-    let index = 0
-    while index < count
-      if index < 32
-        let line = delay[0] + (delay[32] - delay[0])*index/32
+    * each buffer's figures, then the worse of the two. CK90 and CK270 at code 32 should match
+    * CK0 and CK180, whose codes are tied at 32.
+    let phase = 0
+    while phase < 2
+      if phase = 0
+        let delay = delay90
       else
-        let line = delay[32] + (delay[63] - delay[32])*(index - 32)/31
+        let delay = delay270
       end
-      let distance = abs(delay[index] - line)
-      if distance > inl_ps
-        let inl_ps = distance
+      let step = delay[1,63] - delay[0,62]
+      let early = delay[32] - delay[0]
+      let late = delay[63] - delay[32]
+      let largest = maximum(abs(step))
+      let rising = 0
+      if minimum(step) > 0
+        let rising = 1
       end
-      let index = index + 1
+
+      * distance from the lines through codes 0 and 32 and through codes 32 and 63
+      let distance_ps = 0
+      let index = 0
+      while index < count
+        if index < 32
+          let line = delay[0] + (delay[32] - delay[0])*index/32
+        else
+          let line = delay[32] + (delay[63] - delay[32])*(index - 32)/31
+        end
+        let distance = abs(delay[index] - line)
+        if distance > distance_ps
+          let distance_ps = distance
+        end
+        let index = index + 1
+      end
+
+      let offset = abs(delay[32])
+
+      if phase = 0
+        echo "early90_ps = $&early"
+        echo "late90_ps = $&late"
+        echo "max_step90_ps = $&largest"
+        echo "inl90_ps = $&distance_ps"
+        echo "mid_code90_ps = $&offset"
+        let early_ps = early
+        let late_ps = late
+        let max_step_ps = largest
+        let monotonic = rising
+        let inl_ps = distance_ps
+        let mid_code_ps = offset
+      else
+        echo "early270_ps = $&early"
+        echo "late270_ps = $&late"
+        echo "max_step270_ps = $&largest"
+        echo "inl270_ps = $&distance_ps"
+        echo "mid_code270_ps = $&offset"
+        if early < early_ps
+          let early_ps = early
+        end
+        if late < late_ps
+          let late_ps = late
+        end
+        if largest > max_step_ps
+          let max_step_ps = largest
+        end
+        if rising < monotonic
+          let monotonic = rising
+        end
+        if distance_ps > inl_ps
+          let inl_ps = distance_ps
+        end
+        if offset > mid_code_ps
+          let mid_code_ps = offset
+        end
+      end
+      let phase = phase + 1
     end
     echo "early_ps = $&early_ps"
     echo "late_ps = $&late_ps"
     echo "max_step_ps = $&max_step_ps"
     echo "monotonic = $&monotonic"
     echo "inl_ps = $&inl_ps"
+    echo "mid_code_ps = $&mid_code_ps"
   end
 else
   echo "error: $&failed codes without their edges, no figures printed"

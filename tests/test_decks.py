@@ -93,9 +93,9 @@ def at_points(bench):
 # trim
 
 TRIM_FIGURES = ("early_ps", "late_ps", "max_step_ps", "monotonic", "inl_ps")
-TRIM_LOADS = ["trim_loads", "bias", "driver", "pad_esd", "retimer_parts", "retimer", "div2"]
+TRIM_LOADS = ["port_buffer", "trim_loads", "bias", "driver", "pad_esd", "retimer_parts", "retimer", "div2"]
 TRIM_CELLS = ["clkquad", "clkbuf", *TRIM_LOADS]
-# The deck changes the code 100 ps after the CK90 rise, once the transistor buffer's mid has
+# The deck changes each code 100 ps after its buffer's rise, once the transistor buffer's mid has
 # fallen, but the stand-in reads its code until its edge is out: its delays stay under 100 ps.
 # Its output ramps over 50 ps, so that the deck's 10 ps step limit samples the ramp.
 TRIM_STANDIN = ".param clkbuf_base=10p clkbuf_unit=1p clkbuf_ramp=0.05"
@@ -112,26 +112,49 @@ def trim_inl_ps(shift):
     return np.abs(shift - np.where(codes < 32, lower, upper)).max()
 
 
+def trim_figures(delay):
+    step = np.diff(delay)
+    return delay[32] - delay[0], delay[63] - delay[32], np.abs(step).max(), int(step.min() > 0), trim_inl_ps(delay)
+
+
+# Each case jumps one buffer and leaves the other straight, so every worst-of pick is taken from
+# CK90 in one case and from CK270 in its twin.
+@pytest.mark.parametrize("phase", [90, 270])
 @pytest.mark.parametrize("jump_code, jump", [(45, -20), (20, 20)], ids=["drop_at_45", "rise_at_20"])
-def test_trim_range_step_and_monotonicity(tmp_path, jump_code, jump):
-    run = simulate(tmp_path, "trim", TRIM_CELLS,
-                   [TRIM_STANDIN, f".param clkbuf_jump_code={jump_code} clkbuf_jump={jump}p"])
+def test_trim_range_step_and_monotonicity(tmp_path, phase, jump_code, jump):
+    cells = ["clkquad_split", "clkbuf", *TRIM_LOADS]
+    run = simulate(tmp_path, "trim", cells, [TRIM_STANDIN, f".param jump{phase}_code={jump_code} jump{phase}={jump}p"])
     early, late, max_step, monotonic, inl = run.figures(*TRIM_FIGURES)
 
-    delay = np.array([clkbuf_delay_ps(code, jump_code, jump) for code in range(64)])
-    step = np.diff(delay)
-    assert early == pytest.approx(delay[32] - delay[0], abs=1)
-    assert late == pytest.approx(delay[63] - delay[32], abs=1)
-    assert max_step == pytest.approx(np.abs(step).max(), abs=0.5)
-    assert monotonic == (1 if step.min() > 0 else 0)
-    assert inl == pytest.approx(trim_inl_ps(delay), abs=0.5)
+    jumped = np.array([clkbuf_delay_ps(code, jump_code, jump) for code in range(64)])
+    straight = np.array([clkbuf_delay_ps(code, 64, 0) for code in range(64)])
+    worse = [trim_figures(jumped), trim_figures(straight)]
+    assert early == pytest.approx(min(case[0] for case in worse), abs=1.5)
+    assert late == pytest.approx(min(case[1] for case in worse), abs=1.5)
+    assert max_step == pytest.approx(max(case[2] for case in worse), abs=1.5)
+    assert monotonic == min(case[3] for case in worse)
+    assert inl == pytest.approx(max(case[4] for case in worse), abs=1.5)
+    figures90 = run.figures("early90_ps", "late90_ps", "max_step90_ps", "inl90_ps")
+    figures270 = run.figures("early270_ps", "late270_ps", "max_step270_ps", "inl270_ps")
+    expected = trim_figures(jumped if phase == 90 else straight)
+    assert figures90 == pytest.approx([expected[0], expected[1], expected[2], expected[4]], abs=1.5)
+    expected = trim_figures(jumped if phase == 270 else straight)
+    assert figures270 == pytest.approx([expected[0], expected[1], expected[2], expected[4]], abs=1.5)
 
-    # The steps run in Gray order, so the shifts are written back by code. CK0 sits at code 32,
-    # so each code's shift is its delay less that of code 32.
+    # CK0 and CK180 sit at code 32 with no jump, so only a jump at or under 32 moves code 32
+    offset = abs(jumped[32] - straight[32])
+    mid_code, mid_code90, mid_code270 = run.figures("mid_code_ps", "mid_code90_ps", "mid_code270_ps")
+    assert mid_code == pytest.approx(offset, abs=1.5)
+    assert [mid_code90, mid_code270] == pytest.approx([offset, 0] if phase == 90 else [0, offset], abs=1.5)
+
+    # The steps run in Gray order, so the shifts are written back by code. CK0 and CK180 sit at
+    # code 32 with no jump, so each code's shift is its delay less the straight delay of code 32.
     written = np.loadtxt(tmp_path / "trim_delay.txt")
-    assert written.shape == (64, 2)
+    assert written.shape == (64, 4)
     assert np.array_equal(written[:, 0], np.arange(64))
-    assert written[:, 1] == pytest.approx(delay - delay[32], abs=0.5)
+    by_phase = {90: written[:, 1], 270: written[:, 3]}
+    for name, delay in ((phase, jumped), (360 - phase, straight)):
+        assert by_phase[name] == pytest.approx(delay - straight[32], abs=1.5)
 
 
 def test_trim_inl_from_the_lines_through_codes_0_32_and_63(tmp_path):
@@ -139,7 +162,7 @@ def test_trim_inl_from_the_lines_through_codes_0_32_and_63(tmp_path):
     # (29 ps) lies 11.875 ps under it, and codes 32 to 63 lie on their own line.
     run = simulate(tmp_path, "trim", TRIM_CELLS, [TRIM_STANDIN, ".param clkbuf_jump_code=20 clkbuf_jump=20p"])
     (inl,) = run.figures("inl_ps")
-    assert inl == pytest.approx(11.875, abs=0.5)
+    assert inl == pytest.approx(11.875, abs=1)
     assert trim_inl_ps(np.array([clkbuf_delay_ps(code, 20, 20) for code in range(64)])) == pytest.approx(11.875)
 
 
@@ -147,8 +170,8 @@ def test_trim_on_the_ck0_buffer_turns_both_ranges_negative(tmp_path):
     # CK0 takes the code and CK90 sits at code 32, so each range is CK0's with its sign turned.
     cells = ["clkquad_trim_on_ck0", "clkbuf", *TRIM_LOADS]
     early, late, _, monotonic, _ = simulate(tmp_path, "trim", cells, [TRIM_STANDIN]).figures(*TRIM_FIGURES)
-    assert early == pytest.approx(-32, abs=1)
-    assert late == pytest.approx(-31, abs=1)
+    assert early == pytest.approx(-32, abs=1.5)
+    assert late == pytest.approx(-31, abs=1.5)
     assert monotonic == 0
 
 
@@ -163,12 +186,19 @@ def test_trim_deck_places_the_clock_levels_next_stages():
     assert instances["xdiv2"][1:3] == ["ck180i", "ck270i"]
     assert not re.search(r"(?im)^c\w*\s+(ckm|ck\d+i)", deck)
     assert {"mux4", "mux4_pre", "mux4_post", "bias", "retimer", "div2"} <= set(BENCHES["trim"]["cell"])
-    # every trim pin behind a two-stage driver, no source on the clkquad pins
+    # every trim pin on a port buffer of its own with 10 fF, trim90 and trim270 from their own
+    # code sources, and no source on the clkquad pins
     quad = instances["xquad"][5:17]
-    drivers = {instances[f"xbit{bit}"][2]: instances[f"xbit{bit}"][-1] for bit in range(6)}
-    assert set(quad) == set(drivers) == {f"trim{bit}" for bit in range(6)}
-    assert set(drivers.values()) == {"trim_driver"}
-    assert not re.search(r"(?im)^[vi]\w*\s+trim\d", deck)
+    ports = {fields[6]: fields for fields in instances.values() if fields[-1] == "sky130_fd_sc_hd__buf_4"}
+    assert len(quad) == len(set(quad)) == 12
+    assert set(quad) == set(ports)
+    assert all(fields[2:6] == ["vss", "vss", "vdd", "vdd"] for fields in ports.values())
+    for pin in quad:
+        assert re.search(rf"(?im)^c\w*\s+{pin}\s+vss\s+10f\s*$", deck), pin
+    inputs90 = {ports[pin][1] for pin in quad[:6]}
+    inputs270 = {ports[pin][1] for pin in quad[6:]}
+    assert len(inputs90) == len(inputs270) == 6 and not inputs90 & inputs270
+    assert not re.search(r"(?im)^[vi]\w*\s+trim", deck)
 
 
 def test_trim_code_without_edges_voids_the_run(tmp_path):

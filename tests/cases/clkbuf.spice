@@ -3,11 +3,11 @@
 * output ramp, in volts of the integrator (1 mV/ps)
 .param clkbuf_ramp=0.01
 
-.subckt clkbuf in out outc trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt clkbuf in out outc trim5 trim4 trim3 trim2 trim1 trim0 vdd vss jump_code={clkbuf_jump_code} jump={clkbuf_jump}
 * trim code and delay threshold
 Bcode code vss V = 32*(v(trim5) > v(vdd)/2) + 16*(v(trim4) > v(vdd)/2) + 8*(v(trim3) > v(vdd)/2)
 + + 4*(v(trim2) > v(vdd)/2) + 2*(v(trim1) > v(vdd)/2) + (v(trim0) > v(vdd)/2)
-Bdelay delay vss V = 1e9*(clkbuf_base + clkbuf_unit*v(code) + clkbuf_jump*(v(code) > clkbuf_jump_code - 0.5))
+Bdelay delay vss V = 1e9*(clkbuf_base + clkbuf_unit*v(code) + jump*(v(code) > jump_code - 0.5))
 Balive alive vss V = abs(v(code) - clkbuf_dead_code) > 0.5
 
 * The input weight ramps linearly over +-0.1 V, so each integrator starts at the input's mid crossing.
