@@ -266,7 +266,8 @@ STAND_IN_OFFSETS = np.array([[6, 2], [-5, -1], [4, -3], [-7, 4]]) * PS
 
 # Figures of the 4 Gb/s eye on the stand-in, taken from model/stateye.py as it was before the
 # rates were added (commit ac571de): pre and post codes, width (UI), height (V), centre (s),
-# far_bound (V), and the sums of ber, branch_ber and vertical_ber.
+# far_bound (V), and the sums of ber, branch_ber and vertical_ber. They are held to 1e-5, because
+# a later NumPy and SciPy install (2.4.6 and 1.17.1) moves them by up to 1.7e-6.
 BEFORE_RATES = [
     (3, 20, 0.5412384730164258, 0.09549276866903114, 1.265727654752627e-09, 0.0024127240471320532,
      199.23093965820271, 721.9726109532885, 1120.1379005258882),
@@ -289,7 +290,7 @@ def test_four_gbps_eye_is_unchanged(stand_in_steps, options):
         assert eye.repeat == 1 and eye.branches == (0, 1, 2, 3)
         got = (eye.width_ui, eye.height, eye.centre, eye.far_bound, eye.ber.sum(), eye.branch_ber.sum(),
                eye.vertical_ber.sum())
-        assert got == pytest.approx((width, height, centre, far_bound, ber, branch_ber, vertical), rel=1e-12, abs=0)
+        assert got == pytest.approx((width, height, centre, far_bound, ber, branch_ber, vertical), rel=1e-5, abs=0)
 
 
 def ideal_step(size=0.3, delay=100 * PS):
