@@ -30,12 +30,16 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad='int((nf+1)/2) * 
 
 * Trim code, the same on trim90 and trim270, in Gray order from one operating point. Step n
 * holds code n xor n/2. The steps come in eight blocks of eight, and the first step of each block,
-* where bit 3, 4 or 5 changes, holds for two clock periods and is measured in the second, because
-* at ss the new switch gates are still settling when mid rises in the first period. The others hold one period each, so block j
+* where bit 3, 4 or 5 changes, holds for two clock periods and is measured in the second: at ss
+* the first period after such a change reads 1.1 ps short on the fall (code 24), because the new
+* switch gates are still settling when mid rises. The others hold one period each, so block j
 * spans 9 periods and step 8j + i is measured from first + 9j + i + 1 periods.
 * Each buffer's code changes while its mid is low, because a switch that closes while mid is high
 * leaves its capacitor short of charge at the next edge. trim90 changes after the CK90 rise, and
 * trim270 half a period later, after the CK270 rise.
+* Check against single-code runs, each from its own operating point with the code held: codes 0,
+* 8, 24, 31, 32, 33, 40, 48, 56 and 63 read within 0.13 ps of them on CK90 and CK270 at tt, ss
+* and ff (at most 0.121 ps off, at code 8 at tt).
 .param first = {settle + change}
 .subckt code_steps b5 b4 b3 b2 b1 b0 vss lag=0
 vbit0 n0 s0 pulse(0 {vdd} {first + lag + 2*hold - tcode/2} {tcode} {tcode} {2*hold - tcode} {9*hold})
