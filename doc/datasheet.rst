@@ -66,6 +66,9 @@ Measured figures
 The figures come from sign-off runs of CI on a clean clone (``signoff run
 signoff/spindle_tx.toml`` in ``.ci/run``, tt_25C_1v80, ss_105C_1v71 and ff_n40C_1v89):
 
+- S6, on the tree of commit 7a5c30b (run before its message was reworded), with code buffers in
+  the clock buffers, so that the trim no longer depends on how its pins are driven, and a trim
+  deck that drives each code bit through the logic's port buffer.
 - S4, on commit 7965cb6, with the resized main multiplexer (redrawn), the pre and post
   multiplexers as cells of their own scaled to their driver pairs, the driver's tails referred to
   a replica of its pairs, and the post range widened to 9.3 mA.
@@ -82,9 +85,9 @@ Lane figures are at the FFE codes trained on the model and the trim code that th
 calibration found on the model at the same corner, over 128 bits of PRBS7, which proves no low
 error rate. The statistical eye is a model estimate with 2 ps rms random jitter and 1 mV rms
 noise. The drawn main-tap multiplexer is simulated as extracted (doc/mux4_layout.rst) wherever a
-bench places it, and every other block as a schematic. Every figure below is from S4. Where S2
-gave another value, it follows in parentheses, and rows without one are new in S4 or were the
-same in S2 to the printed digits.
+bench places it, and every other block as a schematic. Every figure below is from S6. Where S4
+gave another value, it follows in parentheses, and rows without one are new in S6 or were the
+same in S4 to the printed digits.
 
 .. list-table::
    :header-rows: 1
@@ -101,39 +104,39 @@ same in S2 to the printed digits.
      - 0
      - lane
    * - far-end eye height (mV)
-     - 174.1 (141.0)
-     - 140.6 (150.0)
-     - 167.2 (151.6)
+     - 173.3 (174.1)
+     - 140.2 (140.6)
+     - 166.9 (167.2)
      - lane
    * - far-end eye width (UI)
-     - 0.816 (0.846)
-     - 0.772 (0.786)
-     - 0.842 (0.888)
+     - 0.814 (0.816)
+     - 0.770 (0.772)
+     - 0.839 (0.842)
      - lane
    * - latency, the CKLD edge that takes the word to the first bit at the pad (UI)
-     - 17.43 (17.42)
-     - 17.71 (17.72)
-     - 17.17 (17.16)
+     - 17.43
+     - 17.71
+     - 17.17
      - lane
    * - energy, lane supply (pJ/bit)
-     - 13.60 (14.23)
-     - 12.46 (12.64)
-     - 14.47 (14.92)
+     - 13.60
+     - 12.46
+     - 14.48 (14.47)
      - lane
    * - model against transistors, eye height / width (%)
-     - 4.0 / 6.6 (6.1 / 3.9)
-     - 13.4 / 12.3 (6.8 / 0.9)
-     - 1.6 / 3.5 (2.9 / 3.5)
+     - 4.5 / 6.9 (4.0 / 6.6)
+     - 13.9 / 12.7 (13.4 / 12.3)
+     - 1.5 / 3.7 (1.6 / 3.5)
      - lane
    * - lane margin before / after the branch windows at the switch gates, worst lane (ps)
-     - -291.3 / -2.7
-     - 354.2 / 3.8
-     - 435.9 / 2.2
+     - -291.3 / -4.1 (-291.3 / -2.7)
+     - 354.4 / 2.0 (354.2 / 3.8)
+     - 435.8 / 0.7 (435.9 / 2.2)
      - lane
-   * - FFE codes trained on the model, pre / post (post 0.3 mA a step, 0.2 mA in S2)
-     - 0 / 21 (7 / 31)
-     - 0 / 21 (7 / 31)
-     - 0 / 21 (3 / 31)
+   * - FFE codes trained on the model, pre / post (post 0.3 mA a step)
+     - 0 / 21
+     - 0 / 21
+     - 0 / 21
      - model
    * - trained post code over full scale (project row at most 0.85)
      - 0.677
@@ -141,49 +144,49 @@ same in S2 to the printed digits.
      - 0.677
      - model
    * - statistical eye width at 1e-12, estimate (UI)
-     - 0.725 (0.635)
-     - 0.714 (0.584)
-     - 0.707 (0.639)
+     - 0.725
+     - 0.714
+     - 0.706 (0.707)
      - model
    * - pre and post taps' pad crossings against the main tap's (ps, project rows +-3)
-     - -2.42 / +1.05
-     - +1.68 / +0.93
-     - -0.98 / -1.82
+     - -2.13 / +1.59 (-2.42 / +1.05)
+     - +2.09 / +1.60 (+1.68 / +0.93)
+     - -0.46 / -1.66 (-0.98 / -1.82)
      - model
    * - near-end swing, FFE off, at -40 and 105 C (Vppd)
-     - 0.583, 0.597 (0.566, 0.577)
-     - 0.619, 0.634 (0.593, 0.599)
-     - 0.541, 0.556 (0.531, 0.542)
+     - 0.583, 0.597
+     - 0.619, 0.634
+     - 0.541, 0.556
      - driver
    * - post-tap de-emphasis at code 31, worst of -40 and 105 C (dB)
-     - 17.48 (9.56)
-     - 16.82 (9.10)
-     - 17.52 (9.65)
+     - 17.48
+     - 16.82
+     - 17.52
      - driver
    * - post-tap de-emphasis at code 0, at the corner's temperature (dB, limit +-0.1, unmet)
-     - +0.536 (+0.036)
-     - +0.343 (-0.346)
-     - +0.281 (-0.075)
+     - +0.536
+     - +0.343
+     - +0.281
      - driver
    * - pre-tap de-emphasis at code 15, worst of -40 and 105 C (dB)
-     - 4.31 (4.64)
-     - 3.47 (4.36)
-     - 4.50 (4.48)
+     - 4.31
+     - 3.47
+     - 4.50
      - driver
    * - pre-tap de-emphasis at code 0, at the corner's temperature (dB, limit +-0.1, unmet at tt)
-     - +0.214 (+0.108)
-     - +0.001 (+0.035)
-     - +0.082 (+0.038)
+     - +0.214
+     - +0.001
+     - +0.082
      - driver
    * - return loss to 2 GHz, worst of -40 and 105 C (dB)
-     - 12.7 (15.1)
-     - 13.1 (15.1)
-     - 12.1 (14.4)
+     - 12.7
+     - 13.1
+     - 12.1
      - driver
    * - off-side current at full codes, worst of -40 and 105 C (% of tail)
-     - 0.0012 (0.0002)
-     - 0.0005 (0.0001)
-     - 0.0054 (0.0018)
+     - 0.0012
+     - 0.0005
+     - 0.0054
      - driver
    * - driver tail error at full and mid-scale codes, worst of -40 and 105 C (%, project row at most 3)
      - 1.36
@@ -191,9 +194,9 @@ same in S2 to the printed digits.
      - 1.92
      - driver
    * - static single-ended swing of each multiplexer, worst of the three and of -40 and 105 C (V, project row at least 0.75)
-     - 0.896 (0.928)
-     - 0.949 (0.988)
-     - 0.828 (0.845)
+     - 0.896
+     - 0.949
+     - 0.828
      - driver
    * - multiplexer tail headroom over vdsat, main / pre / post (V, project rows at least 0.1)
      - 0.374 / 0.359 / 0.371
@@ -206,39 +209,44 @@ same in S2 to the printed digits.
      - 24.8 / 27.0 / 21.3
      - driver
    * - main multiplexer's 1010 swing, worst of -40 and 105 C (V)
-     - 0.687 (0.723)
-     - 0.672 (0.710)
-     - 0.683 (0.706)
+     - 0.687
+     - 0.672
+     - 0.683
      - driver
    * - trim reach early / late from code 32 (ps)
-     - 33.5 / 31.8 (33.1 / 31.3)
-     - 38.2 / 35.6 (37.7 / 35.2)
-     - 28.2 / 26.5 (27.8 / 26.0)
+     - 33.1 / 31.5 (33.5 / 31.8)
+     - 37.8 / 35.4 (38.2 / 35.6)
+     - 27.7 / 26.3 (28.2 / 26.5)
      - trim
-   * - largest trim step (ps)
-     - 1.09 (1.06)
-     - 1.31 (1.26)
-     - 0.94 (0.91)
+   * - largest trim step, every step positive (ps)
+     - 1.07 (1.09)
+     - 1.23 (1.31)
+     - 0.92 (0.94)
      - trim
    * - trim's distance from straight lines through codes 0, 32 and 63 (ps)
-     - 0.17 (0.14)
-     - 0.36 (0.34)
-     - 0.19 (0.22)
+     - 0.14 (0.17)
+     - 0.30 (0.36)
+     - 0.15 (0.19)
+     - trim
+   * - CK90 and CK270 at code 32 against CK0 and CK180 (ps, project row at most 1)
+     - 0.095
+     - 0.125
+     - 0.055
      - trim
    * - trim code loaded by the calibration, quad -15 / 0 / +15 ps
-     - 45 / 31 / 18 (44 / 31 / 19)
-     - 44 / 32 / 20 (43 / 32 / 20)
+     - 46 / 31 / 18 (45 / 31 / 18)
+     - 44 / 32 / 20
      - 47 / 31 / 16
      - skew
    * - W2-W1 before calibration, quad 0 (ps, project row +-6)
-     - -0.51 (-0.47)
-     - -0.16 (+0.23)
-     - -0.67 (-0.38)
+     - -0.52 (-0.51)
+     - -0.16
+     - -0.63 (-0.67)
      - skew
    * - W2-W1 after calibration, worst of quad -15, 0, +15 (ps)
-     - 2.28 (2.24)
-     - 1.74 (2.16)
-     - 1.59 (1.85)
+     - 2.25 (2.28)
+     - 1.38 (1.74)
+     - 1.99 (1.59)
      - skew
    * - detector time constant (ns)
      - 102
@@ -252,15 +260,15 @@ same in S2 to the printed digits.
      - dcd
 
 With mismatch (five samples at -15 and at +15 ps of quadrature error, tt) W2-W1 after
-calibration lies between -1.13 and +1.54 ps (skew bench, S4; -1.42 to +1.76 ps in S2). The
+calibration lies between -2.01 and +1.19 ps (skew bench, S6; -1.13 to +1.54 ps in S4). The
 detector's offset is 1.04 mV rms over 20 mismatch samples at tt (dcd_offset bench). The logic
 bench runs its cases with no failure, on skew tables that ``make tables`` made from today's clock
 path with mux4 extracted, and no output of spindle_logic is unknown after reset (logic bench,
 Icarus). The logic through the stock OpenROAD flow (flow bench, doc/flow.rst) routes with no
-violation and meets setup and hold at both corners (S4, slow: setup +0.039 ns, hold +0.121 ns;
+violation and meets setup and hold at both corners (S6, slow: setup +0.039 ns, hold +0.121 ns;
 fast: setup +0.875 ns, hold +0.093 ns), and the half-word reaches the lane 0.954 ns after the
 CKLD pin at the slow corner. The user's word meets the output register with +0.298 ns of setup
-slack at slow (flow bench, S4). The drawn multiplexer alone gives W2-W1 of -0.23, -0.23 and
+slack at slow (flow bench, S6). The drawn multiplexer alone gives W2-W1 of -0.23, -0.23 and
 -0.19 ps at tt, ss and ff, 0.109 V of tail headroom at ss and a dip of at most 17.7 % at its
 itail pin (``signoff run signoff/mux4.toml`` in the same CI run, SIGNOFF PASS, mux4 bench,
 extracted, doc/mux4_layout.rst).
@@ -269,14 +277,14 @@ The sign-off ends open on five rows, each in signoff/pending with its reason: th
 post_tap_off and pre_tap_off (de-emphasis at code 0, worse than in S2 since the post pair grew to
 W 60), and the project's rows on the handoff dip at each multiplexer's itail pin in the driver
 deck at ff (main 24.8 %, pre 27.0 %, post 21.3 %; pre also 22.7 % at tt and 20.6 % at ss). At ss
-the far-end eye (140.6 mV) is below S2's 150.0 mV; doc/failures.rst says why. At the switch gates
-the worst lane still changes within 4 ps of its window closing at every corner, against the
+the far-end eye (140.2 mV) is below S2's 150.0 mV; doc/failures.rst says why. At the switch gates
+the worst lane still changes within 4.1 ps of its window closing at every corner, against the
 architecture's 100 ps (doc/failures.rst, lanes changed while the closing switch still
 conducted).
 
-The review benches hold at every corner they run: r1 captures every half-word in order 1.908
+The review benches hold at every corner they run: r1 captures every half-word in order 1.907
 ns (tt) and 1.875 ns (ff) after the launching CKLD edge, r2 finds no retimer lane wrong inside
-its window, and r4's CK500 and S250 come at most 0.32 and 0.456 ns after their planned edges
+its window, and r4's CK500 and S250 come at most 0.32 and 0.452 ns after their planned edges
 (ss, 105 C), over CKLD skews of -150, 0 and +150 ps.
 
 Modes
@@ -418,24 +426,24 @@ Plots
 
 .. figure:: eye_far_end_tt.png
 
-   Far-end eye, 128 bits of PRBS7 (lane bench, tt_25C_1v80, mux4 extracted, sign-off run S4).
+   Far-end eye, 128 bits of PRBS7 (lane bench, tt_25C_1v80, mux4 extracted, sign-off run S6).
 
 .. figure:: eye_far_end_ss.png
 
-   Far-end eye, 128 bits of PRBS7 (lane bench, ss_105C_1v71, mux4 extracted, sign-off run S4).
+   Far-end eye, 128 bits of PRBS7 (lane bench, ss_105C_1v71, mux4 extracted, sign-off run S6).
 
 .. figure:: eye_far_end_ff.png
 
-   Far-end eye, 128 bits of PRBS7 (lane bench, ff_n40C_1v89, mux4 extracted, sign-off run S4).
+   Far-end eye, 128 bits of PRBS7 (lane bench, ff_n40C_1v89, mux4 extracted, sign-off run S6).
 
 .. figure:: bathtub_ss.png
 
    Bathtub at the trained codes, estimate with 2 ps rms random jitter and 1 mV rms noise
-   (model bench, ss_105C_1v71, sign-off run S4).
+   (model bench, ss_105C_1v71, sign-off run S6).
 
 .. figure:: training_ss.png
 
-   FFE training trace (model bench, ss_105C_1v71, sign-off run S4).
+   FFE training trace (model bench, ss_105C_1v71, sign-off run S6).
 
 .. figure:: mux4_layout.png
    :width: 400

@@ -567,3 +567,9 @@ schematic or model). "Not run yet" means the part that runs the case is not buil
      - The pre cell keeps no more than 7 fF of output wire and takes its own buffer ratio, post
        takes a MIM load, and each tap step switches only the tap under test.
      - tap_spacing_pre and tap_spacing_post (see R19), met in S4.
+   * - T1
+     - Behind a logic port buffer, trim[5] follows mid on each clock edge, so code 32 adds less
+       delay than code 31.
+     - serious
+     - Code buffers in clkbuf, one unit per switch.
+     - Trim deck rows trim_step, trim_monotonic, trim_mid_code, met in S6.

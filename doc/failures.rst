@@ -927,6 +927,13 @@ tests took 124 s of wall time on eight workers. What is left is above all the fl
 route, the decks and the faults (414 s of wall time, most of it the model bench that
 driver_main_crossed reruns at every corner).
 
+S6 (``.ci/run`` on a clean clone of the tree of 7a5c30b, empty HOME) ran on another machine of the
+same kind and took 1284 s of wall time and 119.2 CPU minutes (user 115.5, system 3.7). Its command
+benches logged flow 1227 s, lane 1058 s, skew 869 s, model 406 s and dcd with dcd_offset 277 s of
+CPU, against 2187, 1485, 1087, 658 and 501 s in S4. Outside the trim deck the code is nearly that
+of S4, so most of the drop is the machine, and on S4's machine the run would likely still take
+more than 150 CPU minutes.
+
 Pre and post multiplexers
 -------------------------
 
@@ -1015,3 +1022,36 @@ Tap-off rows with the wider post range (not fixed)
    the row, post code 0 reads +0.718 dB. The likely cause is the extra capacitance of the larger
    main tail and post pair on the common nodes, which adds current to the first bit of a run (see
    the tap-off rows above), but this was not tested. Both rows stay in signoff/pending.
+
+Trim code lines behind the logic's port buffers
+-----------------------------------------------
+
+Every switch of the CK90 and CK270 trims has its gate on the code line, and while a switch is on
+its gate sees the channel, which follows the buffer's mid on each clock edge. The trim deck drove
+each bit from a two-stage driver of W = 16/8 um, about four times the sky130_fd_sc_hd__buf_4 that
+the flow puts on every output port of the logic, and the lane and skew benches drive the codes
+through ideal bridges, so no bench saw the code lines move. Behind a buf_4 with 10 fF the trim[5]
+line follows mid on each clock edge, its 32 switches partly open, and code 32 adds less delay
+than codes 1 to 31. The trim deck with a buf_4 and 10 fF on every bit
+(schematic, tt / ss / ff) read a largest step of 1.745 / 1.335 / 2.355 ps, from code 31 to 32 and
+backwards, and code 32 4.18 / 3.68 / 5.07 ps ahead of CK0, whose code is tied and does not bounce.
+Fix: code buffers inside clkbuf, whose last inverter is one 1.0/0.5 um unit per switch. The deck
+now reads 1.065 / 1.23 / 0.92 ps, and code 32 within 0.125 ps of CK0. The buffers and the deck
+took three tries.
+
+Weak code buffers at ss
+   With units of 0.5/0.42 um behind input stages of 1/0.5 um (2/1 on bit 5), the trim was
+   straight at tt, but at ss the deck's first period after bit 4 turned on read code 24 5.6 ps
+   early and code 40 3.4 ps late against single-code runs, and the largest step was 6.8 ps. The
+   new switch gates were still settling when mid rose. Input stages of 2/1 (bit 4) and 4/2 (bit 5)
+   cut the error at code 24 to 1.2 ps and the step to 2.4 ps.
+
+The first period after a large bit
+   Held two periods at ss, code 24 then read 1.2 ps shorter in the first than in the second, all
+   of it on the fall of mid, the first edge after the new switches close. The old cell on the
+   same drive read 0.3 ps short. With 1.0/0.5 um units and input stages of 2/1, 4/2 (bit 4) and
+   8/4 (bit 5) the gap fell to 0.5 ps. With the earlier buffers, moving the code change 50 ps
+   earlier took it from 1.2 to 0.4 ps.
+   Fix: the deck holds the step after every change of bit 3, 4 or 5 for two periods and measures
+   the second, which costs 7 of 72 periods. Single-code runs at ten codes agree with the stepped
+   deck within 0.13 ps at every corner.

@@ -39,6 +39,8 @@ Buses expand MSB first in the netlists (``trim[5:0]`` is ``trim[5] ... trim[0]``
        switched MOS load (code 0 earliest, 63 latest), then two output stages from that node,
        ``out`` to the three multiplexers and ``outc`` to div2 and the retimer. The CMOS loads
        differ by phase, and on a stage of their own they no longer skew the multiplexer clocks.
+       Each trim bit reaches its switch gates through two inverters inside the cell, the last
+       one unit per switch, so the delay of a code does not depend on what drives the pin.
    * - div2
      - ck180 ck270 ckld run ck500 ck500b s250 rst rst_n vdd vss
      - release on CKLD falling, CK180 rising, then CK270 falling. CK500 toggles on CK270
@@ -327,18 +329,23 @@ div2's three release stages, about two CKLD periods.
 The trim bench
 --------------
 
-``bench/trim.sp`` measures the CK90 shift of all 64 trim codes at the multiplexer side with
-clkquad's real next stages in place: mux4 (extracted), mux4_pre and mux4_post with the bias, driver, pads and
-100 ohm load, the retimer on static lanes and div2 running. The code steps inside one transient,
-one clock period a code in Gray order, from two-stage CMOS drivers about as strong as the logic's
-outputs through their bridge. Each code changes while CK90's buffer holds mid low, and code 48,
-the one step that switches bit 5, is held for a second period before it is measured. The shift
-is the mean of the CK90 rise and fall less those of the untrimmed CK0, and the deck reorders the
-shifts by code before it prints ``early_ps``, ``late_ps``, ``max_step_ps``, ``monotonic`` and
-``inl_ps``. The last is the largest distance of any code from the straight lines through codes 0
-and 32 and through codes 32 and 63, which is what the skew bench's straight-line table relies on.
-At codes 0, 31, 32, 33, 48 and 63 the stepped shifts agree with single-code runs from each code's
-own operating point within 0.1 ps at tt, ss and ff. A run takes about 210 to 260 CPU seconds with a 10 ps step limit.
+``bench/trim.sp`` measures the CK90 and CK270 shifts of all 64 trim codes at the multiplexer side
+with clkquad's real next stages in place: mux4 (extracted), mux4_pre and mux4_post with the bias,
+driver, pads and 100 ohm load, the retimer on static lanes and div2 running. Each trim90 and
+trim270 bit is driven as the routed logic drives it, by a sky130_fd_sc_hd__buf_4 (the port buffer
+that the flow places) with 10 fF of wire. The code steps inside one transient in Gray order, one
+clock period a code, except that the first step of each block of eight, where bit 3, 4 or 5
+changes, holds for two periods and is measured in the second. Each buffer's code changes while
+its mid is low, so trim270 follows trim90 by half a period. The shift is the mean of the rise and
+fall less those of the untrimmed CK0 (CK180 for CK270), and the deck reorders the shifts by code
+before it prints ``early_ps``, ``late_ps``, ``max_step_ps``, ``monotonic``, ``inl_ps`` and
+``mid_code_ps``, each the worse of the two buffers. ``inl_ps`` is the largest distance of any code
+from the straight lines through codes 0 and 32 and through codes 32 and 63, which is what the skew
+bench's straight-line table relies on. ``mid_code_ps`` is the shift at code 32, where the trimmed
+buffers should match CK0 and CK180. At codes 0, 8, 24, 31, 32, 33, 40, 48, 56 and 63 the stepped
+shifts agree with single-code runs from each code's own operating point within 0.13 ps at tt, ss
+and ff. A run takes about 130 CPU seconds with a 10 ps step limit (``signoff sim`` on the machine
+of S6).
 
 The lane bench
 --------------

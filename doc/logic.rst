@@ -225,7 +225,8 @@ Skew calibration
 The detector averages the pad and its comparator says whether the mean of (p - n) is
 positive. On 1010 (ones in B0 and B2, bit 0 of each half-word is 1) a high ``cmp_out`` means
 the W1 bits are wider than the W2 bits, so W2-W1 is negative and the trial code is too high.
-W2-W1 falls as the code rises (about 2.2 ps a code at tt, 3 at ss and 1.7 at ff).
+W2-W1 falls as the code rises, by about 2.7 ps a code at tt, 3.1 at ss and 2.1 at ff (the skew
+bench's tables at quad 0, ``make tables``).
 
 skew_cal sends 1010 and finds the trim code by successive approximation from the MSB, with
 trim90 and trim270 moved together. Each trial bit is kept unless the comparator says the code
