@@ -37,9 +37,6 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad='int((nf+1)/2) * 
 * Each buffer's code changes while its mid is low, because a switch that closes while mid is high
 * leaves its capacitor short of charge at the next edge. trim90 changes after the CK90 rise, and
 * trim270 half a period later, after the CK270 rise.
-* Check against single-code runs, each from its own operating point with the code held: codes 0,
-* 8, 24, 31, 32, 33, 40, 48, 56 and 63 read within 0.13 ps of them on CK90 and CK270 at tt, ss
-* and ff (at most 0.121 ps off, at code 8 at tt).
 .param first = {settle + change}
 .subckt code_steps b5 b4 b3 b2 b1 b0 vss lag=0
 vbit0 n0 s0 pulse(0 {vdd} {first + lag + 2*hold - tcode/2} {tcode} {tcode} {2*hold - tcode} {9*hold})
