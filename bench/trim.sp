@@ -30,9 +30,9 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad='int((nf+1)/2) * 
 
 * Trim code, the same on trim90 and trim270, in Gray order from one operating point. Step n
 * holds code n xor n/2. The steps come in eight blocks of eight, and the first step of each block,
-* where bit 3, 4 or 5 changes, holds for two clock periods and is measured in the second: at ss
-* the first period after such a change reads 1.1 ps short on the fall (code 24), because the new
-* switch gates are still settling when mid rises. The others hold one period each, so block j
+* where bit 3, 4 or 5 changes, holds for two clock periods and is measured in the second: in a
+* two-period run at ss the first period after such a change read 1.1 ps short on the fall (code
+* 24), because the new switch gates are still settling when mid rises. The others hold one period each, so block j
 * spans 9 periods and step 8j + i is measured from first + 9j + i + 1 periods.
 * Each buffer's code changes while its mid is low, because a switch that closes while mid is high
 * leaves its capacitor short of charge at the next edge. trim90 changes after the CK90 rise, and
@@ -142,8 +142,8 @@ set num_threads=1
 let codes = vector(64)
 let count = length(codes)
 let stop = (2 + 0.6 + 72 + 1.8)*1n
-* A 4 ps step limit costs 1.7 times the CPU time of this 10 ps one (225 s at tt), which reads
-* early_ps 0.15 ps and late_ps 0.08 ps low against it (codes 0, 32 and 63 held at tt).
+* A 4 ps step limit costs 1.7 times the CPU time of this 10 ps one (139 s at tt), which reads
+* early_ps 0.12 ps and late_ps 0.08 ps low against it (the whole deck at tt, both limits).
 tran 10p $&stop 0 10p
 set sim = $curplot
 

@@ -1032,12 +1032,12 @@ each bit from a two-stage driver of W = 16/8 um, about four times the sky130_fd_
 the flow puts on every output port of the logic, and the lane and skew benches drive the codes
 through ideal bridges, so no bench saw the code lines move. Behind a buf_4 with 10 fF the trim[5]
 line follows mid on each clock edge, its 32 switches partly open, and code 32 adds less delay
-than codes 1 to 31. The trim deck with a buf_4 and 10 fF on every bit
-(schematic, tt / ss / ff) read a largest step of 1.745 / 1.335 / 2.355 ps, from code 31 to 32 and
+than codes 1 to 31. The trim deck with a buf_4 and 10 fF on every bit read (``signoff sim`` of
+the deck of 5771d0e on the old clkbuf, schematic, tt / ss / ff) a largest step of 1.745 / 1.335 / 2.355 ps, from code 31 to 32 and
 backwards, and code 32 4.18 / 3.68 / 5.07 ps ahead of CK0, whose code is tied and does not bounce.
 Fix: code buffers inside clkbuf, whose last inverter is one 1.0/0.5 um unit per switch. The deck
-now reads 1.065 / 1.23 / 0.92 ps, and code 32 within 0.125 ps of CK0. The buffers and the deck
-took three tries.
+now reads 1.065 / 1.23 / 0.92 ps, and code 32 within 0.125 ps of CK0 (S6). The buffers and the
+deck took three tries, each run with ``signoff sim`` at the three corners (schematic).
 
 Weak code buffers at ss
    With units of 0.5/0.42 um behind input stages of 1/0.5 um (2/1 on bit 5), the trim was
@@ -1047,11 +1047,11 @@ Weak code buffers at ss
    cut the error at code 24 to 1.2 ps and the step to 2.4 ps.
 
 The first period after a large bit
-   Held two periods at ss, code 24 then read 1.2 ps shorter in the first than in the second, all
+   Held two periods at ss (the deck run by hand, schematic), code 24 then read 1.2 ps shorter in the first than in the second, all
    of it on the fall of mid, the first edge after the new switches close. The old cell on the
    same drive read 0.3 ps short. With 1.0/0.5 um units and input stages of 2/1, 4/2 (bit 4) and
    8/4 (bit 5) the gap fell to 0.5 ps. With the earlier buffers, moving the code change 50 ps
    earlier took it from 1.2 to 0.4 ps.
    Fix: the deck holds the step after every change of bit 3, 4 or 5 for two periods and measures
-   the second, which costs 7 of 72 periods. Single-code runs at ten codes agree with the stepped
-   deck within 0.13 ps at every corner.
+   the second, which costs 7 of 72 periods. Single-code runs at ten codes, run by hand on the
+   cell of 7a5c30b, agree with the stepped deck within 0.13 ps at every corner.

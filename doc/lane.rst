@@ -344,8 +344,8 @@ from the straight lines through codes 0 and 32 and through codes 32 and 63, whic
 bench's straight-line table relies on. ``mid_code_ps`` is the shift at code 32, where the trimmed
 buffers should match CK0 and CK180. At codes 0, 8, 24, 31, 32, 33, 40, 48, 56 and 63 the stepped
 shifts agree with single-code runs from each code's own operating point within 0.13 ps at tt, ss
-and ff. A run takes about 130 CPU seconds with a 10 ps step limit (``signoff sim`` on the machine
-of S6).
+and ff (runs by hand on the cell of 7a5c30b). A run takes about 140 CPU seconds at tt with a 10 ps
+step limit (on the machine of S6).
 
 The lane bench
 --------------

@@ -118,7 +118,10 @@ def trim_figures(delay):
 
 
 # Each case jumps one buffer and leaves the other straight, so every worst-of pick is taken from
-# CK90 in one case and from CK270 in its twin.
+# CK90 in one case and from CK270 in its twin. With a constant delay the stand-in's shifts scatter
+# by up to 0.72 ps on this deck's step times (0.22 ps on the earlier deck of one period a step),
+# so the figures are held to 1.5 ps: far inside a factor of two, but not tight enough to catch a
+# slip of one code.
 @pytest.mark.parametrize("phase", [90, 270])
 @pytest.mark.parametrize("jump_code, jump", [(45, -20), (20, 20)], ids=["drop_at_45", "rise_at_20"])
 def test_trim_range_step_and_monotonicity(tmp_path, phase, jump_code, jump):
